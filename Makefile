@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, tests, sign-off and demo of the rotator
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/rotator.toml
+RTL     := rtl/decoder.sv rtl/decoder_cosim.sv rtl/decoder_table.svh
+
+.PHONY: all build table check-table test signoff pending demo budget ci clean
+
+all: build
+
+# ----------------------------------------------------------------------------
+# build
+# ----------------------------------------------------------------------------
+build: build/decoder.vvp check-table
+
+build/decoder.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -I rtl -o $@.tmp rtl/decoder_cosim.sv rtl/decoder.sv
+	mv $@.tmp $@
+
+table:
+	$(PYTHON) -m model.weights rtl/decoder_table.svh
+
+# the committed table must be the generator's
+check-table:
+	@mkdir -p build
+	$(PYTHON) -m model.weights build/decoder_table.svh
+	cmp build/decoder_table.svh rtl/decoder_table.svh
+
+# ----------------------------------------------------------------------------
+# checks
+# ----------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+ci: build test signoff pending
+
+# ----------------------------------------------------------------------------
+# design runs
+# ----------------------------------------------------------------------------
+budget:
+	$(PYTHON) -m model.budget
+
+demo: build
+	signoff sim $(CONFIG) function --corner tt
+	$(PYTHON) -m model.plots phase build/signoff/rotator.sim.function/spec doc/phase_vs_code.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,76 @@
+* function.sp  whole rotator at 14 GHz, octant codes stepped, trim 8
+* ----------------------------------------------------------------------------
+* The decoder runs in d_cosim on a 1 GHz clk_dig and registers a new octant
+* code on every second edge (0.5 ns, 2.5 ns, ...), because the level shifters
+* take up to 1.5 ns at slow_cold. Figures come from model/figures.py.
+* ----------------------------------------------------------------------------
+.include ../cells/rotator.sp
+
+.param vdd=2.5 vdig=1.2
+.param freq=14e9 period={1/freq} edge={20p/0.8}
+
+* supplies and reference
+vcc   vcc   0 {vdd}
+vdig  vdig  0 {vdig}
+iref  vcc   iref 100u
+
+* clock, 800 mVppd behind 50 ohm a side, starting at its crossing
+vsrcp srcp 0 pwl(0 {vdd} {edge/2} {vdd+0.4} {period/2-edge/2} {vdd+0.4} {period/2+edge/2} {vdd-0.4} {period-edge/2} {vdd-0.4} {period} {vdd}) r=0
+vsrcn srcn 0 pwl(0 {vdd} {edge/2} {vdd-0.4} {period/2-edge/2} {vdd-0.4} {period/2+edge/2} {vdd+0.4} {period-edge/2} {vdd+0.4} {period} {vdd}) r=0
+rsrcp srcp  clk_in_p 50
+rsrcn srcn  clk_in_n 50
+
+* decoder inputs: octant code 8k set 0.25 ns ahead of edge 2k
+vclkd clk_dig 0 pulse(0 {vdig} 0.5n 30p 30p 470p 1n)
+vrst  rst_n 0 pwl(0 0 0.2n 0 0.23n {vdig})
+vc0   c0 0 0
+vc1   c1 0 0
+vc2   c2 0 0
+vc3   c3 0 pwl(0 0 2.25n 0 2.28n {vdig} 4.25n {vdig} 4.28n 0 6.25n 0 6.28n {vdig} 8.25n {vdig} 8.28n 0 10.25n 0 10.28n {vdig} 12.25n {vdig} 12.28n 0 14.25n 0 14.28n {vdig})
+vc4   c4 0 pwl(0 0 4.25n 0 4.28n {vdig} 8.25n {vdig} 8.28n 0 12.25n 0 12.28n {vdig})
+vc5   c5 0 pwl(0 0 8.25n 0 8.28n {vdig})
+
+* decoder in Icarus
+aadc [clk_dig rst_n c5 c4 c3 c2 c1 c0] [dclk drst d5 d4 d3 d2 d1 d0] adc_in
+.model adc_in adc_bridge(in_low=0.35 in_high=0.75 rise_delay=10p fall_delay=10p)
+adec [dclk drst d5 d4 d3 d2 d1 d0]
++ [dsi dsq dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dcq8 dcq7 dcq6 dcq5 dcq4 dcq3 dcq2 dcq1 dcq0] decoder
+.model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/decoder.vvp"] delay=10p
+adac [dsi dsq dci0 dci1 dci2 dci3 dci4 dci5 dci6 dci7 dci8 dcq0 dcq1 dcq2 dcq3 dcq4 dcq5 dcq6 dcq7 dcq8]
++ [si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8 cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8] dac_out
+.model dac_out dac_bridge(out_low=0 out_high={vdig} t_rise=40p t_fall=40p)
+
+* static pins: trim 8, band 1
+vt0   t0   0 0
+vt1   t1   0 0
+vt2   t2   0 0
+vt3   t3   0 {vdig}
+vband band 0 {vdig}
+
+xdut clk_in_p clk_in_n clk_out_p clk_out_n si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8
++ cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8 t0 t1 t2 t3 band iref vdig vcc 0 rotator
+
+* next stage: npn13G2 pair at 2 mA, 20 fF of wire a side
+vnext nvcc 0 {vdd}
+cwp   clk_out_p 0 20f
+cwn   clk_out_n 0 20f
+xnq1  ncp clk_out_p ntail 0 npn13G2 Nx=2
+xnq2  ncn clk_out_n ntail 0 npn13G2 Nx=2
+itail ntail 0 2m
+xnr1  nvcc ncp 0 rsil w=2e-6 l=40e-6
+xnr2  nvcc ncn 0 rsil w=2e-6 l=40e-6
+
+.tran 1p 16.5n 0 2p
+
+.control
+save v(clk_in_p) v(clk_in_n) v(clk_out_p) v(clk_out_n) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
+run
+set wr_singlescale
+set wr_vecnames
+let vin  = v(clk_in_p) - v(clk_in_n)
+let vout = v(clk_out_p) - v(clk_out_n)
+let vi   = v(xdut.ip) - v(xdut.in)
+let vq   = v(xdut.qp) - v(xdut.qn)
+wrdata wave.txt vin vout vi vq
+.endc
+.end

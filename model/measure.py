@@ -1,0 +1,298 @@
+# ----------------------------------------------------------------------------
+# measure.py  phase, duty, swing and impedance from simulated waveforms
+# ----------------------------------------------------------------------------
+"""Measurements taken from ngspice output.
+
+Phase is that of the fundamental, from the mean of the rising and the
+falling crossings, so a duty-cycle error does not move it. A signal
+cos(w t - phi) has phase phi: a larger phase is a longer delay.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or table that cannot give the figure asked for."""
+
+
+# ----------------------------------------------------------------------------
+# input
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {rows.shape[1]} columns under {len(names)} names")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+
+
+def window(time, value, start, stop):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value must be one-dimensional and of one length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase")
+    if start < time[0] - 1e-18 or stop > time[-1] + 1e-18 or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    keep = (time >= start) & (time <= stop)
+    return time[keep], value[keep]
+
+
+# ----------------------------------------------------------------------------
+# crossings
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level=0.0):
+    """Times of rising and falling crossings of a level, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float) - level
+    below = value < 0
+    index = np.nonzero(below[:-1] != below[1:])[0]
+    fraction = value[index] / (value[index] - value[index + 1])
+    moments = time[index] + fraction * (time[index + 1] - time[index])
+    rising = below[index]
+    return moments[rising], moments[~rising]
+
+
+def phase_deg(time, value, frequency, start, stop):
+    """Phase of the fundamental in degrees, in [0, 360)."""
+    if not frequency > 0:
+        raise MeasureError(f"frequency must be positive, got {frequency}")
+    time, value = window(time, value, start, stop)
+    rising, falling = crossings(time, value)
+    if len(rising) < 2 or len(falling) < 2:
+        raise MeasureError(f"fewer than two rising and two falling crossings between {start:.4g} and {stop:.4g} s")
+    estimates = np.concatenate([360.0 * frequency * rising + 90.0, 360.0 * frequency * falling - 90.0])
+    return circular_mean_deg(estimates)
+
+
+def circular_mean_deg(angles):
+    angles = np.radians(np.asarray(angles, float))
+    mean = math.degrees(math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))))
+    return mean % 360.0
+
+
+def wrap_deg(angle):
+    """An angle folded into [-180, 180)."""
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def duty_pct(time, value, start, stop):
+    """High time over period, averaged over the whole cycles in the window."""
+    time, value = window(time, value, start, stop)
+    rising, falling = crossings(time, value)
+    highs = [falling[falling > edge][0] - edge for edge in rising[:-1] if np.any(falling > edge)]
+    periods = np.diff(rising)
+    if len(periods) < 1 or len(highs) < 1:
+        raise MeasureError(f"no whole cycle between {start:.4g} and {stop:.4g} s")
+    return 100.0 * np.mean(highs[:len(periods)]) / np.mean(periods)
+
+
+def swing_pp(time, value, start, stop):
+    """Peak-to-peak over each whole cycle, averaged; cycles run rising edge to rising edge."""
+    time, value = window(time, value, start, stop)
+    rising, _ = crossings(time, value)
+    if len(rising) < 2:
+        raise MeasureError(f"no whole cycle between {start:.4g} and {stop:.4g} s")
+    swings = []
+    for first, last in zip(rising[:-1], rising[1:]):
+        cycle = value[(time >= first) & (time <= last)]
+        swings.append(cycle.max() - cycle.min())
+    return float(np.mean(swings))
+
+
+# ----------------------------------------------------------------------------
+# rotation
+# ----------------------------------------------------------------------------
+
+def code_errors_deg(phases, step_deg):
+    """Error of each code's phase from its ideal step, less the mean error.
+
+    phases maps code to output phase (degrees); the common delay is taken out.
+    """
+    if len(phases) < 2:
+        raise MeasureError("need the phases of at least two codes")
+    codes = sorted(phases)
+    first = codes[0]
+    raw = {code: wrap_deg(phases[code] - phases[first] - (code - first) * step_deg) for code in codes}
+    offset = float(np.mean(list(raw.values())))
+    return {code: wrap_deg(raw[code] - offset) for code in codes}
+
+
+def rms(values):
+    values = np.asarray(list(values), float)
+    if values.size == 0:
+        raise MeasureError("nothing to take the RMS of")
+    return float(math.sqrt(np.mean(values ** 2)))
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to take the worst of")
+    return max(values, key=abs)
+
+
+def quadrature_deg(p0, p16, p32, p48):
+    """Quadrature figure q from the four cardinal codes' output phases.
+
+    Each quarter step is taken in [0, 360); q is zero for equal steps of 90.
+    """
+    steps = [(b - a) % 360.0 for a, b in ((p0, p16), (p16, p32), (p32, p48), (p48, p0 + 360.0))]
+    return (steps[0] - steps[1] + steps[2] - steps[3]) / 4.0
+
+
+def iq_angle_error_deg(phase_i, phase_q):
+    """Q's lag behind I, less 90 degrees."""
+    return wrap_deg(phase_q - phase_i - 90.0)
+
+
+# ----------------------------------------------------------------------------
+# stability
+# ----------------------------------------------------------------------------
+
+def reactance_zeros(frequency, impedance):
+    """(frequency, resistance) wherever the reactance changes sign, by interpolation."""
+    frequency, impedance = np.asarray(frequency, float), np.asarray(impedance, complex)
+    if frequency.shape != impedance.shape or frequency.size < 2:
+        raise MeasureError("frequency and impedance must be of one length, two points at least")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must increase")
+    reactance, resistance = impedance.imag, impedance.real
+    found = []
+    for n in np.nonzero(np.signbit(reactance[:-1]) != np.signbit(reactance[1:]))[0]:
+        fraction = reactance[n] / (reactance[n] - reactance[n + 1])
+        found.append((frequency[n] + fraction * (frequency[n + 1] - frequency[n]),
+                      resistance[n] + fraction * (resistance[n + 1] - resistance[n])))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# production trim
+# ----------------------------------------------------------------------------
+
+def trim_search(evaluate, target, codes=16, rising=True, budget=5):
+    """The trim code whose q is nearest target, ties to the lower code.
+
+    q must be monotonic in the code, rising or falling as given. Bisection
+    keeps the count of evaluations to budget; evaluate(code) gives q.
+    """
+    seen = {}
+
+    def q(code):
+        if code not in seen:
+            if len(seen) >= budget:
+                raise MeasureError(f"trim search needed more than {budget} evaluations")
+            value = float(evaluate(code))
+            if not math.isfinite(value):
+                raise MeasureError(f"q at trim code {code} is not finite")
+            seen[code] = value
+        return seen[code]
+
+    def above(code):
+        return (q(code) >= target) == rising
+
+    # first code whose q is at or past target
+    low, high = 0, codes
+    while low < high:
+        middle = (low + high) // 2
+        if above(middle):
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [code for code in (low - 1, low) if 0 <= code < codes]
+    best = min(candidates, key=lambda code: (abs(q(code) - target), code))
+    return best, dict(sorted(seen.items()))
+
+
+# ----------------------------------------------------------------------------
+# raw files and netlists
+# ----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Real vectors of an ngspice binary raw file: {name in lower case: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in header if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in header if line.startswith("No. Points:")))
+        start = header.index("Variables:") + 1
+        flags = next(line for line in header if line.startswith("Flags:"))
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: garbled header") from None
+    if "complex" in flags:
+        raise MeasureError(f"{path}: complex data is not read here")
+    names = [line.split()[1].lower() for line in header[start:start + count]]
+    body = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if body.size < count * points:
+        raise MeasureError(f"{path}: {body.size} values for {count} vectors of {points} points")
+    body = body[:count * points].reshape(points, count)
+    return {name: body[:, n] for n, name in enumerate(names)}
+
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nodes, cell)])} of the .subckt blocks in a netlist."""
+    lines, found, current = [], {}, None
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:]], [])
+        elif head.startswith(".ends"):
+            current = None
+        elif current and head.startswith("x"):
+            found[current][1].append((head, [word.lower() for word in words[1:-1]], words[-1].lower()))
+    return found
+
+
+def device_nodes(cells, top, instance, nodes, device):
+    """Flat node names of every instance of a device below one instance of top.
+
+    Returns [(path, nodes)], with ngspice's names: a port takes its parent's
+    node, an inner node is path.node.
+    """
+    if top not in cells:
+        raise MeasureError(f"no .subckt {top} in the netlist")
+    found = []
+    ports, children = cells[top]
+    if len(ports) != len(nodes):
+        raise MeasureError(f"{instance}: {len(nodes)} nodes for the {len(ports)} ports of {top}")
+    mapping = dict(zip(ports, nodes))
+    for child, child_nodes, cell in children:
+        flat = [mapping.get(node, node if node in ("0", "gnd") else f"{instance}.{node}") for node in child_nodes]
+        if cell == device:
+            found.append((f"{instance}.{child}", flat))
+        elif cell in cells:
+            found += device_nodes(cells, cell, f"{instance}.{child}", flat, device)
+    return found

@@ -1,0 +1,88 @@
+# Clock phase rotator for IHP SG13G2
+
+A hard IP block for the clock and data recovery of one lane of a four-lane optical receiver. It takes a 10 to 20 GHz differential clock and returns it delayed by one of 64 codes over 360 degrees, 5.625 degrees a code. A linear CML input buffer drives a second-order polyphase all-pass filter that splits the clock into I and Q. Two Gilbert-cell vector modulators weight I and Q with currents from a segmented sg13_hv current DAC and sum them, and a CML limiter drives the next stage. A registered SystemVerilog decoder turns the code into quadrant signs and sine-law weights.
+
+```
+ clk_in ─► clkbuf ──AC──► paf ─┬─ I ─► vmcore: Gilbert I ─┐
+ 50 Ω, band caps     trim bank └─ Q ─► vmcore: Gilbert Q ─┴─ sum ──AC──► limiter ─► clk_out
+                                          ▲ DAC units, dummy halves        band cap
+ code ─► decoder ─► lshift ───────────────┘           iref ─► bias ─► tails, vpaf, vlim, DAC
+ trim, band ─────► lshift ─► paf trim, band caps
+```
+
+What sets it apart: the filter is sized with its real load, and that load does not move with the code (every DAC unit is steered either into its Gilbert cell or into a dummy half on the same filter nodes, and keep-alive currents hold every base-side device on); the chain up to the summing node is linear, with band-0 capacitors for 10 to 13 GHz; the weight table is pre-distorted for the quads' transconductance law; and the production trim is repeated on every process corner and held over supply and temperature.
+
+## 1. Results
+
+Every figure below was made by `signoff sim signoff/rotator.toml BENCH --corner CORNER` on the schematic (transistors with estimated wire loads; no layout is drawn yet). The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`.
+
+RESULTS_TABLE
+
+## 2. Ports
+
+The block has the following pins.
+
+| Pin | Dir | Domain | Function |
+|---|---|---|---|
+| clk_in_p, clk_in_n | in | 2.5 V | clock, AC-coupled off chip, 50 ohm rsil to vcc inside |
+| clk_out_p, clk_out_n | out | 2.5 V | rotated clock, CML, into the next stage |
+| code[5:0] | in | 1.2 V | phase code into the decoder, sampled on clk_dig |
+| clk_dig, rst_n | in | 1.2 V | decoder clock (at most 1.0 GHz) and reset, active low |
+| trim[3:0] | in | 1.2 V | quadrature trim, static, 8 is the middle |
+| band | in | 1.2 V | 0 for 10 to 13 GHz, 1 for 13 to 20 GHz |
+| iref | in | 2.5 V | 100 uA sunk from the chip's bias block |
+| vcc, vdig, vss | supply | | 2.5 V +-5 %, 1.2 V +-10 %, ground |
+
+The analog top level, `cells/rotator.sp`, takes the decoder's registered outputs (si, sq, ci0 to ci8, cq0 to cq8) in place of code, clk_dig and rst_n. In every whole-circuit bench the decoder runs in ngspice's d_cosim (Icarus) between real-edged bridges.
+
+## 3. Blocks
+
+One block is one file in `cells/`; the coil model is `models/coil.sp`, because the kit has no inductor model.
+
+| Block | File | Content |
+|---|---|---|
+| clkbuf | cells/clkbuf.sp | rsil terminations, three-node band-0 ladder, emitter followers, degenerated npn13G2 pair with split tails, cap_cmim couplers |
+| paf | cells/paf.sp | two constant-resistance bridges (R in rsil and rhigh, for a near-zero temperature coefficient), cap_cmim, coils; 4-bit trim bank across C1 |
+| vmcore | cells/vmcore.sp | two Gilbert cells (Nx = 3 quads over Nx = 4 sign pairs), dummy halves with an rsil replica load, keep-alive sinks, rsil summing loads, 62 HV NMOS DAC units |
+| limiter | cells/limiter.sp | cap_cmim couplers biased from vlim, band-0 caps, two DC-coupled CML stages |
+| bias | cells/bias.sp | all bias from iref: vbn, vpaf, vlim, vgdac, vsgn, vka |
+| lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 25 copies |
+| decoder | rtl/decoder.sv | registered code to signs and steering cells; table in rtl/decoder_table.svh, written by model/weights.py |
+
+## 4. Sign-off
+
+The project needs the machine's `signoff` command, which runs the benches of `signoff/rotator.toml` at the corners of the locked limits and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The corners are tt (2.5 V, 27 C), slow_cold (ss, wcs passives and HBT, 2.375 V, -20 C) and fast_hot (ff, bcs, 2.625 V, 100 C).
+
+The benches are listed below.
+
+| Bench | Kind | What it runs |
+|---|---|---|
+| function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim, eight octant codes stepped at 14 GHz, trim 8 |
+| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V, then octant codes at 10, 14 and 20 GHz, trimmed and at trim 8, and with the held trim at -20 C and 100 C |
+| output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0 and 8: swing, duty cycle, power and the Vce of every npn13G2 |
+| stability | plain deck, `benches/stability.sp` | odd- and even-mode impedance at the follower outputs, filter input, quad bases, summing node and clk_out, 1 to 100 GHz |
+| jitter | plain deck, `benches/jitter.sp` | output noise from .noise at the balanced operating point over a transient's crossing slope (an estimate), with an rsil noise check |
+
+## 5. Use
+
+Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
+
+- `make demo` builds the decoder, runs the whole circuit at tt with its default inputs, prints the phase of each octant code and writes `doc/phase_vs_code.png`.
+- `make ci` builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and prints `signoff/pending`. `.ci/run` installs the Python packages of `requirements.txt` and calls it.
+
+`make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's.
+
+CI_TIME
+
+## 6. Files
+
+| Path | Content |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the top level rotator.sp |
+| models/coil.sp | lumped coil model |
+| rtl/ | decoder, its generated table and the d_cosim wrapper |
+| model/ | error budget, weight table, filter solver, measurements, bench figures, plots |
+| benches/ | sign-off benches |
+| signoff/ | configuration, the copy of the locked limits, the pending list |
+| tests/ | tests of the Python code |
+| doc/ | design review, failure notes, plots |
