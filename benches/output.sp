@@ -62,14 +62,16 @@ xnr2  nvcc ncn 0 rsil w=2e-6 l=40e-6
 
 .tran 1p 4.5n 0 2p
 
-* supply current over both code windows; the decoder's own power is not simulated
-.meas tran ivcc  avg i(vcc)  from=1.0n to=4.45n
-.meas tran idig  avg i(vdig) from=1.0n to=4.45n
-.meas tran power_mw param='-1000*(ivcc*vdd + idig*vdig)'
 
 .control
 run
 write output.raw
+
+* supply power over both code windows; the decoder's own power is not simulated
+let supply = -i(vcc) * v(vcc) - i(vdig) * v(vdig)
+meas tran supply_w avg supply from=1.0n to=4.45n
+let power_mw = 1000 * supply_w
+print power_mw
 set wr_singlescale
 set wr_vecnames
 let vin  = v(clk_in_p) - v(clk_in_n)

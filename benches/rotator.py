@@ -28,12 +28,13 @@ TRIM_CODES = 16
 
 # q falls as the trim code rises (the bank adds to C1, which delays I)
 TRIM_RISING = False
-# q at tt that puts the 14 GHz and band-edge errors at equal fractions of their limits
-Q_TARGET_DEG = 1.0
+# q at tt that puts the worst of the 10, 14 and 20 GHz errors at the smallest
+# fraction of its limit (rotator bench at tt, trim codes 8 to 12)
+Q_TARGET_DEG = -0.3
 
 # one transient a code, started from that code's operating point
-SETTLE = 0.6e-9
-PERIODS = 4
+SETTLE = 0.45e-9
+PERIODS = 3
 WORKERS = 3
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted")
 
