@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - At a split weight two base-side devices conduct, so the filter load moved by 1.3 to 2.7 fF with the code.
      - medium
      - A keep-alive current, equal in both quad halves, holds every base-side device on.
-     - The filter-load sweep of the I weight from 0 to 31 at fixed Q weight (vmcore block bench, see section 2), and the quadrature rows taken as the worst octant code.
+     - ``filterload`` bench: each filter node's capacitance at 14 GHz as the I weight sweeps 0 to 31 (and its sign flips) at Q weight 15, with ``span_ff`` held below 1 fF by the own row ``filter_load_span``. The quadrature rows are taken as the worst octant code.
    * - 8
      - Dummy collectors tied to vcc sit at 1.42 V of Vce when every unit is on the dummy.
      - medium
