@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -135,17 +136,35 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None):
 # runs
 # ----------------------------------------------------------------------------
 
+def analyse(folder, frequency, codes):
+    """Per code: output phase against the input, and Q's lag behind I less 90."""
+    results = {}
+    for code in codes:
+        table = measure.read_table(Path(folder) / f"code{code}.txt")
+        time = table["time"]
+        stop = time[-1]
+        start = stop - PERIODS / frequency
+
+        # output against input by crossings; the filter nodes by their fundamentals
+        output = measure.phase_deg(time, table["vout"], frequency, start, stop)
+        reference = measure.phase_deg(time, table["vin"], frequency, start, stop)
+        i, q = (measure.fundamental_phase_deg(time, table[name], frequency, start, stop) for name in ("vi", "vq"))
+        results[code] = ((output - reference) % 360.0, measure.iq_angle_error_deg(i, q))
+    return results
+
+
 class Runner:
     def __init__(self, settings):
         self.settings = settings
         self.count = 0
         self.transients = 0
+        self.lock = threading.Lock()
 
     def run(self, frequency, codes, trim, nominal=False, temperature=None):
-        """Per code: output phase against the input, and Q's lag behind I less 90."""
-        self.count += 1
-        self.transients += len(codes)
-        folder = Path(self.settings["dir"]) / f"run{self.count:02d}"
+        with self.lock:
+            self.count += 1
+            self.transients += len(codes)
+            folder = Path(self.settings["dir"]) / f"run{self.count:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(deck(self.settings, frequency, codes, trim, nominal, temperature))
         with open(folder / "ngspice.log", "w") as log:
@@ -153,15 +172,7 @@ class Runner:
         text = (folder / "ngspice.log").read_text(errors="replace")
         if done.returncode != 0 or FAILED.search(text):
             raise BenchError(f"ngspice failed in {folder}; see ngspice.log")
-        results = {}
-        for code in codes:
-            table = measure.read_table(folder / f"code{code}.txt")
-            time = table["time"]
-            stop = time[-1]
-            start = stop - PERIODS / frequency
-            phase = {name: measure.phase_deg(time, table[name], frequency, start, stop) for name in ("vin", "vout", "vi", "vq")}
-            results[code] = ((phase["vout"] - phase["vin"]) % 360.0, measure.iq_angle_error_deg(phase["vi"], phase["vq"]))
-        return results
+        return analyse(folder, frequency, codes)
 
     def many(self, jobs):
         """Independent runs, a few at a time; each job is (args, kwargs)."""

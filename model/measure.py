@@ -8,6 +8,7 @@ falling crossings, so a duty-cycle error does not move it. A signal
 cos(w t - phi) has phase phi: a larger phase is a longer delay.
 """
 
+import cmath
 import math
 from pathlib import Path
 
@@ -79,6 +80,28 @@ def phase_deg(time, value, frequency, start, stop):
         raise MeasureError(f"fewer than two rising and two falling crossings between {start:.4g} and {stop:.4g} s")
     estimates = np.concatenate([360.0 * frequency * rising + 90.0, 360.0 * frequency * falling - 90.0])
     return circular_mean_deg(estimates)
+
+
+def fundamental_phase_deg(time, value, frequency, start, stop, points=4000):
+    """Phase of the fundamental in degrees, in [0, 360), by a DFT over whole periods.
+
+    A signal's harmonics move its crossings but not this phase, so it is the
+    one to use on a linear network's nodes. The window is cut to a whole
+    number of periods from its start and resampled uniformly.
+    """
+    if not frequency > 0:
+        raise MeasureError(f"frequency must be positive, got {frequency}")
+    periods = int(math.floor((stop - start) * frequency + 1e-6))
+    if periods < 1:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds no whole period")
+    stop = start + periods / frequency
+    time, value = window(time, value, start, stop)
+    grid = np.linspace(start, stop, points, endpoint=False)
+    sampled = np.interp(grid, time, value)
+    component = np.sum(sampled * np.exp(-2j * math.pi * frequency * grid))
+    if abs(component) < 1e-12 * max(1.0, float(np.max(np.abs(sampled)))) * points:
+        raise MeasureError(f"no component at {frequency:.4g} Hz between {start:.4g} and {stop:.4g} s")
+    return math.degrees(-cmath.phase(component)) % 360.0
 
 
 def circular_mean_deg(angles):

@@ -171,3 +171,27 @@ def test_read_table_garbled(tmp_path):
 def test_read_table_missing(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "none.txt")
+
+
+# fundamental phase
+@pytest.mark.parametrize("phase", [0.0, 47.0, 200.0])
+def test_fundamental_ignores_harmonics(phase):
+    time = np.linspace(0, 5 / 20e9, 4001)
+    theta = 2 * math.pi * 20e9 * time - math.radians(phase)
+    value = np.cos(theta) + 0.15 * np.cos(3 * theta + 1.0)
+    found = measure.fundamental_phase_deg(time, value, 20e9, time[0], time[-1])
+    crossing = measure.phase_deg(time, value, 20e9, time[0], time[-1])
+    assert abs(measure.wrap_deg(found - phase)) < 0.05
+    assert abs(measure.wrap_deg(crossing - phase)) > 1.0
+
+
+def test_fundamental_needs_a_whole_period():
+    time, value = sine(14e9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental_phase_deg(time, value, 14e9, 0, 0.5 / 14e9)
+
+
+def test_fundamental_of_flat_signal_fails():
+    time = np.linspace(0, 1e-9, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental_phase_deg(time, np.zeros(1000), 14e9, 0, 1e-9)

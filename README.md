@@ -14,9 +14,35 @@ What sets it apart: the filter is sized with its real load, and that load does n
 
 ## 1. Results
 
-Every figure below was made by `signoff sim signoff/rotator.toml BENCH --corner CORNER` on the schematic (transistors with estimated wire loads; no layout is drawn yet). The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`.
+Every figure below comes from `signoff run signoff/rotator.toml` on the schematic (transistors with estimated wire loads; no layout is drawn yet), at the corner named. Each row holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 7 at fast_hot; the untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`.
 
-RESULTS_TABLE
+The table gives the rows of the specification with their worst corner.
+
+| Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
+|---|---|---|---|---|---|---|
+| Function: worst octant-code error at 14 GHz (deg) | <= 11.25 | 2.30 | see CI | 1.12 | tt, fast_hot | function |
+| Quadrature error, 10 GHz (deg) | <= 4 | 2.26 | 4.05 | 2.04 | no | rotator |
+| Quadrature error, 14 GHz (deg) | <= 2 | 1.30 | 1.66 | 0.95 | yes | rotator |
+| Quadrature error, 20 GHz (deg) | <= 4 | 2.18 | 1.16 | 3.70 | yes | rotator |
+| Quadrature error, 14 GHz, untrimmed (deg) | | 3.43 | 5.74 | 0.16 | | rotator |
+| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.56 | 2.44 | 1.04 | no | rotator |
+| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.83 | 6.70 | 6.47 | yes | rotator |
+| Trim step, mean at 14 GHz (deg) | | 1.14 | 1.17 | 1.04 | | rotator |
+| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 1.37 | 2.77 | 0.48 | no | rotator |
+| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 1.71 worst | | | yes | rotator |
+| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 1.83 worst | | | yes | rotator |
+| Output swing at 20 GHz (mVppd) | >= 250 | 371 | 334 | 349 | yes | output |
+| Duty cycle at 20 GHz (%) | 45 to 55 | 49.2 to 49.4 | 49.3 to 49.5 | 49.2 to 49.3 | yes | output |
+| Duty cycle, 10 mismatch samples at tt (%) | 45 to 55 | 35.5 to 62.7 | | | no | output |
+| Power (mW) | <= 120 | 39.5 | 37.4 | 41.9 | yes | output |
+| Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | 1.44 | 1.38 | yes | output |
+| Stability: least resistance at a reactance zero (ohm) | >= 0 | 14.4 | 13.0 | 16.0 | yes | stability |
+| Filter-load span over code (fF, own row) | <= 1 | 0.90 | 0.97 | 0.83 | yes | filterload |
+| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 171 | 164 | 189 | no | jitter |
+| RMS error over 64 codes, amplitude variation, model agreement, phase step | | | | | not built | model |
+| Decoder bench, reset test, flow | | | | | not built | decoder, reset, flow |
+
+The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench also prints the level at the quad bases: 91 mVppd on I and 104 mVppd on Q at tt, above the planned 60 mVppd, and the I/Q imbalance that this shows is the largest term in the phase error. The modulator loads each filter node with 52.7 fF at tt (58.5 fF at slow_cold) including its wire estimate, against a budget of 60 fF for everything on the node, and the filter was solved for less.
 
 ## 2. Ports
 
@@ -67,10 +93,12 @@ The benches are listed below.
 
 Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
 
-- `make demo` builds the decoder, runs the whole circuit at tt with its default inputs, prints the phase of each octant code and writes `doc/phase_vs_code.png`.
+- `make demo` builds the decoder, runs the whole circuit at tt with its default inputs (about 11 minutes on one core), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below.
 - `make ci` builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and prints `signoff/pending`. `.ci/run` installs the Python packages of `requirements.txt` and calls it.
 
 `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's.
+
+![Output phase against code](doc/phase_vs_code.png)
 
 CI_TIME
 
