@@ -40,7 +40,9 @@ The table gives the rows of the specification with their worst corner.
 | Filter-load span over code (fF, own row) | <= 1 | 0.90 | 0.97 | 0.83 | yes | filterload |
 | Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 171 | 164 | 189 | no | jitter |
 | RMS error over 64 codes, amplitude variation, model agreement, phase step | | | | | not built | model |
-| Decoder bench, reset test, flow | | | | | not built | decoder, reset, flow |
+| Decoder bench: failures over 128 checks of 64 codes | 0, >= 64 checks | 0 of 128 | | | yes | decoder |
+| Decoder reset test: unknown outputs | 0 | 0 | | | yes | reset |
+| Decoder through the stock OpenROAD flow | | | | | not built | flow |
 
 The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench also prints the level at the quad bases: 91 mVppd on I and 104 mVppd on Q at tt, above the planned 60 mVppd, and the I/Q imbalance that this shows is the largest term in the phase error. The modulator loads each filter node with 52.7 fF at tt (58.5 fF at slow_cold) including its wire estimate, against a budget of 60 fF for everything on the node, and the filter was solved for less.
 
@@ -88,6 +90,8 @@ The benches are listed below.
 | output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0 and 8: swing, duty cycle, power and the Vce of every npn13G2 |
 | stability | plain deck, `benches/stability.sp` | odd- and even-mode impedance at the follower outputs, filter input, quad bases, summing node and clk_out, 1 to 100 GHz |
 | jitter | plain deck, `benches/jitter.sp` | output noise from .noise at the balanced operating point over a transient's crossing slope (an estimate), with an rsil noise check |
+| filterload | command, `benches/filterload.py` | capacitance of each filter node at 14 GHz as the I weight sweeps 0 to 31 and its sign flips, Q weight 15 |
+| decoder, reset | command, `benches/decoder.py` | Icarus testbenches: every code against the model's table (`benches/decoder_tb.sv`), and outputs under reset with no clock edge (`benches/reset_tb.sv`) |
 
 ## 5. Use
 
