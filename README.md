@@ -10,13 +10,13 @@ A hard IP block for the clock and data recovery of one lane of a four-lane optic
  trim, band ─────► lshift ─► paf trim, band caps
 ```
 
-What sets it apart: the filter is sized with its real load, and that load does not move with the code (every DAC unit is steered either into its Gilbert cell or into a dummy half on the same filter nodes, and keep-alive currents hold every base-side device on); the chain up to the summing node is linear, with band-0 capacitors for 10 to 13 GHz; the weight table is pre-distorted for the quads' transconductance law; and the production trim is repeated on every process corner and held over supply and temperature.
+Three choices set the design apart. The filter is sized with its real load, and that load does not move with the code, because every DAC unit is steered either into its Gilbert cell or into a dummy half on the same filter nodes and keep-alive currents hold every base-side device on. The chain up to the summing node is linear, with switched band-0 capacitors for 10 to 13 GHz, and the weight table is pre-distorted for the quads' transconductance law. The production trim is repeated on every process corner and then held over supply and temperature.
 
 ## 1. Results
 
 Every figure below comes from `signoff run signoff/rotator.toml` on the schematic (transistors with estimated wire loads; no layout is drawn yet), at the corner named. Each row holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 7 at fast_hot; the untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`.
 
-The table gives the rows of the specification with their worst corner.
+The table gives each row of the specification at each corner, with the benches that made it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
