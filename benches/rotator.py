@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------------
 """Command bench: the whole rotator on transistors at one corner and sample.
 
-The trim search runs at 27 C and 2.5 V on the corner's process; the octant
+The trim search runs at 27 C and 2.5 V on the corner's process. The octant
 codes then run at the corner's own supply and temperature with the chosen
-trim and with the middle trim (untrimmed). Code pins are driven straight
-into the level shifters from the model's weight table, which is the
-decoder's own table, so code windows need not wait for clk_dig.
+trim, with the middle trim (untrimmed), and with the chosen trim at -20 C
+and 100 C. Each code is a transient of its own from that code's operating
+point, with the level-shifter inputs held at the decoder's word for it from
+the model's weight table, which is the table the decoder is built from; the
+slow level shifters then add nothing to the run.
 """
 
 import os

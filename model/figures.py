@@ -185,7 +185,9 @@ def jitter(place):
     show("output_noise_uv", 1e6 * values["onoise_total"])
     show("slope_v_per_ns", 1e-9 * at_crossings)
     show("additive_fs", 1e15 * values["onoise_total"] / at_crossings)
-    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise measure.MeasureError("SIGNOFF_TEMP is not set")
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     show("resistor_noise_ratio", values["resistor_noise"] / math.sqrt(4 * 1.380649e-23 * kelvin * values["r_ohm"]))
 
 
