@@ -1,6 +1,6 @@
-*------------------------------------------------------------------------------
-* bias.sp   Reference mirrors and bias levels from iref
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* bias.sp  reference mirrors and bias levels from iref
+* ----------------------------------------------------------------------------
 .subckt bias iref vbn vpaf vlim vgdac vsgn vka vcc vss
 
 *==============================================================================

@@ -1,6 +1,6 @@
-* ==========================================================================
+* ----------------------------------------------------------------------------
 * clkbuf.sp  linear CML clock input buffer
-* ==========================================================================
+* ----------------------------------------------------------------------------
 
 .subckt clkbuf inp inn outp outn band bandb vbn vcc vss
 

@@ -1,6 +1,6 @@
-* ==========================================================================
+* ----------------------------------------------------------------------------
 * limiter.sp  two-stage CML clock limiter
-* ==========================================================================
+* ----------------------------------------------------------------------------
 
 .subckt limiter inp inn outp outn band bandb vbn vlim vcc vss
 

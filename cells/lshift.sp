@@ -1,6 +1,6 @@
-*------------------------------------------------------------------------------
-* lshift.sp   Static 1.2 V to 2.5 V level shifter
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* lshift.sp  static 1.2 V to 2.5 V level shifter
+* ----------------------------------------------------------------------------
 .subckt lshift a y yb vdig vcc vss
 
 * input inverter

@@ -1,6 +1,6 @@
-*------------------------------------------------------------------------------
-* vmcore.sp   Gilbert vector modulator core with current DAC
-*------------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* vmcore.sp  Gilbert vector modulator core with current DAC
+* ----------------------------------------------------------------------------
 
 *==============================================================================
 * Gilbert half: sign pair under an RF quad
