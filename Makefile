@@ -5,9 +5,12 @@ PYTHON  ?= python3
 CONFIG  := signoff/rotator.toml
 RTL     := rtl/decoder.sv rtl/decoder_cosim.sv rtl/decoder_table.svh
 
-.PHONY: all build table check-table test signoff pending demo budget ci clean
+.PHONY: all deps build table check-table test signoff pending demo budget ci clean
 
 all: build
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # ----------------------------------------------------------------------------
 # build
@@ -41,7 +44,7 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-ci: build test signoff pending
+ci: deps build test signoff pending
 
 # ----------------------------------------------------------------------------
 # design runs
@@ -49,7 +52,7 @@ ci: build test signoff pending
 budget:
 	$(PYTHON) -m model.budget
 
-demo: build
+demo: deps build
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) -m model.plots phase build/signoff/rotator.sim.function/spec doc/phase_vs_code.png
 

@@ -46,7 +46,25 @@ The table gives each row of the specification at each corner, with the benches t
 
 The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench also prints the level at the quad bases: 91 mVppd on I and 104 mVppd on Q at tt, above the planned 60 mVppd, and the I/Q imbalance that this shows is the largest term in the phase error. The modulator loads each filter node with 52.7 fF at tt (58.5 fF at slow_cold) including its wire estimate, against a budget of 60 fF for everything on the node, and the filter was solved for less.
 
-## 2. Ports
+## 2. Error budget
+
+The budget splits the RMS phase error among its mechanisms, each computed on the vector sum of the two paths by `model/budget.py` (`make budget`) from design allocations: 2 and 4 degrees of quadrature error after trim, 0.3 dB of I/Q imbalance, k of 0.30, 0.43 and 0.20 at tt, slow_cold and fast_hot (first-cut modulator), 1.2 % and 3.5 % of third harmonic at 14 and 10 GHz, 3 % unit and 0.8 % path mismatch, and 3.5 % of sign asymmetry. The terms add in RSS.
+
+| Contributor | 8 codes, 14 GHz (deg) | 64 codes, worst of 10 to 20 GHz (deg) |
+|---|---|---|
+| quadrature error after trim | 0.71 | 1.42 |
+| I/Q amplitude imbalance | 0.70 | 0.70 |
+| weight quantisation, chosen table | 0.00 | 0.31 |
+| transconductance law over corners | 0.00 | 0.73 |
+| harmonics | 0.69 | 1.42 |
+| DAC and Gilbert mismatch | 0.24 | 0.26 |
+| sign asymmetry | 0.50 | 0.50 |
+| RSS | 1.33 | 2.34 |
+| limit | 2.50 | 3.50 |
+
+The transistor figures above show where the design departs from it: the I/Q amplitude imbalance at the quad bases (about 1.2 dB at tt) is four times its allocation.
+
+## 3. Ports
 
 The block has the following pins.
 
@@ -63,7 +81,7 @@ The block has the following pins.
 
 The analog top level, `cells/rotator.sp`, takes the decoder's registered outputs (si, sq, ci0 to ci8, cq0 to cq8) in place of code, clk_dig and rst_n. In every whole-circuit bench the decoder runs in ngspice's d_cosim (Icarus) between real-edged bridges.
 
-## 3. Blocks
+## 4. Blocks
 
 One block is one file in `cells/`; the coil model is `models/coil.sp`, because the kit has no inductor model.
 
@@ -77,7 +95,7 @@ One block is one file in `cells/`; the coil model is `models/coil.sp`, because t
 | lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 25 copies |
 | decoder | rtl/decoder.sv | registered code to signs and steering cells; table in rtl/decoder_table.svh, written by model/weights.py |
 
-## 4. Sign-off
+## 5. Sign-off
 
 The project needs the machine's `signoff` command, which runs the benches of `signoff/rotator.toml` at the corners of the locked limits and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The corners are tt (2.5 V, 27 C), slow_cold (ss, wcs passives and HBT, 2.375 V, -20 C) and fast_hot (ff, bcs, 2.625 V, 100 C).
 
@@ -93,12 +111,12 @@ The benches are listed below.
 | filterload | command, `benches/filterload.py` | capacitance of each filter node at 14 GHz as the I weight sweeps 0 to 31 and its sign flips, Q weight 15 |
 | decoder, reset | command, `benches/decoder.py` | Icarus testbenches: every code against the model's table (`benches/decoder_tb.sv`), and outputs under reset with no clock edge (`benches/reset_tb.sv`) |
 
-## 5. Use
+## 6. Use
 
 Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
 
-- `make demo` builds the decoder, runs the whole circuit at tt with its default inputs (about 11 minutes on one core), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below.
-- `make ci` builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and prints `signoff/pending`. `.ci/run` installs the Python packages of `requirements.txt` and calls it.
+- `make demo` installs the Python packages, builds the decoder, runs the whole circuit at tt with its default inputs (about 11 minutes on one core), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below.
+- `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs what is missing and calls it.
 
 `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's.
 
@@ -106,7 +124,7 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 CI_TIME
 
-## 6. Files
+## 7. Files
 
 | Path | Content |
 |---|---|
