@@ -10,7 +10,7 @@ Design review of the rotator
 1. Findings
 ===========
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases by hand and on ideal elements. The table below keeps each finding in short form, with the fix taken and the bench or run that now covers it. A run named here exists in ``signoff/rotator.toml``; where its row is not met, the figure stands in ``signoff/pending``.
+The plan was reviewed before any design work, by reviewers with no part in it, who worked concrete cases by hand and on ideal elements; none of the cases was simulated in that review. The table below keeps each finding in short form, with the fix taken and the bench or run that now covers it. Each bench named here is in ``signoff/rotator.toml`` unless the entry says that it is pending, and a row that is not met stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
