@@ -10,7 +10,7 @@ Design review of the rotator
 1. Findings
 ===========
 
-The plan was reviewed before any design work, by reviewers with no part in it, who worked concrete cases by hand and on ideal elements; none of the cases was simulated in that review. The table below keeps each finding in short form, with the fix taken and the bench or run that now covers it. Each bench named here is in ``signoff/rotator.toml`` unless the entry says that it is pending, and a row that is not met stands in ``signoff/pending`` with its figure.
+The plan was reviewed before any design work, by reviewers with no part in it, who worked concrete cases by hand and on ideal elements. None of the cases was simulated in that review. The table below keeps each finding in short form, with the fix taken and the bench or run that now covers it. Each bench named here is in ``signoff/rotator.toml`` unless the entry says that it is pending, and a row that is not met stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan was reviewed before any design work, by reviewers with no part in it, w
      - At R = 100 ohm the Q output node carried 36 to 39 fF against a 30 fF budget.
      - medium
      - R = 50 ohm, so each node may carry 60 fF with every part counted.
-     - Pending: the model's filter-load bench; the quadrature rows on transistors cover its effect now.
+     - Pending: the model's filter-load bench. The quadrature rows on transistors show its effect now.
    * - 7
      - At a split weight two base-side devices conduct, so the filter load moved by 1.3 to 2.7 fF with the code.
      - medium
@@ -65,11 +65,11 @@ The plan was reviewed before any design work, by reviewers with no part in it, w
      - Trim search and measured codes at every corner came to about 870 transients, far beyond 240 CPU-minutes.
      - medium
      - The trim search bisects a monotonic q in at most five runs, codes are stepped inside one transient, and each command bench prints its run count.
-     - ``rotator`` bench prints ``trim_evaluations`` and ``runs``; the CI wall time is recorded in the README.
+     - ``rotator`` bench prints ``trim_evaluations`` and ``runs``, and the CI wall time is recorded in the README.
    * - 10
      - The jitter estimate of 0.5 mV ignored the quads' input noise and the filter's resistance.
      - medium
-     - The estimate is built from the kit's devices in ``.noise``; the stretch row may stay unmet.
+     - The estimate is built from the kit's devices in ``.noise``, and the stretch row may stay unmet.
      - ``jitter`` bench (stretch row), with ``resistor_noise_ratio`` beside it to show that rsil makes thermal noise in ``.noise``.
 
 2. Second review

@@ -100,7 +100,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    A command bench's netlist holds only the cells that it lists, so the rotator bench first listed vmcore alone and ngspice found no clkbuf. It lists every leaf cell now.
 
 5.6 Filter quadrature read from crossings
-   The rotator bench first took the filter nodes' phases from their crossings, as it does for the output. The filter nodes carry the clock's harmonics, which move the crossings by 1 to 1.6 degrees at 14 and 20 GHz (fast_hot at 20 GHz read 5.3 degrees where the fundamentals give 3.7). The quadrature error is a property of the fundamental, so the filter nodes are now read by a DFT over whole periods (``measure.fundamental_phase_deg``); the output keeps the crossings, whose harmonic error is part of the phase error that the rows judge.
+   The rotator bench first took the filter nodes' phases from their crossings, as it does for the output. The filter nodes carry the clock's harmonics, which move the crossings by 1 to 1.6 degrees at 14 and 20 GHz (fast_hot at 20 GHz read 5.3 degrees where the fundamentals give 3.7). The quadrature error is a property of the fundamental, so the filter nodes are now read by a DFT over whole periods (``measure.fundamental_phase_deg``). The output keeps the crossings, whose harmonic error is part of the phase error that the rows judge.
 
 5.7 Function bench timed out at slow_cold
    The whole circuit runs about 100 s a nanosecond at slow_cold against about 40 s at tt, so the 16.5 ns function bench took more than its 40 minute limit beside seven other runs. Its limit is 90 minutes, and the run time is recorded in the README.

@@ -14,7 +14,7 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from `signoff run signoff/rotator.toml` on the schematic (transistors with estimated wire loads; no layout is drawn yet), at the corner named. Each row holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 7 at fast_hot; the untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`.
+Every figure below comes from `signoff run signoff/rotator.toml` on the schematic, at the corner named. The schematic is transistors with estimated wire loads, because no layout is drawn yet. Each row holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 7 at fast_hot, and each untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`.
 
 The table gives each row of the specification at each corner, with the benches that made it.
 
@@ -83,17 +83,17 @@ The analog top level, `cells/rotator.sp`, takes the decoder's registered outputs
 
 ## 4. Blocks
 
-One block is one file in `cells/`; the coil model is `models/coil.sp`, because the kit has no inductor model.
+One block is one file in `cells/`. The coil model is `models/coil.sp`, because the kit has no inductor model.
 
 | Block | File | Content |
 |---|---|---|
 | clkbuf | cells/clkbuf.sp | rsil terminations, three-node band-0 ladder, emitter followers, degenerated npn13G2 pair with split tails, cap_cmim couplers |
-| paf | cells/paf.sp | two constant-resistance bridges (R in rsil and rhigh, for a near-zero temperature coefficient), cap_cmim, coils; 4-bit trim bank across C1 |
+| paf | cells/paf.sp | two constant-resistance bridges (R in rsil and rhigh, for a near-zero temperature coefficient), cap_cmim, coils, and a 4-bit trim bank across C1 |
 | vmcore | cells/vmcore.sp | two Gilbert cells (Nx = 3 quads over Nx = 4 sign pairs), dummy halves with an rsil replica load, keep-alive sinks, rsil summing loads, 62 HV NMOS DAC units |
 | limiter | cells/limiter.sp | cap_cmim couplers biased from vlim, band-0 caps, two DC-coupled CML stages |
 | bias | cells/bias.sp | all bias from iref: vbn, vpaf, vlim, vgdac, vsgn, vka |
 | lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 25 copies |
-| decoder | rtl/decoder.sv | registered code to signs and steering cells; table in rtl/decoder_table.svh, written by model/weights.py |
+| decoder | rtl/decoder.sv | registered code to signs and steering cells, with its table in rtl/decoder_table.svh written by model/weights.py |
 
 ## 5. Sign-off
 
