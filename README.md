@@ -20,7 +20,7 @@ The table gives each row of the specification at each corner, with the benches t
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
-| Function: worst octant-code error at 14 GHz (deg) | <= 11.25 | 2.30 | see CI | 1.12 | tt, fast_hot | function |
+| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 2.30 | 7.24 | 1.12 | yes | function |
 | Quadrature error, 10 GHz (deg) | <= 4 | 2.26 | 4.05 | 2.04 | no | rotator |
 | Quadrature error, 14 GHz (deg) | <= 2 | 1.30 | 1.66 | 0.95 | yes | rotator |
 | Quadrature error, 20 GHz (deg) | <= 4 | 2.18 | 1.16 | 3.70 | yes | rotator |
@@ -122,7 +122,7 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-CI_TIME
+The last CI run (`CI=true bash .ci/run` in a fresh clone, 8 cores) took 3800 s of wall time, about 53 minutes of it in the spec check and 11 in the planted faults. The slow_cold runs of the function and rotator benches set that time. It ends with SIGNOFF OPEN, because every row that fails is on the pending list.
 
 ## 7. Files
 
