@@ -44,7 +44,7 @@ def run(kind, folder):
     if missing := [name for name in names if name not in found]:
         raise BenchError(f"the testbench printed no {', '.join(missing)}")
     for line in output.splitlines():
-        if line.startswith("mismatch") or ":" in line and not line.startswith("VCD"):
+        if ":" in line and not line.startswith("VCD"):
             print(f"# {line}")
     for name in names:
         print(f"{name} = {found[name]}")

@@ -13,10 +13,10 @@ weight of 15; the span of each node's capacitance is the figure.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from benches.ngspice import BenchError, run as run_ngspice
 from model import weights
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,12 +24,7 @@ NODES = ["ip", "in", "qp", "qn"]
 FREQUENCY = 14e9
 Q_UNITS = 15
 SETTINGS = [(0, units) for units in range(weights.UNITS + 1)] + [(1, units) for units in (0, 15, 31)]
-FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small")
 VALUE = re.compile(r"(?m)^\s*(c_\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def pins(sign_i, units_i):
@@ -39,7 +34,7 @@ def pins(sign_i, units_i):
     return levels
 
 
-def deck(header, netlist):
+def deck(header, netlist, vdd):
     lines = [
         "* filter-node capacitance of vmcore against the I weight",
         f".include {header}",
@@ -65,7 +60,7 @@ def deck(header, netlist):
     ]
     for sign, units in SETTINGS:
         for pin, level in pins(sign, units).items():
-            lines += [f"alter @v{pin}[dc] = $&vcc_level * {level}", f"alter @v{pin}b[dc] = $&vcc_level * {1 - level}"]
+            lines += [f"alter @v{pin}[dc] = {vdd} * {level}", f"alter @v{pin}b[dc] = {vdd} * {1 - level}"]
         for node in NODES:
             lines += [
                 f"alter @vt{node}[acmag] = 1",
@@ -84,13 +79,8 @@ def main():
         header, netlist, folder, vdd = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR", "VDD"))
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
-    text = deck(header, netlist).replace("$&vcc_level", vdd)
-    (Path(folder) / "filterload.sp").write_text(text)
-    with open(Path(folder) / "filterload.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "filterload.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (Path(folder) / "filterload.log").read_text(errors="replace")
-    if done.returncode != 0 or FAILED.search(output):
-        raise BenchError(f"ngspice failed; see {folder}/filterload.log")
+    (Path(folder) / "filterload.sp").write_text(deck(header, netlist, vdd))
+    output = run_ngspice(folder, "filterload.sp", "filterload.log")
     found = VALUE.findall(output)
     if len(found) != len(SETTINGS) * len(NODES):
         raise BenchError(f"{len(found)} capacitances printed for {len(SETTINGS) * len(NODES)} asked")

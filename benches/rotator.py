@@ -13,13 +13,12 @@ slow level shifters then add nothing to the run.
 """
 
 import os
-import re
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from benches.ngspice import BenchError, run as run_ngspice
 from model import measure, weights
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,11 +38,6 @@ Q_TARGET_DEG = -0.3
 SETTLE = 0.45e-9
 PERIODS = 3
 WORKERS = 3
-FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def environment():
@@ -169,11 +163,7 @@ class Runner:
             folder = Path(self.settings["dir"]) / f"run{self.count:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(deck(self.settings, frequency, codes, trim, nominal, temperature))
-        with open(folder / "ngspice.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        text = (folder / "ngspice.log").read_text(errors="replace")
-        if done.returncode != 0 or FAILED.search(text):
-            raise BenchError(f"ngspice failed in {folder}; see ngspice.log")
+        run_ngspice(folder, "deck.sp", "ngspice.log")
         return analyse(folder, frequency, codes)
 
     def many(self, jobs):

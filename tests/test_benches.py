@@ -45,3 +45,16 @@ def test_decoder_word_layout():
     assert weights.word(0) == 0b00_111111111_000000000
     sign_i, sign_q, units_i, units_q = weights.entry(40)
     assert (sign_i, sign_q) == (1, 1) and units_i == units_q
+
+
+def test_ngspice_run_fails_on_an_error_line(tmp_path):
+    from benches import ngspice
+    (tmp_path / "bad.sp").write_text("* bad deck\nr1 a 0 1k\nq1 a b c nosuchmodel\n.op\n.end\n")
+    with pytest.raises(ngspice.BenchError):
+        ngspice.run(tmp_path, "bad.sp", "bad.log")
+
+
+def test_ngspice_run_returns_the_log(tmp_path):
+    from benches import ngspice
+    (tmp_path / "good.sp").write_text("* good deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    assert "v(a) = 1" in ngspice.run(tmp_path, "good.sp", "good.log")

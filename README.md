@@ -116,7 +116,7 @@ The benches are listed below.
 Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
 
 - `make demo` installs the Python packages, builds the decoder, runs the whole circuit at tt with its default inputs (about 11 minutes on one core), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below.
-- `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs what is missing and calls it.
+- `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
 `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's.
 
