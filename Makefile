@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/rotator.toml
 RTL     := rtl/decoder.sv rtl/decoder_cosim.sv rtl/decoder_table.svh
 
-.PHONY: all deps build table check-table test signoff pending demo budget ci clean
+.PHONY: all deps build table check-table test signoff pending demo budget crossed ci clean
 
 all: build
 
@@ -55,6 +55,15 @@ budget:
 demo: deps build
 	signoff sim $(CONFIG) function --corner tt
 	$(PYTHON) -m model.plots phase build/signoff/rotator.sim.function/spec doc/phase_vs_code.png
+
+# each block's shortest bench once at the four crossed corners, outside CI
+CROSSED := slow_hot fast_cold tt_wcs tt_bcs
+crossed: build
+	@for corner in $(CROSSED); do \
+	  for bench in frontquick filterload loopgain limiter; do \
+	    signoff sim benches/blocks.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

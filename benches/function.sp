@@ -14,9 +14,9 @@ vcc   vcc   0 {vdd}
 vdig  vdig  0 {vdig}
 iref  vcc   iref 100u
 
-* clock, 800 mVppd behind 50 ohm a side, starting at its crossing
-vsrcp srcp 0 pwl(0 {vdd} {edge/2} {vdd+0.4} {period/2-edge/2} {vdd+0.4} {period/2+edge/2} {vdd-0.4} {period-edge/2} {vdd-0.4} {period} {vdd}) r=0
-vsrcn srcn 0 pwl(0 {vdd} {edge/2} {vdd-0.4} {period/2-edge/2} {vdd-0.4} {period/2+edge/2} {vdd+0.4} {period-edge/2} {vdd+0.4} {period} {vdd}) r=0
+* clock, 400 mVpp behind 50 ohm a side, starting at its crossing
+vsrcp srcp 0 pwl(0 {vdd} {edge/2} {vdd+0.2} {period/2-edge/2} {vdd+0.2} {period/2+edge/2} {vdd-0.2} {period-edge/2} {vdd-0.2} {period} {vdd}) r=0
+vsrcn srcn 0 pwl(0 {vdd} {edge/2} {vdd-0.2} {period/2-edge/2} {vdd-0.2} {period/2+edge/2} {vdd+0.2} {period-edge/2} {vdd+0.2} {period} {vdd}) r=0
 rsrcp srcp  clk_in_p 50
 rsrcn srcn  clk_in_n 50
 

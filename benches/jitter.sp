@@ -15,8 +15,8 @@ iref  vcc   iref 100u
 
 * clock: balanced at DC, 14 GHz trapezoid in the transient
 .param freq=14e9 period={1/freq} edge={20p/0.8}
-vsrcp srcp 0 dc {vdd} ac 1 pwl(0 {vdd} {edge/2} {vdd+0.4} {period/2-edge/2} {vdd+0.4} {period/2+edge/2} {vdd-0.4} {period-edge/2} {vdd-0.4} {period} {vdd}) r=0
-vsrcn srcn 0 dc {vdd} pwl(0 {vdd} {edge/2} {vdd-0.4} {period/2-edge/2} {vdd-0.4} {period/2+edge/2} {vdd+0.4} {period-edge/2} {vdd+0.4} {period} {vdd}) r=0
+vsrcp srcp 0 dc {vdd} ac 1 pwl(0 {vdd} {edge/2} {vdd+0.2} {period/2-edge/2} {vdd+0.2} {period/2+edge/2} {vdd-0.2} {period-edge/2} {vdd-0.2} {period} {vdd}) r=0
+vsrcn srcn 0 dc {vdd} pwl(0 {vdd} {edge/2} {vdd-0.2} {period/2-edge/2} {vdd-0.2} {period/2+edge/2} {vdd+0.2} {period-edge/2} {vdd+0.2} {period} {vdd}) r=0
 rsrcp srcp clk_in_p 50
 rsrcn srcn clk_in_n 50
 

@@ -1,8 +1,9 @@
 * output.sp  whole rotator at 20 GHz: swing, duty cycle, power, Vce
 * ----------------------------------------------------------------------------
 * The decoder runs in d_cosim and registers code 0 at the 0.5 ns clk_dig edge
-* and code 8 at 2.5 ns, leaving the level shifters 2 ns to settle. Code 0 puts every Q unit on the dummy half. Vce is
-* taken over both windows from the raw file by model/figures.py.
+* and code 8 at 2.5 ns, leaving the level shifters 2 ns to settle. Code 0 puts
+* every Q unit on the dummy half. Vce is taken over both windows by
+* model/figures.py from the raw file, which holds the npn13G2 nodes alone.
 * ----------------------------------------------------------------------------
 .include ../cells/rotator.sp
 
@@ -14,13 +15,13 @@ vcc   vcc   0 {vdd}
 vdig  vdig  0 {vdig}
 iref  vcc   iref 100u
 
-* clock, 800 mVppd behind 50 ohm a side, starting at its crossing
-vsrcp srcp 0 pwl(0 {vdd} {edge/2} {vdd+0.4} {period/2-edge/2} {vdd+0.4} {period/2+edge/2} {vdd-0.4} {period-edge/2} {vdd-0.4} {period} {vdd}) r=0
-vsrcn srcn 0 pwl(0 {vdd} {edge/2} {vdd-0.4} {period/2-edge/2} {vdd-0.4} {period/2+edge/2} {vdd+0.4} {period-edge/2} {vdd+0.4} {period} {vdd}) r=0
+* clock, 400 mVpp behind 50 ohm a side, starting at its crossing
+vsrcp srcp 0 pwl(0 {vdd} {edge/2} {vdd+0.2} {period/2-edge/2} {vdd+0.2} {period/2+edge/2} {vdd-0.2} {period-edge/2} {vdd-0.2} {period} {vdd}) r=0
+vsrcn srcn 0 pwl(0 {vdd} {edge/2} {vdd-0.2} {period/2-edge/2} {vdd-0.2} {period/2+edge/2} {vdd+0.2} {period-edge/2} {vdd+0.2} {period} {vdd}) r=0
 rsrcp srcp  clk_in_p 50
 rsrcn srcn  clk_in_n 50
 
-* decoder inputs: code 0, then code 8 set 0.25 ns ahead of the third edge
+* decoder inputs: codes 0 and 8, each set 0.25 ns ahead of its edge
 vclkd clk_dig 0 pulse(0 {vdig} 0.5n 30p 30p 470p 1n)
 vrst  rst_n 0 pwl(0 0 0.2n 0 0.23n {vdig})
 vc0   c0 0 0
@@ -64,10 +65,25 @@ xnr2  nvcc ncn 0 rsil w=2e-6 l=40e-6
 
 
 .control
+* npn13G2 collectors and emitters, written by python3 -m model.figures vce-saves;
+* the Vce walk fails on any node missing here
+save v(clk_out_n) v(clk_out_p) v(vcc) v(xdut.sum_n) v(xdut.sum_p) v(xdut.vsgn)
+save v(xdut.xbias.n1) v(xdut.xbias.n3) v(xdut.xbias.ne1) v(xdut.xbias.ne2) v(xdut.xbias.ne3) v(xdut.xbias.ner)
+save v(xdut.xbias.ng) v(xdut.xbias.nrc) v(xdut.xclkbuf.coln) v(xdut.xclkbuf.colp) v(xdut.xclkbuf.dropn) v(xdut.xclkbuf.dropp)
+save v(xdut.xclkbuf.emn) v(xdut.xclkbuf.emp) v(xdut.xclkbuf.eref) v(xdut.xclkbuf.etn) v(xdut.xclkbuf.etp) v(xdut.xclkbuf.foln)
+save v(xdut.xclkbuf.folp) v(xdut.xclkbuf.gbl) v(xdut.xclkbuf.hbl) v(xdut.xclkbuf.pgate) v(xdut.xclkbuf.vtail) v(xdut.xlimiter.ea)
+save v(xdut.xlimiter.ec) v(xdut.xlimiter.eg) v(xdut.xlimiter.etaa) v(xdut.xlimiter.etab) v(xdut.xlimiter.etac) v(xdut.xlimiter.etad)
+save v(xdut.xlimiter.etca) v(xdut.xlimiter.etcb) v(xdut.xlimiter.etcc) v(xdut.xlimiter.etcd) v(xdut.xlimiter.etga) v(xdut.xlimiter.etgb)
+save v(xdut.xlimiter.etgc) v(xdut.xlimiter.etgd) v(xdut.xlimiter.etge) v(xdut.xlimiter.gain1n) v(xdut.xlimiter.gain1p) v(xdut.xlimiter.gainn)
+save v(xdut.xlimiter.gainp) v(xdut.xlimiter.sinka) v(xdut.xlimiter.sinkc) v(xdut.xlimiter.sinkg) v(xdut.xvmcore.dumn) v(xdut.xvmcore.dump)
+save v(xdut.xvmcore.xpi.bus) v(xdut.xvmcore.xpi.dbus) v(xdut.xvmcore.xpi.xdum.ea) v(xdut.xvmcore.xpi.xdum.eb) v(xdut.xvmcore.xpi.xgil.ea) v(xdut.xvmcore.xpi.xgil.eb)
+save v(xdut.xvmcore.xpq.bus) v(xdut.xvmcore.xpq.dbus) v(xdut.xvmcore.xpq.xdum.ea) v(xdut.xvmcore.xpq.xdum.eb) v(xdut.xvmcore.xpq.xgil.ea) v(xdut.xvmcore.xpq.xgil.eb)
+* waves and supplies
+save v(clk_in_p) v(clk_in_n) v(xdut.xlimiter.limp) v(xdut.xlimiter.limn) v(vdig) i(vcc) i(vdig)
 run
 write output.raw
 
-* supply power over both code windows; the decoder's own power is not simulated
+* supply power over the code windows; the decoder's own power is not simulated
 let supply = -i(vcc) * v(vcc) - i(vdig) * v(vdig)
 meas tran supply_w avg supply from=1.0n to=4.45n
 let power_mw = 1000 * supply_w
@@ -76,6 +92,7 @@ set wr_singlescale
 set wr_vecnames
 let vin  = v(clk_in_p) - v(clk_in_n)
 let vout = v(clk_out_p) - v(clk_out_n)
-wrdata wave.txt vin vout
+let vlimit = v(xdut.xlimiter.limp) - v(xdut.xlimiter.limn)
+wrdata wave.txt vin vout vlimit
 .endc
 .end

@@ -9,16 +9,16 @@ trim, with the middle trim (untrimmed), and with the chosen trim at -20 C
 and 100 C. Each code is a transient of its own from that code's operating
 point, with the level-shifter inputs held at the decoder's word for it from
 the model's weight table, which is the table the decoder is built from; the
-slow level shifters then add nothing to the run.
+slow level shifters then add nothing to the run. Each window is checked for
+settling, first half against second half.
 """
 
 import os
-import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches.ngspice import BenchError, run as run_ngspice
+from benches.ngspice import bench_main, environment, run as run_ngspice
 from model import measure, weights
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,38 +30,72 @@ TRIM_CODES = 16
 
 # q falls as the trim code rises (the bank adds to C1, which delays I)
 TRIM_RISING = False
-# q at tt that puts the worst of the 10, 14 and 20 GHz errors at the smallest
-# fraction of its limit (rotator bench at tt, trim codes 8 to 12)
-Q_TARGET_DEG = -0.3
+# q at tt that picks the trim code whose worst 10, 14 and 20 GHz errors sit
+# at the smallest fraction of their limits (code 9 on the front-end bench);
+# the output q reads about 0.4 degrees below the filter nodes' angle
+Q_TARGET_DEG = 1.0
 
 # one transient a code, started from that code's operating point
 SETTLE = 0.45e-9
-PERIODS = 3
+HALF_PERIODS = 2
+SETTLED_DEG = 0.5
 WORKERS = 3
 
 
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "temp", "vdig")}
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+def dut_and_load():
+    """The rotator instance and its next stage, an npn13G2 pair at 2 mA."""
+    ci = " ".join(f"ci{n}" for n in range(9))
+    cq = " ".join(f"cq{n}" for n in range(9))
+    return [
+        f"xdut clk_in_p clk_in_n clk_out_p clk_out_n si sq {ci} {cq} t0 t1 t2 t3 band iref vdig vcc 0 rotator",
+        "vnext nvcc 0 {vdd}",
+        "cwp   clk_out_p 0 20f",
+        "cwn   clk_out_n 0 20f",
+        "xnq1  ncp clk_out_p ntail 0 npn13G2 Nx=2",
+        "xnq2  ncn clk_out_n ntail 0 npn13G2 Nx=2",
+        "itail ntail 0 2m",
+        "xnr1  nvcc ncp 0 rsil w=2e-6 l=40e-6",
+        "xnr2  nvcc ncn 0 rsil w=2e-6 l=40e-6",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# code window
+# ----------------------------------------------------------------------------
+
+def window_length(frequency):
+    """Settling from the operating point, then two halves of whole periods."""
+    return SETTLE + 2 * HALF_PERIODS / frequency
+
+
+def measured(frequency, stop):
+    """The two halves of a window's measured part: whole periods at its end."""
+    middle = stop - HALF_PERIODS / frequency
+    return (middle - HALF_PERIODS / frequency, middle), (middle, stop)
 
 
 # ----------------------------------------------------------------------------
 # deck
 # ----------------------------------------------------------------------------
 
-def pin_levels(code):
+def pin_levels(code, i="ci", q="cq"):
+    """Sign and steering-cell bits of one code, named with the given prefixes."""
     sign_i, sign_q, units_i, units_q = weights.entry(code)
     levels = {"si": sign_i, "sq": sign_q}
-    levels |= {f"ci{n}": bit for n, bit in enumerate(weights.cells(units_i))}
-    levels |= {f"cq{n}": bit for n, bit in enumerate(weights.cells(units_q))}
+    levels |= {f"{i}{n}": bit for n, bit in enumerate(weights.cells(units_i))}
+    levels |= {f"{q}{n}": bit for n, bit in enumerate(weights.cells(units_q))}
     return levels
 
 
+def deck_head(title, header, netlist):
+    """Title, models, cells and the supplies of a whole-rotator deck."""
+    return [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/cells/rotator.sp",
+            "vcc   vcc   0 {vdd}", "vdig  vdig  0 {vdig}", "iref  vcc   iref 100u"]
+
+
 def clock(period, edge, sign):
-    """Trapezoid of 800 mVpp about vdd, starting at its crossing."""
-    high, low = f"{{vdd{'+' if sign > 0 else '-'}0.4}}", f"{{vdd{'-' if sign > 0 else '+'}0.4}}"
+    """Trapezoid of 400 mVpp about vdd, starting at its crossing."""
+    high, low = f"{{vdd{'+' if sign > 0 else '-'}0.2}}", f"{{vdd{'-' if sign > 0 else '+'}0.2}}"
     times = [0, edge / 2, period / 2 - edge / 2, period / 2 + edge / 2, period - edge / 2, period]
     values = ["{vdd}", high, high, low, low, "{vdd}"]
     return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in zip(times, values)) + ") r=0"
@@ -95,19 +129,8 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None):
     for bit in range(4):
         lines.append(f"vt{bit} t{bit} 0 dc {high * (trim >> bit & 1):g}")
     lines.append(f"vband band 0 dc {high * BANDS[frequency]:g}")
-    ci = " ".join(f"ci{n}" for n in range(9))
-    cq = " ".join(f"cq{n}" for n in range(9))
-    stop = SETTLE + PERIODS / frequency
+    lines += dut_and_load()
     lines += [
-        f"xdut clk_in_p clk_in_n clk_out_p clk_out_n si sq {ci} {cq} t0 t1 t2 t3 band iref vdig vcc 0 rotator",
-        "vnext nvcc 0 {vdd}",
-        "cwp   clk_out_p 0 20f",
-        "cwn   clk_out_n 0 20f",
-        "xnq1  ncp clk_out_p ntail 0 npn13G2 Nx=2",
-        "xnq2  ncn clk_out_n ntail 0 npn13G2 Nx=2",
-        "itail ntail 0 2m",
-        "xnr1  nvcc ncp 0 rsil w=2e-6 l=40e-6",
-        "xnr2  nvcc ncn 0 rsil w=2e-6 l=40e-6",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -116,7 +139,7 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None):
     for code, level in zip(codes, levels):
         lines += [f"alter @v{pin}[dc] = {value * high:g}" for pin, value in level.items()]
         lines += [
-            f"tran 1p {stop:.4e} 0 2p",
+            f"tran 1p {window_length(frequency):.9e} 0 2p",
             "let vin  = v(clk_in_p) - v(clk_in_n)",
             "let vout = v(clk_out_p) - v(clk_out_n)",
             "let vi   = v(xdut.ip) - v(xdut.in)",
@@ -133,20 +156,30 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None):
 # ----------------------------------------------------------------------------
 
 def analyse(folder, frequency, codes):
-    """Per code: output phase against the input, and Q's lag behind I less 90."""
-    results = {}
+    """Per code: output phase against the input, and Q's lag behind I less 90.
+
+    Each window's two halves must agree within SETTLED_DEG, and each run
+    must reach its planned end, or the bench fails.
+    """
+    results, drifts = {}, []
     for code in codes:
         table = measure.read_table(Path(folder) / f"code{code}.txt")
         time = table["time"]
-        stop = time[-1]
-        start = stop - PERIODS / frequency
+        measure.reached(time, window_length(frequency))
+        first, second = measured(frequency, time[-1])
+        start, stop = first[0], second[1]
 
         # output against input by crossings; the filter nodes by their fundamentals
         output = measure.phase_deg(time, table["vout"], frequency, start, stop)
         reference = measure.phase_deg(time, table["vin"], frequency, start, stop)
         i, q = (measure.fundamental_phase_deg(time, table[name], frequency, start, stop) for name in ("vi", "vq"))
         results[code] = ((output - reference) % 360.0, measure.iq_angle_error_deg(i, q))
-    return results
+
+        drift = measure.phase_drift_deg(time, table["vout"], table["vin"], frequency, first, second)
+        if abs(drift) > SETTLED_DEG:
+            raise measure.MeasureError(f"{folder}: code {code} has not settled ({drift:+.2f} deg between the halves of its window)")
+        drifts.append(drift)
+    return results, drifts
 
 
 class Runner:
@@ -154,6 +187,7 @@ class Runner:
         self.settings = settings
         self.count = 0
         self.transients = 0
+        self.drift = 0.0
         self.lock = threading.Lock()
 
     def run(self, frequency, codes, trim, nominal=False, temperature=None):
@@ -164,13 +198,30 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(deck(self.settings, frequency, codes, trim, nominal, temperature))
         run_ngspice(folder, "deck.sp", "ngspice.log")
-        return analyse(folder, frequency, codes)
+        results, drifts = analyse(folder, frequency, codes)
+        with self.lock:
+            self.drift = max([self.drift] + [abs(drift) for drift in drifts])
+        return results
 
     def many(self, jobs):
         """Independent runs, a few at a time; each job is (args, kwargs)."""
         with ThreadPoolExecutor(WORKERS) as pool:
             futures = [pool.submit(self.run, *args, **kwargs) for args, kwargs in jobs]
             return [future.result() for future in futures]
+
+
+def held_error(*runs):
+    """Worst quadrature error over every code of every run, as a magnitude."""
+    return abs(measure.worst(angle for run in runs for _, angle in run.values()))
+
+
+def trim_excursions(low, middle, high):
+    """(down, up, mean step, range) from the angles at trim 0, 8 and 15.
+
+    The range is the smaller excursion, since the trim must reach both ways.
+    """
+    down, up = abs(low - middle), abs(high - middle)
+    return down, up, abs(high - low) / (TRIM_CODES - 1), min(down, up)
 
 
 def show(name, value):
@@ -188,7 +239,7 @@ def octant_figures(results, frequency, tag):
 
 
 def main():
-    settings = environment()
+    settings = environment("header", "netlist", "dir", "vdd", "temp", "vdig")
     runner = Runner(settings)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
@@ -225,27 +276,21 @@ def main():
             octant_figures(untrimmed[frequency], frequency, "_untrimmed")
 
         # held trim at both ends of the temperature range
-        held = [angle for _, angle in trimmed[14e9].values()]
-        for hot_or_cold in results[2 * len(frequencies):2 * len(frequencies) + 2]:
-            held += [angle for _, angle in hot_or_cold.values()]
-        show("quad_err_14g_held_deg", abs(measure.worst(held)))
+        cold, hot = results[2 * len(frequencies):2 * len(frequencies) + 2]
+        show("quad_err_14g_held_deg", held_error(trimmed[14e9], cold, hot))
 
         # trim excursions at 14 GHz, code 0
         low, high = (result[0][1] for result in results[-2:])
-        middle = untrimmed[14e9][0][1]
-        down, up = abs(low - middle), abs(high - middle)
+        down, up, step, reach = trim_excursions(low, untrimmed[14e9][0][1], high)
         show("trim_down_deg", down)
         show("trim_up_deg", up)
-        show("trim_step_deg", abs(high - low) / (TRIM_CODES - 1))
-        show("trim_range_deg", min(down, up))
+        show("trim_step_deg", step)
+        show("trim_range_deg", reach)
     show("runs", runner.count)
     show("transients", runner.transients)
+    show("window_drift_max_deg", runner.drift)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, measure.MeasureError) as error:
-        print(f"rotator bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("rotator", main, (measure.MeasureError,))

@@ -52,11 +52,18 @@ xrten   etn    vss    vss  rsil  w=1e-6    l=56.4e-6
 
 * ------------------------------------------------------------------ pair ---
 * Collectors cross over so that outp follows inp
-xqap    coln   folp   emp   vss  npn13G2  Nx=2                      ; 2 mA a side
+xqap    coln   folp   emp   vss  npn13G2  Nx=2                      ; 2.5 mA a side, 0.67 of it at full swing
 xqan    colp   foln   emn   vss  npn13G2  Nx=2
-xrcp    vcc    colp   vss  rsil  w=1e-6    l=56.4e-6                ; 400 ohm, pair Vce at 2.625 V
+xrcp    vcc    colp   vss  rsil  w=1e-6    l=56.4e-6                ; 400 ohm
 xrcn    vcc    coln   vss  rsil  w=1e-6    l=56.4e-6
-xrdeg   emp    emn    vss  rsil  w=1e-6    l=5.2e-6                 ; 2 Re, sets the gain
+
+* Load bleed
+* The PMOS carry the tail current less k Vbe/R, so the loads drop a fixed
+* fraction of a Vbe whatever the rsil corner. A fixed drop left Vbc forward
+* on wcs rsil at 100 C and Vce over 1.5 V on bcs rsil at -20 C.
+xmbp    colp   pbl    vcc  vcc  sg13_hv_pmos  w=40u  l=0.45u  as=13.6p  ad=13.6p  ps=80.7u  pd=80.7u  ; 1 mA, 21 fF of drain
+xmbn    coln   pbl    vcc  vcc  sg13_hv_pmos  w=40u  l=0.45u  as=13.6p  ad=13.6p  ps=80.7u  pd=80.7u
+xrdeg   emp    emn    vss  rsil  w=1e-6    l=3.7e-6                 ; 26 ohm, with 2 x 14 ohm of ohmic re sets the gain
 
 * Band-0 gain boost
 * The switch shorts most of the degeneration in band 0 to win back the
@@ -67,7 +74,7 @@ xmbst   boostp bandb  boostn  vss  sg13_hv_nmos  w=400u  l=0.45u  as=136p  ad=13
 
 * Split tails
 * Bare emitters, because the pair emitters sit near 0.55 V at slow_cold.
-xqs1p   emp    vtail  vss   vss  npn13G2  Nx=10                     ; 1 mA each
+xqs1p   emp    vtail  vss   vss  npn13G2  Nx=10                     ; 1.25 mA each
 xqs2p   emp    vtail  vss   vss  npn13G2  Nx=10
 xqs1n   emn    vtail  vss   vss  npn13G2  Nx=10
 xqs2n   emn    vtail  vss   vss  npn13G2  Nx=10
@@ -77,12 +84,24 @@ xcop    outp   colp   cap_cmim   w=11.5e-6  l=11.5e-6               ; 0.2 pF, se
 xcon    outn   coln   cap_cmim   w=11.5e-6  l=11.5e-6
 
 * ------------------------------------------------------------ tail bias ---
-* 100 uA from vbn, turned by a PMOS mirror into a bare-emitter diode
+* 100 uA from vbn, mirrored to 125 uA into a bare-emitter diode
 xqr     pgate  vbn    eref  vss  npn13G2  Nx=1
 xrr     eref   vss    vss  rsil  w=1e-6    l=287.3e-6               ; 2 kohm
 xmr     pgate  pgate  vcc  vcc  sg13_hv_pmos  w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.7u  pd=20.7u
-xmm     vtail  pgate  vcc  vcc  sg13_hv_pmos  w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.7u  pd=20.7u
+xmm     vtail  pgate  vcc  vcc  sg13_hv_pmos  w=12.5u  l=1u  as=4.25p  ad=4.25p  ps=25.7u  pd=25.7u  ; 125 uA
 xqd     vtail  vtail  vss   vss  npn13G2  Nx=1
+
+* Bleed replica, tail / 6.25 less Vbe/Rv
+xmg0    gbl    pgate  vcc  vcc  sg13_hv_pmos  w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.7u  pd=20.7u  ; 4 x 100 uA
+xmg1    gbl    pgate  vcc  vcc  sg13_hv_pmos  w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.7u  pd=20.7u
+xmg2    gbl    pgate  vcc  vcc  sg13_hv_pmos  w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.7u  pd=20.7u
+xmg3    gbl    pgate  vcc  vcc  sg13_hv_pmos  w=10u  l=1u  as=3.4p  ad=3.4p  ps=20.7u  pd=20.7u
+xrv     gbl    vss    vss  rsil  w=1e-6    l=510e-6                 ; 3.55 kohm, load drop 0.55 V at tt
+xqg     gbl    gbl    vss   vss  npn13G2  Nx=1
+xqh     hbl    gbl    vss   vss  npn13G2  Nx=1
+xrh     pbl    hbl    vss  rppd  w=1e-6    l=7.6e-6                 ; 2 kohm, Vce under 1.5 V
+xmbd    pbl    pbl    vcc  vcc  sg13_hv_pmos  w=6.4u l=0.45u  as=2.18p  ad=2.18p  ps=13.5u  pd=13.5u  ; bleed / 6.25
+xcpb    pbl    vcc    cap_cmim   w=14e-6   l=14e-6                  ; holds the bleed gate against collector kick
 xcvt    vtail  vss    cap_cmim   w=14e-6   l=14e-6
 xcvb    vbn    vss    cap_cmim   w=14e-6   l=14e-6
 
@@ -117,6 +136,9 @@ xcwvt    vtail   vss  cparasitic c=5f
 xcwvb    vbn     vss  cparasitic c=5f
 xcwpg    pgate   vss  cparasitic c=2f
 xcwer    eref    vss  cparasitic c=1f
+xcwgb    gbl     vss  cparasitic c=3f
+xcwhb    hbl     vss  cparasitic c=1f
+xcwpb    pbl     vss  cparasitic c=5f
 xcwbs    bandb   vss  cparasitic c=10f
 xcwb     band    vss  cparasitic c=5f
 

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* limiter.sp  two-stage CML clock limiter
+* limiter.sp  CML clock limiter with an AC-coupled limiting stage
 * ----------------------------------------------------------------------------
 
 .subckt limiter inp inn outp outn band bandb vbn vlim vcc vss
@@ -18,44 +18,74 @@ xcbn    inb    swn    cap_cmim   w=8e-6    l=8e-6
 xmbp    swp    bandb  vss  vss  sg13_hv_nmos  w=20u  l=0.45u  as=6.8p  ad=6.8p  ps=40.7u  pd=40.7u
 xmbn    swn    bandb  vss  vss  sg13_hv_nmos  w=20u  l=0.45u  as=6.8p  ad=6.8p  ps=40.7u  pd=40.7u
 
-* -------------------------------------------------------------- stage 1 ---
-xq1p    s1n    ina    e1     vss  npn13G2  Nx=2
-xq1n    s1p    inb    e1     vss  npn13G2  Nx=2
-xr1p    top1   s1p    vss  rsil  w=1e-6    l=13.1e-6                ; 100 ohm
-xr1n    top1   s1n    vss  rsil  w=1e-6    l=13.1e-6
-xr1c    vcc    top1   vss  rsil  w=2e-6    l=10.2e-6                ; 40 ohm, stage 2 out of saturation
+* Off switches biased from band
+* In band 1 the drains sit at vcc, which keeps their junctions reverse-biased
+* and their capacitance on the input low. No DC flows behind the caps.
+xrsp    band   swp    vss  rppd  w=0.5e-6  l=19.2e-6                ; 10 kohm
+xrsn    band   swn    vss  rppd  w=0.5e-6  l=19.2e-6
+
+* --------------------------------------------------------- first gain ---
+* Collectors cross over in every stage so that each output follows its input
+xqap    gain1n ina    ea     vss  npn13G2  Nx=2                      ; Nx=4 loaded the summing node for no net gain
+xqan    gain1p inb    ea     vss  npn13G2  Nx=2
+xrap    vcc    gain1p vss  rsil  w=1e-6    l=20.24e-6               ; 150 ohm
+xran    vcc    gain1n vss  rsil  w=1e-6    l=20.24e-6
+
+* Tail, 2 mA
+xras    ea     sinka  vss  rsil  w=2e-6    l=21.7e-6                ; 80 ohm, tail Vce at 2.625 V
+xtaa    sinka  vbn    etaa   vss  npn13G2  Nx=5
+xtab    sinka  vbn    etab   vss  npn13G2  Nx=5
+xtac    sinka  vbn    etac   vss  npn13G2  Nx=5
+xtad    sinka  vbn    etad   vss  npn13G2  Nx=5
+xreaa   etaa   vss    vss  rsil  w=1e-6    l=56.4e-6                ; 2 kohm / 5
+xreab   etab   vss    vss  rsil  w=1e-6    l=56.4e-6
+xreac   etac   vss    vss  rsil  w=1e-6    l=56.4e-6
+xread   etad   vss    vss  rsil  w=1e-6    l=56.4e-6
+
+* -------------------------------------------------------- second gain ---
+* DC-coupled. Its offset and the first stage's stop at the coupler below.
+xqgp    gainn  gain1p eg     vss  npn13G2  Nx=2
+xqgn    gainp  gain1n eg     vss  npn13G2  Nx=2
+xrgp    vcc    gainp  vss  rsil  w=1e-6    l=20.24e-6               ; 150 ohm, gain 6 with the first stage at 20 GHz
+xrgn    vcc    gainn  vss  rsil  w=1e-6    l=20.24e-6
 
 * Tail, 2.5 mA
-* The series resistor takes 0.2 V off the tail Vce at 2.625 V.
-xr1s    e1     sink1  vss  rsil  w=2e-6    l=21.7e-6                ; 80 ohm
-xt1a    sink1  vbn    et1a   vss  npn13G2  Nx=5
-xt1b    sink1  vbn    et1b   vss  npn13G2  Nx=5
-xt1c    sink1  vbn    et1c   vss  npn13G2  Nx=5
-xt1d    sink1  vbn    et1d   vss  npn13G2  Nx=5
-xt1e    sink1  vbn    et1e   vss  npn13G2  Nx=5
-xre1a   et1a   vss    vss  rsil  w=1e-6    l=56.4e-6                ; 2 kohm / 5
-xre1b   et1b   vss    vss  rsil  w=1e-6    l=56.4e-6
-xre1c   et1c   vss    vss  rsil  w=1e-6    l=56.4e-6
-xre1d   et1d   vss    vss  rsil  w=1e-6    l=56.4e-6
-xre1e   et1e   vss    vss  rsil  w=1e-6    l=56.4e-6
+xrgs    eg     sinkg  vss  rsil  w=2e-6    l=33.2e-6                ; 120 ohm, its emitters sit 0.15 V higher
+xtga    sinkg  vbn    etga   vss  npn13G2  Nx=5
+xtgb    sinkg  vbn    etgb   vss  npn13G2  Nx=5
+xtgc    sinkg  vbn    etgc   vss  npn13G2  Nx=5
+xtgd    sinkg  vbn    etgd   vss  npn13G2  Nx=5
+xtge    sinkg  vbn    etge   vss  npn13G2  Nx=5
+xrega   etga   vss    vss  rsil  w=1e-6    l=56.4e-6                ; 2 kohm / 5
+xregb   etgb   vss    vss  rsil  w=1e-6    l=56.4e-6
+xregc   etgc   vss    vss  rsil  w=1e-6    l=56.4e-6
+xregd   etgd   vss    vss  rsil  w=1e-6    l=56.4e-6
+xrege   etge   vss    vss  rsil  w=1e-6    l=56.4e-6
 
-* -------------------------------------------------------------- stage 2 ---
-xq2p    outp   s1n    e2     vss  npn13G2  Nx=3
-xq2n    outn   s1p    e2     vss  npn13G2  Nx=3
-xr2p    top2   outp   vss  rsil  w=1e-6    l=10.25e-6               ; 80 ohm
-xr2n    top2   outn   vss  rsil  w=1e-6    l=10.25e-6
-xr2c    vcc    top2   vss  rsil  w=4e-6    l=12.8e-6                ; 25 ohm, next stage headroom
+* ----------------------------------------------------------- coupling ---
+* Directly ahead of the limiting stage, so no earlier offset reaches it
+xckp    limp   gainp  cap_cmim   w=11.5e-6 l=11.5e-6                ; 0.2 pF
+xckn    limn   gainn  cap_cmim   w=11.5e-6 l=11.5e-6
+xrkp    vlim   limp   vss  rppd  w=1e-6    l=7.5e-6                 ; 2 kohm, 0.4 ns
+xrkn    vlim   limn   vss  rppd  w=1e-6    l=7.5e-6
+
+* ------------------------------------------------------ limiting stage ---
+xqcp    outn   limp   ec     vss  npn13G2  Nx=2                      ; Nx=3 lost 10 % at limp in the coupler
+xqcn    outp   limn   ec     vss  npn13G2  Nx=2
+xrcp    topc   outp   vss  rsil  w=1e-6    l=10.25e-6               ; 80 ohm
+xrcn    topc   outn   vss  rsil  w=1e-6    l=10.25e-6
+xrcc    vcc    topc   vss  rsil  w=4e-6    l=12.8e-6                ; 25 ohm, next stage headroom
 
 * Tail, 4 mA
-xr2s    e2     sink2  vss  rsil  w=2e-6    l=20.2e-6                ; 75 ohm
-xt2a    sink2  vbn    et2a   vss  npn13G2  Nx=10
-xt2b    sink2  vbn    et2b   vss  npn13G2  Nx=10
-xt2c    sink2  vbn    et2c   vss  npn13G2  Nx=10
-xt2d    sink2  vbn    et2d   vss  npn13G2  Nx=10
-xre2a   et2a   vss    vss  rsil  w=1e-6    l=27.6e-6                ; 2 kohm / 10
-xre2b   et2b   vss    vss  rsil  w=1e-6    l=27.6e-6
-xre2c   et2c   vss    vss  rsil  w=1e-6    l=27.6e-6
-xre2d   et2d   vss    vss  rsil  w=1e-6    l=27.6e-6
+xrcs    ec     sinkc  vss  rsil  w=2e-6    l=20.2e-6                ; 75 ohm
+xtca    sinkc  vbn    etca   vss  npn13G2  Nx=10
+xtcb    sinkc  vbn    etcb   vss  npn13G2  Nx=10
+xtcc    sinkc  vbn    etcc   vss  npn13G2  Nx=10
+xtcd    sinkc  vbn    etcd   vss  npn13G2  Nx=10
+xreca   etca   vss    vss  rsil  w=1e-6    l=27.6e-6                ; 2 kohm / 10
+xrecb   etcb   vss    vss  rsil  w=1e-6    l=27.6e-6
+xrecc   etcc   vss    vss  rsil  w=1e-6    l=27.6e-6
+xrecd   etcd   vss    vss  rsil  w=1e-6    l=27.6e-6
 
 xcvb    vbn    vss    cap_cmim   w=14e-6   l=14e-6
 
@@ -67,27 +97,36 @@ xcwb     inb     vss  cparasitic c=5f
 xcwsp    swp     vss  cparasitic c=2f
 xcwsn    swn     vss  cparasitic c=2f
 xcwvl    vlim    vss  cparasitic c=5f
-xcw1p    s1p     vss  cparasitic c=10f
-xcw1n    s1n     vss  cparasitic c=10f
-xcwt1    top1    vss  cparasitic c=3f
-xcwe1    e1      vss  cparasitic c=5f
-xcwk1    sink1   vss  cparasitic c=5f
+xcw1p    gain1p  vss  cparasitic c=10f
+xcw1n    gain1n  vss  cparasitic c=10f
+xcwea    ea      vss  cparasitic c=5f
+xcwka    sinka   vss  cparasitic c=5f
+xcwgp    gainp   vss  cparasitic c=10f
+xcwgn    gainn   vss  cparasitic c=10f
+xcweg    eg      vss  cparasitic c=5f
+xcwkg    sinkg   vss  cparasitic c=5f
+xcwlp    limp    vss  cparasitic c=5f
+xcwln    limn    vss  cparasitic c=5f
 xcwop    outp    vss  cparasitic c=10f
 xcwon    outn    vss  cparasitic c=10f
-xcwt2    top2    vss  cparasitic c=3f
-xcwe2    e2      vss  cparasitic c=5f
-xcwk2    sink2   vss  cparasitic c=5f
+xcwtc    topc    vss  cparasitic c=3f
+xcwec    ec      vss  cparasitic c=5f
+xcwkc    sinkc   vss  cparasitic c=5f
 xcwvb    vbn     vss  cparasitic c=10f
 xcwbs    bandb   vss  cparasitic c=5f
 xcwbd    band    vss  cparasitic c=2f
-xcw1a    et1a    vss  cparasitic c=1f
-xcw1b    et1b    vss  cparasitic c=1f
-xcw1c    et1c    vss  cparasitic c=1f
-xcw1d    et1d    vss  cparasitic c=1f
-xcw1e    et1e    vss  cparasitic c=1f
-xcw2a    et2a    vss  cparasitic c=1f
-xcw2b    et2b    vss  cparasitic c=1f
-xcw2c    et2c    vss  cparasitic c=1f
-xcw2d    et2d    vss  cparasitic c=1f
+xcwaa    etaa    vss  cparasitic c=1f
+xcwab    etab    vss  cparasitic c=1f
+xcwac    etac    vss  cparasitic c=1f
+xcwad    etad    vss  cparasitic c=1f
+xcwga    etga    vss  cparasitic c=1f
+xcwgb    etgb    vss  cparasitic c=1f
+xcwgc    etgc    vss  cparasitic c=1f
+xcwgd    etgd    vss  cparasitic c=1f
+xcwge    etge    vss  cparasitic c=1f
+xcwca    etca    vss  cparasitic c=1f
+xcwcb    etcb    vss  cparasitic c=1f
+xcwcc    etcc    vss  cparasitic c=1f
+xcwcd    etcd    vss  cparasitic c=1f
 
 .ends limiter

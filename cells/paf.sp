@@ -5,6 +5,8 @@
 * Ideal values (pole-placement equations, R = 50 ohm): C1 91.3 fF, C3 555 fF,
 * L1 0.228 nH, L3 1.387 nH. Loaded values come from model/paf_solve.py with the
 * node loads measured on this netlist (30 fF of bases a node assumed).
+* The trim bank's residue and loss sit on in alone and leave I below Q, so a
+* resistor across qp and qn takes a matching loss off Q.
 .subckt paf inp inn ip in qp qn vpaf t0 t0b t1 t1b t2 t2b t3 t3b vcc vss
 
 * ----------------------------------------------------------------------------
@@ -26,6 +28,7 @@ xrqp    qp   mqp  vss  rsil      w=4u    l=9.3u          $ same arm
 xrhqp   mqp  inn  vss  rhigh     w=27u   l=0.5u
 xrqn    qn   mqn  vss  rsil      w=4u    l=9.3u
 xrhqn   mqn  inn  vss  rhigh     w=27u   l=0.5u
+xrsq    qp   qn   vss  rhigh     w=2u    l=1.1u          $ 0.86 kohm across Q, matches the loss that the trim bank puts on in
 
 * ----------------------------------------------------------------------------
 * DC feed

@@ -65,17 +65,17 @@ The plan was reviewed before any design work, by reviewers with no part in it, w
      - Trim search and measured codes at every corner came to about 870 transients, far beyond 240 CPU-minutes.
      - medium
      - The trim search bisects a monotonic q in at most five runs, codes are stepped inside one transient, and each command bench prints its run count.
-     - ``rotator`` bench prints ``trim_evaluations`` and ``runs``, and the CI wall time is recorded in the README.
+     - ``rotator`` bench prints ``trim_evaluations``, ``transients`` and ``code_windows``, and the README records each bench's CPU time and the CI wall and CPU time.
    * - 10
      - The jitter estimate of 0.5 mV ignored the quads' input noise and the filter's resistance.
      - medium
      - The estimate is built from the kit's devices in ``.noise``, and the stretch row may stay unmet.
      - ``jitter`` bench (stretch row), with ``resistor_noise_ratio`` beside it to show that rsil makes thermal noise in ``.noise``.
 
-2. Second review
-================
+2. Review of the first circuit on transistors
+=============================================
 
-A second reading of the plan raised the case below. It is covered by a row of the project's own configuration.
+The first circuit on transistors was then read as a design review, from its netlists, benches, measurement code and sign-off figures, with hand calculations from the kit's model files. The table keeps those findings in short form.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,106 @@ A second reading of the plan raised the case below. It is covered by a row of th
      - Fix
      - Covered by
    * - 11
+     - The bench sources swung 0.4 V a side behind 50 ohm, 800 mVppd at the pins against a planned 400, so the buffer clipped and the quads saw 90 to 109 mVppd.
+     - high
+     - Every bench source swings vdd +- 0.2 V a side, and the buffer stays linear there.
+     - Every whole-circuit bench's clock. ``function`` prints the quad-base levels. The model's h3 print is pending with the model.
+   * - 12
+     - The summing node's pole near 5.5 GHz left the limiter about 70 mVppd at 20 GHz, so it stayed nearly linear and its first pair's offset set the duty cycle (35.5 to 62.7 % over 10 samples).
+     - high
+     - AC coupling directly ahead of the first stage that limits, which must see at least 110 mV peak at 20 GHz at the weakest code and slow_cold.
+     - ``duty_low_mismatch`` and ``duty_high_mismatch``. ``output`` prints the limiting stage's input level.
+   * - 13
+     - The buffer pair's fixed load drop forward-biases its base-collector junction on slow resistors at 100 C, a corner that sign-off does not pair.
+     - high
+     - A bleed current into the load, and the crossed corners run.
+     - The crossed-corner runs (``doc/failures.rst``, section 6) and ``vce``.
+   * - 14
+     - Three bias loops (the vbn beta helper, the vpaf follower and the vsgn shunt) had no stability shown, and a hand estimate gave the beta helper about 10 degrees of margin.
+     - high
+     - A loop-gain bench for each loop with iref fed through 100 kohm and 0.5 pF, and the stability bench swept from 1 MHz with the bias nodes.
+     - ``loopgain`` bench (own row ``bias_phase_margin``, at least 45 degrees) and ``stability``.
+   * - 15
+     - The trim bank's residue sat on the I bridge alone and left I about 1.2 dB below Q at the quad bases.
+     - high
+     - Balanced load and loss on the I and Q nodes.
+     - ``function`` prints both quad-base levels. The model's filter bench is pending with the model.
+   * - 16
+     - The filter was solved for 30 fF of bases a node while the modulator presents 52.7 fF at tt and 58.5 fF at slow_cold.
+     - high
+     - The re-solve takes each node's total load from the ``filterload`` bench at each corner.
+     - ``quad_10g``, ``quad_14g``, ``quad_20g`` and ``quad_14g_held``.
+   * - 17
+     - The stability deck held one state (band 1, code 8, trim 8), probed no follower base or limiter node, and passed with an impedance file missing.
+     - medium
+     - Both bands, codes 0 and 8 and trims 0 and 15, those nodes and the bias nodes added, and a missing sweep fails.
+     - ``stability`` bench in two states that hold every band, code and trim once. The four states that cover every pair ran once in CI and were cut back for CI time (pending ``stability_states``).
+   * - 18
+     - Code windows opened before the slow level shifters had switched, and a transient that stopped short was measured early without an error.
+     - medium
+     - Each window checked for settling (first half against second half), and a run that stops short fails. The faster shifter is pending, so the decoder benches keep 2 ns windows and the rotator bench starts each code from its own operating point.
+     - ``function``, ``output`` and ``rotator`` benches print ``window_drift_max_deg`` and fail above 0.5 degrees.
+   * - 19
+     - Six one-line changes to the measurement code passed every test.
+     - medium
+     - Known-answer tests for each figure function, worst values in both orders, and garbled or missing input that fails.
+     - ``tests/`` (``test_measure.py``, ``test_figures.py``, ``test_benches.py``, ``test_stability.py``, ``test_loopgain.py``).
+   * - 20
+     - The code that puts the dummies' collectors highest (code 6, 20 units on the dummies) was not measured.
+     - medium
+     - The output bench runs code 6.
+     - Pending (``vce_worst_code``): code 6 ran once in CI and was then dropped for CI time.
+   * - 21
+     - A code window cost 80 s of one core at tt and 200 s at slow_cold, mostly in the 25 level shifters, and CI took about 500 CPU-minutes.
+     - high
+     - Faster shifters with fewer devices, codes stepped inside one transient, and CI within about 200 CPU-minutes.
+     - Pending (``code_window_cost``, ``lshift_speed``, ``ci_time``): the README's table of bench CPU times and the CI time show where it stands.
+   * - 22
+     - The limiter's band-0 switch drains floated in band 1.
+     - medium
+     - The off drains are pulled up from ``band`` as in the buffer.
+     - ``output`` bench in band 1.
+   * - 23
+     - A 20 GHz summing pole and a limiting first stage cannot both hold at 1.24 mA a path.
+     - high
+     - The summing node keeps its level, and linear gain of about 7 comes ahead of the AC-coupled limiting stage.
+     - ``duty_low_mismatch`` and ``duty_high_mismatch``, and the level that ``output`` prints.
+   * - 24
+     - A 150 ps current-steered shifter would need about 17 mA for 20 copies.
+     - high
+     - Static shifters with thin-oxide pull-downs under HV cascodes, 300 ps at slow_cold, on a block bench. The trim and band copies stay static.
+     - Pending (``lshift_speed``): such a shifter settled in 393 to 505 ps on its own bench and broke the rotator's operating point, ``doc/failures.rst`` 3.8.
+   * - 25
+     - CI exceeded 200 CPU-minutes even at 8 s a window, with each bench running its own trim search.
+     - high
+     - The trim search runs once a corner and sample, in the rotator bench, and the model's bench stays short.
+     - ``rotator`` prints ``trim_evaluations``, ``code_windows`` and ``transients``, and the README records the CPU times.
+   * - 26
+     - The buffer's load drop can neither shrink nor simply track a Vbe across the resistor and temperature spread.
+     - high
+     - Keep the rsil load and bleed about 1.3 mA a side into it from a high-impedance PMOS set by a Vbe/rsil replica.
+     - The crossed-corner runs, and ``vce``.
+   * - 27
+     - At half the bench level the first buffer, set by its tail current, still gave about 100 mVppd with 10 to 17 % third harmonic.
+     - medium
+     - About 134 ohm between the emitters at 2 mA a side.
+     - ``function`` prints the quad-base levels. The model's h3 print is pending with the model.
+
+3. Other cases
+==============
+
+One more case came from reading the plan, and is covered by a row of the project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
      - The sign-off corners pair slow with cold and fast with hot, which cancels most of the filter resistors' drift. A slow die at 100 C or a fast die at -20 C moves the I/Q angle by about 4 degrees on one held trim code.
      - high
      - The held trim is run at -20 C and at 100 C on each process corner, and the filter resistance is compensated for temperature.

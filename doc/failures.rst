@@ -33,6 +33,12 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 1.7 Output coupler offset at start-up
    A 0.3 pF coupler left a 10 % offset 0.3 ns after start-up. It was cut to 0.2 pF.
 
+1.8 Buffer pair saturated on slow resistors when hot
+   A fixed tail current through the rsil loads dropped about 1.1 V on wcs resistors at 100 C, where the follower's Vbe had fallen, so the pair's base-collector junction was forward-biased (+0.08 V at tt with the first buffer on the 400 mVppd bench). A bleed set directly to Vbe/R widens the hot-to-cold spread of the drop, so the PMOS bleed carries the tail current less a replica's k Vbe/R. The loads then drop about 0.7 Vbe whatever the rsil corner. A 3.2 kohm replica resistor still left +0.02 V at fast_hot, and 3.55 kohm gives -0.01 V there with 1.31 V of Vce at ff and -20 C.
+
+1.9 Buffer level at the 400 mVppd bench clock
+   A 2 mA tail with a 0.5 mA bleed gave only 55.5 mVppd at the filter input, because the bleed PMOS drain loads the collector. The tails are 2.5 mA a side with 26 ohm between the emitters, which gives 60 to 64 mVppd at the filter input with about 1 % third harmonic at 14 GHz. The 134 ohm of the plan was not simulated: the followers deliver only about 0.29 Vppd to the pair at 14 GHz and each emitter carries about 14 ohm of its own, so by estimate it would give 40 to 47 mVppd.
+
 2. Quadrature filter
 ====================
 
@@ -50,6 +56,15 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
 2.5 Filter centred off q_target
    The first netlist sat at +3.2 degrees at tt with trim code 8. The fixed part of C1 was cut to 16 fF.
+
+2.6 I/Q amplitude ratio spread over the corners (second attempt)
+   The trim bank's residue (about 66 fF with 1.1 kohm of loss) sits on ``in`` alone, which put I about 1.2 dB below Q. A 0.86 kohm rhigh across qp and qn balances the loss at tt (within 0.15 dB), but the ratio is still -1.05 dB at slow_cold and +0.88 dB at fast_hot at 14 GHz. The cause was traced on transistors: a load on ``in`` or ``qp`` moves that node's amplitude roughly with R squared, and the rsil and rhigh arms move about +23 % at slow_cold and -22 % at fast_hot. With the bank replaced by an ideal capacitor the modulator's own 60 fF a node already spreads the ratio by about 0.65 dB. The shunt stays, because it halves the worst imbalance of the first cut.
+
+2.7 I/Q balance at the cause (third attempt)
+   These were tried on the front end (buffer, filter, modulator) at code 0 with the trim chosen at 27 C and 2.5 V, and none was kept. A Q shunt of rsil and rhigh in the arms' proportion pushed 10 GHz at slow_cold to 4.27 degrees. A Q shunt of rsil alone improved the ratio (-0.94 and +0.36 dB) but moved the held trim at slow_cold to 2.21 to 2.61 degrees through its own temperature drift. More rhigh in the arms held 14 GHz flat over temperature at slow_cold but took the held figure at fast_hot to 2.32 degrees. Bank units between ``ip`` and ``in`` made the trim about three times stronger at 20 GHz than at 14 GHz. Smaller switches halve the residue but drop the on-state Q to about 3.5. A balance within 0.3 dB needs either much less load on ``in`` and ``qp`` or a correction that scales with R squared at those nodes.
+
+2.8 Quadrature rows lost at the band edges with the second front end
+   With the load bleed, the 400 mVppd bench clock, the Q shunt and the new limiter, the production trim (q_target 1.0 deg) chose codes 9, 11 and 6 at tt, slow_cold and fast_hot. slow_cold then sits at 2.10 deg at 14 GHz and -3.22 deg at 10 GHz, so one step more trim would take 10 GHz past 4 deg, and fast_hot sits at 4.19 deg at 20 GHz, where one step less trim would meet it but a q_target high enough to pick it there picks code 8 at tt (2.63 deg at 14 GHz). The error curve tilts over the band differently on each corner's resistors. The first front end met these three rows and missed quad_10g, rms_8 and the duty rows, and the second meets rms_8, quad_10g and duty_low_mismatch. The fix that remains is a filter re-solve against the transistors at all three corners together, not the model (the model of ``model/paf_solve.py`` disagrees with the transistors by 0.7 dB of I/Q ratio at slow_cold).
 
 3. Vector modulator, bias and level shifter
 ===========================================
@@ -75,11 +90,23 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 3.7 Level shifter too slow for a 1 ns code window
    The static shifter (HV NMOS pull-downs driven from vdig, cross-coupled HV PMOS, three-stage output buffers for make-before-break) takes 0.45 to 0.87 ns at tt and up to 1.5 ns at slow_cold, because an HV NMOS with only vdig on its gate carries 33 uA/um at slow_cold. Faster sizings and two other static topologies were tried and none came near 150 ps without losing the output edges. The whole-circuit benches now give each code two clk_dig periods (2 ns), and the rotator bench starts each code from its own operating point. The shifter's speed stays open.
 
+3.8 Cascoded level shifter (second attempt at the speed)
+   A steering shifter of 12 MOS was built on its own bench: a thin-oxide inverter on vdig, 10 um thin-oxide pull-downs under 12 um HV cascodes into a small latch with 2 um HV PMOS, and outputs pulled down by 6 um cascodes sharing the opposite pull-down and pulled up by 8 um PMOS from the latch, so that the rising output always leads. The cascode gate vcas came from two 20 uA mirror units into an HV NMOS diode on 14 kohm of rppd, with 3 pF. It settled in 393 to 505 ps over seven corners against 300 ps, with make-before-break kept (lowest max(y, yb) 1.34 V) and at most 1.28 V on any thin-oxide device. It is not in the rotator, because the whole rotator's operating point then failed at slow_cold and fast_hot (gmin and source stepping both failed, and ngspice fell back to a transient operating point). The same shifters with vcas from a fixed source converge in 8 s, and so does the new bias cell with the static shifters. A vcas from vcc through rppd, a node set on vcas and more gmin steps all failed too. The static shifter stays, so the benches keep 2 ns code windows in the decoder benches and per-code operating points in the rotator bench.
+
 4. Limiter
 ==========
 
 4.1 Bench input level set unloaded
    The first limiter bench set 215 mVppd at the loaded input instead of 320 mVppd. The drive was scaled to the loaded level.
+
+4.2 Duty cycle set by the first pair's offset
+   The old limiter's first pair saw only about 32 mV peak at 20 GHz and stayed nearly linear, so its offset reached the output through a DC gain of about 10. On the block bench at tt, 14 ohm more in one first-stage load (about 3.6 mV at the input, one sigma of a pair) moved the duty from 50.0 to 39.3 %. The limiter now has two DC-coupled gain stages (gain about 6 at 20 GHz), then 0.2 pF couplers biased from vlim directly ahead of the limiting output stage, which sees 143 to 167 mV peak. Over 10 samples at tt the block bench gives 47.7 to 52.2 %.
+
+4.3 Limiter variants that did not reach the level
+   One gain stage of Nx = 2 at 2.5 mA gave only 2.7 at 20 GHz, because the pair runs in high injection. Larger first-stage devices loaded the summing node for no net gain. A small limiting stage DC-coupled into the output stage had less than unit gain at 20 GHz and passed its own offset on (45.2 to 56.3 % over 10 samples). An Nx = 3 output stage lost 10 % of the level at its input through the coupler.
+
+4.4 Band-0 switch drains floated in band 1
+   The limiter's band-0 switches had no DC path when off. Their drains are pulled up from ``band`` through 10 kohm of rppd, as in the buffer.
 
 5. Whole-circuit benches
 ========================
@@ -107,3 +134,32 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
 5.8 q_target set too high
    With ``Q_TARGET_DEG`` at +1.0 the tt trim chose code 9, which left the 14 GHz error at 0.99 of its limit while 10 and 20 GHz sat at 0.3 and 0.55. Trim codes 8 to 12 at tt put the best balance near code 10, so q_target is -0.3 degrees of output q (the modulator and limiter move the output q about 1.4 degrees below the filter nodes' angle).
+
+5.9 Netlist reader took a comment for a cell name
+   The Vce walk read the cell files directly for the save list of the output bench, and took the last word of a line with a ``$`` comment (``xrh ... rppd w=1u l=96u $ 25 kohm, 40 uA helper bias``) as the instance's cell. ``measure.subcircuits`` now drops ``$`` comments as ngspice does, with a test.
+
+5.10 Stability sweeps each paid for an operating point
+   Every ``ac`` sweep recomputes the operating point, which needs gmin stepping on the whole rotator (about 5 s at tt against 1.5 s for 200 frequency points). Eight states of 24 sweeps took over half an hour a corner. ``.nodeset`` from a previous operating point made it 25 times slower. The bench now runs four states that cover every pair of band, code and trim, at 20 points a decade.
+
+5.11 A printed value split by ngspice's error stream
+   The command benches wrote ngspice's output and error streams into one log, and at fast_hot one line came out as ``c_in =Note: Starting dynamic gmin stepping``, so the filterload bench found 139 of its 140 values and failed (once at slow_hot too). ``benches/ngspice.py`` now writes the two streams to separate files and looks for error lines in both.
+
+5.12 Windows that the settling check refuses
+   The check that each code window's two halves agree within 0.5 degree refused code 16 of the function bench at slow_cold (+0.57 degree) and code 8 of the output bench at slow_cold and 2.625 V (+5.17 degrees), so neither gave a figure. The rotator bench's worst window at slow_cold came to 0.50 degree. The 2 ns windows were set for the static level shifters' 1.5 ns, and the check shows that the circuit has not settled by then at slow_cold. The fix is the faster shifter of section 3.8 or longer windows, and both wait on CI time.
+
+6. Crossed corners
+==================
+
+The sign-off corners pair slow with cold and fast with hot. Each block's shortest bench was run once, outside CI, at four crossings of the same ranges: slow_hot (ss, wcs passives and HBT, 2.375 V, 100 C), fast_cold (ff, bcs, 2.625 V, -20 C), tt_wcs and tt_bcs (tt transistors with wcs or bcs resistors and capacitors, 2.5 V, 27 C). The corners are in ``benches/blocks.toml`` and ``make crossed`` repeats the runs.
+
+6.1 Buffer and filter (frontquick)
+   The buffer works at all four. The pair's worst Vbc with signal was -0.038, -0.041, -0.045 and -0.072 V with the first 3.2 kohm bleed replica, whose +0.019 V at fast_hot (a sign-off corner) led to the 3.55 kohm now in place (-0.011 V at fast_hot, and 1.31 V of Vce at fast_cold, the worst). The untrimmed filter stays within the trim's reach. The I/Q ratio at 14 GHz is -0.62 dB at slow_hot, +0.44 dB at fast_cold, -0.68 dB at tt_wcs and +0.50 dB at tt_bcs, which is the spread of section 2.6, listed under ``iq_imbalance``. At slow_hot the band-0 filter input falls to 36.6 mVppd.
+
+6.2 Limiter (limiter block bench)
+   The limiter works at all four, with the limiting stage's input at 112, 195, 188 and 141 mV peak, swing 442 to 657 mVppd, duty 50.0 to 50.3 % and at most 1.28 V of Vce. slow_hot leaves only 2 mV above the 110 mV that the own row ``limiter_level`` asks at the sign-off corners.
+
+6.3 Bias loops (loopgain)
+   The smallest phase margins are 54.8, 50.5, 53.4 and 54.3 degrees (beta helper or vpaf follower), above the 45 degrees of the own row ``bias_phase_margin``.
+
+6.4 Level shifter and modulator
+   The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The modulator's filter load (filterload) is given in section 6.5.

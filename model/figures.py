@@ -19,6 +19,7 @@ from model import measure, weights
 
 ROOT = Path(__file__).resolve().parent.parent
 OCTANT_CODES = list(range(0, weights.CODES, weights.CODES // 8))
+SETTLED_DEG = 0.5
 
 
 def folder():
@@ -44,29 +45,51 @@ def show(name, value):
 # code windows
 # ----------------------------------------------------------------------------
 
+def code_spans(codes, frequency, first, length, periods, guard=0.02e-9):
+    """(first half, second half) of the measured part of each code's window.
+
+    Code n is registered at first + n * length; its measured part is the last
+    whole periods before the next code, split in two for the settling check.
+    """
+    spans = {}
+    for n, code in enumerate(codes):
+        stop = first + (n + 1) * length - guard
+        middle = stop - periods / 2 / frequency
+        spans[code] = ((middle - periods / 2 / frequency, middle), (middle, stop))
+    return spans
+
+
 def code_phases(table, codes, frequency, first, length, periods):
-    """Output phase less input phase over the last whole periods of each window."""
+    """Output phase less input phase over the measured part of each window.
+
+    A window whose halves differ by more than SETTLED_DEG fails, and so does
+    a run that stopped before the last window's end.
+    """
     time = column(table, "time")
     vin, vout = column(table, "vin"), column(table, "vout")
-    phases = {}
-    for n, code in enumerate(codes):
-        stop = first + (n + 1) * length - 0.05e-9
-        start = stop - periods / frequency
+    spans = code_spans(codes, frequency, first, length, periods)
+    measure.reached(time, first + len(codes) * length)
+    phases, drifts = {}, {}
+    for code, (early, late) in spans.items():
+        start, stop = early[0], late[1]
         phases[code] = (measure.phase_deg(time, vout, frequency, start, stop)
                         - measure.phase_deg(time, vin, frequency, start, stop)) % 360.0
-    return phases
+        drifts[code] = measure.phase_drift_deg(time, vout, vin, frequency, early, late)
+        if abs(drifts[code]) > SETTLED_DEG:
+            raise measure.MeasureError(f"code {code} has not settled ({drifts[code]:+.2f} deg between the halves of its window)")
+    return phases, drifts
 
 
 # ----------------------------------------------------------------------------
 # benches
 # ----------------------------------------------------------------------------
 
-FUNCTION = {"frequency": 14e9, "first": 0.5e-9, "length": 2e-9, "periods": 6}
+FUNCTION = {"frequency": 14e9, "first": 0.5e-9, "length": 2e-9, "periods": 4}
 
 
 def function(place):
     table = measure.read_table(place / "wave.txt")
-    phases = code_phases(table, OCTANT_CODES, **FUNCTION)
+    phases, drifts = code_phases(table, OCTANT_CODES, **FUNCTION)
     errors = measure.code_errors_deg(phases, weights.STEP_DEG)
     for code in OCTANT_CODES:
         show(f"phase_code{code}_deg", phases[code])
@@ -74,44 +97,63 @@ def function(place):
         show(f"error_code{code}_deg", errors[code])
     show("octant_err_max_deg", abs(measure.worst(errors.values())))
     show("rms_err_8_deg", measure.rms(errors.values()))
+    show("window_drift_max_deg", max(abs(drift) for drift in drifts.values()))
 
     # quad-base level in the first code's window
     time = column(table, "time")
-    stop = FUNCTION["first"] + 0.975 * FUNCTION["length"]
-    start = stop - FUNCTION["periods"] / FUNCTION["frequency"]
+    (start, _), (_, stop) = code_spans(OCTANT_CODES, **FUNCTION)[0]
     show("quad_base_i_mvpp", 1e3 * measure.swing_pp(time, column(table, "vi"), start, stop))
     show("quad_base_q_mvpp", 1e3 * measure.swing_pp(time, column(table, "vq"), start, stop))
 
 
-OUTPUT = {"frequency": 20e9, "first": 0.5e-9, "length": 2e-9, "periods": 10, "codes": [0, 8]}
+OUTPUT = {"frequency": 20e9, "first": 0.5e-9, "length": 2e-9, "periods": 6}
+OUTPUT_CODES = [0, 8]
 
 
 def output(place):
     table = measure.read_table(place / "wave.txt")
     time, vout = column(table, "time"), column(table, "vout")
-    swings, duties = [], []
-    for n, code in enumerate(OUTPUT["codes"]):
-        stop = OUTPUT["first"] + (n + 1) * OUTPUT["length"] - 0.05e-9
-        start = stop - OUTPUT["periods"] / OUTPUT["frequency"]
+    _, drifts = code_phases(table, OUTPUT_CODES, **OUTPUT)
+    vlimit = column(table, "vlimit")
+    swings, duties, levels = [], [], []
+    for code, (early, late) in code_spans(OUTPUT_CODES, **OUTPUT).items():
+        start, stop = early[0], late[1]
         swings.append(1e3 * measure.swing_pp(time, vout, start, stop))
         duties.append(measure.duty_pct(time, vout, start, stop))
+        levels.append(1e3 * measure.swing_pp(time, vlimit, start, stop) / 2)
         show(f"swing_code{code}_mvpp", swings[-1])
         show(f"duty_code{code}_pct", duties[-1])
+        show(f"lim_in_peak_code{code}_mv", levels[-1])
+    show("lim_in_peak_mv", min(levels))
     show("swing_mvpp", min(swings))
     show("duty_min_pct", min(duties))
     show("duty_max_pct", max(duties))
-    vce(place, OUTPUT["first"] + 0.5 * OUTPUT["length"], OUTPUT["first"] + len(OUTPUT["codes"]) * OUTPUT["length"])
+    show("window_drift_max_deg", max(abs(drift) for drift in drifts.values()))
+    vce(place, OUTPUT["first"] + 0.5 * OUTPUT["length"], OUTPUT["first"] + len(OUTPUT_CODES) * OUTPUT["length"])
 
 
-def vce(place, start, stop):
-    """Largest collector-emitter voltage of every npn13G2 in the rotator, by block."""
-    waves = measure.read_raw(place / "output.raw")
-    netlist = (place / "cells.spice").read_text() + "\n" + (ROOT / "cells" / "rotator.sp").read_text()
+def npn_devices(netlist):
+    """[(path, nodes)] of every npn13G2 in the rotator instance xdut."""
     cells = measure.subcircuits(netlist)
+    if "rotator" not in cells:
+        raise measure.MeasureError("no .subckt rotator in the netlist")
     ports = cells["rotator"][0]
     devices = measure.device_nodes(cells, "rotator", "xdut", [port if port != "vss" else "0" for port in ports], "npn13g2")
     if not devices:
         raise measure.MeasureError("no npn13G2 found in the rotator")
+    return devices
+
+
+def vce_saves(netlist):
+    """The save line of the output deck: every npn13G2 collector and emitter."""
+    nodes = sorted({node for _, (collector, _, emitter, *_) in npn_devices(netlist)
+                    for node in (collector, emitter)} - {"0"})
+    words = [f"v({node})" for node in nodes]
+    return "\n".join("save " + " ".join(words[n:n + 6]) for n in range(0, len(words), 6))
+
+
+def vce_by_block(waves, devices, start, stop):
+    """{block: largest collector-emitter voltage} between start and stop."""
     time = column(waves, "time", "output.raw")
     keep = (time >= start) & (time <= stop)
     if not np.any(keep):
@@ -126,33 +168,36 @@ def vce(place, start, stop):
     for path, (collector, _, emitter, *_) in devices:
         worst = float(np.max((volts(collector) - volts(emitter))[keep]))
         block = path.split(".")[1]
-        by_block[block] = max(by_block.get(block, -1e9), worst)
+        by_block[block] = max(by_block.get(block, -math.inf), worst)
+    return by_block
+
+
+SAVES_BEGIN = "* npn13G2 collectors and emitters, written by python3 -m model.figures vce-saves;"
+SAVES_END = "* waves and supplies"
+
+
+def write_vce_saves(deck):
+    """Rewrite the save lines of a deck between its two marker comments."""
+    netlist = "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.sp")))
+    lines = deck.read_text().splitlines()
+    if lines.count(SAVES_BEGIN) != 1 or lines.count(SAVES_END) != 1:
+        raise measure.MeasureError(f"{deck}: the save markers must each stand once")
+    begin, end = lines.index(SAVES_BEGIN), lines.index(SAVES_END)
+    if end < begin:
+        raise measure.MeasureError(f"{deck}: the save markers are out of order")
+    lines[begin + 2:end] = vce_saves(netlist).splitlines()
+    deck.write_text("\n".join(lines) + "\n")
+
+
+def vce(place, start, stop):
+    """Largest collector-emitter voltage of every npn13G2 in the rotator, by block."""
+    waves = measure.read_raw(place / "output.raw")
+    devices = npn_devices((place / "cells.spice").read_text() + "\n" + (ROOT / "cells" / "rotator.sp").read_text())
+    by_block = vce_by_block(waves, devices, start, stop)
     for block, worst in sorted(by_block.items()):
         show(f"vce_max_{block}_v", worst)
     show("npn_devices", len(devices))
     show("vce_max_v", max(by_block.values()))
-
-
-def stability(place):
-    """Smallest resistance where a node's odd- or even-mode reactance crosses zero."""
-    found = []
-    files = sorted(place.glob("impedance_*.txt"))
-    if not files:
-        raise measure.MeasureError(f"{place}: no impedance_*.txt written")
-    for path in files:
-        table = measure.read_table(path)
-        frequency = column(table, "frequency", path.name)
-        impedance = column(table, "zre", path.name) + 1j * column(table, "zim", path.name)
-        zeros = measure.reactance_zeros(frequency, impedance)
-        name = path.stem.removeprefix("impedance_")
-        show(f"zero_crossings_{name}", len(zeros))
-        if zeros:
-            show(f"min_re_{name}_ohm", min(resistance for _, resistance in zeros))
-        found += [resistance for _, resistance in zeros]
-        show(f"min_re_band_{name}_ohm", float(np.min(impedance.real)))
-    if not found:
-        raise measure.MeasureError("no reactance zero at any node, so the figure has nothing to judge")
-    show("min_re_ohm", min(found))
 
 
 def logged(place, names):
@@ -191,13 +236,20 @@ def jitter(place):
     show("resistor_noise_ratio", values["resistor_noise"] / math.sqrt(4 * 1.380649e-23 * kelvin * values["r_ohm"]))
 
 
-BENCHES = {"function": function, "output": output, "stability": stability, "jitter": jitter}
+BENCHES = {"function": function, "output": output, "jitter": jitter}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["vce-saves"] and len(argv) == 2:
+        try:
+            write_vce_saves(Path(argv[1]))
+        except measure.MeasureError as error:
+            print(f"figures failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m model.figures {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m model.figures {{{'|'.join(BENCHES)}}}, or vce-saves DECK", file=sys.stderr)
         return 2
     try:
         BENCHES[argv[0]](folder())

@@ -10,6 +10,7 @@ cos(w t - phi) has phase phi: a larger phase is a longer delay.
 
 import cmath
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -102,6 +103,26 @@ def fundamental_phase_deg(time, value, frequency, start, stop, points=4000):
     if abs(component) < 1e-12 * max(1.0, float(np.max(np.abs(sampled)))) * points:
         raise MeasureError(f"no component at {frequency:.4g} Hz between {start:.4g} and {stop:.4g} s")
     return math.degrees(-cmath.phase(component)) % 360.0
+
+
+def phase_drift_deg(time, value, reference, frequency, first, second):
+    """Change of value's fundamental phase against reference from one span to the next.
+
+    first and second are (start, stop) spans; a settled window gives zero.
+    """
+    def relative(span):
+        return (fundamental_phase_deg(time, value, frequency, *span)
+                - fundamental_phase_deg(time, reference, frequency, *span))
+
+    return wrap_deg(relative(second) - relative(first))
+
+
+def reached(time, stop, tolerance=1e-12):
+    """Fail when a transient ended before its planned stop."""
+    time = np.asarray(time, float)
+    if time.size == 0 or time[-1] < stop - tolerance:
+        end = time[-1] if time.size else float("nan")
+        raise MeasureError(f"the transient stopped at {end:.4g} s, short of its planned {stop:.4g} s")
 
 
 def circular_mean_deg(angles):
@@ -279,7 +300,7 @@ def subcircuits(text):
     """{name: (ports, [(instance, nodes, cell)])} of the .subckt blocks in a netlist."""
     lines, found, current = [], {}, None
     for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
+        line = re.split(r";|\s\$", raw)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+") and lines:

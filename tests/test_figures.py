@@ -16,17 +16,19 @@ def write(path, columns):
 
 
 def waveform(time, frequency, phase_of, amplitude_of=lambda t: 0.2, duty_of=lambda t: 0.5):
-    """A rounded square wave whose phase, swing and duty follow time."""
-    cycle = (frequency * time - phase_of(time) / 360.0 + duty_of(time) / 2) % 1.0
-    square = np.where(cycle < duty_of(time), 1.0, -1.0)
-    smooth = np.convolve(np.pad(square, 5, mode="edge"), np.ones(11) / 11, mode="valid")
-    return amplitude_of(time) * smooth
+    """A limited cosine whose phase, swing and duty follow time.
+
+    It is high while cos(x) exceeds cos(pi duty), so the high part is
+    centred on the phase; tanh keeps the edges smooth and exact in time.
+    """
+    x = 2 * math.pi * (frequency * time - phase_of(time) / 360.0)
+    return amplitude_of(time) * np.tanh(12 * (np.cos(x) - np.cos(math.pi * duty_of(time))))
 
 
 def function_folder(tmp_path, error_at):
     settings = figures.FUNCTION
     frequency, first, length = settings["frequency"], settings["first"], settings["length"]
-    time = np.arange(0, first + 8 * length, 0.25e-12)
+    time = np.arange(0, first + 8 * length + 0.1e-12, 0.25e-12)
 
     def phase_of(t):
         window = np.clip(((t - first) // length).astype(int), 0, 7)
@@ -50,11 +52,13 @@ def test_function_finds_the_code_that_is_off(tmp_path, capsys):
 def output_folder(tmp_path, swings, duties):
     settings = figures.OUTPUT
     frequency, first, length = settings["frequency"], settings["first"], settings["length"]
-    time = np.arange(0, first + 2 * length, 0.2e-12)
-    second = time >= first + length
-    vout = waveform(time, frequency, lambda t: 0.0 * t, lambda t: np.where(second, swings[1], swings[0]) / 2,
-                    lambda t: np.where(second, duties[1], duties[0]))
-    write(tmp_path / "wave.txt", {"time": time, "vin": vout, "vout": vout})
+    time = np.arange(0, first + 2 * length + 0.1e-12, 0.2e-12)
+    window = np.clip(((time - first) // length).astype(int), 0, 1)
+    vout = waveform(time, frequency, lambda t: 0.0 * t, lambda t: np.asarray(swings)[window] / 2,
+                    lambda t: np.asarray(duties)[window])
+    vin = waveform(time, frequency, lambda t: 0.0 * t)
+    vlimit = waveform(time, frequency, lambda t: 0.0 * t, lambda t: np.where(window == 1, 0.12, 0.15))
+    write(tmp_path / "wave.txt", {"time": time, "vin": vin, "vout": vout, "vlimit": vlimit})
     return tmp_path
 
 
@@ -66,25 +70,67 @@ def test_output_worst_in_both_orders(tmp_path, capsys, swings, duties, monkeypat
     assert float(values["swing_mvpp"]) == pytest.approx(300.0, rel=0.03)
     assert float(values["duty_min_pct"]) == pytest.approx(47.0, abs=0.5)
     assert float(values["duty_max_pct"]) == pytest.approx(52.0, abs=0.5)
+    assert float(values["lim_in_peak_mv"]) == pytest.approx(120.0, rel=0.02)
 
 
-def impedance_file(path, resistance):
-    frequency = np.linspace(1e9, 100e9, 50)
-    write(path, {"frequency": frequency, "zre": resistance + 0 * frequency, "zim": (frequency - 40e9) / 1e9})
+def test_function_fails_a_window_that_has_not_settled(tmp_path):
+    folder = function_folder(tmp_path, error_at=None)
+    table = measure.read_table(folder / "wave.txt")
+    settings = figures.FUNCTION
+    frequency, first, length = settings["frequency"], settings["first"], settings["length"]
+    time = table["time"]
+
+    # the fifth code drifts 2 degrees across its measured part
+    (_, middle), _ = figures.code_spans(figures.OCTANT_CODES, **settings)[32]
+    drifting = np.where((time > middle) & (time < first + 5 * length), 2.0, 0.0)
+    window = np.clip(((time - first) // length).astype(int), 0, 7)
+    write(folder / "wave.txt", {"time": time, "vin": table["vin"],
+                                "vout": waveform(time, frequency, lambda t: 30.0 + window * 45.0 + drifting),
+                                "vi": table["vi"], "vq": table["vq"]})
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        figures.function(folder)
 
 
-@pytest.mark.parametrize("first, second", [(12.0, -3.0), (-3.0, 12.0)])
-def test_stability_takes_the_smallest_in_both_orders(tmp_path, capsys, first, second):
-    impedance_file(tmp_path / "impedance_a_odd.txt", first)
-    impedance_file(tmp_path / "impedance_b_odd.txt", second)
-    figures.stability(tmp_path)
-    values = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    assert float(values["min_re_ohm"]) == pytest.approx(-3.0)
+def test_function_fails_a_run_that_stopped_short(tmp_path):
+    folder = function_folder(tmp_path, error_at=None)
+    table = measure.read_table(folder / "wave.txt")
+    keep = table["time"] < table["time"][-1] - 0.1e-9
+    write(folder / "wave.txt", {name: values[keep] for name, values in table.items()})
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        figures.function(folder)
 
 
-def test_stability_without_files_fails(tmp_path):
+def test_vce_reads_collector_and_emitter_not_base():
+    time = np.linspace(0, 1e-9, 11)
+    waves = {"time": time, "v(c1)": 1.4 + 0 * time, "v(b1)": 2.3 + 0 * time, "v(e1)": 0.2 + 0 * time,
+             "v(c2)": 0.9 + 0.1 * np.sin(time * 1e10), "v(e2)": 0 * time}
+    devices = [("xdut.xlim.xq1", ["c1", "b1", "e1", "0"]), ("xdut.xbuf.xq2", ["c2", "b1", "e2", "0"]),
+               ("xdut.xbuf.xq3", ["c1", "b1", "0", "0"])]
+    found = figures.vce_by_block(waves, devices, 0, 1e-9)
+    assert found["xlim"] == pytest.approx(1.2)
+    assert found["xbuf"] == pytest.approx(1.4)
     with pytest.raises(measure.MeasureError):
-        figures.stability(tmp_path)
+        figures.vce_by_block(waves, [("xdut.x.xq", ["nowhere", "b1", "e1", "0"])], 0, 1e-9)
+
+
+def test_vce_saves_cover_every_collector_and_emitter():
+    line = figures.vce_saves(".subckt rotator a vcc vss\nxp a b e vss npn13G2 Nx=1\nxq vcc a vss vss npn13G2 Nx=1\n.ends rotator\n")
+    assert line.split() == ["save", "v(a)", "v(vcc)", "v(xdut.e)"]
+
+
+def test_jitter_is_noise_over_slope(tmp_path, monkeypatch):
+    frequency, amplitude, noise = 14e9, 0.3, 1.5e-3
+    time = np.linspace(0, 12 / frequency, 12000)
+    write(tmp_path / "slope.txt", {"time": time, "vout": amplitude * np.sin(2 * math.pi * frequency * time)})
+    resistor = math.sqrt(4 * 1.380649e-23 * 300.15 * 57.0)
+    (tmp_path / "run.log").write_text(f"r_ohm = 57\nnoise2.onoise_total = {noise}\nresistor_noise = {resistor}\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    shown = {}
+    monkeypatch.setattr(figures, "show", lambda name, value: shown.__setitem__(name, value))
+    figures.jitter(tmp_path)
+    slope = 2 * math.pi * frequency * amplitude
+    assert shown["additive_fs"] == pytest.approx(1e15 * noise / slope, rel=0.01)
+    assert shown["resistor_noise_ratio"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_function_without_wave_fails(tmp_path):
@@ -141,3 +187,15 @@ def test_read_raw(tmp_path):
 def test_octant_codes():
     assert figures.OCTANT_CODES == [0, 8, 16, 24, 32, 40, 48, 56]
     assert math.isclose(weights.STEP_DEG, 5.625)
+
+
+def test_vce_saves_need_both_markers(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.control\nrun\n.endc\n")
+    with pytest.raises(measure.MeasureError):
+        figures.write_vce_saves(deck)
+    deck.write_text(f"* deck\n.control\n{figures.SAVES_BEGIN}\n* note\nsave v(old)\n{figures.SAVES_END}\nrun\n.endc\n")
+    figures.write_vce_saves(deck)
+    text = deck.read_text()
+    assert "v(old)" not in text and "v(xdut.xvmcore.xpi.xgil.ea)" in text
+    assert text.index(figures.SAVES_BEGIN) < text.index("save v(") < text.index(figures.SAVES_END)

@@ -195,3 +195,34 @@ def test_fundamental_of_flat_signal_fails():
     time = np.linspace(0, 1e-9, 1000)
     with pytest.raises(measure.MeasureError):
         measure.fundamental_phase_deg(time, np.zeros(1000), 14e9, 0, 1e-9)
+
+
+# rms, settling and run length
+def test_rms_is_not_a_mean_of_magnitudes():
+    assert measure.rms([1.0, -1.0, 1.0, 7.0]) == pytest.approx(math.sqrt(13.0))
+    with pytest.raises(measure.MeasureError):
+        measure.rms([])
+
+
+@pytest.mark.parametrize("step", [0.0, 2.0, -3.0])
+def test_phase_drift_between_halves(step):
+    frequency = 14e9
+    time = np.linspace(0, 8 / frequency, 8000)
+    reference = np.cos(2 * math.pi * frequency * time)
+    late = np.where(time >= 4 / frequency, math.radians(step), 0.0)
+    value = 0.3 * np.cos(2 * math.pi * frequency * time - math.radians(40) - late)
+    drift = measure.phase_drift_deg(time, value, reference, frequency, (0, 4 / frequency), (4 / frequency, 8 / frequency))
+    assert drift == pytest.approx(step, abs=0.02)
+
+
+def test_reached_fails_a_short_run():
+    measure.reached([0.0, 1e-9, 2e-9], 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.reached([0.0, 1e-9, 1.9e-9], 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.reached([], 2e-9)
+
+
+def test_subcircuits_drop_dollar_comments():
+    cells = measure.subcircuits(".subckt a p q\nxr p q vss rppd w=1u l=2u   $ 5 kohm, holds the bias\n.ends a\n")
+    assert cells["a"][1] == [("xr", ["p", "q", "vss"], "rppd")]

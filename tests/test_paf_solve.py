@@ -30,12 +30,36 @@ def test_ideal_equiripple_error():
 
 
 def test_loaded_resolve_beats_ideal_values():
-    values, loads = paf_solve.resolve()
     ideal = paf_solve.ideal_values(10e9, 20e9, 50.0)
-    ideal_loads = paf_solve.node_loads(ideal[2], ideal[3])
+    values, score = paf_solve.resolve(corners=("tt",))
 
-    assert paf_solve.peak_error(values, loads) < paf_solve.peak_error(ideal, ideal_loads)
-    assert paf_solve.peak_error(values, loads) < 1.69
+    assert score <= paf_solve.cost(ideal, paf_solve.Q_SHUNT, ("tt",)) + 1e-9
+    assert score < 1.0
+
+
+def test_shunt_across_q_lowers_q_only():
+    values = paf_solve.ideal_values(10e9, 20e9, 50.0)
+    loads = paf_solve.node_loads(values[2], values[3])
+    plain = paf_solve.outputs(14e9, values, loads)
+    shunted = paf_solve.outputs(14e9, values, loads, shunt=860.0)
+
+    assert abs(shunted[0][0]) == pytest.approx(abs(plain[0][0]))
+    assert abs(shunted[1][0]) < abs(plain[1][0])
+
+
+def test_loads_are_read_from_printed_figures(tmp_path):
+    lines = []
+    for node, total in zip(paf_solve.NODES, (67.3, 126.9, 73.5, 66.1)):
+        coil = {"ip": 1.2, "qp": 7.4}.get(node, 0.0)
+        lines += [f"c_{node}_total_ff = {total}", f"c_{node}_coil_ff = {coil}", f"r_{node}_shunt_kohm = 1.11"]
+    path = tmp_path / "filterload.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    c, g = paf_solve.read_loads(path)
+
+    assert c[0] == pytest.approx(66.1e-15)
+    assert c[2] == pytest.approx(66.1e-15)
+    assert g[1] == pytest.approx(1 / 1110.0)
 
 
 @pytest.mark.parametrize("f_low, f_high, r, message", [

@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------------
+# loopgain.py  loop gain and phase margin of the bias loops
+# ----------------------------------------------------------------------------
+"""Command bench: each bias loop broken at one device terminal.
+
+The whole rotator sits at its operating point (clock held at its crossing,
+code 8, trim 8, band 1), with iref fed as from the chip's bias block: 100 uA
+behind 100 kohm and 0.5 pF. A copy of the netlist splits the named terminal
+with a 0 V probe source and a 0 A probe current, so the operating point is
+the circuit's own; Middlebrook's voltage and current injections then give
+the loop gain, whose phase margin is printed for each loop.
+"""
+
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+
+from benches import rotator
+from benches.ngspice import BenchError, bench_main, environment, run as run_ngspice
+from model import measure
+
+
+# loop: (subcircuit, device, word of its line split from its net)
+LOOPS = {
+    "beta": ("bias", "xmh", 2),     # helper gate on iref
+    "vpaf": ("bias", "xm2", 2),     # pass device gate on nx
+    "vsgn": ("bias", "xqs", 2),     # shunt base on nsb
+}
+SWEEP = "dec 20 1k 100g"
+
+
+# ----------------------------------------------------------------------------
+# netlist
+# ----------------------------------------------------------------------------
+
+def split_terminal(netlist, cell, device, terminal):
+    """Netlist with device's terminal moved to a new net, probe_y.
+
+    Returns (text, net): the original net is the probe's x side.
+    """
+    lines = netlist.splitlines()
+    inside, hits = False, []
+    for n, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == cell
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0].lower() == device:
+            hits.append(n)
+    if len(hits) != 1:
+        raise BenchError(f"{len(hits)} devices named {device} in .subckt {cell}, one expected")
+    words = lines[hits[0]].split()
+    if terminal < 1 or terminal >= len(words) or "=" in words[terminal]:
+        raise BenchError(f"{device} has no terminal {terminal}")
+    net = words[terminal]
+    words[terminal] = "probe_y"
+    lines[hits[0]] = " ".join(words)
+    # the probe sits inside the cell, beside the device
+    ends = next(n for n in range(hits[0], len(lines)) if lines[n].split() and lines[n].split()[0].lower().startswith(".ends"))
+    lines[ends:ends] = [f"vprobe probe_y {net} dc 0 ac 0", f"iprobe 0 {net} dc 0 ac 0"]
+    return "\n".join(lines) + "\n", net
+
+
+def deck(header, netlist, instance):
+    lines = rotator.deck_head("loop gain of one bias loop", header, netlist) + [
+        "rref  vcc   iref 100k",
+        "cref  iref  0 0.5p",
+        "vsrcp srcp 0 {vdd}",
+        "vsrcn srcn 0 {vdd}",
+        "rsrcp srcp clk_in_p 50",
+        "rsrcn srcn clk_in_n 50",
+    ]
+    # code 8, trim 8, band 1
+    for pin, level in rotator.pin_levels(8).items():
+        lines.append(f"v{pin} {pin} 0 {{vdig * {level}}}")
+    lines += ["vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 {vdig}", "vband band 0 {vdig}"]
+    probe = f"xdut.{instance}"
+    lines += rotator.dut_and_load()
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"print v({probe}.probe_y)",
+        f"alter @v.{probe}.vprobe[acmag] = 1",
+        f"ac {SWEEP}",
+        f"let vy = v({probe}.probe_y)",
+        "let vyr = real(vy)", "let vyi = imag(vy)",
+        "wrdata voltage.txt vyr vyi",
+        f"alter @v.{probe}.vprobe[acmag] = 0",
+        f"alter @i.{probe}.iprobe[acmag] = 1",
+        f"ac {SWEEP}",
+        f"let iv = i(v.{probe}.vprobe)",
+        "let ivr = real(iv)", "let ivi = imag(iv)",
+        "wrdata current.txt ivr ivi",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# loop gain
+# ----------------------------------------------------------------------------
+
+def loop_gain(vy, i_probe):
+    """Middlebrook's loop gain from the two injections.
+
+    vy: the device side of the probe under a 1 V voltage injection, whose
+    other side is then vy - 1; i_probe: the probe source's current (from y
+    through it to x) under a 1 A current injection into x. T is positive
+    real at DC for negative feedback.
+    """
+    vy, i_probe = (np.asarray(value, complex) for value in (vy, i_probe))
+    t_voltage = -(vy - 1) / vy
+    t_current = -(1 + i_probe) / i_probe
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def phase_margin(frequency, gain):
+    """(margin in degrees, frequency in Hz) at the worst crossing of |T| through 1.
+
+    A loop whose gain never reaches 1 has no crossing: (180, nan). One that
+    stays above 1 over the whole sweep has no margin to give, and fails.
+    """
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+    if frequency.shape != gain.shape or frequency.size < 2:
+        raise measure.MeasureError("frequency and gain must be of one length, two points at least")
+    if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
+        raise measure.MeasureError("frequency must be positive and increase")
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
+        raise measure.MeasureError("the loop gain is not finite and non-zero everywhere")
+    if np.all(magnitude > 1):
+        raise measure.MeasureError("the loop gain stays above 1 over the whole sweep")
+    above = magnitude > 1
+    found = []
+    for n in np.nonzero(above[:-1] != above[1:])[0]:
+        fraction = math.log(magnitude[n]) / (math.log(magnitude[n]) - math.log(magnitude[n + 1]))
+        crossing = math.exp(math.log(frequency[n]) + fraction * math.log(frequency[n + 1] / frequency[n]))
+        phase = math.degrees(cmath.phase(gain[n])) + fraction * measure.wrap_deg(
+            math.degrees(cmath.phase(gain[n + 1]) - cmath.phase(gain[n])))
+        found.append((180.0 - abs(measure.wrap_deg(phase)), crossing))
+    if not found:
+        return 180.0, math.nan
+    return min(found)
+
+
+# ----------------------------------------------------------------------------
+# runs
+# ----------------------------------------------------------------------------
+
+def run_loop(settings, name):
+    cell, device, terminal = LOOPS[name]
+    folder = Path(settings["dir"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    text, _ = split_terminal(Path(settings["netlist"]).read_text(), cell, device, terminal)
+    (folder / "cells.spice").write_text(text)
+    instance = {"bias": "xbias"}[cell]
+    (folder / "deck.sp").write_text(deck(settings["header"], folder / "cells.spice", instance))
+    run_ngspice(folder, "deck.sp", "ngspice.log")
+    voltage = measure.read_table(folder / "voltage.txt")
+    current = measure.read_table(folder / "current.txt")
+    frequency = voltage["frequency"]
+    if current["frequency"].shape != frequency.shape or np.any(current["frequency"] != frequency):
+        raise BenchError(f"{name}: the two sweeps differ")
+    gain = loop_gain(voltage["vyr"] + 1j * voltage["vyi"], current["ivr"] + 1j * current["ivi"])
+    return frequency, gain
+
+
+def main():
+    settings = environment("header", "netlist", "dir")
+    margins = []
+    for name in LOOPS:
+        frequency, gain = run_loop(settings, name)
+        margin, crossover = phase_margin(frequency, gain)
+        print(f"dc_gain_{name}_db = {20 * math.log10(abs(gain[0])):.4g}")
+        if math.isfinite(crossover):
+            print(f"crossover_{name}_hz = {crossover:.4g}")
+        print(f"pm_{name}_deg = {margin:.4g}")
+        margins.append(margin)
+    print(f"pm_min_deg = {min(margins):.4g}")
+    print(f"loops = {len(margins)}")
+    return 0
+
+
+if __name__ == "__main__":
+    bench_main("loopgain", main, (measure.MeasureError,))

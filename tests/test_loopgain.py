@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# test_loopgain.py  loop gain and phase margin of the loop-gain bench
+# ----------------------------------------------------------------------------
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from benches import loopgain
+from benches.ngspice import BenchError, run as run_ngspice
+from model import measure
+
+TOY = """\
+.subckt bias in vss
+eamp out vss inp vss -10
+rout out in 1k
+cfb  in vss 1n
+rlink in inp 1k
+rin  inp vss 10k
+.ends bias
+"""
+
+
+def toy_gain(frequency):
+    """Return ratio of the toy's amplifier: A times the passive path back to its input."""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    z_back = 1 / (s * 1e-9 + 1 / 11e3)
+    return 10 * z_back / (1e3 + z_back) * 10 / 11
+
+
+def test_loop_gain_of_a_known_network():
+    # A = 10, Zx = 1, Zy = 2 gives T = A Zy / (Zx + Zy)
+    a, zx, zy = 10.0, 1.0, 2.0
+    denominator = zy * (1 + a) + zx
+    vy = 1 + -(a * zy + zx) / denominator
+    i_probe = -zx / denominator
+    assert loopgain.loop_gain([vy], [i_probe])[0] == pytest.approx(a * zy / (zx + zy))
+
+
+def test_loop_gain_through_ngspice(tmp_path):
+    text, net = loopgain.split_terminal(TOY, "bias", "rlink", 1)
+    assert net == "in"
+    (tmp_path / "cells.spice").write_text(text)
+    (tmp_path / "deck.sp").write_text("\n".join([
+        "* toy loop", ".include cells.spice", "xbias node 0 bias", ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        "alter @v.xbias.vprobe[acmag] = 1", "ac dec 10 1k 1g",
+        "let vyr = real(v(xbias.probe_y))", "let vyi = imag(v(xbias.probe_y))", "wrdata voltage.txt vyr vyi",
+        "alter @v.xbias.vprobe[acmag] = 0", "alter @i.xbias.iprobe[acmag] = 1", "ac dec 10 1k 1g",
+        "let ivr = real(i(v.xbias.vprobe))", "let ivi = imag(i(v.xbias.vprobe))", "wrdata current.txt ivr ivi",
+        ".endc", ".end", ""]))
+    run_ngspice(tmp_path, "deck.sp", "deck.log")
+    voltage, current = measure.read_table(tmp_path / "voltage.txt"), measure.read_table(tmp_path / "current.txt")
+    gain = loopgain.loop_gain(voltage["vyr"] + 1j * voltage["vyi"], current["ivr"] + 1j * current["ivi"])
+    expected = toy_gain(voltage["frequency"])
+    assert np.allclose(gain, expected, rtol=1e-3)
+
+    # T(0) = 10 * 11/12 * 10/11; one pole, so the margin is 90 plus the rest
+    margin, crossing = loopgain.phase_margin(voltage["frequency"], gain)
+    wanted = 180 - abs(math.degrees(cmath.phase(toy_gain([crossing])[0])))
+    assert margin == pytest.approx(wanted, abs=0.5)
+    assert 90 < margin < 180
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(3, 10, 701)
+    s = 2j * math.pi * frequency
+    gain = 1000 / ((1 + s / (2 * math.pi * 1e4)) * (1 + s / (2 * math.pi * 1e7)))
+    margin, crossing = loopgain.phase_margin(frequency, gain)
+    # |T| = 1 near 7.9 MHz, where the second pole adds about 38 degrees
+    assert crossing == pytest.approx(7.86e6, rel=0.02)
+    assert margin == pytest.approx(180 - 90 - math.degrees(math.atan(crossing / 1e7)), abs=0.3)
+
+
+def test_phase_margin_takes_the_worst_crossing_in_either_order():
+    frequency = [1.0, 2.0, 3.0, 4.0]
+    poor = cmath.rect(1, math.radians(-170))
+    good = cmath.rect(1, math.radians(-100))
+    # down through 1 at a good phase, back up, then down at a poor one; and reversed
+    for first, second in ((good, poor), (poor, good)):
+        gain = [2 * first, 0.5 * first, 2 * second, 0.5 * second]
+        margin, crossing = loopgain.phase_margin(frequency, gain)
+        assert margin == pytest.approx(10, abs=0.1)
+        assert crossing == pytest.approx(1.5 if first is poor else 3.5, rel=0.1)
+
+
+def test_phase_margin_without_a_crossing():
+    assert loopgain.phase_margin([1.0, 2.0], [0.5, 0.2])[0] == 180.0
+
+
+@pytest.mark.parametrize("gain", [[2.0, 3.0], [2.0, float("nan")], [2.0, 0.0]])
+def test_phase_margin_fails_on_what_it_cannot_judge(gain):
+    with pytest.raises(measure.MeasureError):
+        loopgain.phase_margin([1.0, 2.0], gain)
+
+
+def test_split_terminal_needs_one_device():
+    with pytest.raises(BenchError):
+        loopgain.split_terminal(TOY, "bias", "rnone", 1)
+    with pytest.raises(BenchError):
+        loopgain.split_terminal(TOY, "other", "rlink", 1)
+    with pytest.raises(BenchError):
+        loopgain.split_terminal(TOY, "bias", "rlink", 9)

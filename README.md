@@ -14,37 +14,41 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from `signoff run signoff/rotator.toml` on the schematic, at the corner named. The schematic is transistors with estimated wire loads, because no layout is drawn yet. Each row holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 7 at fast_hot, and each untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-20) of `signoff run signoff/rotator.toml` on the schematic, at the corner named. The schematic is transistors with estimated wire loads, because no layout is drawn yet. Each row holds after the production trim, which chose trim code 9 at tt, 11 at slow_cold and 6 at fast_hot (q_target 1.0 degree), and each untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. After that run the output bench lost its third code window (code 6) and the stability bench two of its four states, to shorten CI; no row's verdict depends on either (`signoff/pending`, `vce_worst_code` and `stability_states`).
 
 The table gives each row of the specification at each corner, with the benches that made it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
-| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 2.30 | 7.24 | 1.12 | yes | function |
-| Quadrature error, 10 GHz (deg) | <= 4 | 2.26 | 4.05 | 2.04 | no | rotator |
-| Quadrature error, 14 GHz (deg) | <= 2 | 1.30 | 1.66 | 0.95 | yes | rotator |
-| Quadrature error, 20 GHz (deg) | <= 4 | 2.18 | 1.16 | 3.70 | yes | rotator |
-| Quadrature error, 14 GHz, untrimmed (deg) | | 3.43 | 5.74 | 0.16 | | rotator |
-| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.56 | 2.44 | 1.04 | no | rotator |
-| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.83 | 6.70 | 6.47 | yes | rotator |
-| Trim step, mean at 14 GHz (deg) | | 1.14 | 1.17 | 1.04 | | rotator |
-| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 1.37 | 2.77 | 0.48 | no | rotator |
-| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 1.71 worst | | | yes | rotator |
-| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 1.83 worst | | | yes | rotator |
-| Output swing at 20 GHz (mVppd) | >= 250 | 371 | 334 | 349 | yes | output |
-| Duty cycle at 20 GHz (%) | 45 to 55 | 49.2 to 49.4 | 49.3 to 49.5 | 49.2 to 49.3 | yes | output |
-| Duty cycle, 10 mismatch samples at tt (%) | 45 to 55 | 35.5 to 62.7 | | | no | output |
-| Power (mW) | <= 120 | 39.5 | 37.4 | 41.9 | yes | output |
-| Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | 1.44 | 1.38 | yes | output |
-| Stability: least resistance at a reactance zero (ohm) | >= 0 | 14.4 | 13.0 | 16.0 | yes | stability |
-| Filter-load span over code (fF, own row) | <= 1 | 0.90 | 0.97 | 0.83 | yes | filterload |
-| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 171 | 164 | 189 | no | jitter |
+| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.21 | not measured | 2.00 | no | function |
+| Quadrature error, 10 GHz (deg) | <= 4 | 1.76 | 3.22 | 2.14 | yes | rotator |
+| Quadrature error, 14 GHz (deg) | <= 2 | 1.56 | 2.10 | 0.73 | no | rotator |
+| Quadrature error, 20 GHz (deg) | <= 4 | 2.41 | 0.96 | 4.19 | no | rotator |
+| Quadrature error, 10 / 14 / 20 GHz, untrimmed (deg) | | 0.78 / 2.63 / 1.34 | 0.09 / 5.19 / 3.84 | 3.93 / 1.41 / 6.57 | | rotator |
+| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.63 | 2.59 | 1.10 | no | rotator |
+| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.81 | 6.67 | 6.45 | yes | rotator |
+| Trim step, mean at 14 GHz (deg) | | 1.14 | 1.16 | 1.04 | | rotator |
+| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.52 | 2.32 | 1.35 | yes | rotator |
+| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 1.01 to 2.32 | | | no | rotator |
+| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.60 to 1.11 | | | yes | rotator |
+| Output swing at 20 GHz (mVppd) | >= 250 | 465 | 386 | 451 | yes | output |
+| Duty cycle at 20 GHz (%) | 45 to 55 | 49.9 to 50.1 | 48.0 to 50.0 | 49.8 to 49.9 | yes | output |
+| Duty cycle, 10 mismatch samples at tt (%) | 45 to 55 | 46.4 to 57.2 | | | low end only | output |
+| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 119.7 | 107.1 | 106.8 | no | output |
+| Power (mW) | <= 120 | 48.0 | 45.4 | 51.1 | yes | output |
+| Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | not measured | 1.35 | no | output |
+| Bias loops: smallest phase margin (deg, own row) | >= 45 | 54.9 | 53.4 | 55.1 | yes | loopgain |
+| Stability: least resistance at a reactance zero (ohm) | >= 0 | 11.3 | 10.3 | 11.4 | yes | stability |
+| Filter-load span over code (fF, own row) | <= 1 | 0.89 | 0.95 | 0.82 | yes | filterload |
+| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 347 | 330 | 381 | no | jitter |
 | RMS error over 64 codes, amplitude variation, model agreement, phase step | | | | | not built | model |
 | Decoder bench: failures over 128 checks of 64 codes | 0, >= 64 checks | 0 of 128 | | | yes | decoder |
 | Decoder reset test: unknown outputs | 0 | 0 | | | yes | reset |
 | Decoder through the stock OpenROAD flow | | | | | not built | flow |
 
-The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench also prints the level at the quad bases: 91 mVppd on I and 104 mVppd on Q at tt, above the planned 60 mVppd, and the I/Q imbalance that this shows is the largest term in the phase error. The modulator loads each filter node with 52.7 fF at tt (58.5 fF at slow_cold) including its wire estimate, against a budget of 60 fF for everything on the node, and the filter was solved for less.
+Two figures are not measured because the settling check of their bench fails: the function bench's code 16 at slow_cold (+0.57 degree between the halves of its window) and the output bench's code 8 at slow_cold and 2.625 V (+5.17 degrees). Each window's two halves must agree within 0.5 degree. The static level shifters take up to 1.5 ns at slow_cold, so the 2 ns windows leave little time, and a faster shifter is pending. The fast_hot filter-load span comes from a rerun of that bench alone (0.82 fF), because the CI run lost one printed value to ngspice's error stream landing inside its line (`doc/failures.rst` 5.11).
+
+The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 55.7 mVppd on I and 56.6 mVppd on Q at tt, 53.2 and 50.7 mVppd at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8: 67, 127, 74 and 66 fF on ip, in, qp and qn at tt (74, 137, 81 and 73 fF at slow_cold), the in node carrying the trim bank's residue. The jitter estimate rose from about 170 fs because the limiter now has three stages, whose small-signal gain at the balanced operating point multiplies the output noise; it is a stretch row.
 
 ## 2. Error budget
 
@@ -87,10 +91,10 @@ One block is one file in `cells/`. The coil model is `models/coil.sp`, because t
 
 | Block | File | Content |
 |---|---|---|
-| clkbuf | cells/clkbuf.sp | rsil terminations, three-node band-0 ladder, emitter followers, degenerated npn13G2 pair with split tails, cap_cmim couplers |
-| paf | cells/paf.sp | two constant-resistance bridges (R in rsil and rhigh, for a near-zero temperature coefficient), cap_cmim, coils, and a 4-bit trim bank across C1 |
+| clkbuf | cells/clkbuf.sp | rsil terminations, three-node band-0 ladder, emitter followers, degenerated npn13G2 pair at 2.5 mA a side with split tails, PMOS bleed into the rsil loads from a Vbe/rsil replica, cap_cmim couplers |
+| paf | cells/paf.sp | two constant-resistance bridges (R in rsil and rhigh, for a near-zero temperature coefficient), cap_cmim, coils, a 4-bit trim bank across C1, and an rhigh shunt across Q that matches the bank's loss on I |
 | vmcore | cells/vmcore.sp | two Gilbert cells (Nx = 3 quads over Nx = 4 sign pairs), dummy halves with an rsil replica load, keep-alive sinks, rsil summing loads, 62 HV NMOS DAC units |
-| limiter | cells/limiter.sp | cap_cmim couplers biased from vlim, band-0 caps, two DC-coupled CML stages |
+| limiter | cells/limiter.sp | cap_cmim couplers biased from vlim, band-0 caps with biased switch drains, two DC-coupled gain stages, then cap_cmim couplers directly ahead of the limiting output stage |
 | bias | cells/bias.sp | all bias from iref: vbn, vpaf, vlim, vgdac, vsgn, vka |
 | lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 25 copies |
 | decoder | rtl/decoder.sv | registered code to signs and steering cells, with its table in rtl/decoder_table.svh written by model/weights.py |
@@ -99,17 +103,20 @@ One block is one file in `cells/`. The coil model is `models/coil.sp`, because t
 
 The project needs the machine's `signoff` command, which runs the benches of `signoff/rotator.toml` at the corners of the locked limits and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The corners are tt (2.5 V, 27 C), slow_cold (ss, wcs passives and HBT, 2.375 V, -20 C) and fast_hot (ff, bcs, 2.625 V, 100 C).
 
-The benches are listed below.
+The benches are listed below. Those of `benches/blocks.toml` are block benches and crossed corners that CI does not run (`signoff sim benches/blocks.toml BENCH --corner CORNER`).
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim, eight octant codes stepped at 14 GHz, trim 8 |
-| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V, then octant codes at 10, 14 and 20 GHz, trimmed and at trim 8, and with the held trim at -20 C and 100 C |
-| output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0 and 8: swing, duty cycle, power and the Vce of every npn13G2 |
-| stability | plain deck, `benches/stability.sp` | odd- and even-mode impedance at the follower outputs, filter input, quad bases, summing node and clk_out, 1 to 100 GHz |
+| function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim, eight octant codes stepped at 14 GHz in 2 ns windows, trim 8 |
+| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V, then octant codes at 10, 14 and 20 GHz, trimmed and at trim 8, and with the held trim at -20 C and 100 C; each code from its own operating point |
+| output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0 and 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
+| loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, with iref behind 100 kohm and 0.5 pF |
+| stability | command, `benches/stability.py` | odd- and even-mode impedance of eleven node pairs (follower bases and outputs, filter input, I and Q quad bases, summing node, four limiter nodes, clk_out) and of the six bias nodes, 1 MHz to 100 GHz, in two states that hold each band, code (0, 8) and trim (0, 15) once |
 | jitter | plain deck, `benches/jitter.sp` | output noise from .noise at the balanced operating point over a transient's crossing slope (an estimate), with an rsil noise check |
-| filterload | command, `benches/filterload.py` | capacitance of each filter node at 14 GHz as the I weight sweeps 0 to 31 and its sign flips, Q weight 15 |
+| filterload | command, `benches/filterload.py` | capacitance of each filter node at 14 GHz as the I weight sweeps 0 to 31 and its sign flips, Q weight 15, and each node's total load (bases, wire, coil end, trim residue) at trims 0, 8 and 15 |
 | decoder, reset | command, `benches/decoder.py` | Icarus testbenches: every code against the model's table (`benches/decoder_tb.sv`), and outputs under reset with no clock edge (`benches/reset_tb.sv`) |
+| frontend, frontquick | command, `benches/frontend.py`, blocks | buffer, filter and modulator load: .ac trim choice, octant codes, held trim, and 10, 14 and 20 GHz transients with levels, h3 and the buffer pair's Vbc and Vce |
+| limiter | plain deck, `benches/limiter.sp`, blocks | limiter driven from the real summing node at 20 GHz, codes 0 and 8 |
 
 ## 6. Use
 
@@ -118,7 +125,7 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 - `make demo` installs the Python packages, builds the decoder, runs the whole circuit at tt with its default inputs (about 11 minutes on one core), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below.
 - `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
-`make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's.
+`make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
 
 ![Output phase against code](doc/phase_vs_code.png)
 
