@@ -129,7 +129,18 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true bash .ci/run` in a fresh clone, 8 cores) took 3800 s of wall time, about 53 minutes of it in the spec check and 11 in the planted faults. The slow_cold runs of the function and rotator benches set that time. It ends with SIGNOFF OPEN, because every row that fails is on the pending list.
+The last CI run (`CI=true HOME= bash .ci/run` in a fresh clone, 8 cores) took 7291 s of wall time and 43322 s of user CPU (722 CPU-minutes): 6373 s in the spec check and 901 s in the planted faults, and it ended with SIGNOFF FAIL, because seven failing rows were not yet on the pending list. A few other runs of the session shared the machine during it. The pending list was then completed from that run, and the output bench's third code window and two of the stability bench's four states were cut, which takes about 55 CPU-minutes off; no full CI run was made after those changes. The table below gives the CPU time of each bench in that run, from its runs' own times where they were printed and otherwise estimated from the per-nanosecond cost, so it is approximate.
+
+| Bench | Runs in CI | CPU time (min) |
+|---|---|---|
+| rotator | 3 corners and 5 samples, 366 code transients | about 330 |
+| output | 6 corner runs and 10 samples, 6.5 ns each | about 90 (about 60 with two codes) |
+| function | 3 corners and the fault's rerun at tt, 16.5 ns each | about 90 |
+| stability | 3 corners, 112 sweeps each | about 50 (about 25 with two states) |
+| jitter, loopgain, filterload | 3 corners each | about 25 |
+| decoder, reset, pytest, build | once | under 1 |
+
+CI is far above the aim of 200 CPU-minutes and 30 minutes of wall time, and close to the 2-hour limit of a CI run, because the rotator bench starts each of its 82 codes a corner from its own operating point and the decoder benches give each code 2 ns for the static level shifters (`signoff/pending`, `code_window_cost` and `ci_time`).
 
 ## 7. Files
 
