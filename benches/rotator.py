@@ -38,7 +38,6 @@ Q_TARGET_DEG = 1.0
 # one transient a code, started from that code's operating point
 SETTLE = 0.45e-9
 HALF_PERIODS = 2
-SETTLED_DEG = 0.5
 WORKERS = 3
 
 
@@ -158,7 +157,7 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None):
 def analyse(folder, frequency, codes):
     """Per code: output phase against the input, and Q's lag behind I less 90.
 
-    Each window's two halves must agree within SETTLED_DEG, and each run
+    Each window's two halves must agree within measure.SETTLED_DEG, and each run
     must reach its planned end, or the bench fails.
     """
     results, drifts = {}, []
@@ -175,10 +174,8 @@ def analyse(folder, frequency, codes):
         i, q = (measure.fundamental_phase_deg(time, table[name], frequency, start, stop) for name in ("vi", "vq"))
         results[code] = ((output - reference) % 360.0, measure.iq_angle_error_deg(i, q))
 
-        drift = measure.phase_drift_deg(time, table["vout"], table["vin"], frequency, first, second)
-        if abs(drift) > SETTLED_DEG:
-            raise measure.MeasureError(f"{folder}: code {code} has not settled ({drift:+.2f} deg between the halves of its window)")
-        drifts.append(drift)
+        drifts.append(measure.settled_drift_deg(time, table["vout"], table["vin"], frequency, first, second,
+                                                f"{folder}: code {code}"))
     return results, drifts
 
 

@@ -19,7 +19,6 @@ from model import measure, weights
 
 ROOT = Path(__file__).resolve().parent.parent
 OCTANT_CODES = list(range(0, weights.CODES, weights.CODES // 8))
-SETTLED_DEG = 0.5
 
 
 def folder():
@@ -62,7 +61,7 @@ def code_spans(codes, frequency, first, length, periods, guard=0.02e-9):
 def code_phases(table, codes, frequency, first, length, periods):
     """Output phase less input phase over the measured part of each window.
 
-    A window whose halves differ by more than SETTLED_DEG fails, and so does
+    A window whose halves differ by more than measure.SETTLED_DEG fails, and so does
     a run that stopped before the last window's end.
     """
     time = column(table, "time")
@@ -74,9 +73,7 @@ def code_phases(table, codes, frequency, first, length, periods):
         start, stop = early[0], late[1]
         phases[code] = (measure.phase_deg(time, vout, frequency, start, stop)
                         - measure.phase_deg(time, vin, frequency, start, stop)) % 360.0
-        drifts[code] = measure.phase_drift_deg(time, vout, vin, frequency, early, late)
-        if abs(drifts[code]) > SETTLED_DEG:
-            raise measure.MeasureError(f"code {code} has not settled ({drifts[code]:+.2f} deg between the halves of its window)")
+        drifts[code] = measure.settled_drift_deg(time, vout, vin, frequency, early, late, f"code {code}")
     return phases, drifts
 
 

@@ -117,6 +117,20 @@ def phase_drift_deg(time, value, reference, frequency, first, second):
     return wrap_deg(relative(second) - relative(first))
 
 
+SETTLED_DEG = 0.5
+
+
+def settled_drift_deg(time, value, reference, frequency, first, second, what):
+    """phase_drift_deg of a code window, which must stay within SETTLED_DEG.
+
+    what names the window in the error.
+    """
+    drift = phase_drift_deg(time, value, reference, frequency, first, second)
+    if abs(drift) > SETTLED_DEG:
+        raise MeasureError(f"{what} has not settled ({drift:+.2f} deg between the halves of its window)")
+    return drift
+
+
 def reached(time, stop, tolerance=1e-12):
     """Fail when a transient ended before its planned stop."""
     time = np.asarray(time, float)

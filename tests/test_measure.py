@@ -226,3 +226,18 @@ def test_reached_fails_a_short_run():
 def test_subcircuits_drop_dollar_comments():
     cells = measure.subcircuits(".subckt a p q\nxr p q vss rppd w=1u l=2u   $ 5 kohm, holds the bias\n.ends a\n")
     assert cells["a"][1] == [("xr", ["p", "q", "vss"], "rppd")]
+
+
+@pytest.mark.parametrize("step, fails", [(0.4, False), (-0.4, False), (0.6, True), (-0.6, True)])
+def test_settled_drift_holds_the_window_to_its_limit(step, fails):
+    frequency = 14e9
+    time = np.linspace(0, 8 / frequency, 8000)
+    reference = np.cos(2 * math.pi * frequency * time)
+    late = np.where(time >= 4 / frequency, math.radians(step), 0.0)
+    value = np.cos(2 * math.pi * frequency * time - late)
+    halves = (0, 4 / frequency), (4 / frequency, 8 / frequency)
+    if fails:
+        with pytest.raises(measure.MeasureError, match="code 8 has not settled"):
+            measure.settled_drift_deg(time, value, reference, frequency, *halves, "code 8")
+    else:
+        assert measure.settled_drift_deg(time, value, reference, frequency, *halves, "code 8") == pytest.approx(step, abs=0.02)
