@@ -46,8 +46,8 @@ xread   etad   vss    vss  rsil  w=1e-6    l=56.4e-6
 * DC-coupled. Its offset and the first stage's stop at the coupler below.
 xqgp    gainn  gain1p eg     vss  npn13G2  Nx=2
 xqgn    gainp  gain1n eg     vss  npn13G2  Nx=2
-xrgp    vcc    gainp  vss  rsil  w=1e-6    l=20.24e-6               ; 150 ohm, gain 6 with the first stage at 20 GHz
-xrgn    vcc    gainn  vss  rsil  w=1e-6    l=20.24e-6
+xrgp    vcc    gainp  vss  rsil  w=1e-6    l=25.24e-6               ; 185 ohm, 175 mV at limp at slow_cold
+xrgn    vcc    gainn  vss  rsil  w=1e-6    l=25.24e-6
 
 * Tail, 2.5 mA
 xrgs    eg     sinkg  vss  rsil  w=2e-6    l=33.2e-6                ; 120 ohm, its emitters sit 0.15 V higher

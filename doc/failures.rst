@@ -108,6 +108,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 4.4 Band-0 switch drains floated in band 1
    The limiter's band-0 switches had no DC path when off. Their drains are pulled up from ``band`` through 10 kohm of rppd, as in the buffer.
 
+4.5 Level at the limiting stage short at slow_cold and fast_hot
+   In the whole circuit the limiting stage saw 107.1 mV peak at slow_cold and 106.8 mV at fast_hot against 110 mV, because the summing node at 20 GHz carries about two thirds of the block bench's level (the filter's band-1 output is lower there than the bench's 60 mVppd drive). The second gain stage's loads went from 150 to 185 ohm, which raised the level on the block bench at slow_cold from 157 to 175 mV. The whole-circuit output bench (``signoff sim``, schematic with wire estimates) then gave 117.9 mV at slow_cold and 117.5 mV at fast_hot, with swing 419 and 485 mVppd and duty 47.7 to 50.0 %.
+
 5. Whole-circuit benches
 ========================
 
