@@ -129,7 +129,7 @@ def value(text):
 
 
 def netlist_parts(netlist):
-    """Per node: wire capacitance in each of vmcore and paf, and the coil end in paf."""
+    """Per node: wire capacitance in each of vmcore and paf (estimates or extracted), and the coil end in paf."""
     cells = {}
     current = None
     for line in Path(netlist).read_text().splitlines():
@@ -154,6 +154,11 @@ def netlist_parts(netlist):
             options = dict(word.lower().split("=", 1) for word in words if "=" in word)
             if words[-1 - len(options)].lower() == "cparasitic" and words[1].lower() in parts:
                 parts[words[1].lower()][cell] += value(options["c"])
+
+            # an extracted cell's wiring: plain capacitors, couplings counted at both ends
+            if words[0][0].lower() == "c" and len(words) >= 4:
+                for node in {words[1].lower(), words[2].lower()} & parts.keys():
+                    parts[node][cell] += value(words[3])
             if cell == "paf" and words[-1 - len(options)].lower() == "inductor":
                 for node in (words[1].lower(), words[2].lower()):
                     if node in parts:

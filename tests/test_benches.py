@@ -127,3 +127,24 @@ def test_filter_load_fails_on_a_missing_node():
         filterload.node_spans({"ip": [50e-15], "in": []})
     with pytest.raises(BenchError):
         filterload.node_spans({"ip": [float("nan")]})
+
+
+def test_filter_wire_counts_estimates_and_extracted_capacitors(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt paf a b ip in qp qn\n"
+        "xcw ip vss cparasitic c=8f\n"
+        "l1 a qp inductor l=1n\n"
+        ".ends paf\n"
+        ".subckt vmcore ip in qp qn vss\n"
+        "c1 ip vss 5f\n"
+        "c2 in ip 0.5f\n"
+        "c3 qn outp 2e-15\n"
+        ".ends vmcore\n")
+    parts = filterload.netlist_parts(netlist)
+    assert parts["ip"]["vmcore"] == pytest.approx(5.5e-15)
+    assert parts["in"]["vmcore"] == pytest.approx(0.5e-15)
+    assert parts["qn"]["vmcore"] == pytest.approx(2e-15)
+    assert parts["qp"]["vmcore"] == 0.0
+    assert parts["ip"]["paf"] == pytest.approx(8e-15)
+    assert parts["qp"]["coil"] > 0.0 and parts["ip"]["coil"] == 0.0
