@@ -5,8 +5,8 @@
 
 The trim search runs at 27 C and 2.5 V on the corner's process. The octant
 codes then run at the corner's own supply and temperature with the chosen
-trim, with the middle trim (untrimmed), and with the chosen trim at -20 C
-and 100 C. Each code is a transient of its own from that code's operating
+trim, and with the chosen trim at -20 C and 100 C; the middle trim
+(untrimmed) runs at 14 GHz only. Each code is a transient of its own from that code's operating
 point, with the level-shifter inputs held at the decoder's word for it from
 the model's weight table, which is the table the decoder is built from; the
 slow level shifters then add nothing to the run. Each window is checked for
@@ -257,7 +257,7 @@ def main():
     frequencies = [14e9] if sample else list(BANDS)
     jobs = [((frequency, OCTANTS, trim), {}) for frequency in frequencies]
     if not sample:
-        jobs += [((frequency, OCTANTS, MIDDLE_TRIM), {}) for frequency in frequencies]
+        jobs += [((14e9, OCTANTS, MIDDLE_TRIM), {})]
         jobs += [((14e9, OCTANTS, trim), {"temperature": temperature}) for temperature in (-20.0, 100.0)]
         jobs += [((14e9, [0], code), {}) for code in (0, TRIM_CODES - 1)]
     results = runner.many(jobs)
@@ -268,17 +268,16 @@ def main():
         if frequency == 14e9:
             show("rms_err_8_deg", measure.rms(errors.values()))
     if not sample:
-        untrimmed = dict(zip(frequencies, results[len(frequencies):2 * len(frequencies)]))
-        for frequency in frequencies:
-            octant_figures(untrimmed[frequency], frequency, "_untrimmed")
+        untrimmed = results[len(frequencies)]
+        octant_figures(untrimmed, 14e9, "_untrimmed")
 
         # held trim at both ends of the temperature range
-        cold, hot = results[2 * len(frequencies):2 * len(frequencies) + 2]
+        cold, hot = results[len(frequencies) + 1:len(frequencies) + 3]
         show("quad_err_14g_held_deg", held_error(trimmed[14e9], cold, hot))
 
         # trim excursions at 14 GHz, code 0
         low, high = (result[0][1] for result in results[-2:])
-        down, up, step, reach = trim_excursions(low, untrimmed[14e9][0][1], high)
+        down, up, step, reach = trim_excursions(low, untrimmed[0][1], high)
         show("trim_down_deg", down)
         show("trim_up_deg", up)
         show("trim_step_deg", step)

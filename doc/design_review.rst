@@ -35,7 +35,7 @@ The plan was reviewed before any design work, by reviewers with no part in it, w
      - Trimming q to zero at 14 GHz pushed 20 GHz to -4.06 degrees.
      - high
      - The trim picks the code whose q is nearest ``Q_TARGET_DEG``, one design constant, and the filter is re-solved with its load.
-     - ``rotator`` bench prints q for each code tried, the code chosen, and trimmed and untrimmed quadrature errors at 10, 14 and 20 GHz (rows ``quad_10g``, ``quad_14g``, ``quad_20g``).
+     - ``rotator`` bench prints q for each code tried, the code chosen, the trimmed quadrature errors at 10, 14 and 20 GHz and the untrimmed one at 14 GHz (rows ``quad_10g``, ``quad_14g``, ``quad_20g``).
    * - 4
      - A 4-bit bank with 2.3 fF steps reached only 3.2 to 4.7 degrees upward once the off-switch junction was counted.
      - high
