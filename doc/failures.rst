@@ -93,6 +93,23 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 3.8 Cascoded level shifter (second attempt at the speed)
    A steering shifter of 12 MOS was built on its own bench: a thin-oxide inverter on vdig, 10 um thin-oxide pull-downs under 12 um HV cascodes into a small latch with 2 um HV PMOS, and outputs pulled down by 6 um cascodes sharing the opposite pull-down and pulled up by 8 um PMOS from the latch, so that the rising output always leads. The cascode gate vcas came from two 20 uA mirror units into an HV NMOS diode on 14 kohm of rppd, with 3 pF. It settled in 393 to 505 ps over seven corners against 300 ps, with make-before-break kept (lowest max(y, yb) 1.34 V) and at most 1.28 V on any thin-oxide device. It is not in the rotator, because the whole rotator's operating point then failed at slow_cold and fast_hot (gmin and source stepping both failed, and ngspice fell back to a transient operating point). The same shifters with vcas from a fixed source converge in 8 s, and so does the new bias cell with the static shifters. A vcas from vcc through rppd, a node set on vcas and more gmin steps all failed too. The static shifter stays, so the benches keep 2 ns code windows in the decoder benches and per-code operating points in the rotator bench.
 
+3.9 Cascoded level shifter (third attempt at the speed)
+   A new shifter (``lsfast``, the topology of section 3.8 resized, described below) was put in the whole rotator and its operating point traced with the static codes of code 0 (trim 8, band 1). It converges at tt in 6 s with vcas from an ideal source, and with the loop-free vcas generator when only si and sq use the new shifter. With all 20 steering copies on one vcas fed through 39 kohm (22 uA), dynamic gmin, true gmin and source stepping all fail at tt and ngspice falls back to a transient operating point, so the impedance of the shared cascode gate is at fault and not a second solution of its generator. A diode-connected replica of one pull-down stack (60 um HV cascode over a 10 um thin NMOS) behind 3.9 kohm in ``bias`` (new port ``vcas``) draws about 0.2 mA and gives 1.38 to 1.61 V over the corners. With it the operating point converges by gmin stepping at tt (8 s) and fast_hot (true gmin stepping, 19 s), but still fails at slow_cold, where all three methods fail again. The rotator therefore keeps the static shifter for every copy, and the new cell, its block bench and the generator were not taken into the design. slow_hot and fast_cold were not run on the whole rotator.
+
+   The new cell ``lsfast`` has 12 MOS: a thin-oxide inverter on vdig, 12 um thin-oxide pull-downs under 28 um HV cascodes into a latch with 4.5 um HV PMOS, and outputs pulled up by 11 um HV PMOS from the latch and pulled down by 8 um cascodes on the other side's pull-down. Its block bench drove four DAC units and 9 fF on each output from 40 ps edges. The delay runs from the input's 50 % crossing to the last exit from a 5 % band around each output's final level. The results are given in the table below.
+
+   ========== ========== ============== ============== ========
+   corner     delay (ps) max(y, yb) (V) thin max (V)   vcas (V)
+   ========== ========== ============== ============== ========
+   tt         425        1.89           1.28           1.50
+   slow_cold  420        1.55           1.22           1.61
+   fast_hot   493        2.21           1.37           1.38
+   slow_hot   575        1.76           1.17           1.52
+   fast_cold  350        2.09           1.38           1.46
+   ========== ========== ============== ============== ========
+
+   The 300 ps is not met. A sizing search on the same topology at slow_cold stopped near 410 ps, because the latch node that must rise carries the gate of the 11 um output PMOS and is charged by a 4.5 um PMOS, and the falling output fights that PMOS until it is off. A series pull-up path gated by the falling latch node and the still low output added gate load and was slower. The hot corners are slower than slow_cold because vcas falls with temperature. The thin-oxide maximum of 1.37 to 1.38 V at fast_hot and fast_cold is the input inverter's output rising about 60 mV above vdig for some 20 ps while its input rises (Miller feedthrough), and the pull-down midpoints stay below 1.13 V.
+
 4. Limiter
 ==========
 
@@ -165,4 +182,4 @@ The sign-off corners pair slow with cold and fast with hot. Each block's shortes
    The smallest phase margins are 54.8, 50.5, 53.4 and 54.3 degrees (beta helper or vpaf follower), above the 45 degrees of the own row ``bias_phase_margin``.
 
 6.4 Level shifter and modulator
-   The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The modulator's filter load (filterload) is given in section 6.5.
+   The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The steering shifter ``lsfast`` of section 3.9 settled in 575 ps at slow_hot and 350 ps at fast_cold on its block bench. The modulator's filter load (filterload) is given in section 6.5.
