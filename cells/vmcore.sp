@@ -30,12 +30,6 @@ xb2  on bn eb vss npn13G2 Nx=3
 * keep-alive sinks
 xka  ea vka vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 20 uA, mirrors the vka reference
 xkb  eb vka vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* wire load estimates
-xcwea ea vss cparasitic c=2f
-xcweb eb vss cparasitic c=2f
-xcwba ba vss cparasitic c=1f
-xcwbb bb vss cparasitic c=1f
 .ends vmcore_gilbert
 
 *==============================================================================
@@ -45,9 +39,6 @@ xcwbb bb vss cparasitic c=1f
 xsrc x   vgdac vss vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 40 uA, stays saturated at 0.35 V when fast_hot
 xon  gil t  x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ about 20 mV drop at slow_cold
 xoff dum tb x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wire load estimate
-xcwx  x vss cparasitic c=0.5f
 .ends vmcore_unit
 
 *==============================================================================
@@ -58,10 +49,6 @@ xu0 gil dum t tb vgdac vss vmcore_unit
 xu1 gil dum t tb vgdac vss vmcore_unit
 xu2 gil dum t tb vgdac vss vmcore_unit
 xu3 gil dum t tb vgdac vss vmcore_unit
-
-* wire load estimates
-xcwt  t  vss cparasitic c=5f
-xcwtb tb vss cparasitic c=5f
 .ends vmcore_cell4
 
 *==============================================================================
@@ -87,16 +74,6 @@ xc6 bus dbus w6 w6b vgdac vss vmcore_cell4
 xu70 bus dbus w7 w7b vgdac vss vmcore_unit
 xu71 bus dbus w7 w7b vgdac vss vmcore_unit
 xu80 bus dbus w8 w8b vgdac vss vmcore_unit
-
-* wire load estimates
-xcwbus  bus  vss cparasitic c=15f
-xcwdbus dbus vss cparasitic c=15f
-xcws    s    vss cparasitic c=3f
-xcwsb   sb   vss cparasitic c=3f
-xcww7   w7   vss cparasitic c=3f
-xcww7b  w7b  vss cparasitic c=3f
-xcww8   w8   vss cparasitic c=2f
-xcww8b  w8b  vss cparasitic c=2f
 .ends vmcore_path
 
 *==============================================================================
@@ -129,17 +106,4 @@ xrdn vcc dumn vss rsil w=1u l=42u
 xcdg vgdac vss cap_cmim w=20u l=20u    $ 0.6 pF against switching kick-back
 xcdk vka   vss cap_cmim w=10u l=10u
 xcds vsgn  vss cap_cmim w=40u l=40u    $ 2.4 pF holds vsgn while sign bases charge
-
-* wire load estimates
-xcwip   ip   vss cparasitic c=8f
-xcwin   in   vss cparasitic c=8f
-xcwqp   qp   vss cparasitic c=8f
-xcwqn   qn   vss cparasitic c=8f
-xcwop   outp vss cparasitic c=10f
-xcwon   outn vss cparasitic c=10f
-xcwdp   dump vss cparasitic c=6f
-xcwdn   dumn vss cparasitic c=6f
-xcwvg   vgdac vss cparasitic c=20f
-xcwvk   vka  vss cparasitic c=10f
-xcwvs   vsgn vss cparasitic c=10f
 .ends vmcore
