@@ -2,10 +2,12 @@
 # Makefile  build, tests, sign-off and demo of the rotator
 # ----------------------------------------------------------------------------
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/rotator.toml
+VMCORE  := signoff/vmcore.toml
 RTL     := rtl/decoder.sv rtl/decoder_cosim.sv rtl/decoder_table.svh
 
-.PHONY: all deps build table check-table test signoff pending demo budget crossed ci clean
+.PHONY: all deps build layout picture table check-table test signoff pending demo budget crossed ci clean
 
 all: build
 
@@ -25,6 +27,14 @@ build/decoder.vvp: $(RTL)
 table:
 	$(PYTHON) -m model.weights rtl/decoder_table.svh
 
+# always redrawn, so that a patched script is never judged on an old GDS
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/vmcore.py build/gds/vmcore.gds
+
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/vmcore.gds doc/vmcore_layout.png --width 200
+
 # the committed table must be the generator's
 check-table:
 	@mkdir -p build
@@ -37,8 +47,11 @@ check-table:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	signoff run $(CONFIG)
+signoff: build layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(VMCORE) || status=1; \
+	exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"

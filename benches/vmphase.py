@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# vmphase.py  modulator phase error over the octant codes
+# ----------------------------------------------------------------------------
+"""Command bench: vmcore alone at 14 GHz, one run for each octant code.
+
+I and Q come in quadrature from ideal sources behind 50 ohm, each side a
+sine around 1.75 V, 60 mVppd. Bits and signs are DC levels from the weight
+table. The DAC and keep-alive gates come from replica mirrors at 40 uA and
+20 uA, and vsgn from an ideal source at the bias block's level.
+"""
+
+from pathlib import Path
+
+from benches.ngspice import BenchError, bench_main, environment, run as run_ngspice
+from model import measure, weights
+
+FREQUENCY = 14e9
+BASE_V    = 1.75
+SWING_VPP = 0.060     # differential
+VSGN_V    = 1.35      # 1.7 Vbe, as the bias block's shunt gives
+STOP_NS   = 2.0
+WINDOW_NS = 1.0       # last whole periods before the stop
+CODES     = list(range(0, weights.CODES, weights.CODES // 8))
+BUS       = [f"w{path}{n}" for path in "iq" for n in range(9)]
+
+
+def levels(code):
+    """{pin: 0 or 1} for one code; each pin's complement takes the other level."""
+    sign_i, sign_q, units_i, units_q = weights.entry(code)
+    pins = {"si": sign_i, "sq": sign_q}
+    pins |= {f"wi{n}": bit for n, bit in enumerate(weights.cells(units_i))}
+    pins |= {f"wq{n}": bit for n, bit in enumerate(weights.cells(units_q))}
+    return pins
+
+
+def deck(header, netlist, vdd):
+    amplitude = SWING_VPP / 4
+    lines = [
+        "* vmcore phase error over the octant codes",
+        f".include {header}",
+        f".include {netlist}",
+        f"vcc vcc 0 {vdd}",
+        "",
+        "* bias replicas",
+        "igd  vcc vgdac 40u",
+        "xngd vgdac vgdac 0 0 sg13_hv_nmos w=16u l=1u",
+        "ika  vcc vka 20u",
+        "xnka vka vka 0 0 sg13_hv_nmos w=4u l=1u",
+        f"vsgn vsgn 0 {VSGN_V}",
+        "",
+        "* I as cosine, Q as sine, behind 50 ohm",
+        f"vsip sip 0 sin({BASE_V} {amplitude} {FREQUENCY:g} 0 0 90)",
+        f"vsin sin 0 sin({BASE_V} {-amplitude} {FREQUENCY:g} 0 0 90)",
+        f"vsqp sqp 0 sin({BASE_V} {amplitude} {FREQUENCY:g} 0 0 0)",
+        f"vsqn sqn 0 sin({BASE_V} {-amplitude} {FREQUENCY:g} 0 0 0)",
+        "rip sip ip 50",
+        "rin sin in 50",
+        "rqp sqp qp 50",
+        "rqn sqn qn 50",
+        "",
+        "* bits and signs",
+    ]
+    for pin in levels(CODES[0]):
+        lines += [f"v{pin} {pin} 0 dc 0", f"v{pin}b {pin}b 0 dc 0"]
+    bits = " ".join(f"{pin} {pin}b" for pin in BUS)
+    lines += [
+        "",
+        f"xdut ip in qp qn outp outn si sib sq sqb {bits} vgdac vsgn vka vcc 0 vmcore",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for code in CODES:
+        for pin, level in levels(code).items():
+            lines += [f"alter v{pin} dc = {vdd * level}", f"alter v{pin}b dc = {vdd * (1 - level)}"]
+        lines += [
+            f"tran 1p {STOP_NS}n 0 1p",
+            "let vin = v(ip) - v(in)",
+            "let vout = v(outp) - v(outn)",
+            f"wrdata code{code}.txt vin vout",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def phases(folder):
+    stop = STOP_NS * 1e-9
+    start = stop - WINDOW_NS * 1e-9
+    found = {}
+    for code in CODES:
+        table = measure.read_table(folder / f"code{code}.txt")
+        time = table["time"]
+        measure.reached(time, stop)
+        found[code] = (measure.fundamental_phase_deg(time, table["vout"], FREQUENCY, start, stop)
+                       - measure.fundamental_phase_deg(time, table["vin"], FREQUENCY, start, stop)) % 360.0
+    return found
+
+
+def main():
+    settings = environment("header", "netlist", "dir", "vdd")
+    folder = Path(settings["dir"])
+    (folder / "vmphase.sp").write_text(deck(settings["header"], settings["netlist"], float(settings["vdd"])))
+    run_ngspice(folder, "vmphase.sp", "vmphase.log")
+
+    found = phases(folder)
+    errors = measure.code_errors_deg(found, weights.STEP_DEG)
+    for code in CODES:
+        print(f"phase_code{code}_deg = {found[code]:.6g}")
+    for code in CODES:
+        print(f"error_code{code}_deg = {errors[code]:.6g}")
+    print(f"rms_8_deg = {measure.rms(errors.values()):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    bench_main("vmphase", main, (measure.MeasureError, KeyError))
