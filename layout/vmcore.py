@@ -32,6 +32,12 @@ TRUNK_WIDTH = 0.40
 TRUNK_PITCH = 0.90
 TRACK_GAP   = 1.00
 CHANNEL_GAP = 1.20
+ROW_GAP     = 3.00
+
+# Inputs and outputs each sit between quiet nets, because a long trunk beside
+# the other side's trunk feeds the inputs straight into the sum.
+LEFT_TRUNKS  = ["vss", "ip", "in", "vka", "qp", "qn", "vsgn"]
+RIGHT_TRUNKS = ["vcc", "outp", "outn", "vgdac", "dump", "dumn"]
 
 PORTS = ("ip in qp qn outp outn si sib sq sqb "
          + " ".join(f"w{p}{n}{b}" for p in "iq" for n in range(9) for b in ("", "b"))
@@ -325,8 +331,9 @@ def route(draw, rows):
         raise SystemExit(f"ports with no pin in the layout: {' '.join(missing)}")
 
     width = max(row.box[2] for row in rows)
-    left = [net for n, net in enumerate(trunked) if n % 2 == 0]
-    right = [net for n, net in enumerate(trunked) if n % 2 == 1]
+    rest = [net for net in trunked if net not in LEFT_TRUNKS + RIGHT_TRUNKS]
+    left = LEFT_TRUNKS + rest[0::2]
+    right = RIGHT_TRUNKS + rest[1::2]
     trunk_x = {net: -3.0 - n * TRUNK_PITCH for n, net in enumerate(left)}
     trunk_x |= {net: width + 3.0 + n * TRUNK_PITCH for n, net in enumerate(right)}
 
@@ -352,7 +359,7 @@ def route(draw, rows):
         row.offset = channel_low + below * TRACK_PITCH + CHANNEL_GAP - row.box[1]
         row.channel = {-1: channel_low + TRACK_PITCH / 2}
         row.channel[+1] = row.offset + row.box[3] + CHANNEL_GAP + TRACK_PITCH / 2
-        y = row.channel[+1] + row.tracks[+1][1] * TRACK_PITCH + CHANNEL_GAP
+        y = row.channel[+1] + row.tracks[+1][1] * TRACK_PITCH + ROW_GAP
 
     return trunk_x, width, y
 
