@@ -1,11 +1,8 @@
 # ----------------------------------------------------------------------------
 # vmcore.py  layout of the vector modulator core
 # ----------------------------------------------------------------------------
-"""Draw vmcore: kit devices in rows, straight stubs to channel tracks on
-Metal3, and one Metal4 trunk for each net that leaves its channel.
-
-    $PYTHON_EXE layout/vmcore.py [--kit ihp-sg13g2] build/gds/vmcore.gds
-"""
+"""Kit devices in rows, straight stubs to channel tracks on Metal3, and one
+Metal4 trunk for each net that leaves its channel."""
 
 import argparse
 import os
@@ -16,7 +13,7 @@ from pathlib import Path
 KITS = ("ihp-sg13g2",)
 
 # layers (number, datatype)
-ACTIV, GATPOLY, CONT, NWELL, THICKOX = (1, 0), (5, 0), (6, 0), (31, 0), (44, 0)
+GATPOLY, CONT, NWELL, THICKOX = (5, 0), (6, 0), (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
@@ -98,16 +95,13 @@ def unit_nets(path, cell):
 # Drawing
 # ============================================================================
 class Drawing:
-    def __init__(self, pya, kit_python):
+    def __init__(self, pya):
         self.pya = pya
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("vmcore")
         self.cell = self.top
         self.layers = {}
-        self.rows = []
-        self.stubs = []
-        self.labels = []
         self.npn = self._kit_npn()
 
     def layer(self, spec):
@@ -338,7 +332,7 @@ def route(draw, rows):
     trunk_x |= {net: width + 3.0 + n * TRUNK_PITCH for n, net in enumerate(right)}
 
     # stack rows with their channels
-    y, trunk_span = 0.0, defaultdict(list)
+    y = 0.0
     for row in rows:
         for direction in (-1, +1):
             intervals = defaultdict(list)
@@ -361,7 +355,7 @@ def route(draw, rows):
         row.channel[+1] = row.offset + row.box[3] + CHANNEL_GAP + TRACK_PITCH / 2
         y = row.channel[+1] + row.tracks[+1][1] * TRACK_PITCH + ROW_GAP
 
-    return trunk_x, width, y
+    return trunk_x, y
 
 
 def draw_wires(draw, rows, trunk_x):
@@ -370,7 +364,7 @@ def draw_wires(draw, rows, trunk_x):
         for direction in (-1, +1):
             tracks, _count, spans = row.tracks[direction]
             base = row.channel[direction]
-            track_y = {net: base + (index if direction > 0 else len_reversed(row, index)) * TRACK_PITCH
+            track_y = {net: base + (index if direction > 0 else downward(row, index)) * TRACK_PITCH
                        for net, index in tracks.items()}
             for net, (low, high) in spans.items():
                 draw.box(METAL[3], low, track_y[net] - TRACK_WIDTH / 2, high, track_y[net] + TRACK_WIDTH / 2)
@@ -404,7 +398,7 @@ def draw_wires(draw, rows, trunk_x):
             draw.top.shapes(draw.layer(LABEL[4])).insert(draw.pya.DText(net, draw.pya.DTrans(x, (low + high) / 2)))
 
 
-def len_reversed(row, index):
+def downward(row, index):
     """Tracks below a row count down from the row, so the lowest index is nearest it."""
     return row.tracks[-1][1] - 1 - index
 
@@ -437,9 +431,10 @@ def main(argv=None):
     import pya
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-    draw = Drawing(pya, kit_python)
+    draw = Drawing(pya)
     rows = build_rows(draw)
-    trunk_x, width, height = route(draw, rows)
+    trunk_x, height = route(draw, rows)
+    width = max(trunk_x.values()) - min(trunk_x.values())
     stack_rows(draw, rows)
     draw_wires(draw, rows, trunk_x)
     draw.layout.write(str(output))

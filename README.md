@@ -117,15 +117,20 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 | decoder, reset | command, `benches/decoder.py` | Icarus testbenches: every code against the model's table (`benches/decoder_tb.sv`), and outputs under reset with no clock edge (`benches/reset_tb.sv`) |
 | frontend, frontquick | command, `benches/frontend.py`, blocks | buffer, filter and modulator load: .ac trim choice, octant codes, held trim, and 10, 14 and 20 GHz transients with levels, h3 and the buffer pair's Vbc and Vce |
 | limiter | plain deck, `benches/limiter.sp`, blocks | limiter driven from the real summing node at 20 GHz, codes 0 and 8 |
+| vmphase | command, `benches/vmphase.py`, `signoff/vmcore.toml` | vmcore alone on its extracted layout at 14 GHz, eight octant codes, I and Q in quadrature behind 50 ohm at 60 mVppd, replica bias mirrors |
+
+The modulator core is also drawn. `layout/vmcore.py` places the kit's npn13G2 cells and KLayout PCells in rows and wires them with straight stubs, Metal3 channel tracks and Metal4 trunks. The 62 DAC units sit in an 8 by 8 common-centroid core, each four-unit cell on four sites mirrored about both axes, with I and Q cells alternating, and a ring of shorted dummy units around it. `signoff/vmcore.toml` (kind analog) checks its DRC and LVS, extracts it with capacitance only, and holds the vm_rms_8 row (at most 2.5 deg), which the extracted core meets with 1.02 to 1.05 deg over the three corners. Its planted fault (`tests/faults/array_unit_swap.patch`) moves one I unit onto the Q bus, and LVS catches it. The whole run takes about 4 minutes. `signoff/rotator.toml` does not read the layout yet.
+
+![vmcore layout](doc/vmcore_layout.png)
 
 ## 6. Use
 
 Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
 
 - `make demo` installs the Python packages, builds the decoder, runs the whole circuit at tt with its default inputs (about 11 minutes on one core), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below.
-- `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
+- `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and `signoff/vmcore.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
-`make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
+`make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
 
 ![Output phase against code](doc/phase_vs_code.png)
 
@@ -151,6 +156,7 @@ CI is far above the aim of 200 CPU-minutes and 30 minutes of wall time, and clos
 | rtl/ | decoder, its generated table and the d_cosim wrapper |
 | model/ | error budget, weight table, filter solver, measurements, bench figures, plots |
 | benches/ | sign-off benches |
+| layout/ | layout script of vmcore and the picture script |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
 | tests/ | tests of the Python code |
 | doc/ | design review, failure notes, plots |
