@@ -2,7 +2,8 @@
 # vmcore.py  layout of the vector modulator core
 # ----------------------------------------------------------------------------
 """Kit devices in rows, straight stubs to channel tracks on Metal3, and one
-Metal4 trunk for each net that leaves its channel."""
+trunk for each net that leaves its channel, on Metal4 or, for the outputs,
+Metal5."""
 
 import argparse
 import os
@@ -17,8 +18,8 @@ GATPOLY, CONT, NWELL, THICKOX = (5, 0), (6, 0), (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-LABEL = {4: (50, 25)}
-PIN = {4: (50, 2)}
+LABEL = {4: (50, 25), 5: (67, 25)}
+PIN = {4: (50, 2), 5: (67, 2)}
 
 # wiring pitch, um
 VIA_SIZE    = 0.19
@@ -31,10 +32,35 @@ TRACK_GAP   = 1.00
 CHANNEL_GAP = 1.20
 ROW_GAP     = 3.00
 
-# Inputs and outputs each sit between quiet nets, because a long trunk beside
-# the other side's trunk feeds the inputs straight into the sum.
-LEFT_TRUNKS  = ["vss", "ip", "in", "vka", "qp", "qn", "vsgn"]
-RIGHT_TRUNKS = ["vcc", "outp", "outn", "vgdac", "dump", "dumn"]
+# Gilbert cluster: two half rows of ten npn13G2 each side of a centre gap,
+# sign pair outside, quad inside
+NPN_PITCH     = 7.10
+NPN_TOP       = 3.33
+EDGE          = 8.10
+CENTRE_GAP    = 2.00
+CLUSTER_WIDTH = 2 * (EDGE + 9 * NPN_PITCH + 3.35) + CENTRE_GAP
+INNER_PITCH   = 2.40
+INNER_TRACKS  = 2
+RF_PITCH      = 1.60
+RF_GAP        = 0.50
+RF_SPACE      = 1.50
+
+
+def column_x(column, dummy):
+    """Real halves count from the left edge, dummy halves from the right."""
+    x = EDGE + column * NPN_PITCH
+    return CLUSTER_WIDTH - x if dummy else x
+
+
+# RF nets stay inside the cluster. Each output trunk runs between two columns of
+# its own group, and the inputs cross at the centre, clear of the output trunks.
+LOCAL_TRUNKS = {
+    "outn": column_x(5, False) + NPN_PITCH / 2, "outp": column_x(8, False) + NPN_PITCH / 2,
+    "dumn": column_x(5, True) - NPN_PITCH / 2, "dump": column_x(8, True) - NPN_PITCH / 2,
+    "ip": CLUSTER_WIDTH / 2, "in": CLUSTER_WIDTH / 2, "qp": CLUSTER_WIDTH / 2, "qn": CLUSTER_WIDTH / 2,
+}
+LEFT_TRUNKS  = ["vss", "vka", "vsgn"]
+RIGHT_TRUNKS = ["vcc", "vgdac"]
 
 PORTS = ("ip in qp qn outp outn si sib sq sqb "
          + " ".join(f"w{p}{n}{b}" for p in "iq" for n in range(9) for b in ("", "b"))
@@ -115,8 +141,9 @@ class Drawing:
     def square(self, spec, x, y, size):
         self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def place(self, cell, x, y):
-        self.cell.insert(self.pya.DCellInstArray(cell.cell_index(), self.pya.DTrans(x, y)))
+    def place(self, cell, x, y, flip=False):
+        trans = self.pya.DTrans(self.pya.DTrans.R180 if flip else self.pya.DTrans.R0, self.pya.DVector(x, y))
+        self.cell.insert(self.pya.DCellInstArray(cell.cell_index(), trans))
 
     def pcell(self, name, **params):
         cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
@@ -167,16 +194,19 @@ def mos(draw, x, y, kind, w, l, gate, source, drain):
     return pins, (x - 0.7, y - 1.4, x + l + 1.4, y + w + 0.7)
 
 
-def npn(draw, x, y, collector, base, emitter, emitter_up=True):
-    """The kit's npn13G2 cell, one emitter; collector tap right, base tap left."""
-    draw.place(draw.npn, x, y)
-    draw.box(METAL[1], x + 0.9, y + 0.965, x + 1.75, y + 1.295)
-    draw.box(METAL[1], x - 1.75, y - 1.305, x - 0.9, y - 0.975)
+def npn(draw, x, y, collector, base, emitter, emitter_up=True, flip=False):
+    """The kit's npn13G2 cell, one emitter; collector tap right, base tap left.
+    A flipped cell is turned half round, so its base leaves upward."""
+    sign = -1 if flip else 1
+    draw.place(draw.npn, x, y, flip)
+    draw.box(METAL[1], x + sign * 0.9, y + sign * 0.965, x + sign * 1.75, y + sign * 1.295)
+    draw.box(METAL[1], x - sign * 1.75, y - sign * 1.305, x - sign * 0.9, y - sign * 0.975)
     draw.square(VIA[2], x, y, VIA_SIZE)
     draw.square(METAL[3], x, y, 0.5)
-    pins = [(collector, x + 1.55, y + 1.13, +1, 1), (base, x - 1.55, y - 1.14, -1, 1),
+    pins = [(collector, x + sign * 1.55, y + sign * 1.13, sign, 1), (base, x - sign * 1.55, y - sign * 1.14, -sign, 1),
             (emitter, x, y, +1 if emitter_up else -1, 3)]
-    return pins, (x - 3.35, y - 3.33, x + 3.35, y + 3.78)
+    low, high = sorted((y - sign * 3.33, y + sign * 3.78))
+    return pins, (x - 3.35, low, x + 3.35, high)
 
 
 def tap(draw, x, y, net, well=False, up=True):
@@ -216,6 +246,8 @@ class Row:
         self.pins = []
         self.box = None
         self.tracks = {}
+        self.inner = None
+        self.pitch, self.gap, self.space = TRACK_PITCH, CHANNEL_GAP, ROW_GAP
 
     def add(self, result):
         pins, box = result
@@ -247,47 +279,67 @@ def build_rows(draw):
         draw.box(THICKOX, *line.box)
         rows.append(line)
 
-    # Gilbert cells: I, its dummy, Q, its dummy
+    # Gilbert cluster, each path's real half left of its dummy half
+    nets = {}
+    for path, dummy in ((path, dummy) for path in "iq" for dummy in (False, True)):
+        name = f"gil_{path}{'d' if dummy else ''}"
+        nets[path, dummy] = dict(
+            bus=f"dbus_{path}" if dummy else f"bus_{path}", plus=f"{path}p", minus=f"{path}n",
+            out_p="dump" if dummy else "outp", out_n="dumn" if dummy else "outn",
+            sign_a="vss" if dummy else f"s{path}", sign_b="vcc" if dummy else f"s{path}b",
+            **{node: f"{name}_{node}" for node in ("ea", "eb", "ba", "bb")})
+
+    pairs = {}
     for path in "iq":
+        pair = pairs[path] = Row(draw, f"gil_{path}")
+        pair.pitch, pair.gap, pair.space = RF_PITCH, RF_GAP, RF_SPACE
+        pair.inner = (NPN_TOP + RF_GAP + TRACK_WIDTH / 2, INNER_PITCH, INNER_TRACKS)
+        upper_y = 2 * NPN_TOP + 2 * RF_GAP + TRACK_WIDTH + (INNER_TRACKS - 1) * INNER_PITCH
         for dummy in (False, True):
-            name = f"gil_{path}{'d' if dummy else ''}"
-            bus = f"dbus_{path}" if dummy else f"bus_{path}"
-            plus, minus = (f"{path}p", f"{path}n")
-            out_p, out_n = ("dump", "dumn") if dummy else ("outp", "outn")
-            sign_a, sign_b = ("vss", "vcc") if dummy else (f"s{path}", f"s{path}b")
-            ea, eb, ba, bb = (f"{name}_{node}" for node in ("ea", "eb", "ba", "bb"))
-            pitch = 7.1
+            n = nets[path, dummy]
 
-            # quad and sign pair, two rows of npn13G2
-            for half, (sign_base, emitter, quad) in enumerate(
-                    ((ba, ea, ((out_n, plus), (out_p, minus))), (bb, eb, ((out_p, plus), (out_n, minus))))):
-                line = Row(draw, f"{name}_npn{half}")
-                devices = [(emitter, sign_base, bus)] * 4
-                devices += [(quad[0][0], quad[0][1], emitter)] * 3 + [(quad[1][0], quad[1][1], emitter)] * 3
-                for n, (collector, base, emitter_net) in enumerate(devices):
-                    line.add(npn(draw, 3.35 + n * pitch, 0, collector, base, emitter_net))
-                line.add(tap(draw, 3.35 + len(devices) * pitch, -0.5, "vss"))
-                rows.append(line)
+            # The lower row is turned half round, so both rows' bases meet in the
+            # inner channel. The output groups stay put and the inputs swap
+            # between the rows, so each output keeps one straight trunk and each
+            # input pair sees the same wiring.
+            for flip, y, sign_base, emitter, far, near in (
+                    (True, 0.0, n["ba"], n["ea"], (n["out_n"], n["plus"]), (n["out_p"], n["minus"])),
+                    (False, upper_y, n["bb"], n["eb"], (n["out_n"], n["minus"]), (n["out_p"], n["plus"]))):
+                devices = [(emitter, sign_base, n["bus"])] * 4 + [(*far, emitter)] * 3 + [(*near, emitter)] * 3
+                start = len(pair.pins)
+                for column, (collector, base, emitter_net) in enumerate(devices):
+                    pair.add(npn(draw, column_x(column, dummy), y, collector, base, emitter_net,
+                                 emitter_up=not flip, flip=flip))
+                inward = +1 if flip else -1
+                pair.pins[start:] = [(net, x, y, 0 if d == inward else d, layer)
+                                     for net, x, y, d, layer in pair.pins[start:]]
+                pair.add(tap(draw, CLUSTER_WIDTH - 1.0 if dummy else 0.0, y - 0.5, "vss", up=not flip))
 
-            # sign drivers and keep-alive sinks
-            line = Row(draw, f"{name}_mos")
-            line.add(mos(draw, 2.0, 0, "p", 12, 0.45, sign_a, "vsgn", ba))
-            line.add(mos(draw, 4.2, 0, "p", 12, 0.45, sign_b, "vsgn", bb))
-            line.add(tap(draw, 6.6, 5.5, "vsgn", well=True))
-            draw.box(NWELL, 0.8, -1.6, 8.6, 13.2)
-            line.add(mos(draw, 12.0, 0, "n", 0.5, 2, sign_a, "vss", ba))
-            line.add(mos(draw, 16.0, 0, "n", 0.5, 2, sign_b, "vss", bb))
-            line.add(mos(draw, 21.0, 0, "n", 4, 1, "vka", "vss", ea))
-            line.add(mos(draw, 24.5, 0, "n", 4, 1, "vka", "vss", eb))
-            line.add(tap(draw, 28.0, 1.5, "vss"))
-            draw.box(THICKOX, *line.box)
-            rows.append(line)
+    # sign drivers and keep-alive sinks
+    mos_rows = {}
+    for path in "iq":
+        line = mos_rows[path] = Row(draw, f"mos_{path}")
+        for dummy in (False, True):
+            n = nets[path, dummy]
+            x = CLUSTER_WIDTH - 30.0 if dummy else 0.0
+            line.add(mos(draw, x + 2.0, 0, "p", 12, 0.45, n["sign_a"], "vsgn", n["ba"]))
+            line.add(mos(draw, x + 4.2, 0, "p", 12, 0.45, n["sign_b"], "vsgn", n["bb"]))
+            line.add(tap(draw, x + 6.6, 5.5, "vsgn", well=True))
+            draw.box(NWELL, x + 0.8, -1.6, x + 8.6, 13.2)
+            line.add(mos(draw, x + 12.0, 0, "n", 0.5, 2, n["sign_a"], "vss", n["ba"]))
+            line.add(mos(draw, x + 16.0, 0, "n", 0.5, 2, n["sign_b"], "vss", n["bb"]))
+            line.add(mos(draw, x + 21.0, 0, "n", 4, 1, "vka", "vss", n["ea"]))
+            line.add(mos(draw, x + 24.5, 0, "n", 4, 1, "vka", "vss", n["eb"]))
+            line.add(tap(draw, x + 28.0, 1.5, "vss"))
+        draw.box(THICKOX, *line.box)
 
-    # summing and replica loads
-    line = Row(draw, "loads")
-    for n, out in enumerate(("outp", "outn", "dump", "dumn")):
-        line.add(rsil(draw, 2.0 + n * 6.0, 0, "vcc", out))
-    rows.append(line)
+    # summing and replica loads under the output trunks, outputs at the top
+    loads = Row(draw, "loads")
+    loads.pitch, loads.gap, loads.space = RF_PITCH, RF_GAP, RF_SPACE
+    for net, x in LOCAL_TRUNKS.items():
+        if net.startswith(("out", "dum")):
+            loads.add(rsil(draw, x - 0.5, 0, net, "vcc"))
+    rows += [mos_rows["i"], loads, pairs["i"], pairs["q"], mos_rows["q"]]
 
     # bias decoupling
     line = Row(draw, "decoupling")
@@ -300,17 +352,25 @@ def build_rows(draw):
 
 
 def assign_tracks(intervals):
-    """Left-edge packing: {net: track index} for {net: (low, high)}."""
-    ends, tracks = [], {}
-    for net, (low, high) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(ends):
-            if end + TRACK_GAP < low:
-                ends[index], tracks[net] = high, index
+    """First-fit packing: {net: track index} for {net: (low, high)}.
+
+    RF nets go first and take the tracks nearest the devices, for the shortest
+    stubs. Emitter nodes follow, so their stubs stay clear of other nets."""
+    def rank(item):
+        net, (low, _high) = item
+        return (0 if net in LOCAL_TRUNKS else 1 if net.endswith(("_ea", "_eb")) else 2), low, net
+
+    used, tracks = [], {}
+    for net, (low, high) in sorted(intervals.items(), key=rank):
+        for index, spans in enumerate(used):
+            if all(high + TRACK_GAP < start or end + TRACK_GAP < low for start, end in spans):
                 break
         else:
-            tracks[net] = len(ends)
-            ends.append(high)
-    return tracks, len(ends)
+            index = len(used)
+            used.append([])
+        used[index].append((low, high))
+        tracks[net] = index
+    return tracks, len(used)
 
 
 def route(draw, rows):
@@ -325,16 +385,20 @@ def route(draw, rows):
         raise SystemExit(f"ports with no pin in the layout: {' '.join(missing)}")
 
     width = max(row.box[2] for row in rows)
-    rest = [net for net in trunked if net not in LEFT_TRUNKS + RIGHT_TRUNKS]
-    left = LEFT_TRUNKS + rest[0::2]
-    right = RIGHT_TRUNKS + rest[1::2]
+    rest = [net for net in trunked if net not in LEFT_TRUNKS + RIGHT_TRUNKS + list(LOCAL_TRUNKS)]
+    real = [net for net in rest if net.startswith(("gil_i_", "gil_q_", "bus_"))]
+    dummy = [net for net in rest if net.startswith(("gil_id_", "gil_qd_", "dbus_"))]
+    rest = [net for net in rest if net not in real + dummy]
+    left = LEFT_TRUNKS + real + rest[0::2]
+    right = RIGHT_TRUNKS + dummy + rest[1::2]
     trunk_x = {net: -3.0 - n * TRUNK_PITCH for n, net in enumerate(left)}
     trunk_x |= {net: width + 3.0 + n * TRUNK_PITCH for n, net in enumerate(right)}
+    trunk_x |= LOCAL_TRUNKS
 
     # stack rows with their channels
     y = 0.0
     for row in rows:
-        for direction in (-1, +1):
+        for direction in (-1, 0, +1):
             intervals = defaultdict(list)
             for net, x, _y, d, _layer in row.pins:
                 if d == direction:
@@ -346,14 +410,14 @@ def route(draw, rows):
                     low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
                 spans[net] = (low - TRACK_WIDTH / 2, high + TRACK_WIDTH / 2)
             tracks, count = assign_tracks(spans)
+            if direction == 0 and count > (row.inner[2] if row.inner else 0):
+                raise SystemExit(f"{row.name}: {count} tracks in the inner channel")
             row.tracks[direction] = (tracks, count, spans)
 
-        below = row.tracks[-1][1]
-        channel_low = y
-        row.offset = channel_low + below * TRACK_PITCH + CHANNEL_GAP - row.box[1]
-        row.channel = {-1: channel_low + TRACK_PITCH / 2}
-        row.channel[+1] = row.offset + row.box[3] + CHANNEL_GAP + TRACK_PITCH / 2
-        y = row.channel[+1] + row.tracks[+1][1] * TRACK_PITCH + ROW_GAP
+        below, above = (max(row.tracks[d][1] - 1, 0) * row.pitch + TRACK_WIDTH for d in (-1, +1))
+        row.offset = y + below + row.gap - row.box[1]
+        row.channel = {-1: y + TRACK_WIDTH / 2, +1: row.offset + row.box[3] + row.gap + TRACK_WIDTH / 2}
+        y = row.offset + row.box[3] + row.gap + above + row.space
 
     return trunk_x, y
 
@@ -361,15 +425,19 @@ def route(draw, rows):
 def draw_wires(draw, rows, trunk_x):
     trunk_span = defaultdict(list)
     for row in rows:
-        for direction in (-1, +1):
+        for direction in (-1, 0, +1):
             tracks, _count, spans = row.tracks[direction]
-            base = row.channel[direction]
-            track_y = {net: base + (index if direction > 0 else downward(row, index)) * TRACK_PITCH
-                       for net, index in tracks.items()}
+            if direction == 0:
+                base, pitch = (row.offset + row.inner[0], row.inner[1]) if row.inner else (0, 0)
+                track_y = {net: base + index * pitch for net, index in tracks.items()}
+            else:
+                base = row.channel[direction]
+                track_y = {net: base + (index if direction > 0 else downward(row, index)) * row.pitch
+                           for net, index in tracks.items()}
             for net, (low, high) in spans.items():
                 draw.box(METAL[3], low, track_y[net] - TRACK_WIDTH / 2, high, track_y[net] + TRACK_WIDTH / 2)
                 if net in trunk_x:
-                    draw.square(VIA[3], trunk_x[net], track_y[net], VIA_SIZE)
+                    via_stack(draw, trunk_x[net], track_y[net], 3, trunk_layer(net))
                     trunk_span[net].append(track_y[net])
             row.track_y = getattr(row, "track_y", {}) | {direction: track_y}
 
@@ -384,18 +452,23 @@ def draw_wires(draw, rows, trunk_x):
                 stub, via = METAL[4], VIA[3]
             else:
                 stub, via = METAL[4], VIA[3]
-            reach = 0.15 * direction
+            reach = 0.15 if end > y else -0.15
             draw.box(stub, x - STUB_WIDTH / 2, y - reach, x + STUB_WIDTH / 2, end + reach)
             draw.square(via, x, end, VIA_SIZE)
 
     # trunks and port labels
     for net, ys in trunk_span.items():
-        x = trunk_x[net]
+        x, layer = trunk_x[net], trunk_layer(net)
         low, high = min(ys) - 0.3, max(ys) + 0.3
-        draw.box(METAL[4], x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+        draw.box(METAL[layer], x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
         if net in PORTS:
-            draw.box(PIN[4], x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
-            draw.top.shapes(draw.layer(LABEL[4])).insert(draw.pya.DText(net, draw.pya.DTrans(x, (low + high) / 2)))
+            draw.box(PIN[layer], x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
+            draw.top.shapes(draw.layer(LABEL[layer])).insert(draw.pya.DText(net, draw.pya.DTrans(x, (low + high) / 2)))
+
+
+def trunk_layer(net):
+    """Output trunks run on Metal5, which couples less into the input tracks they cross."""
+    return 5 if net.startswith(("out", "dum")) else 4
 
 
 def downward(row, index):
