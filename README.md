@@ -119,7 +119,17 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 | limiter | plain deck, `benches/limiter.sp`, blocks | limiter driven from the real summing node at 20 GHz, codes 0 and 8 |
 | vmphase | command, `benches/vmphase.py`, `signoff/vmcore.toml` | vmcore alone on its extracted layout at 14 GHz, eight octant codes, I and Q in quadrature behind 50 ohm at 60 mVppd, replica bias mirrors |
 
-The modulator core is also drawn. `layout/vmcore.py` places the kit's npn13G2 cells and KLayout PCells in rows and wires them with straight stubs, Metal3 channel tracks and Metal4 trunks. The 62 DAC units sit in an 8 by 8 common-centroid core, each four-unit cell on four sites mirrored about both axes, with I and Q cells alternating, and a ring of shorted dummy units around it. `signoff/vmcore.toml` (kind analog) checks its DRC and LVS, extracts it with capacitance only, and holds the vm_rms_8 row (at most 2.5 deg), which the extracted core meets with 1.02 to 1.05 deg over the three corners. Its planted fault (`tests/faults/array_unit_swap.patch`) moves one I unit onto the Q bus, and LVS catches it. The whole run takes about 4 minutes. `signoff/rotator.toml` does not read the layout yet.
+The modulator core is also drawn. `layout/vmcore.py` places the kit's npn13G2 cells and KLayout PCells in rows and wires them with straight stubs, Metal3 channel tracks and trunks on Metal4 (Metal5 for the outputs). The four Gilbert halves form one cluster of two row pairs, one pair for each path, with the real half left of its dummy half. In each pair the lower row is turned half round, so the bases of both rows meet in an inner channel, and the quads sit next to a centre gap where the inputs cross. The summing and replica loads stand directly under the output trunks. The 62 DAC units sit in an 8 by 8 common-centroid core, each four-unit cell on four sites mirrored about both axes, with I and Q cells alternating, and a ring of shorted dummy units around it. The cluster meets the array only through the bus nets, vgdac, the bit lines and the supplies.
+
+The extracted wiring loads each net as in the table below (every capacitor on the net, to vss and to other nets).
+
+| nets | load | target |
+| --- | --- | --- |
+| outp, outn, dump, dumn | 16.4 fF each, pairs within 0.02 fF | 20 fF, pairs within 2 fF |
+| ip, in, qp, qn | 14.0 fF each | 15 fF |
+| any input to outp or outn | 0.13 fF at most | 0.2 fF |
+
+`signoff/vmcore.toml` (kind analog) checks DRC and LVS, extracts the core with capacitance only, and holds the vm_rms_8 row (at most 2.5 deg), which the extracted core meets with 0.020 to 0.039 deg over the three corners (0.045 deg on the schematic). The core measures 216 by 541 um. Its planted fault (`tests/faults/array_unit_swap.patch`) moves one I unit onto the Q bus, and LVS catches it. The whole run takes about 7 minutes with `-j 2`. `signoff/rotator.toml` does not read the layout yet.
 
 ![vmcore layout](doc/vmcore_layout.png)
 
