@@ -76,8 +76,8 @@ save v(xdut.xlimiter.ec) v(xdut.xlimiter.eg) v(xdut.xlimiter.etaa) v(xdut.xlimit
 save v(xdut.xlimiter.etca) v(xdut.xlimiter.etcb) v(xdut.xlimiter.etcc) v(xdut.xlimiter.etcd) v(xdut.xlimiter.etga) v(xdut.xlimiter.etgb)
 save v(xdut.xlimiter.etgc) v(xdut.xlimiter.etgd) v(xdut.xlimiter.etge) v(xdut.xlimiter.gain1n) v(xdut.xlimiter.gain1p) v(xdut.xlimiter.gainn)
 save v(xdut.xlimiter.gainp) v(xdut.xlimiter.sinka) v(xdut.xlimiter.sinkc) v(xdut.xlimiter.sinkg) v(xdut.xvmcore.dumn) v(xdut.xvmcore.dump)
-save v(xdut.xvmcore.xpi.bus) v(xdut.xvmcore.xpi.dbus) v(xdut.xvmcore.xpi.xdum.ea) v(xdut.xvmcore.xpi.xdum.eb) v(xdut.xvmcore.xpi.xgil.ea) v(xdut.xvmcore.xpi.xgil.eb)
-save v(xdut.xvmcore.xpq.bus) v(xdut.xvmcore.xpq.dbus) v(xdut.xvmcore.xpq.xdum.ea) v(xdut.xvmcore.xpq.xdum.eb) v(xdut.xvmcore.xpq.xgil.ea) v(xdut.xvmcore.xpq.xgil.eb)
+save v(xdut.xvmcore.xpi_bus) v(xdut.xvmcore.xpi_dbus) v(xdut.xvmcore.xpi_xdum_ea) v(xdut.xvmcore.xpi_xdum_eb) v(xdut.xvmcore.xpi_xgil_ea) v(xdut.xvmcore.xpi_xgil_eb)
+save v(xdut.xvmcore.xpq_bus) v(xdut.xvmcore.xpq_dbus) v(xdut.xvmcore.xpq_xdum_ea) v(xdut.xvmcore.xpq_xdum_eb) v(xdut.xvmcore.xpq_xgil_ea) v(xdut.xvmcore.xpq_xgil_eb)
 * waves and supplies
 save v(clk_in_p) v(clk_in_n) v(xdut.xlimiter.limp) v(xdut.xlimiter.limn) v(vdig) i(vcc) i(vdig)
 run

@@ -11,6 +11,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -130,8 +131,9 @@ def output(place):
 
 
 def npn_devices(netlist):
-    """[(path, nodes)] of every npn13G2 in the rotator instance xdut."""
-    cells = measure.subcircuits(netlist)
+    """[(path, nodes)] of every npn13G2 in the rotator instance xdut; netlist is
+    text or the subcircuits already read from it."""
+    cells = measure.subcircuits(netlist) if isinstance(netlist, str) else netlist
     if "rotator" not in cells:
         raise measure.MeasureError("no .subckt rotator in the netlist")
     ports = cells["rotator"][0]
@@ -141,9 +143,39 @@ def npn_devices(netlist):
     return devices
 
 
-def vce_saves(netlist):
+def flattened(cells, name):
+    """cells with one subcircuit flat, its inner nodes named as the extraction
+    names them (x1/n becomes x1_n)."""
+    ports, devices = cells[name][0], []
+
+    def walk(cell, prefix, nodes):
+        inner_ports, children = cells[cell]
+        mapping = dict(zip(inner_ports, nodes))
+        for child, child_nodes, sub in children:
+            flat = [mapping.get(node, node if node in ("0", "gnd") else f"{prefix}{node}") for node in child_nodes]
+            if sub in cells:
+                walk(sub, f"{prefix}{child}_", flat)
+            else:
+                devices.append((f"{prefix}{child}", flat, sub))
+
+    walk(name, "", ports)
+    return {**cells, name: (ports, devices)}
+
+
+def drawn_cells(config=ROOT / "signoff" / "rotator.toml"):
+    """Cells that the configuration simulates from their extracted layout."""
+    entries = tomllib.loads(config.read_text()).get("cell", [])
+    return sorted(entry["name"] for entry in entries if entry.get("layout"))
+
+
+def vce_saves(netlist, drawn=()):
     """The save line of the output deck: every npn13G2 collector and emitter."""
-    nodes = sorted({node for _, (collector, _, emitter, *_) in npn_devices(netlist)
+    cells = measure.subcircuits(netlist)
+    for name in drawn:
+        if name not in cells:
+            raise measure.MeasureError(f"no .subckt {name} in the netlist")
+        cells = flattened(cells, name)
+    nodes = sorted({node for _, (collector, _, emitter, *_) in npn_devices(cells)
                     for node in (collector, emitter)} - {"0"})
     words = [f"v({node})" for node in nodes]
     return "\n".join("save " + " ".join(words[n:n + 6]) for n in range(0, len(words), 6))
@@ -182,7 +214,7 @@ def write_vce_saves(deck):
     begin, end = lines.index(SAVES_BEGIN), lines.index(SAVES_END)
     if end < begin:
         raise measure.MeasureError(f"{deck}: the save markers are out of order")
-    lines[begin + 2:end] = vce_saves(netlist).splitlines()
+    lines[begin + 2:end] = vce_saves(netlist, drawn_cells()).splitlines()
     deck.write_text("\n".join(lines) + "\n")
 
 

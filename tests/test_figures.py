@@ -189,6 +189,22 @@ def test_octant_codes():
     assert math.isclose(weights.STEP_DEG, 5.625)
 
 
+def test_vce_saves_name_a_drawn_cell_as_its_extraction_does():
+    netlist = (".subckt rotator a vcc vss\nxcore a vcc vss core\n.ends rotator\n"
+               ".subckt core a vcc vss\nxh a vcc vss half\n.ends core\n"
+               ".subckt half a vcc vss\nxq vcc a e vss npn13G2 Nx=1\n.ends half\n")
+    assert figures.vce_saves(netlist) == "save v(vcc) v(xdut.xcore.xh.e)"
+    assert figures.vce_saves(netlist, ["core"]) == "save v(vcc) v(xdut.xcore.xh_e)"
+    with pytest.raises(measure.MeasureError):
+        figures.vce_saves(netlist, ["nothere"])
+
+
+def test_drawn_cells_read_the_layout_key(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "core.gds"\n\n[[cell]]\nname = "other"\n')
+    assert figures.drawn_cells(config) == ["core"]
+
+
 def test_vce_saves_need_both_markers(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* deck\n.control\nrun\n.endc\n")
@@ -197,5 +213,5 @@ def test_vce_saves_need_both_markers(tmp_path):
     deck.write_text(f"* deck\n.control\n{figures.SAVES_BEGIN}\n* note\nsave v(old)\n{figures.SAVES_END}\nrun\n.endc\n")
     figures.write_vce_saves(deck)
     text = deck.read_text()
-    assert "v(old)" not in text and "v(xdut.xvmcore.xpi.xgil.ea)" in text
+    assert "v(old)" not in text and "v(xdut.xclkbuf.colp)" in text
     assert text.index(figures.SAVES_BEGIN) < text.index("save v(") < text.index(figures.SAVES_END)
