@@ -129,7 +129,7 @@ The extracted wiring loads each net as in the table below (every capacitor on th
 | ip, in, qp, qn | 14.0 fF each | 15 fF |
 | any input to outp or outn | 0.13 fF at most | 0.2 fF |
 
-`signoff/vmcore.toml` (kind analog) checks DRC and LVS, extracts the core with capacitance only, and holds the vm_rms_8 row (at most 2.5 deg), which the extracted core meets with 0.020 to 0.039 deg over the three corners (0.045 deg on the schematic). The core measures 216 by 541 um. Its planted fault (`tests/faults/array_unit_swap.patch`) moves one I unit onto the Q bus, and LVS catches it. The whole run takes about 7 minutes with `-j 2`. `signoff/rotator.toml` does not read the layout yet.
+`signoff/vmcore.toml` (kind analog) checks DRC and LVS, extracts the core with capacitance only, and holds the vm_rms_8 row (at most 2.5 deg), which the extracted core meets with 0.020 to 0.039 deg over the three corners (0.045 deg on the schematic). The core measures 216 by 541 um. Its planted fault (`tests/faults/array_unit_swap.patch`) moves one I unit onto the Q bus, and LVS catches it. The whole run takes about 7 minutes with `-j 2`. `signoff/rotator.toml` reads the layout too, so every bench of the rotator simulates the extracted core.
 
 ![vmcore layout](doc/vmcore_layout.png)
 
