@@ -50,7 +50,7 @@ The plan was reviewed before any design work, by reviewers with no part in it, w
      - At R = 100 ohm the Q output node carried 36 to 39 fF against a 30 fF budget.
      - medium
      - R = 50 ohm, so each node may carry 60 fF with every part counted.
-     - Pending: the model's filter-load bench. The quadrature rows on transistors show its effect now.
+     - Pending: the model's filter-load bench. The ``filterload`` bench prints each node's total (bases, wire, coil end, trim residue) with the modulator's wiring taken from its extracted layout, and the quadrature rows on transistors show the effect.
    * - 7
      - At a split weight two base-side devices conduct, so the filter load moved by 1.3 to 2.7 fF with the code.
      - medium
@@ -155,7 +155,7 @@ The first circuit on transistors was then read as a design review, from its netl
      - A 150 ps current-steered shifter would need about 17 mA for 20 copies.
      - high
      - Static shifters with thin-oxide pull-downs under HV cascodes, 300 ps at slow_cold, on a block bench. The trim and band copies stay static.
-     - Pending (``lshift_speed``): such a shifter settled in 393 to 505 ps on its own bench and broke the rotator's operating point, ``doc/failures.rst`` 3.8.
+     - Pending (``lshift_speed``) after three attempts: the best such shifter settled in 420 ps at slow_cold on its block bench, and with 20 copies on one cascode bias the rotator's operating point failed at slow_cold, ``doc/failures.rst`` 3.8 and 3.9.
    * - 25
      - CI exceeded 200 CPU-minutes even at 8 s a window, with each bench running its own trim search.
      - high
