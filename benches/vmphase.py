@@ -11,7 +11,8 @@ table. The DAC and keep-alive gates come from replica mirrors at 40 uA and
 
 from pathlib import Path
 
-from benches.ngspice import BenchError, bench_main, environment, run as run_ngspice
+from benches.ngspice import bench_main, environment, run as run_ngspice
+from benches.rotator import pin_levels
 from model import measure, weights
 
 FREQUENCY = 14e9
@@ -26,11 +27,7 @@ BUS       = [f"w{path}{n}" for path in "iq" for n in range(9)]
 
 def levels(code):
     """{pin: 0 or 1} for one code; each pin's complement takes the other level."""
-    sign_i, sign_q, units_i, units_q = weights.entry(code)
-    pins = {"si": sign_i, "sq": sign_q}
-    pins |= {f"wi{n}": bit for n, bit in enumerate(weights.cells(units_i))}
-    pins |= {f"wq{n}": bit for n, bit in enumerate(weights.cells(units_q))}
-    return pins
+    return pin_levels(code, "wi", "wq")
 
 
 def deck(header, netlist, vdd):
@@ -86,16 +83,20 @@ def deck(header, netlist, vdd):
 
 
 def phases(folder):
+    """({code: output phase against I}, largest drift between the window's halves)."""
     stop = STOP_NS * 1e-9
     start = stop - WINDOW_NS * 1e-9
-    found = {}
+    middle = (start + stop) / 2
+    found, drift = {}, 0.0
     for code in CODES:
         table = measure.read_table(folder / f"code{code}.txt")
         time = table["time"]
         measure.reached(time, stop)
         found[code] = (measure.fundamental_phase_deg(time, table["vout"], FREQUENCY, start, stop)
                        - measure.fundamental_phase_deg(time, table["vin"], FREQUENCY, start, stop)) % 360.0
-    return found
+        drift = max(drift, abs(measure.settled_drift_deg(time, table["vout"], table["vin"], FREQUENCY,
+                                                         (start, middle), (middle, stop), f"code {code}")))
+    return found, drift
 
 
 def main():
@@ -104,13 +105,15 @@ def main():
     (folder / "vmphase.sp").write_text(deck(settings["header"], settings["netlist"], float(settings["vdd"])))
     run_ngspice(folder, "vmphase.sp", "vmphase.log")
 
-    found = phases(folder)
+    found, drift = phases(folder)
     errors = measure.code_errors_deg(found, weights.STEP_DEG)
     for code in CODES:
         print(f"phase_code{code}_deg = {found[code]:.6g}")
     for code in CODES:
         print(f"error_code{code}_deg = {errors[code]:.6g}")
     print(f"rms_8_deg = {measure.rms(errors.values()):.6g}")
+    print(f"window_drift_max_deg = {drift:.6g}")
+    print(f"transients = {len(CODES)}")
     return 0
 
 
