@@ -5,12 +5,12 @@
 
 The trim search runs at 27 C and 2.5 V on the corner's process. The octant
 codes then run at the corner's own supply and temperature with the chosen
-trim, and with the chosen trim at -20 C and 100 C; the middle trim
-(untrimmed) runs at 14 GHz only. Each code is a transient of its own from that code's operating
-point, with the level-shifter inputs held at the decoder's word for it from
-the model's weight table, which is the table the decoder is built from; the
-slow level shifters then add nothing to the run. Each window is checked for
-settling, first half against second half.
+trim, and with the chosen trim at -20 C and 100 C. The middle trim
+(untrimmed) runs at 14 GHz only. Each code is a transient of its own from
+that code's operating point, with the level-shifter inputs held at the
+decoder's word for it from the model's weight table, which is the table the
+decoder is built from; the slow level shifters then add nothing to the run.
+Each window is checked for settling, first half against second half.
 """
 
 import os

@@ -170,6 +170,12 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 5.12 Windows that the settling check refuses
    The check that each code window's two halves agree within 0.5 degree refused code 16 of the function bench at slow_cold (+0.57 degree) and code 8 of the output bench at slow_cold and 2.625 V (+5.17 degrees), so neither gave a figure. The rotator bench's worst window at slow_cold came to 0.50 degree. The 2 ns windows were set for the static level shifters' 1.5 ns, and the check shows that the circuit has not settled by then at slow_cold. The fix is the faster shifter of section 3.8 or longer windows, and both wait on CI time.
 
+5.13 Slow_cold windows refused with the extracted core
+   In the first CI run with vmcore extracted from its layout, the settling check refused every slow_cold window that follows a code change: code 8 of the function bench (+1.04 degrees), code 8 of the output bench at 2.375 V (+0.87) and at 2.625 V (+6.55). Each steering bit line now carries about 80 fF of wire and 30 to 39 fF to its neighbours, against the 4 fF estimate, so the static level shifters settle later than in 5.12. The rotator bench, whose codes start from their own operating points, refused code 8 of its 10 GHz run at trim 12 by -0.53 degree in a 0.85 ns window and stopped, so none of its slow_cold figures was taken. At tt and fast_hot every window passed (at most 0.11 degree in the rotator bench). Shorter bit lines in the array and a longer settling time in the rotator bench are the two fixes, and neither has been run.
+
+5.14 Planted sign fault lost with the drawn core
+   The planted fault that swapped the Q sign pins inside cells/vmcore.sp was not caught in that run, because a drawn cell is simulated from its extracted layout and its schematic no longer reaches any bench. The fault now swaps the outputs of the Q sign level shifter in cells/rotator.sp, which the benches still include, and the function bench at tt was rerun on a patched copy to show that it fails.
+
 6. Crossed corners
 ==================
 

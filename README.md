@@ -14,41 +14,42 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-20) of `signoff run signoff/rotator.toml` on the schematic, at the corner named. The schematic is transistors with estimated wire loads, because no layout is drawn yet. Each row holds after the production trim, which chose trim code 9 at tt, 11 at slow_cold and 6 at fast_hot (q_target 1.0 degree), and each untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. After that run the output bench lost its third code window (code 6) and the stability bench two of its four states, to shorten CI; no row's verdict depends on either (`signoff/pending`, `vce_worst_code` and `stability_states`).
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-20) of `signoff run signoff/rotator.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. Each row holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 1.0 degree), and the untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit, or that was not measured, is also listed, with its reason, in `signoff/pending`.
 
 The table gives each row of the specification at each corner, with the benches that made it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
-| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.21 | not measured | 2.00 | no | function |
-| Quadrature error, 10 GHz (deg) | <= 4 | 1.76 | 3.22 | 2.14 | yes | rotator |
-| Quadrature error, 14 GHz (deg) | <= 2 | 1.56 | 2.10 | 0.73 | no | rotator |
-| Quadrature error, 20 GHz (deg) | <= 4 | 2.41 | 0.96 | 4.19 | no | rotator |
-| Quadrature error, 10 / 14 / 20 GHz, untrimmed (deg) | | 0.78 / 2.63 / 1.34 | 0.09 / 5.19 / 3.84 | 3.93 / 1.41 / 6.57 | | rotator |
-| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.63 | 2.59 | 1.10 | no | rotator |
-| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.81 | 6.67 | 6.45 | yes | rotator |
-| Trim step, mean at 14 GHz (deg) | | 1.14 | 1.16 | 1.04 | | rotator |
-| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.52 | 2.32 | 1.35 | yes | rotator |
-| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 1.01 to 2.32 | | | no | rotator |
-| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.60 to 1.11 | | | yes | rotator |
-| Output swing at 20 GHz (mVppd) | >= 250 | 465 | 386 | 451 | yes | output |
-| Duty cycle at 20 GHz (%) | 45 to 55 | 49.9 to 50.1 | 48.0 to 50.0 | 49.8 to 49.9 | yes | output |
-| Duty cycle, 10 mismatch samples at tt (%) | 45 to 55 | 46.4 to 57.2 | | | low end only | output |
-| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 119.7 | 107.1 | 106.8 | no | output |
-| Power (mW) | <= 120 | 48.0 | 45.4 | 51.1 | yes | output |
-| Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | not measured | 1.35 | no | output |
-| Bias loops: smallest phase margin (deg, own row) | >= 45 | 54.9 | 53.4 | 55.1 | yes | loopgain |
-| Stability: least resistance at a reactance zero (ohm) | >= 0 | 11.3 | 10.3 | 11.4 | yes | stability |
-| Filter-load span over code (fF, own row) | <= 1 | 0.89 | 0.95 | 0.82 | yes | filterload |
-| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 347 | 330 | 381 | no | jitter |
+| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 2.40 | not measured | 2.50 | no | function |
+| Quadrature error, 10 GHz (deg) | <= 4 | 2.46 | not measured | 1.96 | no | rotator |
+| Quadrature error, 14 GHz (deg) | <= 2 | 1.03 | not measured | 0.90 | no | rotator |
+| Quadrature error, 20 GHz (deg) | <= 4 | 3.07 | not measured | 4.38 | no | rotator |
+| Quadrature error, 14 GHz, untrimmed (deg) | | 3.08 | not measured | 1.22 | | rotator |
+| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.11 | not measured | 1.29 | no | rotator |
+| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.59 | not measured | 6.27 | no | rotator |
+| Trim step, mean at 14 GHz (deg) | | 1.10 | not measured | 1.01 | | rotator |
+| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.43 | not measured | 1.51 | no | rotator |
+| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 1.01 to 1.83 | | | yes | rotator |
+| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.36 to 0.63 | | | yes | rotator |
+| Output swing at 20 GHz (mVppd) | >= 250 | 392 | not measured | 374 | no | output |
+| Duty cycle at 20 GHz (%) | 45 to 55 | 49.9 | not measured | 49.8 to 49.9 | no | output |
+| Duty cycle, 10 mismatch samples at tt (%) | 45 to 55 | 42.2 to 52.8 | | | high end only | output |
+| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 97.5 | not measured | 85.9 | no | output |
+| Power at tt (mW) | <= 120 | 47.4 | | | yes | output |
+| Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | not measured | 1.34 | no | output |
+| Bias loops: smallest phase margin (deg, own row) | >= 45 | 54.8 | 53.2 | 55.0 | yes | loopgain |
+| Stability: least resistance at a reactance zero (ohm) | >= 0 | 11.3 | 10.2 | 11.4 | yes | stability |
+| Filter-load span over code (fF, own row) | <= 1 | 1.17 | 1.29 | 1.03 | no | filterload |
+| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 384 | 365 | 419 | no | jitter |
 | RMS error over 64 codes, amplitude variation, model agreement, phase step | | | | | not built | model |
 | Decoder bench: failures over 128 checks of 64 codes | 0, >= 64 checks | 0 of 128 | | | yes | decoder |
 | Decoder reset test: unknown outputs | 0 | 0 | | | yes | reset |
 | Decoder through the stock OpenROAD flow | | | | | not built | flow |
+| vmcore alone: RMS phase error, 8 octant codes, quadrature drive (deg, own row, `signoff/vmcore.toml`) | <= 2.5 | 0.039 | 0.020 | 0.037 | yes | vmphase |
 
-Two figures are not measured because the settling check of their bench fails: the function bench's code 16 at slow_cold (+0.57 degree between the halves of its window) and the output bench's code 8 at slow_cold and 2.625 V (+5.17 degrees). Each window's two halves must agree within 0.5 degree. The static level shifters take up to 1.5 ns at slow_cold, so the 2 ns windows leave little time, and a faster shifter is pending. The fast_hot filter-load span comes from a rerun of that bench alone (0.82 fF), because the CI run lost one printed value to ngspice's error stream landing inside its line (`doc/failures.rst` 5.11).
+No slow_cold figure of the function, output or rotator benches was taken, because the settling check refused one window in each: code 8 of the function bench (+1.04 degrees between the halves of its window), code 8 of the output bench (+0.87 at 2.375 V and +6.55 at 2.625 V), and code 8 of the rotator bench's 10 GHz run (-0.53 degree), against 0.5 degree. The function and output benches step their codes through the static level shifters, which now drive about 80 fF of extracted wire on each bit line and settle later. The rotator bench starts each code from its own operating point, and its 0.45 ns of settling fell just short at 10 GHz (`doc/failures.rst` 5.13). The same run on the schematic with wire estimates, one session earlier, met quad_10g, trim_range, rms_8, swing and duty at slow_cold. The extracted core also costs the limiting stage about a quarter of its level at 20 GHz, through couplings between the bit lines and the DAC bias nets (`doc/failures.rst` 4.6), and the lower level leaves one duty-cycle sample at 42.2 %.
 
-The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 55.7 mVppd on I and 56.6 mVppd on Q at tt, 53.2 and 50.7 mVppd at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8: 67, 127, 74 and 66 fF on ip, in, qp and qn at tt (74, 137, 81 and 73 fF at slow_cold), the in node carrying the trim bank's residue. The jitter estimate rose from about 170 fs because the limiter now has three stages, whose small-signal gain at the balanced operating point multiplies the output noise; it is a stretch row.
+The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 55.7 mVppd on I and 56.2 mVppd on Q at tt, 53.2 and 50.2 mVppd at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8, with the extracted core's wiring: 75, 135, 81 and 74 fF on ip, in, qp and qn at tt (81, 144, 88 and 80 fF at slow_cold), the in node carrying the trim bank's residue. The jitter estimate rose from about 170 fs because the limiter now has three stages, whose small-signal gain at the balanced operating point multiplies the output noise; it is a stretch row.
 
 ## 2. Error budget
 
@@ -101,14 +102,14 @@ One block is one file in `cells/`. The coil model is `models/coil.sp`, because t
 
 ## 5. Sign-off
 
-The project needs the machine's `signoff` command, which runs the benches of `signoff/rotator.toml` at the corners of the locked limits and judges every figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The corners are tt (2.5 V, 27 C), slow_cold (ss, wcs passives and HBT, 2.375 V, -20 C) and fast_hot (ff, bcs, 2.625 V, 100 C).
+The project needs the machine's `signoff` command, which runs the benches of `signoff/rotator.toml` at the corners of the locked limits and judges every figure, and checks the drawn core through `signoff/vmcore.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints. The corners are tt (2.5 V, 27 C), slow_cold (ss, wcs passives and HBT, 2.375 V, -20 C) and fast_hot (ff, bcs, 2.625 V, 100 C).
 
 The benches are listed below. Those of `benches/blocks.toml` are block benches and crossed corners that CI does not run (`signoff sim benches/blocks.toml BENCH --corner CORNER`).
 
 | Bench | Kind | What it runs |
 |---|---|---|
 | function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim, eight octant codes stepped at 14 GHz in 2 ns windows, trim 8 |
-| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V, then octant codes at 10, 14 and 20 GHz, trimmed and at trim 8, and with the held trim at -20 C and 100 C; each code from its own operating point |
+| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V, then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C; each code from its own operating point |
 | output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0 and 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
 | loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, with iref behind 100 kohm and 0.5 pF |
 | stability | command, `benches/stability.py` | odd- and even-mode impedance of eleven node pairs (follower bases and outputs, filter input, I and Q quad bases, summing node, four limiter nodes, clk_out) and of the six bias nodes, 1 MHz to 100 GHz, in two states that hold each band, code (0, 8) and trim (0, 15) once |
@@ -144,18 +145,19 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true HOME= bash .ci/run` in a fresh clone, 8 cores) took 7291 s of wall time and 43322 s of user CPU (722 CPU-minutes): 6373 s in the spec check and 901 s in the planted faults, and it ended with SIGNOFF FAIL, because seven failing rows were not yet on the pending list. A few other runs of the session shared the machine during it. The pending list was then completed from that run, and the output bench's third code window and two of the stability bench's four states were cut, which takes about 55 CPU-minutes off; no full CI run was made after those changes. The table below gives the CPU time of each bench in that run, from its runs' own times where they were printed and otherwise estimated from the per-nanosecond cost, so it is approximate.
+The last CI run (`CI=true HOME= bash .ci/run` in a fresh clone, 8 cores) took 5017 s of wall time and 27076 s of user CPU (451 CPU-minutes): 4059 s in the spec check of `signoff/rotator.toml`, 765 s in its planted faults and about 4 minutes for `signoff/vmcore.toml`. Two niced scratch simulations of the session shared the machine during part of it. It ended with SIGNOFF FAIL, because rows that the extracted core left unmeasured or unmet at slow_cold, one duty-cycle sample and the planted sign fault were not yet handled. The pending list was then completed from that run, and the sign fault moved to the rotator's level shifter (`doc/failures.rst` 5.14); no full CI run was made after those changes. The table below gives the CPU time of each bench in that run, estimated from the wall time of its single-threaded runs scaled to the measured total, so it is approximate.
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples, 366 code transients | about 330 |
-| output | 6 corner runs and 10 samples, 6.5 ns each | about 90 (about 60 with two codes) |
-| function | 3 corners and the fault's rerun at tt, 16.5 ns each | about 90 |
-| stability | 3 corners, 112 sweeps each | about 50 (about 25 with two states) |
-| jitter, loopgain, filterload | 3 corners each | about 25 |
-| decoder, reset, pytest, build | once | under 1 |
+| rotator | 3 corners and 5 samples, 66 code transients at a full corner and 24 a sample (slow_cold stopped when its first octant run failed the settling check) | about 230 |
+| output | 6 corner runs and 10 samples, 4.5 ns each | about 95 |
+| function | 3 corners, 16.5 ns each, and the fault's rerun at tt | about 90 |
+| stability | 3 corners, 2 states | about 28 |
+| jitter, loopgain, filterload | 3 corners each | about 15 |
+| vmcore: DRC, LVS, extraction, vmphase at 3 corners, layout fault | once | about 4 |
+| decoder, reset, pytest, build, layout | once | under 1 |
 
-CI is far above the aim of 200 CPU-minutes and 30 minutes of wall time, and close to the 2-hour limit of a CI run, because the rotator bench starts each of its 82 codes a corner from its own operating point and the decoder benches give each code 2 ns for the static level shifters (`signoff/pending`, `code_window_cost` and `ci_time`).
+CI is far above the aim of 200 CPU-minutes and 30 minutes of wall time, because the rotator bench starts each of its codes from its own operating point and the decoder benches give each code 2 ns for the static level shifters (`signoff/pending`, `code_window_cost` and `ci_time`).
 
 ## 7. Files
 
