@@ -129,7 +129,10 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    In the whole circuit the limiting stage saw 107.1 mV peak at slow_cold and 106.8 mV at fast_hot against 110 mV, because the summing node at 20 GHz carries about two thirds of the block bench's level (the filter's band-1 output is lower there than the bench's 60 mVppd drive). The second gain stage's loads went from 150 to 185 ohm, which raised the level on the block bench at slow_cold from 157 to 175 mV. The whole-circuit output bench (``signoff sim``, schematic with wire estimates) then gave 117.9 mV at slow_cold and 117.5 mV at fast_hot, with swing 419 and 485 mVppd and duty 47.7 to 50.0 %.
 
 4.6 Level at the limiting stage lost on the extracted core
-   With vmcore simulated from its extracted layout, the limiting stage sees 97.5 mV peak at tt in the output bench against 132.2 mV on the schematic with wire estimates, and the summing node's fundamental at 20 GHz falls from 25.6 to 20.1 mV (code 0). The filter's output level is unchanged (38.4 against 38.7 mVppd at the quad bases at 20 GHz, frontquick). On the limiter block bench, with the quad bases driven from ideal sources, the extracted core loses only 5.7 %. Copies of the tt output run were rerun with groups of the extracted capacitors taken out. Without any of them the summing node gives 27.8 mV. The DAC side's wiring (bit lines, vgdac, vka and vsgn, whose largest couplings are 31 to 39 fF between neighbouring bit lines and 38 fF from vgdac to the I dummy bus) returns 4.3 mV, and the summing and dummy nodes' own 3.1 mV. The filter nodes, the Gilbert emitters and the sign bases and buses change it by less than 0.7 mV each. Taking out only the bit lines' capacitors, or only those of vgdac, vka and vsgn, each gives back the same 4.3 mV (24.5 and 24.3 mV), so the couplings between the two groups carry the loss, not either group's capacitance to ground. The largest are about 30 fF from single bit lines to vgdac, 38 fF from vgdac to the I dummy bus and 22 fF from vka to vsgn, where the layout runs these nets side by side over the array. Two more copies narrowed it down. Taking out only the 36 capacitors between the bit lines and vgdac, vka and vsgn gives back the whole 4.4 mV, and taking out only those between vgdac and the buses gives back nothing. vsgn carries under 0.7 mV of ripple with and without them. How these couplings cost level at 20 GHz is not traced yet. The next layout should keep vgdac, vka and vsgn apart from the bit lines and the buses, or shield them, and the row ``limiter_level`` stays open until then.
+   With vmcore simulated from its extracted layout, the limiting stage sees 97.5 mV peak at tt in the output bench against 132.2 mV on the schematic with wire estimates, and the summing node's fundamental at 20 GHz falls from 25.6 to 20.1 mV (code 0). The filter's output level is unchanged (38.4 against 38.7 mVppd at the quad bases at 20 GHz, frontquick). On the limiter block bench, with the quad bases driven from ideal sources, the extracted core loses only 5.7 %. Copies of the tt output run were rerun with groups of the extracted capacitors taken out. Without any of them the summing node gives 27.8 mV. The DAC side's wiring (bit lines, vgdac, vka and vsgn, whose largest couplings are 31 to 39 fF between neighbouring bit lines and 38 fF from vgdac to the I dummy bus) returns 4.3 mV, and the summing and dummy nodes' own 3.1 mV. The filter nodes, the Gilbert emitters and the sign bases and buses change it by less than 0.7 mV each. Taking out only the bit lines' capacitors, or only those of vgdac, vka and vsgn, each gives back the same 4.3 mV (24.5 and 24.3 mV), so the couplings between the two groups carry the loss, not either group's capacitance to ground. The largest are about 30 fF from single bit lines to vgdac, 38 fF from vgdac to the I dummy bus and 22 fF from vka to vsgn, where the layout runs these nets side by side over the array. Two more copies narrowed it down. Taking out only the 36 capacitors between the bit lines and vgdac, vka and vsgn gives back the whole 4.4 mV, and taking out only those between vgdac and the buses gives back nothing. vsgn carries under 0.7 mV of ripple with and without them. Section 4.7 gives the cause and the fix.
+
+4.7 DAC gate bias kicked by the bit lines
+   A copy of the tt output run with vgdac saved showed the cause of 4.6. In every array row the packer had put vgdac's channel track beside four bit lines (wi0b, wi4b, wq2b and wq5b), about 30 fF each over the array, and its trunk beside the I dummy bus (38 fF). When the code changes, the bit lines that toggle pull vgdac by about 30 mV (0.836 to 0.805 V after the first code), and the two replica devices bring it back with a time constant of several nanoseconds against about 5 pF of gates and decoupling. The DAC currents therefore ran about a fifth low in every measured window, which cost the level, and the slow recovery moved the phase between the halves of a window. The layout now gives vgdac (and vka in the sign-driver rows) the track nearest the devices and a vss track beside it over its whole length, and puts the vgdac and vka trunks next to the array, with the vcc and vss trunks between them and the signal trunks. Each bit line now couples at most 0.5 fF to vgdac. The tt output run on the new extraction gives 123.9 mV at the limiting stage (97.5 before) and 477 mVppd of swing (392 before).
 
 5. Whole-circuit benches
 ========================

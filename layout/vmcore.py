@@ -59,8 +59,10 @@ LOCAL_TRUNKS = {
     "dumn": column_x(5, True) - NPN_PITCH / 2, "dump": column_x(8, True) - NPN_PITCH / 2,
     "ip": CLUSTER_WIDTH / 2, "in": CLUSTER_WIDTH / 2, "qp": CLUSTER_WIDTH / 2, "qn": CLUSTER_WIDTH / 2,
 }
-LEFT_TRUNKS  = ["vss", "vka", "vsgn"]
-RIGHT_TRUNKS = ["vcc", "vgdac"]
+# vgdac and vka trunks sit next to the array, and a supply trunk lies between
+# each of them and the signal trunks (doc/failures.rst 4.7).
+LEFT_TRUNKS  = ["vka", "vss", "vsgn"]
+RIGHT_TRUNKS = ["vgdac", "vcc"]
 
 PORTS = ("ip in qp qn outp outn si sib sq sqb "
          + " ".join(f"w{p}{n}{b}" for p in "iq" for n in range(9) for b in ("", "b"))
@@ -351,18 +353,22 @@ def build_rows(draw):
     return rows
 
 
-def assign_tracks(intervals):
+def assign_tracks(intervals, first=()):
     """First-fit packing: {net: track index} for {net: (low, high)}.
 
-    RF nets go first and take the tracks nearest the devices, for the shortest
-    stubs. Emitter nodes follow, so their stubs stay clear of other nets."""
+    The nets in first take the tracks nearest the devices, one each, in order.
+    RF nets go next and take the nearest free tracks, for the shortest stubs.
+    Emitter nodes follow, so their stubs stay clear of other nets."""
     def rank(item):
         net, (low, _high) = item
         return (0 if net in LOCAL_TRUNKS else 1 if net.endswith(("_ea", "_eb")) else 2), low, net
 
-    used, tracks = [], {}
+    tracks = {net: index for index, net in enumerate(first)}
+    used = [[] for _ in first]
     for net, (low, high) in sorted(intervals.items(), key=rank):
-        for index, spans in enumerate(used):
+        if net in tracks:
+            continue
+        for index, spans in enumerate(used[len(first):], len(first)):
             if all(high + TRACK_GAP < start or end + TRACK_GAP < low for start, end in spans):
                 break
         else:
@@ -409,7 +415,16 @@ def route(draw, rows):
                 if net in trunk_x:
                     low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
                 spans[net] = (low - TRACK_WIDTH / 2, high + TRACK_WIDTH / 2)
-            tracks, count = assign_tracks(spans)
+            # A bias gate (vgdac of the DAC sources, vka of the keep-alive
+            # sinks) takes the track nearest the devices, and vss the next one
+            # over its whole length as a guard: a bit line beside vgdac kicked
+            # every source at each code change (failures 4.7).
+            first = ()
+            for bias in ("vgdac", "vka"):
+                if bias in spans and "vss" in spans:
+                    first = (bias, "vss")
+                    spans["vss"] = (min(spans["vss"][0], spans[bias][0]), max(spans["vss"][1], spans[bias][1]))
+            tracks, count = assign_tracks(spans, first)
             if direction == 0 and count > (row.inner[2] if row.inner else 0):
                 raise SystemExit(f"{row.name}: {count} tracks in the inner channel")
             row.tracks[direction] = (tracks, count, spans)
