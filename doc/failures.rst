@@ -134,6 +134,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 4.7 DAC gate bias kicked by the bit lines
    A copy of the tt output run with vgdac saved showed the cause of 4.6. In every array row the packer had put vgdac's channel track beside four bit lines (wi0b, wi4b, wq2b and wq5b), about 30 fF each over the array, and its trunk beside the I dummy bus (38 fF). When the code changes, the bit lines that toggle pull vgdac by about 30 mV (0.836 to 0.805 V after the first code), and the two replica devices bring it back with a time constant of several nanoseconds against about 5 pF of gates and decoupling. The DAC currents therefore ran about a fifth low in every measured window, which cost the level, and the slow recovery moved the phase between the halves of a window. The layout now gives vgdac (and vka in the sign-driver rows) the track nearest the devices and a vss track beside it over its whole length, and puts the vgdac and vka trunks next to the array, with the vcc and vss trunks between them and the signal trunks. Each bit line now couples at most 0.5 fF to vgdac. The tt output run on the new extraction gives 123.9 mV at the limiting stage (97.5 before) and 477 mVppd of swing (392 before).
 
+4.8 Level at the limiting stage short at fast_hot on the new extraction
+   With the guarded vgdac of 4.7 the output bench gave 123.9 mV at tt and 110.5 mV at slow_cold at the limiting stage, but 109.4 mV at fast_hot against 110. The first gain stage's loads went from 150 to 165 ohm, which gave 4.9 % more on the limiter block bench at fast_hot, and the output bench then gave 114.7 mV at fast_hot with 476 mVppd of swing and 1.35 V of Vce.
+
 5. Whole-circuit benches
 ========================
 
