@@ -1,7 +1,8 @@
 * output.sp  whole rotator at 20 GHz: swing, duty cycle, power, Vce
 * ----------------------------------------------------------------------------
 * The decoder runs in d_cosim and registers code 0 at the 0.5 ns clk_dig edge
-* and code 8 at 2.5 ns, leaving the level shifters 2 ns to settle. Code 0 puts
+* and code 8 at 3.0 ns. The static level shifters take up to 1.8 ns at
+* slow_cold and 2.625 V, so each code gets 2.5 ns. Code 0 puts
 * every Q unit on the dummy half. Vce is taken over both windows by
 * model/figures.py from the raw file, which holds the npn13G2 nodes alone.
 * ----------------------------------------------------------------------------
@@ -27,7 +28,7 @@ vrst  rst_n 0 pwl(0 0 0.2n 0 0.23n {vdig})
 vc0   c0 0 0
 vc1   c1 0 0
 vc2   c2 0 0
-vc3   c3 0 pwl(0 0 2.25n 0 2.28n {vdig})
+vc3   c3 0 pwl(0 0 2.75n 0 2.78n {vdig})
 vc4   c4 0 0
 vc5   c5 0 0
 
@@ -61,7 +62,7 @@ itail ntail 0 2m
 xnr1  nvcc ncp 0 rsil w=2e-6 l=40e-6
 xnr2  nvcc ncn 0 rsil w=2e-6 l=40e-6
 
-.tran 1p 4.5n 0 2p
+.tran 1p 5.5n 0 2p
 
 
 .control
@@ -85,7 +86,7 @@ write output.raw
 
 * supply power over the code windows; the decoder's own power is not simulated
 let supply = -i(vcc) * v(vcc) - i(vdig) * v(vdig)
-meas tran supply_w avg supply from=1.0n to=4.45n
+meas tran supply_w avg supply from=1.0n to=5.45n
 let power_mw = 1000 * supply_w
 print power_mw
 set wr_singlescale

@@ -35,8 +35,9 @@ TRIM_RISING = False
 # the output q reads about 0.4 degrees below the filter nodes' angle
 Q_TARGET_DEG = 1.0
 
-# one transient a code, started from that code's operating point
-SETTLE = 0.45e-9
+# one transient a code, started from that code's operating point; the
+# limiter's couplers move the output phase for about 0.7 ns at slow_cold
+SETTLE = 0.6e-9
 HALF_PERIODS = 2
 WORKERS = 3
 

@@ -104,7 +104,7 @@ def function(place):
     show("quad_base_q_mvpp", 1e3 * measure.swing_pp(time, column(table, "vq"), start, stop))
 
 
-OUTPUT = {"frequency": 20e9, "first": 0.5e-9, "length": 2e-9, "periods": 6}
+OUTPUT = {"frequency": 20e9, "first": 0.5e-9, "length": 2.5e-9, "periods": 6}
 OUTPUT_CODES = [0, 8]
 
 
