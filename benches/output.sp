@@ -1,7 +1,7 @@
 * output.sp  whole rotator at 20 GHz: swing, duty cycle, power, Vce
 * ----------------------------------------------------------------------------
-* The decoder runs in d_cosim and registers code 0 at the 0.5 ns clk_dig edge
-* and code 8 at 3.0 ns. The static level shifters take up to 1.8 ns at
+* The decoder runs in d_cosim on a 400 MHz clk_dig and registers code 0 at
+* 0.5 ns and code 8 at 3.0 ns. The static level shifters take up to 1.8 ns at
 * slow_cold and 2.625 V, so each code gets 2.5 ns. Code 0 puts
 * every Q unit on the dummy half. Vce is taken over both windows by
 * model/figures.py from the raw file, which holds the npn13G2 nodes alone.
@@ -23,7 +23,7 @@ rsrcp srcp  clk_in_p 50
 rsrcn srcn  clk_in_n 50
 
 * decoder inputs: codes 0 and 8, each set 0.25 ns ahead of its edge
-vclkd clk_dig 0 pulse(0 {vdig} 0.5n 30p 30p 470p 1n)
+vclkd clk_dig 0 pulse(0 {vdig} 0.5n 30p 30p 1.22n 2.5n)
 vrst  rst_n 0 pwl(0 0 0.2n 0 0.23n {vdig})
 vc0   c0 0 0
 vc1   c1 0 0

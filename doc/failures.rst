@@ -182,6 +182,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 5.14 Planted sign fault lost with the drawn core
    The planted fault that swapped the Q sign pins inside cells/vmcore.sp was not caught in that run, because a drawn cell is simulated from its extracted layout and its schematic no longer reaches any bench. The fault now swaps the outputs of the Q sign level shifter in cells/rotator.sp, which the benches still include, and the function bench at tt was rerun on a patched copy to show that it fails.
 
+5.15 Slow_cold windows after the guarded vgdac
+   With vgdac guarded (4.7) the output bench settled at slow_cold and 2.375 V (0.28 degree between the halves), but at 2.625 V code 8 still moved by 5.67 degrees. A copy of that run with the bit lines saved showed the static shifter of an I cell switching its 90 fF bit line about 1.6 ns after the code's clk_dig edge, so the measured part of the 2 ns window still held the switch. On a scratch bench with the extracted bit-line load the shifter takes 1.2 ns for a rising input and 1.8 ns for a falling one at slow_cold and 2.625 V (0.8 and 1.1 ns at tt). A 1 um latch PMOS with a doubled input inverter brought the worst case to 1.36 ns (slow_cold, 2.375 V) but slowed tt to 0.95 ns, and wider output buffers, a single output inverter or 20 um pull-downs gained nothing more. The function bench refused code 16 at slow_cold in the same way (+3.10 degrees). The shifter stays, and the output and function benches now run the decoder on a 400 MHz clk_dig and give each code 2.5 ns. The rotator bench refused code 8 of its 10 GHz run at slow_cold again by -0.53 degree, with no code change in the run. A 2.4 ns copy of that window showed the output phase rising by 4.3 degrees over the first 0.7 ns from the operating point while the limiting stage's coupled input recovers its mean (0.4 ns coupler), and then moving by under 0.2 degree, so the rotator bench now settles for 0.6 ns instead of 0.45 ns.
+
 6. Crossed corners
 ==================
 
