@@ -108,7 +108,7 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim, eight octant codes stepped at 14 GHz in 2 ns windows, trim 8 |
+| function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim, eight octant codes stepped at 14 GHz in 2.5 ns windows, trim 8 |
 | rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V, then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C; each code from its own operating point |
 | output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0 and 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
 | loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, with iref behind 100 kohm and 0.5 pF |
@@ -120,7 +120,7 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 | limiter | plain deck, `benches/limiter.sp`, blocks | limiter driven from the real summing node at 20 GHz, codes 0 and 8 |
 | vmphase | command, `benches/vmphase.py`, `signoff/vmcore.toml` | vmcore alone on its extracted layout at 14 GHz, eight octant codes, I and Q in quadrature behind 50 ohm at 60 mVppd, replica bias mirrors |
 
-The modulator core is also drawn. `layout/vmcore.py` places the kit's npn13G2 cells and KLayout PCells in rows and wires them with straight stubs, Metal3 channel tracks and trunks on Metal4 (Metal5 for the outputs). The four Gilbert halves form one cluster of two row pairs, one pair for each path, with the real half left of its dummy half. In each pair the lower row is turned half round, so the bases of both rows meet in an inner channel, and the quads sit next to a centre gap where the inputs cross. The summing and replica loads stand directly under the output trunks. The 62 DAC units sit in an 8 by 8 common-centroid core, each four-unit cell on four sites mirrored about both axes, with I and Q cells alternating, and a ring of shorted dummy units around it. The cluster meets the array only through the bus nets, vgdac, the bit lines and the supplies.
+The modulator core is also drawn. `layout/vmcore.py` places the kit's npn13G2 cells and KLayout PCells in rows and wires them with straight stubs, Metal3 channel tracks and trunks on Metal4 (Metal5 for the outputs). The four Gilbert halves form one cluster of two row pairs, one pair for each path, with the real half left of its dummy half. In each pair the lower row is turned half round, so the bases of both rows meet in an inner channel, and the quads sit next to a centre gap where the inputs cross. The summing and replica loads stand directly under the output trunks. The 62 DAC units sit in an 8 by 8 common-centroid core, each four-unit cell on four sites mirrored about both axes, with I and Q cells alternating, and a ring of shorted dummy units around it. The cluster meets the array only through the bus nets, vgdac, the bit lines and the supplies. vgdac takes the channel track nearest the units in every array row, with a vss track beside it over its whole length, and its trunk runs next to the array with the vcc trunk between it and the dummy buses. vka is guarded the same way in the sign-driver rows.
 
 The extracted wiring loads each net as in the table below (every capacitor on the net, to vss and to other nets).
 
@@ -129,6 +129,7 @@ The extracted wiring loads each net as in the table below (every capacitor on th
 | outp, outn, dump, dumn | 16.4 fF each, pairs within 0.02 fF | 20 fF, pairs within 2 fF |
 | ip, in, qp, qn | 14.0 fF each | 15 fF |
 | any input to outp or outn | 0.13 fF at most | 0.2 fF |
+| a bit line to vgdac, vka or vsgn | 0.47 fF at most (was 31 fF before the guard tracks) | no target; the kick moved every DAC source (`doc/failures.rst` 4.7) |
 
 `signoff/vmcore.toml` (kind analog) checks DRC and LVS, extracts the core with capacitance only, and holds the vm_rms_8 row (at most 2.5 deg), which the extracted core meets with 0.020 to 0.039 deg over the three corners (0.045 deg on the schematic). The core measures 216 by 541 um. Its planted fault (`tests/faults/array_unit_swap.patch`) moves one I unit onto the Q bus, and LVS catches it. The whole run takes about 7 minutes with `-j 2`. `signoff/rotator.toml` reads the layout too, so every bench of the rotator simulates the extracted core.
 
