@@ -66,6 +66,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 2.8 Quadrature rows lost at the band edges with the second front end
    With the load bleed, the 400 mVppd bench clock, the Q shunt and the new limiter, the production trim (q_target 1.0 deg) chose codes 9, 11 and 6 at tt, slow_cold and fast_hot. slow_cold then sits at 2.10 deg at 14 GHz and -3.22 deg at 10 GHz, so one step more trim would take 10 GHz past 4 deg, and fast_hot sits at 4.19 deg at 20 GHz, where one step less trim would meet it but a q_target high enough to pick it there picks code 8 at tt (2.63 deg at 14 GHz). The error curve tilts over the band differently on each corner's resistors. The first front end met these three rows and missed quad_10g, rms_8 and the duty rows, and the second meets rms_8, quad_10g and duty_low_mismatch. The fix that remains is a filter re-solve against the transistors at all three corners together, not the model (the model of ``model/paf_solve.py`` disagrees with the transistors by 0.7 dB of I/Q ratio at slow_cold).
 
+2.9 Re-solve against the transistors at three corners (fourth attempt, not merged)
+   The filter was fitted on the front-end bench's own circuit at tt, slow_cold and fast_hot together (``model/paf_fit.py`` on the branch ``paf-resolve``, with scipy's Nelder-Mead). The arms became rppd (about 51 ohm, about half the process spread of the rsil and rhigh pair and flat over temperature), L1 0.260 nH, L3 1.489 nH, C1's fixed part 16.5 fF, C3 588 fF and a 0.9 kohm Q shunt, with q_target 0.65 degree. On the front-end bench the trim then chose codes 8, 10 and 6, and the worst errors at 10, 14 and 20 GHz came to -2.12, +1.26 and -2.83 degrees at tt, -3.28, +0.82 and -2.35 at slow_cold and -2.12, +1.18 and -3.24 at fast_hot, with the held figure at most 1.61 degrees and trim excursions of at least 6.55 degrees. The old filter gave -3.98 degrees at 10 GHz at slow_cold and -4.04 at 20 GHz at fast_hot on the same bench. The whole circuit reads about 0.3 degree worse at 20 GHz than this bench. The rotator bench was not run on the new filter in this session, so it is not in the design yet, and quad_14g, quad_20g and quad_14g_held stay open until it has run at every corner and over the samples.
+
 3. Vector modulator, bias and level shifter
 ===========================================
 
