@@ -1,8 +1,9 @@
 * function.sp  whole rotator at 14 GHz, octant codes stepped, trim 8
 * ----------------------------------------------------------------------------
-* The decoder runs in d_cosim on a 400 MHz clk_dig and registers a new octant
-* code on every edge (0.5 ns, 3.0 ns, ...), because the static level shifters
-* take up to 1.8 ns at slow_cold. Figures come from model/figures.py.
+* The decoder runs in d_cosim on a 333 MHz clk_dig and registers a new octant
+* code on every edge (0.5 ns, 3.5 ns, ...). At slow_cold the static level
+* shifters take up to 1.8 ns, and vsgn recovers from a sign change for about
+* 1 ns more. Figures come from model/figures.py.
 * ----------------------------------------------------------------------------
 .include ../cells/rotator.sp
 
@@ -21,14 +22,14 @@ rsrcp srcp  clk_in_p 50
 rsrcn srcn  clk_in_n 50
 
 * decoder inputs: octant code 8k set 0.25 ns ahead of edge k
-vclkd clk_dig 0 pulse(0 {vdig} 0.5n 30p 30p 1.22n 2.5n)
+vclkd clk_dig 0 pulse(0 {vdig} 0.5n 30p 30p 1.47n 3n)
 vrst  rst_n 0 pwl(0 0 0.2n 0 0.23n {vdig})
 vc0   c0 0 0
 vc1   c1 0 0
 vc2   c2 0 0
-vc3   c3 0 pwl(0 0 2.75n 0 2.78n {vdig} 5.25n {vdig} 5.28n 0 7.75n 0 7.78n {vdig} 10.25n {vdig} 10.28n 0 12.75n 0 12.78n {vdig} 15.25n {vdig} 15.28n 0 17.75n 0 17.78n {vdig})
-vc4   c4 0 pwl(0 0 5.25n 0 5.28n {vdig} 10.25n {vdig} 10.28n 0 15.25n 0 15.28n {vdig})
-vc5   c5 0 pwl(0 0 10.25n 0 10.28n {vdig})
+vc3   c3 0 pwl(0 0 3.25n 0 3.28n {vdig} 6.25n {vdig} 6.28n 0 9.25n 0 9.28n {vdig} 12.25n {vdig} 12.28n 0 15.25n 0 15.28n {vdig} 18.25n {vdig} 18.28n 0 21.25n 0 21.28n {vdig})
+vc4   c4 0 pwl(0 0 6.25n 0 6.28n {vdig} 12.25n {vdig} 12.28n 0 18.25n 0 18.28n {vdig})
+vc5   c5 0 pwl(0 0 12.25n 0 12.28n {vdig})
 
 * decoder in Icarus
 aadc [clk_dig rst_n c5 c4 c3 c2 c1 c0] [dclk drst d5 d4 d3 d2 d1 d0] adc_in
@@ -60,7 +61,7 @@ itail ntail 0 2m
 xnr1  nvcc ncp 0 rsil w=2e-6 l=40e-6
 xnr2  nvcc ncn 0 rsil w=2e-6 l=40e-6
 
-.tran 1p 20.5n 0 2p
+.tran 1p 24.5n 0 2p
 
 .control
 save v(clk_in_p) v(clk_in_n) v(clk_out_p) v(clk_out_n) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)

@@ -124,7 +124,7 @@ The first circuit on transistors was then read as a design review, from its netl
    * - 18
      - Code windows opened before the slow level shifters had switched, and a transient that stopped short was measured early without an error.
      - medium
-     - Each window checked for settling (first half against second half), and a run that stops short fails. The faster shifter is pending, so the decoder benches give each code 2.5 ns on a 400 MHz clk_dig and the rotator bench starts each code from its own operating point and lets it settle for 0.6 ns.
+     - Each window checked for settling (first half against second half), and a run that stops short fails. The faster shifter is pending, so the output bench gives each code 2.5 ns and the function bench 3 ns and the rotator bench starts each code from its own operating point and lets it settle for 0.6 ns.
      - ``function``, ``output`` and ``rotator`` benches print ``window_drift_max_deg`` and fail above 0.5 degrees.
    * - 19
      - Six one-line changes to the measurement code passed every test.

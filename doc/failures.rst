@@ -140,6 +140,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 4.8 Level at the limiting stage short at fast_hot on the new extraction
    With the guarded vgdac of 4.7 the output bench gave 123.9 mV at tt and 110.5 mV at slow_cold at the limiting stage, but 109.4 mV at fast_hot against 110. The first gain stage's loads went from 150 to 165 ohm, which gave 4.9 % more on the limiter block bench at fast_hot, and the output bench then gave 114.7 mV at fast_hot with 476 mVppd of swing and 1.35 V of Vce.
 
+4.9 Duty cycle of one mismatch sample set after the limiting stage's input
+   With the guarded vgdac and the 165 ohm first loads, the output bench's 10 samples at tt gave 44.24 % in sample 7 against 45, and 47.3 to 50.4 % in the other nine. In sample 7 the limiting stage's input (after its coupler) crosses with 50.06 % duty at 131 mV peak, while the output crosses at 44.24 % and its mean sits 42 mV below zero. The input is well above a pair's offset, so the duty cycle is not set by the earlier stages. What in the limiting stage or in the next-stage pair of the bench moves the crossing was not traced in this session.
+
 5. Whole-circuit benches
 ========================
 
@@ -186,7 +189,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    The planted fault that swapped the Q sign pins inside cells/vmcore.sp was not caught in that run, because a drawn cell is simulated from its extracted layout and its schematic no longer reaches any bench. The fault now swaps the outputs of the Q sign level shifter in cells/rotator.sp, which the benches still include, and the function bench at tt was rerun on a patched copy to show that it fails.
 
 5.15 Slow_cold windows after the guarded vgdac
-   With vgdac guarded (4.7) the output bench settled at slow_cold and 2.375 V (0.28 degree between the halves), but at 2.625 V code 8 still moved by 5.67 degrees. A copy of that run with the bit lines saved showed the static shifter of an I cell switching its 90 fF bit line about 1.6 ns after the code's clk_dig edge, so the measured part of the 2 ns window still held the switch. On a scratch bench with the extracted bit-line load the shifter takes 1.2 ns for a rising input and 1.8 ns for a falling one at slow_cold and 2.625 V (0.8 and 1.1 ns at tt). A 1 um latch PMOS with a doubled input inverter brought the worst case to 1.36 ns (slow_cold, 2.375 V) but slowed tt to 0.95 ns, and wider output buffers, a single output inverter or 20 um pull-downs gained nothing more. The function bench refused code 16 at slow_cold in the same way (+3.10 degrees). The shifter stays, and the output and function benches now run the decoder on a 400 MHz clk_dig and give each code 2.5 ns. The rotator bench refused code 8 of its 10 GHz run at slow_cold again by -0.53 degree, with no code change in the run. A 2.4 ns copy of that window showed the output phase rising by 4.3 degrees over the first 0.7 ns from the operating point while the limiting stage's coupled input recovers its mean (0.4 ns coupler), and then moving by under 0.2 degree, so the rotator bench now settles for 0.6 ns instead of 0.45 ns.
+   With vgdac guarded (4.7) the output bench settled at slow_cold and 2.375 V (0.28 degree between the halves), but at 2.625 V code 8 still moved by 5.67 degrees. A copy of that run with the bit lines saved showed the static shifter of an I cell switching its 90 fF bit line about 1.6 ns after the code's clk_dig edge, so the measured part of the 2 ns window still held the switch. On a scratch bench with the extracted bit-line load the shifter takes 1.2 ns for a rising input and 1.8 ns for a falling one at slow_cold and 2.625 V (0.8 and 1.1 ns at tt). A 1 um latch PMOS with a doubled input inverter brought the worst case to 1.36 ns (slow_cold, 2.375 V) but slowed tt to 0.95 ns, and wider output buffers, a single output inverter or 20 um pull-downs gained nothing more. The function bench refused code 16 at slow_cold in the same way (+3.10 degrees). The shifter stays, and the output bench now runs the decoder on a 400 MHz clk_dig and gives each code 2.5 ns. The function bench at slow_cold then still refused code 48 (+0.82 degree). A 7.5 ns copy of its step from code 40 to code 48 showed the I sign shifter switching about 1.7 ns after the edge and vsgn recovering from the sign change by 17 mV over the next 2 ns, with the phase within 0.1 degree of its final value 2.4 ns after the edge, so the function bench gives each code 3 ns on a 333 MHz clk_dig. The rotator bench refused code 8 of its 10 GHz run at slow_cold again by -0.53 degree, with no code change in the run. A 2.4 ns copy of that window showed the output phase rising by 4.3 degrees over the first 0.7 ns from the operating point while the limiting stage's coupled input recovers its mean (0.4 ns coupler), and then moving by under 0.2 degree, so the rotator bench now settles for 0.6 ns instead of 0.45 ns.
 
 6. Crossed corners
 ==================

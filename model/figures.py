@@ -82,7 +82,7 @@ def code_phases(table, codes, frequency, first, length, periods):
 # benches
 # ----------------------------------------------------------------------------
 
-FUNCTION = {"frequency": 14e9, "first": 0.5e-9, "length": 2.5e-9, "periods": 4}
+FUNCTION = {"frequency": 14e9, "first": 0.5e-9, "length": 3e-9, "periods": 4}
 
 
 def function(place):

@@ -108,7 +108,7 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim, eight octant codes stepped at 14 GHz in 2.5 ns windows, trim 8 |
+| function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim, eight octant codes stepped at 14 GHz in 3 ns windows, trim 8 |
 | rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V, then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C; each code from its own operating point |
 | output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0 and 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
 | loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, with iref behind 100 kohm and 0.5 pF |
