@@ -81,6 +81,11 @@ def deck(header, netlist, instance):
     lines += ["vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 {vdig}", "vband band 0 {vdig}"]
     probe = f"xdut.{instance}"
     lines += rotator.dut_and_load()
+
+    # The vpaf deck's operating point failed at fast_hot (an HBT's thermal node
+    # went to NaN and every stepping method failed); 1 pS on every node
+    # converges it without moving any bias.
+    lines += [".options rshunt=1e12"]
     lines += [
         ".control",
         "set wr_singlescale",

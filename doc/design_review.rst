@@ -95,7 +95,7 @@ The first circuit on transistors was then read as a design review, from its netl
      - The summing node's pole near 5.5 GHz left the limiter about 70 mVppd at 20 GHz, so it stayed nearly linear and its first pair's offset set the duty cycle (35.5 to 62.7 % over 10 samples).
      - high
      - AC coupling directly ahead of the first stage that limits, which must see at least 110 mV peak at 20 GHz at the weakest code and slow_cold.
-     - ``duty_low_mismatch`` and ``duty_high_mismatch``. ``output`` prints the limiting stage's input level.
+     - ``duty_low_mismatch`` and ``duty_high_mismatch``. ``output`` prints the limiting stage's input level, held by the own row ``limiter_level``. One sample still sits at 44.2 % with a balanced input to the limiting stage, so ``duty_low_mismatch`` is pending (``doc/failures.rst`` 4.9).
    * - 13
      - The buffer pair's fixed load drop forward-biases its base-collector junction on slow resistors at 100 C, a corner that sign-off does not pair.
      - high

@@ -191,6 +191,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 5.15 Slow_cold windows after the guarded vgdac
    With vgdac guarded (4.7) the output bench settled at slow_cold and 2.375 V (0.28 degree between the halves), but at 2.625 V code 8 still moved by 5.67 degrees. A copy of that run with the bit lines saved showed the static shifter of an I cell switching its 90 fF bit line about 1.6 ns after the code's clk_dig edge, so the measured part of the 2 ns window still held the switch. On a scratch bench with the extracted bit-line load the shifter takes 1.2 ns for a rising input and 1.8 ns for a falling one at slow_cold and 2.625 V (0.8 and 1.1 ns at tt). A 1 um latch PMOS with a doubled input inverter brought the worst case to 1.36 ns (slow_cold, 2.375 V) but slowed tt to 0.95 ns, and wider output buffers, a single output inverter or 20 um pull-downs gained nothing more. The function bench refused code 16 at slow_cold in the same way (+3.10 degrees). The shifter stays, and the output bench now runs the decoder on a 400 MHz clk_dig and gives each code 2.5 ns. The function bench at slow_cold then still refused code 48 (+0.82 degree). A 7.5 ns copy of its step from code 40 to code 48 showed the I sign shifter switching about 1.7 ns after the edge and vsgn recovering from the sign change by 17 mV over the next 2 ns, with the phase within 0.1 degree of its final value 2.4 ns after the edge, so the function bench gives each code 3 ns on a 333 MHz clk_dig. The rotator bench refused code 8 of its 10 GHz run at slow_cold again by -0.53 degree, with no code change in the run. A 2.4 ns copy of that window showed the output phase rising by 4.3 degrees over the first 0.7 ns from the operating point while the limiting stage's coupled input recovers its mean (0.4 ns coupler), and then moving by under 0.2 degree, so the rotator bench now settles for 0.6 ns instead of 0.45 ns.
 
+5.16 Loop-gain deck without an operating point at fast_hot
+   In the clean-clone CI run at commit 5bb5a4c the vpaf deck of the loopgain bench found no operating point at fast_hot: an npn13G2 thermal node received NaN, and dynamic gmin, true gmin, source stepping and the transient operating point all failed, so bias_phase_margin had no value there. The same deck converged at tt and slow_cold, and the beta deck converged at fast_hot. A copy of the deck converged with ``.options rshunt=1e12`` and with ``gmin=1e-14``. The loopgain bench now writes ``rshunt=1e12`` (1 pS on every node) into its decks. It then gave 54.97 degrees at fast_hot, and exactly the CI run's figures at tt (54.75 degrees). No full CI run was made after this change.
+
 6. Crossed corners
 ==================
 
