@@ -14,40 +14,42 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-20) of `signoff run signoff/rotator.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. Each row holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 1.0 degree), and the untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit, or that was not measured, is also listed, with its reason, in `signoff/pending`.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-20, at commit 5bb5a4c) of `signoff run signoff/rotator.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. Each row holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 1.0 degree), and the untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. That run ended with SIGNOFF FAIL, because the loopgain bench's vpaf deck found no operating point at fast_hot, so bias_phase_margin had no value there. The bench now puts 1 pS on every node, and `signoff sim` of the loopgain bench then gave 54.97 degrees at fast_hot and the CI run's own figures at tt (`doc/failures.rst` 5.16); the fast_hot margin in the table comes from that run, not from CI.
 
 The table gives each row of the specification at each corner, with the benches that made it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
-| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 2.40 | not measured | 2.50 | no | function |
-| Quadrature error, 10 GHz (deg) | <= 4 | 2.46 | not measured | 1.96 | no | rotator |
-| Quadrature error, 14 GHz (deg) | <= 2 | 1.03 | not measured | 0.90 | no | rotator |
-| Quadrature error, 20 GHz (deg) | <= 4 | 3.07 | not measured | 4.38 | no | rotator |
-| Quadrature error, 14 GHz, untrimmed (deg) | | 3.08 | not measured | 1.22 | | rotator |
-| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.11 | not measured | 1.29 | no | rotator |
-| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.59 | not measured | 6.27 | no | rotator |
-| Trim step, mean at 14 GHz (deg) | | 1.10 | not measured | 1.01 | | rotator |
-| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.43 | not measured | 1.51 | no | rotator |
-| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 1.01 to 1.83 | | | yes | rotator |
-| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.36 to 0.63 | | | yes | rotator |
-| Output swing at 20 GHz (mVppd) | >= 250 | 392 | not measured | 374 | no | output |
-| Duty cycle at 20 GHz (%) | 45 to 55 | 49.9 | not measured | 49.8 to 49.9 | no | output |
-| Duty cycle, 10 mismatch samples at tt (%) | 45 to 55 | 42.2 to 52.8 | | | high end only | output |
-| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 97.5 | not measured | 85.9 | no | output |
-| Power at tt (mW) | <= 120 | 47.4 | | | yes | output |
-| Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | not measured | 1.34 | no | output |
-| Bias loops: smallest phase margin (deg, own row) | >= 45 | 54.8 | 53.2 | 55.0 | yes | loopgain |
+| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.66 | 2.99 | 2.24 | yes | function |
+| Quadrature error, 10 GHz (deg) | <= 4 | 2.52 | 3.92 | 1.99 | yes | rotator |
+| Quadrature error, 14 GHz (deg) | <= 2 | 0.98 | 2.04 | 0.85 | no | rotator |
+| Quadrature error, 20 GHz (deg) | <= 4 | 3.06 | 1.02 | 4.38 | no | rotator |
+| Quadrature error, 14 GHz, untrimmed (deg) | | 3.03 | 5.92 | 1.27 | | rotator |
+| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.08 | 2.45 | 1.28 | no | rotator |
+| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.58 | 6.40 | 6.28 | yes | rotator |
+| Trim step, mean at 14 GHz (deg) | | 1.10 | 1.12 | 1.01 | | rotator |
+| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.45 | 2.33 | 1.48 | yes | rotator |
+| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.96 to 1.77 | | | yes | rotator |
+| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.36 to 0.64 | | | yes | rotator |
+| Output swing at 20 GHz (mVppd) | >= 250 | 499 | 425 | 483 | yes | output |
+| Duty cycle at 20 GHz (%) | 45 to 55 | 49.9 | 49.9 to 50.0 | 49.9 | yes | output |
+| Duty cycle, 10 mismatch samples at tt (%) | 45 to 55 | 44.2 to 51.3 | | | high end only | output |
+| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 131.1 | 118.4 | 115.9 | yes | output |
+| Power (mW) | <= 120 | 48.2 | 45.9 | 51.3 | yes | output |
+| Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | 1.44 | 1.35 | yes | output |
+| Bias loops: smallest phase margin (deg, own row) | >= 45 | 54.8 | 53.2 | 55.0 (see below) | yes | loopgain |
 | Stability: least resistance at a reactance zero (ohm) | >= 0 | 11.3 | 10.2 | 11.4 | yes | stability |
-| Filter-load span over code (fF, own row) | <= 1 | 1.17 | 1.29 | 1.03 | no | filterload |
-| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 384 | 365 | 419 | no | jitter |
+| Filter-load span over code (fF, own row) | <= 1 | 1.15 | 1.27 | 1.02 | no | filterload |
+| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 400 | 379 | 435 | no | jitter |
 | RMS error over 64 codes, amplitude variation, model agreement, phase step | | | | | not built | model |
 | Decoder bench: failures over 128 checks of 64 codes | 0, >= 64 checks | 0 of 128 | | | yes | decoder |
 | Decoder reset test: unknown outputs | 0 | 0 | | | yes | reset |
 | Decoder through the stock OpenROAD flow | | | | | not built | flow |
 | vmcore alone: RMS phase error, 8 octant codes, quadrature drive (deg, own row, `signoff/vmcore.toml`) | <= 2.5 | 0.039 | 0.020 | 0.037 | yes | vmphase |
 
-No slow_cold figure of the function, output or rotator benches was taken, because the settling check refused one window in each: code 8 of the function bench (+1.04 degrees between the halves of its window), code 8 of the output bench (+0.87 at 2.375 V and +6.55 at 2.625 V), and code 8 of the rotator bench's 10 GHz run (-0.53 degree), against 0.5 degree. The function and output benches step their codes through the static level shifters, which now drive about 80 fF of extracted wire on each bit line and settle later. The rotator bench starts each code from its own operating point, and its 0.45 ns of settling fell just short at 10 GHz (`doc/failures.rst` 5.13). The same run on the schematic with wire estimates, one session earlier, met quad_10g, trim_range, rms_8, swing and duty at slow_cold. The extracted core also costs the limiting stage about a quarter of its level at 20 GHz, through couplings between the bit lines and the DAC bias nets (`doc/failures.rst` 4.6), and the lower level leaves one duty-cycle sample at 42.2 %.
+Every slow_cold figure of the function, output and rotator benches is now measured. Three changes brought them back, each traced on a copy of a failing run. The layout had run vgdac, the gate of every DAC source, beside four bit lines in every array row, so each code change pulled it down by about 30 mV and it recovered over several nanoseconds. vgdac now has a guarded track of its own, and that also gave the limiting stage back its level (`doc/failures.rst` 4.6 and 4.7). The static level shifters take up to 1.8 ns at slow_cold on the extracted bit lines, and vsgn recovers from a sign change for about 1 ns more, so the output bench gives each code 2.5 ns and the function bench 3 ns. The rotator bench lets each code settle for 0.6 ns from its operating point, because the limiter's couplers move the phase for about 0.7 ns at slow_cold (`doc/failures.rst` 5.15). The first gain stage's loads went to 165 ohm for the level at fast_hot (4.8).
+
+Five rows stay open. The filter's error curve tilts differently over the band on each corner's resistors, which leaves quad_14g at 2.04 degrees at slow_cold, quad_20g at 4.38 degrees at fast_hot and the held trim at 2.45 degrees at slow_cold. A filter re-solved against the transistors at the three corners together met all of them on the front-end bench, but has not yet run in the whole circuit, so it is not in the design (`doc/failures.rst` 2.9). One duty-cycle sample sits at 44.2 %, although the limiting stage's input crosses at 50.1 % in that sample (4.9). The filter-load span is 1.02 to 1.27 fF against 1.0.
 
 The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 55.7 mVppd on I and 56.2 mVppd on Q at tt, 53.2 and 50.2 mVppd at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8, with the extracted core's wiring: 75, 135, 81 and 74 fF on ip, in, qp and qn at tt (81, 144, 88 and 80 fF at slow_cold), the in node carrying the trim bank's residue. The jitter estimate rose from about 170 fs because the limiter now has three stages, whose small-signal gain at the balanced operating point multiplies the output noise; it is a stretch row.
 
@@ -139,26 +141,26 @@ The extracted wiring loads each net as in the table below (every capacitor on th
 
 Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
 
-- `make demo` installs the Python packages, builds the decoder, runs the whole circuit at tt with its default inputs (about 11 minutes on one core), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below.
+- `make demo` installs the Python packages, builds the decoder, runs the whole circuit at tt with its default inputs (about 16 minutes on one core, estimated from the 24.5 ns run), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below.
 - `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and `signoff/vmcore.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
 `make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true HOME= bash .ci/run` in a fresh clone, 8 cores) took 5017 s of wall time and 27076 s of user CPU (451 CPU-minutes): 4059 s in the spec check of `signoff/rotator.toml`, 765 s in its planted faults and about 4 minutes for `signoff/vmcore.toml`. Two niced scratch simulations of the session shared the machine during part of it. It ended with SIGNOFF FAIL, because rows that the extracted core left unmeasured or unmet at slow_cold, one duty-cycle sample and the planted sign fault were not yet handled. The pending list was then completed from that run, and the sign fault moved to the rotator's level shifter (`doc/failures.rst` 5.14); no full CI run was made after those changes. The table below gives the CPU time of each bench in that run, estimated from the wall time of its single-threaded runs scaled to the measured total, so it is approximate.
+The last CI run (`CI=true HOME= bash .ci/run` in a fresh clone of commit 5bb5a4c, 8 cores, no other simulation on the machine) took 6856 s of wall time and 36202 s of user CPU (603 CPU-minutes): 5222 s in the spec check of `signoff/rotator.toml`, 1430 s in its planted faults and about 5 minutes for `signoff/vmcore.toml`. It ended with SIGNOFF FAIL for the rotator, because the loopgain bench's vpaf deck found no operating point at fast_hot (`doc/failures.rst` 5.16), and SIGNOFF PASS for vmcore. Every other failure was on the pending list, and both planted faults of the rotator and the layout fault were caught. The loopgain fix came after that run and was checked only with `signoff sim` of the loopgain bench at fast_hot and tt; no full CI run was made after it. The table below gives the CPU time of each bench in that run, estimated from the wall time of its single-threaded runs scaled to the measured total, so it is approximate.
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples, 66 code transients at a full corner and 24 a sample (slow_cold stopped when its first octant run failed the settling check) | about 230 |
-| output | 6 corner runs and 10 samples, 4.5 ns each | about 95 |
-| function | 3 corners, 16.5 ns each, and the fault's rerun at tt | about 90 |
-| stability | 3 corners, 2 states | about 28 |
-| jitter, loopgain, filterload | 3 corners each | about 15 |
-| vmcore: DRC, LVS, extraction, vmphase at 3 corners, layout fault | once | about 4 |
-| decoder, reset, pytest, build, layout | once | under 1 |
+| rotator | 3 corners and 5 samples, 66 code transients at a full corner and 24 a sample, each settled for 0.6 ns from its operating point | about 285 |
+| output | 6 corner runs and 10 samples, 5.5 ns each | about 120 |
+| function | 3 corners, 24.5 ns each, and the fault's rerun at tt | about 140 |
+| stability | 3 corners, 2 states | about 20 |
+| loopgain, jitter, filterload | 3 corners each (loopgain's failed fast_hot deck included) | about 30 |
+| vmcore: DRC, LVS, extraction, vmphase at 3 corners, layout fault | once | about 5 |
+| decoder, reset, pytest, build, layout | once | under 2 |
 
-CI is far above the aim of 200 CPU-minutes and 30 minutes of wall time, because the rotator bench starts each of its codes from its own operating point and the decoder benches give each code 2 ns for the static level shifters (`signoff/pending`, `code_window_cost` and `ci_time`).
+CI is far above the aim of 200 CPU-minutes and 30 minutes of wall time, and it rose from 451 CPU-minutes with the longer code windows that slow_cold needs. The rotator bench starts each of its codes from its own operating point, and the function and output benches give each code 2.5 to 3 ns for the static level shifters (`signoff/pending`, `code_window_cost`, `lshift_speed` and `ci_time`).
 
 ## 7. Files
 
