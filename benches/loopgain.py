@@ -82,9 +82,9 @@ def deck(header, netlist, instance):
     probe = f"xdut.{instance}"
     lines += rotator.dut_and_load()
 
-    # The vpaf deck's operating point failed at fast_hot (an HBT's thermal node
-    # went to NaN and every stepping method failed); 1 pS on every node
-    # converges it without moving any bias.
+    # 1 pS on every node: without it the vpaf deck found no operating point at
+    # fast_hot (an HBT thermal node went to NaN), and with it the tt figures
+    # are unchanged.
     lines += [".options rshunt=1e12"]
     lines += [
         ".control",
