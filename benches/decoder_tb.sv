@@ -12,6 +12,8 @@ module decoder_tb;
   logic [5:0] code    = 0;
   logic       sign_i, sign_q;
   logic [8:0] cells_i, cells_q;
+  logic       sign_i_b, sign_q_b;
+  logic [8:0] cells_i_b, cells_q_b;
 
   logic [19:0] expected [CODES];
   int          failures = 0;
@@ -29,6 +31,11 @@ module decoder_tb;
     if ({sign_i, sign_q, cells_i, cells_q} !== expected[applied]) begin
       failures++;
       $display("mismatch: code %0d gave %05h, expected %05h", applied, {sign_i, sign_q, cells_i, cells_q}, expected[applied]);
+    end
+    else if ({sign_i_b, sign_q_b, cells_i_b, cells_q_b} !== ~expected[applied]) begin
+      failures++;
+      $display("mismatch: code %0d gave complement %05h, expected %05h", applied,
+               {sign_i_b, sign_q_b, cells_i_b, cells_q_b}, ~expected[applied]);
     end
   endtask
 

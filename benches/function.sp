@@ -35,10 +35,13 @@ vc5   c5 0 pwl(0 0 12.25n 0 12.28n {vdig})
 aadc [clk_dig rst_n c5 c4 c3 c2 c1 c0] [dclk drst d5 d4 d3 d2 d1 d0] adc_in
 .model adc_in adc_bridge(in_low=0.35 in_high=0.75 rise_delay=10p fall_delay=10p)
 adec [dclk drst d5 d4 d3 d2 d1 d0]
-+ [dsi dsq dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dcq8 dcq7 dcq6 dcq5 dcq4 dcq3 dcq2 dcq1 dcq0] decoder
++ [dsi dsq dci8 dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dcq8 dcq7 dcq6 dcq5 dcq4 dcq3 dcq2 dcq1 dcq0
++  dsib dsqb dci8b dci7b dci6b dci5b dci4b dci3b dci2b dci1b dci0b dcq8b dcq7b dcq6b dcq5b dcq4b dcq3b dcq2b dcq1b dcq0b] decoder
 .model decoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/decoder.vvp"] delay=10p
-adac [dsi dsq dci0 dci1 dci2 dci3 dci4 dci5 dci6 dci7 dci8 dcq0 dcq1 dcq2 dcq3 dcq4 dcq5 dcq6 dcq7 dcq8]
-+ [si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8 cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8] dac_out
+adac [dsi dsq dci0 dci1 dci2 dci3 dci4 dci5 dci6 dci7 dci8 dcq0 dcq1 dcq2 dcq3 dcq4 dcq5 dcq6 dcq7 dcq8
++  dsib dsqb dci0b dci1b dci2b dci3b dci4b dci5b dci6b dci7b dci8b dcq0b dcq1b dcq2b dcq3b dcq4b dcq5b dcq6b dcq7b dcq8b]
++ [si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8 cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8
++  sib sqb ci0b ci1b ci2b ci3b ci4b ci5b ci6b ci7b ci8b cq0b cq1b cq2b cq3b cq4b cq5b cq6b cq7b cq8b] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vdig} t_rise=40p t_fall=40p)
 
 * static pins: trim 8, band 1
@@ -48,8 +51,9 @@ vt2   t2   0 0
 vt3   t3   0 {vdig}
 vband band 0 {vdig}
 
-xdut clk_in_p clk_in_n clk_out_p clk_out_n si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8
-+ cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8 t0 t1 t2 t3 band iref vdig vcc 0 rotator
+xdut clk_in_p clk_in_n clk_out_p clk_out_n si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8 cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8
++ sib sqb ci0b ci1b ci2b ci3b ci4b ci5b ci6b ci7b ci8b cq0b cq1b cq2b cq3b cq4b cq5b cq6b cq7b cq8b
++ t0 t1 t2 t3 band iref vdig vcc 0 rotator
 
 * next stage: npn13G2 pair at 2 mA, 20 fF of wire a side
 vnext nvcc 0 {vdd}

@@ -20,7 +20,7 @@ vsrcn srcn 0 dc {vdd} pwl(0 {vdd} {edge/2} {vdd-0.2} {period/2-edge/2} {vdd-0.2}
 rsrcp srcp clk_in_p 50
 rsrcn srcn clk_in_n 50
 
-* code 8 (20 units a path), trim 8, band 1, held on the level-shifter inputs
+* code 8 (20 units a path), trim 8, band 1, held on the decoder's outputs
 vsi   si   0 0
 vsq   sq   0 0
 vci0  ci0  0 {vdig}
@@ -41,14 +41,35 @@ vcq5  cq5  0 0
 vcq6  cq6  0 0
 vcq7  cq7  0 0
 vcq8  cq8  0 0
+vsib  sib  0 {vdig}
+vsqb  sqb  0 {vdig}
+vci0b ci0b 0 0
+vci1b ci1b 0 0
+vci2b ci2b 0 0
+vci3b ci3b 0 0
+vci4b ci4b 0 0
+vci5b ci5b 0 {vdig}
+vci6b ci6b 0 {vdig}
+vci7b ci7b 0 {vdig}
+vci8b ci8b 0 {vdig}
+vcq0b cq0b 0 0
+vcq1b cq1b 0 0
+vcq2b cq2b 0 0
+vcq3b cq3b 0 0
+vcq4b cq4b 0 0
+vcq5b cq5b 0 {vdig}
+vcq6b cq6b 0 {vdig}
+vcq7b cq7b 0 {vdig}
+vcq8b cq8b 0 {vdig}
 vt0   t0   0 0
 vt1   t1   0 0
 vt2   t2   0 0
 vt3   t3   0 {vdig}
 vband band 0 {vdig}
 
-xdut clk_in_p clk_in_n clk_out_p clk_out_n si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8
-+ cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8 t0 t1 t2 t3 band iref vdig vcc 0 rotator
+xdut clk_in_p clk_in_n clk_out_p clk_out_n si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8 cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8
++ sib sqb ci0b ci1b ci2b ci3b ci4b ci5b ci6b ci7b ci8b cq0b cq1b cq2b cq3b cq4b cq5b cq6b cq7b cq8b
++ t0 t1 t2 t3 band iref vdig vcc 0 rotator
 
 * next stage: npn13G2 pair at 2 mA, 20 fF of wire a side
 vnext nvcc 0 {vdd}

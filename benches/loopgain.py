@@ -76,7 +76,7 @@ def deck(header, netlist, instance):
         "rsrcn srcn clk_in_n 50",
     ]
     # code 8, trim 8, band 1
-    for pin, level in rotator.pin_levels(8).items():
+    for pin, level in rotator.code_pins(8).items():
         lines.append(f"v{pin} {pin} 0 {{vdig * {level}}}")
     lines += ["vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 {vdig}", "vband band 0 {vdig}"]
     probe = f"xdut.{instance}"

@@ -10,15 +10,17 @@ module reset_tb;
   logic [5:0] code    = 'x;
   logic       sign_i, sign_q;
   logic [8:0] cells_i, cells_q;
+  logic       sign_i_b, sign_q_b;
+  logic [8:0] cells_i_b, cells_q_b;
   int         unknown = 0;
 
   decoder dut (.*);
 
   task automatic count(input string when);
-    logic [19:0] word = {sign_i, sign_q, cells_i, cells_q};
+    logic [39:0] word = {sign_i, sign_q, cells_i, cells_q, sign_i_b, sign_q_b, cells_i_b, cells_q_b};
     foreach (word[n])
       if ($isunknown(word[n])) unknown++;
-    $display("%s: %05h", when, word);
+    $display("%s: %010h", when, word);
   endtask
 
   // Reset is asserted with the clock idle and the code unknown, so only the

@@ -44,10 +44,9 @@ WORKERS = 3
 
 def dut_and_load():
     """The rotator instance and its next stage, an npn13G2 pair at 2 mA."""
-    ci = " ".join(f"ci{n}" for n in range(9))
-    cq = " ".join(f"cq{n}" for n in range(9))
+    code = " ".join(code_pins(0))
     return [
-        f"xdut clk_in_p clk_in_n clk_out_p clk_out_n si sq {ci} {cq} t0 t1 t2 t3 band iref vdig vcc 0 rotator",
+        f"xdut clk_in_p clk_in_n clk_out_p clk_out_n {code} t0 t1 t2 t3 band iref vdig vcc 0 rotator",
         "vnext nvcc 0 {vdd}",
         "cwp   clk_out_p 0 20f",
         "cwn   clk_out_n 0 20f",
@@ -87,6 +86,13 @@ def pin_levels(code, i="ci", q="cq"):
     return levels
 
 
+def code_pins(code):
+    """The decoder's registered word for one code, true bits then complements,
+    in the rotator's pin order."""
+    levels = pin_levels(code)
+    return levels | {f"{pin}b": 1 - level for pin, level in levels.items()}
+
+
 def deck_head(title, header, netlist):
     """Title, models, cells and the supplies of a whole-rotator deck."""
     return [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT}/cells/rotator.sp",
@@ -123,7 +129,7 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None):
         "rsrcn srcn clk_in_n 50",
     ]
     high = float(vdig)
-    levels = [pin_levels(code) for code in codes]
+    levels = [code_pins(code) for code in codes]
     for pin, level in levels[0].items():
         lines.append(f"v{pin} {pin} 0 dc {level * high:g}")
     for bit in range(4):

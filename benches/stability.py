@@ -65,7 +65,7 @@ def deck(header, netlist, vdig):
         "rsrcp srcp clk_in_p 50",
         "rsrcn srcn clk_in_n 50",
     ]
-    pins = list(rotator.pin_levels(0))
+    pins = list(rotator.code_pins(0))
     lines += [f"v{pin} {pin} 0 dc 0" for pin in pins]
     lines += [f"vt{bit} t{bit} 0 dc 0" for bit in range(4)]
     lines.append("vband band 0 dc 0")
@@ -79,7 +79,7 @@ def deck(header, netlist, vdig):
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for band, code, trim in STATES:
         state = state_name(band, code, trim)
-        levels = rotator.pin_levels(code)
+        levels = rotator.code_pins(code)
         lines += [f"alter @v{pin}[dc] = {vdig * levels[pin]:g}" for pin in pins]
         lines += [f"alter @vt{bit}[dc] = {vdig * (trim >> bit & 1):g}" for bit in range(4)]
         lines.append(f"alter @vband[dc] = {vdig * band:g}")

@@ -5,17 +5,19 @@
 *==============================================================================
 * Gilbert half: sign pair under an RF quad
 *==============================================================================
-* The sign drivers are inverters supplied from vsgn, so the selected sign base
-* sits at vsgn and the other one at vss. The dummy ties sa low and sb high.
+* The sign drivers are inverters supplied from vsgn and driven at vdig levels
+* from steer, which also sequences the pair so that it makes before it breaks.
+* With vdig high the PMOS sees at most vsgn - vdig (0.36 V at slow_cold) and
+* stays off. The dummy ties sa low and sb high.
 * Their PMOS sit in their own well on vsgn, because with the well on vcc the
 * body effect left them nearly off and the bases followed the bus down.
 .subckt vmcore_gilbert bp bn op on bus sa sb vsgn vka vcc vss
 
 * sign drivers
 xpa  ba sa vsgn vsgn sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ own well, holds the base against bus kicks
-xna  ba sa vss  vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ weak, so the sign pair makes before it breaks
+xna  ba sa vss  vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ sized for a vdig gate
 xpb  bb sb vsgn vsgn sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xnb  bb sb vss  vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnb  bb sb vss  vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * sign pair
 xsa  ea ba bus vss npn13G2 Nx=4     $ 1.24 mA at full weight
@@ -33,23 +35,30 @@ xkb  eb vka vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends vmcore_gilbert
 
 *==============================================================================
-* DAC unit: current source and steering pair
+* DAC: unit sources and switch pairs
 *==============================================================================
-.subckt vmcore_unit gil dum t tb vgdac vss
-xsrc x   vgdac vss vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 40 uA, stays saturated at 0.35 V when fast_hot
-xon  gil t  x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ about 20 mV drop at slow_cold
-xoff dum tb x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends vmcore_unit
+* The unit sources sit in the common-centroid array and carry no switch. The
+* sources of one steering cell join at one thin-oxide switch pair in the switch
+* array, sized in proportion to the cell's units. The buses sit one sign-pair
+* Vbe below vsgn (0.46 to 0.56 V), so no switch terminal sees more than vdig.
+.subckt vmcore_source src vgdac vss
+xsrc src vgdac vss vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 40 uA, saturated down to 0.35 V at fast_hot
+.ends vmcore_source
 
-*==============================================================================
-* Four-unit thermometer cell
-*==============================================================================
-.subckt vmcore_cell4 gil dum t tb vgdac vss
-xu0 gil dum t tb vgdac vss vmcore_unit
-xu1 gil dum t tb vgdac vss vmcore_unit
-xu2 gil dum t tb vgdac vss vmcore_unit
-xu3 gil dum t tb vgdac vss vmcore_unit
-.ends vmcore_cell4
+.subckt vmcore_switch4 gil dum src t tb vss
+xon  gil t  src vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 4 um a unit, src near 0.4 V at slow_cold
+xoff dum tb src vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+.ends vmcore_switch4
+
+.subckt vmcore_switch2 gil dum src t tb vss
+xon  gil t  src vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xoff dum tb src vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.ends vmcore_switch2
+
+.subckt vmcore_switch1 gil dum src t tb vss
+xon  gil t  src vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xoff dum tb src vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends vmcore_switch1
 
 *==============================================================================
 * One path: Gilbert cell, dummy half and 31 units
@@ -61,19 +70,55 @@ xu3 gil dum t tb vgdac vss vmcore_unit
 xgil bp bn op   on   bus  s   sb  vsgn vka vcc vss vmcore_gilbert
 xdum bp bn dump dumn dbus vss vcc vsgn vka vcc vss vmcore_gilbert
 
-* thermometer cells
-xc0 bus dbus w0 w0b vgdac vss vmcore_cell4
-xc1 bus dbus w1 w1b vgdac vss vmcore_cell4
-xc2 bus dbus w2 w2b vgdac vss vmcore_cell4
-xc3 bus dbus w3 w3b vgdac vss vmcore_cell4
-xc4 bus dbus w4 w4b vgdac vss vmcore_cell4
-xc5 bus dbus w5 w5b vgdac vss vmcore_cell4
-xc6 bus dbus w6 w6b vgdac vss vmcore_cell4
+* bus bleeds
+* A path with no weight would leave its bus near 1 V on leakage, and the next
+* code would first have to pull it down. 1.2 uA holds it near its level.
+xbl  bus  vka vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbld dbus vka vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* thermometer cells: four sources, one switch pair
+xs00 src0 vgdac vss vmcore_source
+xs01 src0 vgdac vss vmcore_source
+xs02 src0 vgdac vss vmcore_source
+xs03 src0 vgdac vss vmcore_source
+xw0  bus dbus src0 w0 w0b vss vmcore_switch4
+xs10 src1 vgdac vss vmcore_source
+xs11 src1 vgdac vss vmcore_source
+xs12 src1 vgdac vss vmcore_source
+xs13 src1 vgdac vss vmcore_source
+xw1  bus dbus src1 w1 w1b vss vmcore_switch4
+xs20 src2 vgdac vss vmcore_source
+xs21 src2 vgdac vss vmcore_source
+xs22 src2 vgdac vss vmcore_source
+xs23 src2 vgdac vss vmcore_source
+xw2  bus dbus src2 w2 w2b vss vmcore_switch4
+xs30 src3 vgdac vss vmcore_source
+xs31 src3 vgdac vss vmcore_source
+xs32 src3 vgdac vss vmcore_source
+xs33 src3 vgdac vss vmcore_source
+xw3  bus dbus src3 w3 w3b vss vmcore_switch4
+xs40 src4 vgdac vss vmcore_source
+xs41 src4 vgdac vss vmcore_source
+xs42 src4 vgdac vss vmcore_source
+xs43 src4 vgdac vss vmcore_source
+xw4  bus dbus src4 w4 w4b vss vmcore_switch4
+xs50 src5 vgdac vss vmcore_source
+xs51 src5 vgdac vss vmcore_source
+xs52 src5 vgdac vss vmcore_source
+xs53 src5 vgdac vss vmcore_source
+xw5  bus dbus src5 w5 w5b vss vmcore_switch4
+xs60 src6 vgdac vss vmcore_source
+xs61 src6 vgdac vss vmcore_source
+xs62 src6 vgdac vss vmcore_source
+xs63 src6 vgdac vss vmcore_source
+xw6  bus dbus src6 w6 w6b vss vmcore_switch4
 
 * binary cells
-xu70 bus dbus w7 w7b vgdac vss vmcore_unit
-xu71 bus dbus w7 w7b vgdac vss vmcore_unit
-xu80 bus dbus w8 w8b vgdac vss vmcore_unit
+xs70 src7 vgdac vss vmcore_source
+xs71 src7 vgdac vss vmcore_source
+xw7  bus dbus src7 w7 w7b vss vmcore_switch2
+xs80 src8 vgdac vss vmcore_source
+xw8  bus dbus src8 w8 w8b vss vmcore_switch1
 .ends vmcore_path
 
 *==============================================================================

@@ -10,7 +10,11 @@ module decoder (
   output logic       sign_i,
   output logic       sign_q,
   output logic [8:0] cells_i,
-  output logic [8:0] cells_q
+  output logic [8:0] cells_q,
+  output logic       sign_i_b,
+  output logic       sign_q_b,
+  output logic [8:0] cells_i_b,
+  output logic [8:0] cells_q_b
 );
 
 `include "decoder_table.svh"
@@ -24,5 +28,8 @@ module decoder (
   end
 
   assign {sign_i, sign_q, cells_i, cells_q} = word;
+
+  // complements for the steering pairs, as from each flop's inverted output
+  assign {sign_i_b, sign_q_b, cells_i_b, cells_q_b} = ~{sign_i, sign_q, cells_i, cells_q};
 
 endmodule
