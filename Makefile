@@ -7,7 +7,7 @@ CONFIG  := signoff/rotator.toml
 VMCORE  := signoff/vmcore.toml
 RTL     := rtl/decoder.sv rtl/decoder_cosim.sv rtl/decoder_table.svh
 
-.PHONY: all deps build layout picture table check-table test signoff pending demo budget crossed ci clean
+.PHONY: all deps build layout picture table check-table test signoff plot pending demo budget crossed ci clean
 
 all: build
 
@@ -57,7 +57,13 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-ci: deps build test signoff pending
+# the plot is drawn from the sign-off run's own function waves, so a broken
+# plot step fails CI
+plot:
+	@mkdir -p build
+	$(PYTHON) -m model.plots phase build/signoff/rotator/spec/function/tt build/phase_vs_code.png
+
+ci: deps build test signoff plot pending
 
 # ----------------------------------------------------------------------------
 # design runs
@@ -65,9 +71,10 @@ ci: deps build test signoff pending
 budget:
 	$(PYTHON) -m model.budget
 
+# the schematic, so that the demo needs no layout tools
 demo: deps build
-	signoff sim $(CONFIG) function --corner tt
-	$(PYTHON) -m model.plots phase build/signoff/rotator.sim.function/spec doc/phase_vs_code.png
+	signoff sim $(CONFIG) function --corner tt --schematic -j 1
+	$(PYTHON) -m model.plots phase build/signoff/rotator.sim.function/spec/function/tt doc/phase_vs_code.png
 
 # each block's shortest bench once at the four crossed corners, outside CI
 CROSSED := slow_hot fast_cold tt_wcs tt_bcs

@@ -1,10 +1,5 @@
 * function.sp  whole rotator at 14 GHz, octant codes stepped, trim 8
 * ----------------------------------------------------------------------------
-* The decoder runs in d_cosim on a 333 MHz clk_dig and registers a new octant
-* code on every edge (0.5 ns, 3.5 ns, ...). At slow_cold the static level
-* shifters take up to 1.8 ns, and vsgn recovers from a sign change for about
-* 1 ns more. Figures come from model/figures.py.
-* ----------------------------------------------------------------------------
 .include ../cells/rotator.sp
 
 .param vdd=2.5 vdig=1.2
@@ -21,15 +16,18 @@ vsrcn srcn 0 pwl(0 {vdd} {edge/2} {vdd-0.2} {period/2-edge/2} {vdd-0.2} {period/
 rsrcp srcp  clk_in_p 50
 rsrcn srcn  clk_in_n 50
 
-* decoder inputs: octant code 8k set 0.25 ns ahead of edge k
-vclkd clk_dig 0 pulse(0 {vdig} 0.5n 30p 30p 1.47n 3n)
-vrst  rst_n 0 pwl(0 0 0.2n 0 0.23n {vdig})
+* decoder inputs
+* The reset word is code 0, which the operating point holds. Each later octant
+* code is registered on a 1.0 GHz edge (1.3 ns, 2.3 ns, ...), so code 0 settles
+* for 1 ns before its measured periods and every other code for 0.7 ns.
+vclkd clk_dig 0 pulse(0 {vdig} 0.3n 30p 30p 0.47n 1n)
+vrst  rst_n 0 pwl(0 0 0.1n 0 0.13n {vdig})
 vc0   c0 0 0
 vc1   c1 0 0
 vc2   c2 0 0
-vc3   c3 0 pwl(0 0 3.25n 0 3.28n {vdig} 6.25n {vdig} 6.28n 0 9.25n 0 9.28n {vdig} 12.25n {vdig} 12.28n 0 15.25n 0 15.28n {vdig} 18.25n {vdig} 18.28n 0 21.25n 0 21.28n {vdig})
-vc4   c4 0 pwl(0 0 6.25n 0 6.28n {vdig} 12.25n {vdig} 12.28n 0 18.25n 0 18.28n {vdig})
-vc5   c5 0 pwl(0 0 12.25n 0 12.28n {vdig})
+vc3   c3 0 pwl(0 0 1.05n 0 1.08n {vdig} 2.05n {vdig} 2.08n 0 3.05n 0 3.08n {vdig} 4.05n {vdig} 4.08n 0 5.05n 0 5.08n {vdig} 6.05n {vdig} 6.08n 0 7.05n 0 7.08n {vdig})
+vc4   c4 0 pwl(0 0 2.05n 0 2.08n {vdig} 4.05n {vdig} 4.08n 0 6.05n 0 6.08n {vdig})
+vc5   c5 0 pwl(0 0 4.05n 0 4.08n {vdig})
 
 * decoder in Icarus
 aadc [clk_dig rst_n c5 c4 c3 c2 c1 c0] [dclk drst d5 d4 d3 d2 d1 d0] adc_in
@@ -65,7 +63,7 @@ itail ntail 0 2m
 xnr1  nvcc ncp 0 rsil w=2e-6 l=40e-6
 xnr2  nvcc ncn 0 rsil w=2e-6 l=40e-6
 
-.tran 1p 24.5n 0 2p
+.tran 1p 8.3n 0 2p
 
 .control
 save v(clk_in_p) v(clk_in_n) v(clk_out_p) v(clk_out_n) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
@@ -77,5 +75,6 @@ let vout = v(clk_out_p) - v(clk_out_n)
 let vi   = v(xdut.ip) - v(xdut.in)
 let vq   = v(xdut.qp) - v(xdut.qn)
 wrdata wave.txt vin vout vi vq
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

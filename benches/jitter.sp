@@ -103,5 +103,6 @@ set wr_singlescale
 set wr_vecnames
 let vout = v(clk_out_p) - v(clk_out_n)
 wrdata slope.txt vout
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import rotator
+from benches.rotator import children_cpu_s
 from benches.ngspice import BenchError, bench_main, environment, run as run_ngspice
 from model import measure
 
@@ -29,6 +30,15 @@ LOOPS = {
     "vsgn": ("bias", "xqs", 2),     # shunt base on nsb
 }
 SWEEP = "dec 20 1k 100g"
+
+# DC loop gain each loop must keep, in dB. The schematic gave 29.7 to 30.6,
+# 60.0 to 79.3 and 35.2 to 37.0 dB over the three corners; a probe outside
+# the loop, or a loop that has lost a stage, reads far below these.
+DC_GAIN_MIN_DB = {
+    "beta": 20.0,
+    "vpaf": 40.0,
+    "vsgn": 20.0,
+}
 
 
 # ----------------------------------------------------------------------------
@@ -130,8 +140,8 @@ def loop_gain(vy, i_probe):
 def phase_margin(frequency, gain):
     """(margin in degrees, frequency in Hz) at the worst crossing of |T| through 1.
 
-    A loop whose gain never reaches 1 has no crossing: (180, nan). One that
-    stays above 1 over the whole sweep has no margin to give, and fails.
+    A loop whose gain never reaches 1, or stays above 1 over the whole sweep,
+    has no margin to give, and fails.
     """
     frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
     if frequency.shape != gain.shape or frequency.size < 2:
@@ -152,8 +162,31 @@ def phase_margin(frequency, gain):
             math.degrees(cmath.phase(gain[n + 1]) - cmath.phase(gain[n])))
         found.append((180.0 - abs(measure.wrap_deg(phase)), crossing))
     if not found:
-        return 180.0, math.nan
+        raise measure.MeasureError(f"the loop gain never reaches 1 (at most {magnitude.max():.3g}), so no loop was measured")
     return min(found)
+
+
+def loop_figures(loops, minimum_db=DC_GAIN_MIN_DB):
+    """{name: value} of every loop's gain and margin, from {loop: (frequency, gain)}.
+
+    A loop whose DC gain sits below its minimum fails, as a probe outside the
+    loop or a loop that has lost its gain would.
+    """
+    if not loops:
+        raise measure.MeasureError("no loop was measured")
+    found, margins = {}, []
+    for name, (frequency, gain) in loops.items():
+        dc_db = 20 * math.log10(abs(gain[0]))
+        if not dc_db >= minimum_db[name]:
+            raise measure.MeasureError(f"{name}: DC loop gain {dc_db:.1f} dB, below its minimum of {minimum_db[name]} dB")
+        margin, crossover = phase_margin(frequency, gain)
+        found[f"dc_gain_{name}_db"] = dc_db
+        found[f"crossover_{name}_hz"] = crossover
+        found[f"pm_{name}_deg"] = margin
+        margins.append(margin)
+    found["pm_min_deg"] = min(margins)
+    found["loops"] = len(margins)
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -180,17 +213,9 @@ def run_loop(settings, name):
 
 def main():
     settings = environment("header", "netlist", "dir")
-    margins = []
-    for name in LOOPS:
-        frequency, gain = run_loop(settings, name)
-        margin, crossover = phase_margin(frequency, gain)
-        print(f"dc_gain_{name}_db = {20 * math.log10(abs(gain[0])):.4g}")
-        if math.isfinite(crossover):
-            print(f"crossover_{name}_hz = {crossover:.4g}")
-        print(f"pm_{name}_deg = {margin:.4g}")
-        margins.append(margin)
-    print(f"pm_min_deg = {min(margins):.4g}")
-    print(f"loops = {len(margins)}")
+    for name, value in loop_figures({name: run_loop(settings, name) for name in LOOPS}).items():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {children_cpu_s():.4g}")
     return 0
 
 

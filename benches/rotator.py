@@ -1,19 +1,9 @@
 # ----------------------------------------------------------------------------
 # rotator.py  production trim search and octant-code phase bench
 # ----------------------------------------------------------------------------
-"""Command bench: the whole rotator on transistors at one corner and sample.
-
-The trim search runs at 27 C and 2.5 V on the corner's process. The octant
-codes then run at the corner's own supply and temperature with the chosen
-trim, and with the chosen trim at -20 C and 100 C. The middle trim
-(untrimmed) runs at 14 GHz only. Each code is a transient of its own from
-that code's operating point, with the level-shifter inputs held at the
-decoder's word for it from the model's weight table, which is the table the
-decoder is built from; the slow level shifters then add nothing to the run.
-Each window is checked for settling, first half against second half.
-"""
-
 import os
+import resource
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,16 +20,24 @@ TRIM_CODES = 16
 
 # q falls as the trim code rises (the bank adds to C1, which delays I)
 TRIM_RISING = False
+TRIM_SLOPE_DEG = -1.1
 # q at tt that picks the trim code whose worst 10, 14 and 20 GHz errors sit
 # at the smallest fraction of their limits (code 9 on the front-end bench);
 # the output q reads about 0.4 degrees below the filter nodes' angle
 Q_TARGET_DEG = 1.0
 
-# one transient a code, started from that code's operating point; the
-# limiter's couplers move the output phase for about 0.7 ns at slow_cold
-SETTLE = 0.6e-9
-HALF_PERIODS = 2
-WORKERS = 3
+# ----------------------------------------------------------------------------
+# code windows
+# ----------------------------------------------------------------------------
+# Codes are stepped inside one transient from the first code's operating
+# point. The limiter's couplers move the output phase for about 0.7 ns at
+# slow_cold after the operating point, so the first window settles longer.
+OUTPUT_WINDOW = {"first": 1.0e-9, "settle": 0.3e-9, "half_periods": 2}
+# The filter nodes see a load that does not move with the code, so the rows
+# read there settle within a few periods.
+FILTER_WINDOW = {"first": 0.3e-9, "settle": 0.05e-9, "half_periods": 1}
+CODE_EDGE = 30e-12
+WORKERS = 2
 
 
 def dut_and_load():
@@ -58,19 +56,26 @@ def dut_and_load():
     ]
 
 
-# ----------------------------------------------------------------------------
-# code window
-# ----------------------------------------------------------------------------
-
-def window_length(frequency):
-    """Settling from the operating point, then two halves of whole periods."""
-    return SETTLE + 2 * HALF_PERIODS / frequency
+def window_lengths(frequency, first, settle, half_periods):
+    """(first window, each later window) in seconds."""
+    measured = 2 * half_periods / frequency
+    return first + measured, settle + measured
 
 
-def measured(frequency, stop):
-    """The two halves of a window's measured part: whole periods at its end."""
-    middle = stop - HALF_PERIODS / frequency
-    return (middle - HALF_PERIODS / frequency, middle), (middle, stop)
+def schedule(codes, frequency, window):
+    """Per code: (switch time, (first half, second half)); and the stop time.
+
+    Code n is applied at its switch time, and its measured halves are the
+    whole periods just before the next switch.
+    """
+    head, later = window_lengths(frequency, **window)
+    half = window["half_periods"] / frequency
+    spans, start = [], 0.0
+    for n in range(len(codes)):
+        stop = head + n * later
+        spans.append((start, ((stop - 2 * half, stop - half), (stop - half, stop))))
+        start = stop
+    return spans, start
 
 
 # ----------------------------------------------------------------------------
@@ -107,9 +112,47 @@ def clock(period, edge, sign):
     return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in zip(times, values)) + ") r=0"
 
 
-def deck(settings, frequency, codes, trim, nominal, temperature=None):
-    """One ngspice session: a transient for each code, each written to its own file."""
-    vdd, vdig = ("2.5", "1.2") if nominal else (settings["vdd"], settings["vdig"])
+def word_sources(codes, switch_times, high="{vdig}", edge=CODE_EDGE):
+    """One source a rotator pin, stepping the decoder's word through codes.
+
+    Each level holds from its switch time until the next code's, and moves in
+    a ramp of edge seconds; a pin that never changes gets a DC source.
+    """
+    words = [code_pins(code) for code in codes]
+    lines = []
+    for pin in words[0]:
+        levels = [high if word[pin] else "0" for word in words]
+        if len(set(levels)) == 1:
+            lines.append(f"v{pin:<5} {pin:<5} 0 dc {levels[0]}")
+            continue
+        points = [(0.0, levels[0])]
+        for moment, before, after in zip(switch_times[1:], levels, levels[1:]):
+            if after != before:
+                points += [(moment, before), (moment + edge, after)]
+        lines.append(f"v{pin:<5} {pin:<5} 0 pwl(" + " ".join(f"{t * 1e9:.4g}n {v}" for t, v in points) + ")")
+    return lines
+
+
+SOURCES_BEGIN = "* decoder word, written by python3 -m benches.rotator word-sources"
+SOURCES_END = "* static pins"
+
+
+def write_word_sources(deck_path, codes, switch_times):
+    """Rewrite a plain deck's word sources between its two marker comments."""
+    lines = Path(deck_path).read_text().splitlines()
+    ends = [n for n, line in enumerate(lines) if line.startswith(SOURCES_END)]
+    if lines.count(SOURCES_BEGIN) != 1 or len(ends) != 1:
+        raise measure.MeasureError(f"{deck_path}: the source markers must each stand once")
+    begin, end = lines.index(SOURCES_BEGIN), ends[0]
+    if end < begin:
+        raise measure.MeasureError(f"{deck_path}: the source markers are out of order")
+    lines[begin + 1:end] = word_sources(codes, switch_times) + [""]
+    Path(deck_path).write_text("\n".join(lines) + "\n")
+
+
+def deck(settings, frequency, codes, trim, nominal, temperature=None, window=OUTPUT_WINDOW):
+    """One transient that steps through codes, written to wave.txt."""
+    vdig = "1.2" if nominal else settings["vdig"]
     lines = [f"* rotator bench: {frequency / 1e9:g} GHz, trim {trim}, codes {codes}",
              f".include {settings['header']}",
              f".include {settings['netlist']}",
@@ -129,31 +172,27 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None):
         "rsrcn srcn clk_in_n 50",
     ]
     high = float(vdig)
-    levels = [code_pins(code) for code in codes]
-    for pin, level in levels[0].items():
-        lines.append(f"v{pin} {pin} 0 dc {level * high:g}")
+    spans, stop = schedule(codes, frequency, window)
+    lines += word_sources(codes, [moment for moment, _ in spans])
     for bit in range(4):
         lines.append(f"vt{bit} t{bit} 0 dc {high * (trim >> bit & 1):g}")
     lines.append(f"vband band 0 dc {high * BANDS[frequency]:g}")
     lines += dut_and_load()
     lines += [
+        f".tran 1p {stop:.9e} 0 2p",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(clk_in_p) v(clk_in_n) v(clk_out_p) v(clk_out_n) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)",
+        "run",
+        "let vin  = v(clk_in_p) - v(clk_in_n)",
+        "let vout = v(clk_out_p) - v(clk_out_n)",
+        "let vi   = v(xdut.ip) - v(xdut.in)",
+        "let vq   = v(xdut.qp) - v(xdut.qn)",
+        "wrdata wave.txt vin vout vi vq",
+        ".endc",
+        ".end",
     ]
-    for code, level in zip(codes, levels):
-        lines += [f"alter @v{pin}[dc] = {value * high:g}" for pin, value in level.items()]
-        lines += [
-            f"tran 1p {window_length(frequency):.9e} 0 2p",
-            "let vin  = v(clk_in_p) - v(clk_in_n)",
-            "let vout = v(clk_out_p) - v(clk_out_n)",
-            "let vi   = v(xdut.ip) - v(xdut.in)",
-            "let vq   = v(xdut.qp) - v(xdut.qn)",
-            f"wrdata code{code}.txt vin vout vi vq",
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -161,50 +200,55 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None):
 # runs
 # ----------------------------------------------------------------------------
 
-def analyse(folder, frequency, codes):
-    """Per code: output phase against the input, and Q's lag behind I less 90.
+def analyse(table, frequency, codes, window, what):
+    """Per code: (output phase against the input, Q's lag behind I less 90).
 
-    Each window's two halves must agree within measure.SETTLED_DEG, and each run
-    must reach its planned end, or the bench fails.
+    The output phase is None on a filter window, whose output has not
+    settled. Each measured window's halves must agree within
+    measure.SETTLED_DEG, and the run must reach its planned end. Returns the
+    results and the largest drift.
     """
+    time = table["time"]
+    spans, stop = schedule(codes, frequency, window)
+    measure.reached(time, stop)
     results, drifts = {}, []
-    for code in codes:
-        table = measure.read_table(Path(folder) / f"code{code}.txt")
-        time = table["time"]
-        measure.reached(time, window_length(frequency))
-        first, second = measured(frequency, time[-1])
-        start, stop = first[0], second[1]
-
-        # output against input by crossings; the filter nodes by their fundamentals
-        output = measure.phase_deg(time, table["vout"], frequency, start, stop)
-        reference = measure.phase_deg(time, table["vin"], frequency, start, stop)
-        i, q = (measure.fundamental_phase_deg(time, table[name], frequency, start, stop) for name in ("vi", "vq"))
-        results[code] = ((output - reference) % 360.0, measure.iq_angle_error_deg(i, q))
-
+    for code, (_, (first, second)) in zip(codes, spans):
+        start, end = first[0], second[1]
+        i, q = (measure.fundamental_phase_deg(time, table[name], frequency, start, end) for name in ("vi", "vq"))
+        angle = measure.iq_angle_error_deg(i, q)
+        if window is FILTER_WINDOW:
+            drifts.append(measure.settled_drift_deg(time, table["vq"], table["vi"], frequency, first, second,
+                                                    f"{what}: filter angle at code {code}"))
+            results[code] = (None, angle)
+            continue
+        output = measure.phase_deg(time, table["vout"], frequency, start, end)
+        reference = measure.phase_deg(time, table["vin"], frequency, start, end)
         drifts.append(measure.settled_drift_deg(time, table["vout"], table["vin"], frequency, first, second,
-                                                f"{folder}: code {code}"))
-    return results, drifts
+                                                f"{what}: code {code}"))
+        results[code] = ((output - reference) % 360.0, angle)
+    return results, max(abs(drift) for drift in drifts)
 
 
 class Runner:
     def __init__(self, settings):
         self.settings = settings
         self.count = 0
-        self.transients = 0
+        self.simulated = 0.0
         self.drift = 0.0
         self.lock = threading.Lock()
 
-    def run(self, frequency, codes, trim, nominal=False, temperature=None):
+    def run(self, frequency, codes, trim, nominal=False, temperature=None, window=OUTPUT_WINDOW):
         with self.lock:
             self.count += 1
-            self.transients += len(codes)
+            self.simulated += schedule(codes, frequency, window)[1]
             folder = Path(self.settings["dir"]) / f"run{self.count:02d}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(deck(self.settings, frequency, codes, trim, nominal, temperature))
+        (folder / "deck.sp").write_text(deck(self.settings, frequency, codes, trim, nominal, temperature, window))
         run_ngspice(folder, "deck.sp", "ngspice.log")
-        results, drifts = analyse(folder, frequency, codes)
+        table = measure.read_table(folder / "wave.txt")
+        results, drift = analyse(table, frequency, codes, window, str(folder))
         with self.lock:
-            self.drift = max([self.drift] + [abs(drift) for drift in drifts])
+            self.drift = max(self.drift, drift)
         return results
 
     def many(self, jobs):
@@ -219,13 +263,19 @@ def held_error(*runs):
     return abs(measure.worst(angle for run in runs for _, angle in run.values()))
 
 
-def trim_excursions(low, middle, high):
+def trim_excursions(low, middle, high, rising=TRIM_RISING):
     """(down, up, mean step, range) from the angles at trim 0, 8 and 15.
 
-    The range is the smaller excursion, since the trim must reach both ways.
+    down and up keep their signs and must oppose each other in the trim's
+    known direction. The range is the smaller excursion, since the trim must
+    reach both ways.
     """
-    down, up = abs(low - middle), abs(high - middle)
-    return down, up, abs(high - low) / (TRIM_CODES - 1), min(down, up)
+    down, up = low - middle, high - middle
+    direction = 1 if rising else -1
+    if not (down * direction < 0 < up * direction):
+        raise measure.MeasureError(f"the trim moves the angle the wrong way: {down:+.3f} deg towards code 0 and "
+                                   f"{up:+.3f} deg towards code {TRIM_CODES - 1} from code {MIDDLE_TRIM}")
+    return down, up, abs(high - low) / (TRIM_CODES - 1), min(abs(down), abs(up))
 
 
 def show(name, value):
@@ -233,13 +283,21 @@ def show(name, value):
 
 
 def octant_figures(results, frequency, tag):
+    """Worst quadrature error, and the output's code errors where it was read."""
     gigahertz = f"{frequency / 1e9:g}g"
     quad = measure.worst(angle for _, angle in results.values())
     show(f"quad_err_{gigahertz}{tag}_signed_deg", quad)
     show(f"quad_err_{gigahertz}{tag}_deg", abs(quad))
+    if any(phase is None for phase, _ in results.values()):
+        return None
     errors = measure.code_errors_deg({code: phase for code, (phase, _) in results.items()}, weights.STEP_DEG)
     show(f"rms_err_8_{gigahertz}{tag}_deg", measure.rms(errors.values()))
     return errors
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -254,46 +312,54 @@ def main():
         show(f"q_trim{trim}_deg", q)
         return q
 
-    trim, seen = measure.trim_search(q_of, Q_TARGET_DEG, TRIM_CODES, TRIM_RISING)
+    trim, seen = measure.trim_search(q_of, Q_TARGET_DEG, TRIM_CODES, TRIM_RISING, slope=TRIM_SLOPE_DEG)
     show("q_target_deg", Q_TARGET_DEG)
     show("trim_code", trim)
     show("q_chosen_deg", seen[trim])
     show("trim_evaluations", len(seen))
 
     # A mismatch sample needs only the 14 GHz rows; a corner runs everything.
-    frequencies = [14e9] if sample else list(BANDS)
-    jobs = [((frequency, OCTANTS, trim), {}) for frequency in frequencies]
+    short = {"window": FILTER_WINDOW}
+    jobs = [((14e9, OCTANTS, trim), {})]
     if not sample:
         jobs += [((14e9, OCTANTS, MIDDLE_TRIM), {})]
-        jobs += [((14e9, OCTANTS, trim), {"temperature": temperature}) for temperature in (-20.0, 100.0)]
-        jobs += [((14e9, [0], code), {}) for code in (0, TRIM_CODES - 1)]
+        jobs += [((frequency, OCTANTS, trim), short) for frequency in (10e9, 20e9)]
+        jobs += [((14e9, OCTANTS, trim), {"temperature": temperature, **short}) for temperature in (-20.0, 100.0)]
+        jobs += [((14e9, [0], code), short) for code in (0, TRIM_CODES - 1)]
     results = runner.many(jobs)
-    trimmed = dict(zip(frequencies, results))
 
-    for frequency in frequencies:
-        errors = octant_figures(trimmed[frequency], frequency, "")
-        if frequency == 14e9:
-            show("rms_err_8_deg", measure.rms(errors.values()))
+    trimmed = results[0]
+    errors = octant_figures(trimmed, 14e9, "")
+    show("rms_err_8_deg", measure.rms(errors.values()))
     if not sample:
-        untrimmed = results[len(frequencies)]
+        untrimmed, low_band, high_band, cold, hot, lowest, highest = results[1:]
         octant_figures(untrimmed, 14e9, "_untrimmed")
+        octant_figures(low_band, 10e9, "")
+        octant_figures(high_band, 20e9, "")
 
         # held trim at both ends of the temperature range
-        cold, hot = results[len(frequencies) + 1:len(frequencies) + 3]
-        show("quad_err_14g_held_deg", held_error(trimmed[14e9], cold, hot))
+        show("quad_err_14g_held_deg", held_error(trimmed, cold, hot))
 
         # trim excursions at 14 GHz, code 0
-        low, high = (result[0][1] for result in results[-2:])
-        down, up, step, reach = trim_excursions(low, untrimmed[0][1], high)
+        down, up, step, reach = trim_excursions(lowest[0][1], untrimmed[0][1], highest[0][1])
         show("trim_down_deg", down)
         show("trim_up_deg", up)
         show("trim_step_deg", step)
         show("trim_range_deg", reach)
     show("runs", runner.count)
-    show("transients", runner.transients)
+    show("simulated_ns", 1e9 * runner.simulated)
     show("window_drift_max_deg", runner.drift)
+    show("cpu_s", children_cpu_s())
     return 0
 
 
+# the output bench's codes and switch times, in step with model.figures.OUTPUT
+OUTPUT_DECK = ROOT / "benches" / "output.sp"
+OUTPUT_CODES = [0, 6, 8]
+OUTPUT_SWITCHES = [0.0, 1.2e-9, 1.7e-9]
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["word-sources"]:
+        write_word_sources(OUTPUT_DECK, OUTPUT_CODES, OUTPUT_SWITCHES)
+        sys.exit(0)
     bench_main("rotator", main, (measure.MeasureError,))

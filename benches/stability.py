@@ -14,6 +14,7 @@ sweep must be there, or the bench fails.
 from pathlib import Path
 
 from benches import rotator
+from benches.rotator import children_cpu_s
 from benches.ngspice import bench_main, environment, run as run_ngspice
 from model import measure
 
@@ -149,6 +150,7 @@ def main():
     print(f"sweeps = {len(by_sweep)}")
     print(f"states = {len(STATES)}")
     print(f"min_re_ohm = {least:.6g}")
+    print(f"cpu_s = {children_cpu_s():.4g}")
     return 0
 
 

@@ -41,6 +41,25 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def show_all(found):
+    for name, value in found.items():
+        show(name, value)
+
+
+CPU_LINE = re.compile(r"ngspice CPU time: ([0-9.]+) s")
+
+
+def deck_cpu_s(place):
+    """The CPU time that benches/cputime.sh printed at the end of the deck's run."""
+    path = place / "run.log"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    found = CPU_LINE.findall(path.read_text(errors="replace"))
+    if not found:
+        raise measure.MeasureError(f"{path}: no CPU time printed")
+    return float(found[-1])
+
+
 # ----------------------------------------------------------------------------
 # code windows
 # ----------------------------------------------------------------------------
@@ -82,52 +101,62 @@ def code_phases(table, codes, frequency, first, length, periods):
 # benches
 # ----------------------------------------------------------------------------
 
-FUNCTION = {"frequency": 14e9, "first": 0.5e-9, "length": 3e-9, "periods": 4}
+FUNCTION = {"frequency": 14e9, "first": 0.3e-9, "length": 1e-9, "periods": 4}
 
 
-def function(place):
-    table = measure.read_table(place / "wave.txt")
+def function_figures(table):
+    """{name: value} of the function bench from its wave table, in print order."""
     phases, drifts = code_phases(table, OCTANT_CODES, **FUNCTION)
     errors = measure.code_errors_deg(phases, weights.STEP_DEG)
-    for code in OCTANT_CODES:
-        show(f"phase_code{code}_deg", phases[code])
-    for code in OCTANT_CODES:
-        show(f"error_code{code}_deg", errors[code])
-    show("octant_err_max_deg", abs(measure.worst(errors.values())))
-    show("rms_err_8_deg", measure.rms(errors.values()))
-    show("window_drift_max_deg", max(abs(drift) for drift in drifts.values()))
+    found = {f"phase_code{code}_deg": phases[code] for code in OCTANT_CODES}
+    found |= {f"error_code{code}_deg": errors[code] for code in OCTANT_CODES}
+    found["octant_err_max_deg"] = abs(measure.worst(errors.values()))
+    found["rms_err_8_deg"] = measure.rms(errors.values())
+    found["window_drift_max_deg"] = max(abs(drift) for drift in drifts.values())
 
     # quad-base level in the first code's window
     time = column(table, "time")
     (start, _), (_, stop) = code_spans(OCTANT_CODES, **FUNCTION)[0]
-    show("quad_base_i_mvpp", 1e3 * measure.swing_pp(time, column(table, "vi"), start, stop))
-    show("quad_base_q_mvpp", 1e3 * measure.swing_pp(time, column(table, "vq"), start, stop))
+    found["quad_base_i_mvpp"] = 1e3 * measure.swing_pp(time, column(table, "vi"), start, stop)
+    found["quad_base_q_mvpp"] = 1e3 * measure.swing_pp(time, column(table, "vq"), start, stop)
+    return found
 
 
-OUTPUT = {"frequency": 20e9, "first": 0.5e-9, "length": 2.5e-9, "periods": 6}
-OUTPUT_CODES = [0, 8]
+def function(place):
+    show_all(function_figures(measure.read_table(place / "wave.txt")))
+    show("cpu_s", deck_cpu_s(place))
 
 
-def output(place):
-    table = measure.read_table(place / "wave.txt")
+OUTPUT = {"frequency": 20e9, "first": 0.7e-9, "length": 0.5e-9, "periods": 4}
+OUTPUT_CODES = [0, 6, 8]
+
+
+def output_figures(table):
+    """{name: value} of the output bench's waveforms, Vce apart, in print order."""
     time, vout = column(table, "time"), column(table, "vout")
     _, drifts = code_phases(table, OUTPUT_CODES, **OUTPUT)
     vlimit = column(table, "vlimit")
-    swings, duties, levels = [], [], []
+    found, swings, duties, levels = {}, [], [], []
     for code, (early, late) in code_spans(OUTPUT_CODES, **OUTPUT).items():
         start, stop = early[0], late[1]
         swings.append(1e3 * measure.swing_pp(time, vout, start, stop))
         duties.append(measure.duty_pct(time, vout, start, stop))
         levels.append(1e3 * measure.swing_pp(time, vlimit, start, stop) / 2)
-        show(f"swing_code{code}_mvpp", swings[-1])
-        show(f"duty_code{code}_pct", duties[-1])
-        show(f"lim_in_peak_code{code}_mv", levels[-1])
-    show("lim_in_peak_mv", min(levels))
-    show("swing_mvpp", min(swings))
-    show("duty_min_pct", min(duties))
-    show("duty_max_pct", max(duties))
-    show("window_drift_max_deg", max(abs(drift) for drift in drifts.values()))
+        found[f"swing_code{code}_mvpp"] = swings[-1]
+        found[f"duty_code{code}_pct"] = duties[-1]
+        found[f"lim_in_peak_code{code}_mv"] = levels[-1]
+    found["lim_in_peak_mv"] = min(levels)
+    found["swing_mvpp"] = min(swings)
+    found["duty_min_pct"] = min(duties)
+    found["duty_max_pct"] = max(duties)
+    found["window_drift_max_deg"] = max(abs(drift) for drift in drifts.values())
+    return found
+
+
+def output(place):
+    show_all(output_figures(measure.read_table(place / "wave.txt")))
     vce(place, OUTPUT["first"] + 0.5 * OUTPUT["length"], OUTPUT["first"] + len(OUTPUT_CODES) * OUTPUT["length"])
+    show("cpu_s", deck_cpu_s(place))
 
 
 def npn_devices(netlist):
@@ -169,13 +198,19 @@ def drawn_cells(config=ROOT / "signoff" / "rotator.toml"):
 
 
 def vce_saves(netlist, drawn=()):
-    """The save line of the output deck: every npn13G2 collector and emitter."""
-    cells = measure.subcircuits(netlist)
+    """The save lines of the output deck: every npn13G2 collector and emitter.
+
+    A drawn cell's nodes are saved under both its schematic and its extracted
+    names, since ngspice passes over a save of a node that does not exist.
+    """
+    schematic = measure.subcircuits(netlist)
+    cells = schematic
     for name in drawn:
         if name not in cells:
             raise measure.MeasureError(f"no .subckt {name} in the netlist")
         cells = flattened(cells, name)
-    nodes = sorted({node for _, (collector, _, emitter, *_) in npn_devices(cells)
+    nodes = sorted({node for netlist_cells in (schematic, cells)
+                    for _, (collector, _, emitter, *_) in npn_devices(netlist_cells)
                     for node in (collector, emitter)} - {"0"})
     words = [f"v({node})" for node in nodes]
     return "\n".join("save " + " ".join(words[n:n + 6]) for n in range(0, len(words), 6))
@@ -244,25 +279,37 @@ def logged(place, names):
     return found
 
 
-def jitter(place):
-    """Output noise over the band divided by the crossing slope: an estimate."""
-    values = logged(place, ["onoise_total", "r_ohm", "resistor_noise"])
-    table = measure.read_table(place / "slope.txt")
+JITTER_FREQUENCY = 14e9
+
+
+def jitter_figures(values, table, kelvin):
+    """Output noise over the band divided by the crossing slope: an estimate.
+
+    values holds what the deck printed, table its slope transient. The slope
+    is read over the last four periods, after the outputs have settled.
+    """
     time, vout = column(table, "time", "slope.txt"), column(table, "vout", "slope.txt")
-    start, stop = time[-1] - 4 / 14e9, time[-1]
+    start, stop = time[-1] - 4 / JITTER_FREQUENCY, time[-1]
     t, v = measure.window(time, vout, start, stop)
     slope = np.abs(np.gradient(v, t))
     rising, falling = measure.crossings(t, v)
     if len(rising) < 2 or len(falling) < 2:
         raise measure.MeasureError("slope.txt: too few crossings")
     at_crossings = float(np.mean([np.interp(moment, t, slope) for moment in np.concatenate([rising, falling])]))
-    show("output_noise_uv", 1e6 * values["onoise_total"])
-    show("slope_v_per_ns", 1e-9 * at_crossings)
-    show("additive_fs", 1e15 * values["onoise_total"] / at_crossings)
+    thermal = math.sqrt(4 * 1.380649e-23 * kelvin * values["r_ohm"])
+    return {"output_noise_uv": 1e6 * values["onoise_total"],
+            "slope_v_per_ns": 1e-9 * at_crossings,
+            "additive_fs": 1e15 * values["onoise_total"] / at_crossings,
+            "resistor_noise_ratio": values["resistor_noise"] / thermal}
+
+
+def jitter(place):
+    values = logged(place, ["onoise_total", "r_ohm", "resistor_noise"])
+    table = measure.read_table(place / "slope.txt")
     if "SIGNOFF_TEMP" not in os.environ:
         raise measure.MeasureError("SIGNOFF_TEMP is not set")
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    show("resistor_noise_ratio", values["resistor_noise"] / math.sqrt(4 * 1.380649e-23 * kelvin * values["r_ohm"]))
+    show_all(jitter_figures(values, table, float(os.environ["SIGNOFF_TEMP"]) + 273.15))
+    show("cpu_s", deck_cpu_s(place))
 
 
 BENCHES = {"function": function, "output": output, "jitter": jitter}

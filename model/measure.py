@@ -25,11 +25,17 @@ class MeasureError(ValueError):
 # ----------------------------------------------------------------------------
 
 def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    Leading lines that begin with # are passed over.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    # a committed test case names its generator on leading lines of its own
+    while lines and lines[0][0].startswith("#"):
+        lines.pop(0)
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
     names = lines[0]
@@ -245,38 +251,64 @@ def reactance_zeros(frequency, impedance):
 # production trim
 # ----------------------------------------------------------------------------
 
-def trim_search(evaluate, target, codes=16, rising=True, budget=5):
+def trim_search(evaluate, target, codes=16, rising=True, budget=5, slope=None):
     """The trim code whose q is nearest target, ties to the lower code.
 
-    q must be monotonic in the code, rising or falling as given. Bisection
-    keeps the count of evaluations to budget; evaluate(code) gives q.
+    The search starts at the middle code and steps by the slope, the given
+    one at first and then the measured one, until two neighbouring codes
+    bracket target; a bracket wider than that is bisected. q must be
+    monotonic in the code, rising or falling as given, over every code seen.
+    Returns the code and {code: q} of every evaluation.
     """
+    direction = 1 if rising else -1
+    slope = direction * 1.0 if slope is None else slope
+    if slope * direction <= 0:
+        raise MeasureError(f"a starting slope of {slope:+.3g} per code opposes the trim's direction")
     seen = {}
 
     def q(code):
-        if code not in seen:
-            if len(seen) >= budget:
-                raise MeasureError(f"trim search needed more than {budget} evaluations")
-            value = float(evaluate(code))
-            if not math.isfinite(value):
-                raise MeasureError(f"q at trim code {code} is not finite")
-            seen[code] = value
-        return seen[code]
+        if len(seen) >= budget:
+            raise MeasureError(f"trim search needed more than {budget} evaluations (saw {sorted(seen)})")
+        value = float(evaluate(code))
+        if not math.isfinite(value):
+            raise MeasureError(f"q at trim code {code} is not finite")
+        seen[code] = value
+        ordered = sorted(seen)
+        for lower, upper in zip(ordered, ordered[1:]):
+            if (seen[upper] - seen[lower]) * direction <= 0:
+                raise MeasureError(f"q is not monotonic in the trim code: {seen[lower]:+.3f} deg at code {lower}, "
+                                   f"{seen[upper]:+.3f} deg at code {upper}")
+        return value
 
-    def above(code):
-        return (q(code) >= target) == rising
+    code = codes // 2
+    while True:
+        q(code)
+        before = [known for known in seen if (seen[known] - target) * direction < 0]
+        past = [known for known in seen if (seen[known] - target) * direction >= 0]
+        low = max(before) if before else None
+        high = min(past) if past else None
+        if high == 0:
+            return 0, dict(sorted(seen.items()))
+        if low == codes - 1:
+            return low, dict(sorted(seen.items()))
+        if low is not None and high is not None:
+            if high - low == 1:
+                best = min((low, high), key=lambda known: (abs(seen[known] - target), known))
+                return best, dict(sorted(seen.items()))
+            code = (low + high) // 2
+            continue
 
-    # first code whose q is at or past target
-    low, high = 0, codes
-    while low < high:
-        middle = (low + high) // 2
-        if above(middle):
-            high = middle
-        else:
-            low = middle + 1
-    candidates = [code for code in (low - 1, low) if 0 <= code < codes]
-    best = min(candidates, key=lambda code: (abs(q(code) - target), code))
-    return best, dict(sorted(seen.items()))
+        # not yet bracketed: step by the slope, measured once two codes are known
+        nearest = sorted(seen, key=lambda known: abs(seen[known] - target))[:2]
+        if len(nearest) == 2:
+            slope = (seen[nearest[0]] - seen[nearest[1]]) / (nearest[0] - nearest[1])
+        start = nearest[0]
+        # one code past the predicted crossing, so that the next code brackets it
+        distance = (target - seen[start]) / slope
+        step = int(math.copysign(math.floor(abs(distance)) + 1, distance))
+        lowest = 0 if low is None else low + 1
+        highest = codes - 1 if high is None else high - 1
+        code = min(max(start + step, lowest), highest)
 
 
 # ----------------------------------------------------------------------------

@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_benches.py  deck pieces that the command benches write
 # ----------------------------------------------------------------------------
+import math
+
+import numpy as np
 import pytest
 
 from benches import filterload, rotator
-from model import weights
+from model import measure, weights
 
 
 def test_clock_starts_at_crossing_and_repeats():
@@ -72,23 +75,51 @@ def test_trim_range_is_the_smaller_excursion(low, high):
     down, up, step, reach = rotator.trim_excursions(low, 0.0, high)
     assert reach == pytest.approx(6.2)
     assert step == pytest.approx(13.7 / 15)
-    assert sorted([down, up]) == [pytest.approx(6.2), pytest.approx(7.5)]
+    assert (down, up) == (pytest.approx(low), pytest.approx(high))
 
 
-def test_window_ends_in_two_halves_of_whole_periods():
-    stop = rotator.window_length(14e9)
-    first, second = rotator.measured(14e9, stop)
-    assert second[1] == stop and first[1] == second[0]
-    assert first[0] == pytest.approx(rotator.SETTLE)
-    assert (second[1] - second[0]) * 14e9 == pytest.approx(rotator.HALF_PERIODS)
+@pytest.mark.parametrize("low, high", [(7.5, 6.2), (-7.5, -6.2), (-6.2, 7.5)])
+def test_trim_range_fails_when_the_excursions_do_not_oppose(low, high):
+    # a trim MSB whose shifter outputs are swapped gives same-sign excursions
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        rotator.trim_excursions(low, 0.0, high)
 
 
-def test_deck_runs_each_code_from_its_own_levels():
+def test_code_windows_settle_then_measure_two_halves():
+    spans, stop = rotator.schedule([0, 16, 32, 48], 14e9, rotator.OUTPUT_WINDOW)
+    period = 1 / 14e9
+    assert spans[0][0] == 0.0
+    assert spans[1][0] == pytest.approx(1.0e-9 + 4 * period)
+    assert spans[2][0] - spans[1][0] == pytest.approx(0.3e-9 + 4 * period)
+    for (switch, (first, second)), (following, _) in zip(spans, spans[1:] + [(stop, None)]):
+        assert second[1] == pytest.approx(following) and first[1] == second[0]
+        assert (second[1] - second[0]) == pytest.approx(2 * period)
+        assert first[0] - switch >= 0.3e-9 - 1e-15
+    short, end = rotator.schedule([0, 8], 10e9, rotator.FILTER_WINDOW)
+    assert end == pytest.approx(0.3e-9 + 0.2e-9 + 0.05e-9 + 0.2e-9)
+
+
+def test_word_sources_step_true_and_complement_together():
+    lines = {line.split()[0]: line for line in rotator.word_sources([0, 16], [0.0, 1e-9])}
+    assert lines["vci0"].endswith("pwl(0n {vdig} 1n {vdig} 1.03n 0)")
+    assert lines["vci0b"].endswith("pwl(0n 0 1n 0 1.03n {vdig})")
+    assert lines["vsi"].endswith("dc 0") and lines["vsib"].endswith("dc {vdig}")
+    assert len(lines) == 40
+
+
+def test_deck_steps_every_code_in_one_transient():
     settings = {"header": "h.spice", "netlist": "n.spice", "vdd": "2.375", "vdig": "1.08"}
     text = rotator.deck(settings, 14e9, [0, 16], 8, nominal=True)
-    assert text.count("\ntran ") == 2
-    assert "alter @vci0[dc] = 1.2" in text and "alter @vcq0[dc] = 1.2" in text
-    assert ".temp 27" in text and "wrdata code16.txt" in text
+    assert text.count(".tran ") == 1 and "alter" not in text
+    assert ".temp 27" in text and ".param vdig=1.2" in text
+    assert "wrdata wave.txt vin vout vi vq" in text
+
+
+def test_output_deck_sources_are_the_generators(tmp_path):
+    deck = tmp_path / "output.sp"
+    deck.write_text(rotator.OUTPUT_DECK.read_text())
+    rotator.write_word_sources(deck, rotator.OUTPUT_CODES, rotator.OUTPUT_SWITCHES)
+    assert deck.read_text() == rotator.OUTPUT_DECK.read_text()
 
 
 def test_environment_names_what_is_missing(monkeypatch):
@@ -148,3 +179,85 @@ def test_filter_wire_counts_estimates_and_extracted_capacitors(tmp_path):
     assert parts["qp"]["vmcore"] == 0.0
     assert parts["ip"]["paf"] == pytest.approx(8e-15)
     assert parts["qp"]["coil"] > 0.0 and parts["ip"]["coil"] == 0.0
+
+
+# ----------------------------------------------------------------------------
+# rotator figures from known waveforms
+# ----------------------------------------------------------------------------
+
+def rotator_table(codes, frequency, window, output_deg, angle_deg, third=0.0):
+    """Waves of one rotator run: the output delayed by output_deg[code] and Q
+    lagging I by 90 + angle_deg[code], each filter node with a third harmonic."""
+    spans, stop = rotator.schedule(codes, frequency, window)
+    time = np.linspace(0, stop, int(round(stop / 0.25e-12)) + 1)
+    index = np.searchsorted([switch for switch, _ in spans], time, side="right") - 1
+    output = np.asarray([output_deg[code] for code in codes])[index]
+    angle = np.asarray([angle_deg[code] for code in codes])[index]
+    x = 2 * math.pi * frequency * time
+
+    def node(delay):
+        theta = x - np.radians(delay)
+        # a harmonic at an odd phase moves the crossings but not the fundamental
+        return 0.03 * (np.cos(theta) + third * np.cos(3 * theta + 1.0))
+
+    return {"time": time, "vin": np.tanh(8 * np.cos(x)), "vout": np.tanh(8 * np.cos(x - np.radians(output))),
+            "vi": node(10.0), "vq": node(100.0 + angle)}
+
+
+def test_rotator_output_phase_is_a_delay():
+    codes = [0, 16]
+    table = rotator_table(codes, 14e9, rotator.OUTPUT_WINDOW, {0: 40.0, 16: 130.0}, {0: 0.0, 16: 0.0})
+    results, drift = rotator.analyse(table, 14e9, codes, rotator.OUTPUT_WINDOW, "toy")
+    assert results[0][0] == pytest.approx(40.0, abs=0.1)
+    assert results[16][0] == pytest.approx(130.0, abs=0.1)
+    assert drift < 0.05
+
+
+@pytest.mark.parametrize("window", [rotator.OUTPUT_WINDOW, rotator.FILTER_WINDOW])
+def test_rotator_reads_the_filter_nodes_by_their_fundamentals(window):
+    codes = [0, 8, 16]
+    angles = {0: 1.5, 8: -2.5, 16: 0.5}
+    table = rotator_table(codes, 14e9, window, {0: 0.0, 8: 45.0, 16: 90.0}, angles, third=0.08)
+    results, _ = rotator.analyse(table, 14e9, codes, window, "toy")
+    for code in codes:
+        assert results[code][1] == pytest.approx(angles[code], abs=0.05)
+    assert (results[0][0] is None) == (window is rotator.FILTER_WINDOW)
+
+
+def test_rotator_fails_a_filter_angle_that_has_not_settled():
+    codes = [0, 8]
+    spans, stop = rotator.schedule(codes, 10e9, rotator.FILTER_WINDOW)
+    table = rotator_table(codes, 10e9, rotator.FILTER_WINDOW, {0: 0.0, 8: 45.0}, {0: 0.0, 8: 0.0})
+    (_, (_, second)) = spans[1]
+    late = table["time"] > second[0]
+    table["vq"] = np.where(late, 0.03 * np.cos(2 * math.pi * 10e9 * table["time"] - np.radians(101.0)), table["vq"])
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        rotator.analyse(table, 10e9, codes, rotator.FILTER_WINDOW, "toy")
+
+
+def test_rotator_fails_a_run_that_stopped_short():
+    codes = [0, 8]
+    table = rotator_table(codes, 14e9, rotator.OUTPUT_WINDOW, {0: 0.0, 8: 45.0}, {0: 0.0, 8: 0.0})
+    keep = table["time"] < table["time"][-1] - 0.05e-9
+    with pytest.raises(measure.MeasureError, match="stopped"):
+        rotator.analyse({name: values[keep] for name, values in table.items()}, 14e9, codes,
+                        rotator.OUTPUT_WINDOW, "toy")
+
+
+@pytest.mark.parametrize("angles", [(1.2, -2.4, 0.3), (-2.4, 1.2, 0.3), (0.3, 2.4, -1.2), (2.4, 0.3, -1.2)])
+def test_quadrature_worst_keeps_sign_in_any_order(angles, capsys):
+    results = {code: (None, angle) for code, angle in zip([0, 8, 16], angles)}
+    rotator.octant_figures(results, 20e9, "")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    worst = max(angles, key=abs)
+    assert float(printed["quad_err_20g_signed_deg"]) == pytest.approx(worst)
+    assert float(printed["quad_err_20g_deg"]) == pytest.approx(2.4)
+    assert "rms_err_8_20g_deg" not in printed
+
+
+def test_octant_figures_rms_from_the_output_phases(capsys):
+    results = {code: (code * weights.STEP_DEG + (3.0 if code == 8 else 0.0), 0.0) for code in [0, 8, 16, 24]}
+    errors = rotator.octant_figures(results, 14e9, "")
+    assert errors[8] == pytest.approx(2.25) and errors[0] == pytest.approx(-0.75)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["rms_err_8_14g_deg"]) == pytest.approx(math.sqrt((2.25 ** 2 + 3 * 0.75 ** 2) / 4), rel=1e-5)

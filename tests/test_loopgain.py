@@ -85,8 +85,52 @@ def test_phase_margin_takes_the_worst_crossing_in_either_order():
         assert crossing == pytest.approx(1.5 if first is poor else 3.5, rel=0.1)
 
 
-def test_phase_margin_without_a_crossing():
-    assert loopgain.phase_margin([1.0, 2.0], [0.5, 0.2])[0] == 180.0
+def test_phase_margin_without_a_crossing_fails():
+    # a probe outside the loop, or a loop that has lost its gain, never reaches 1
+    with pytest.raises(measure.MeasureError, match="never reaches 1"):
+        loopgain.phase_margin([1.0, 2.0], [0.5, 0.2])
+
+
+def one_pole(dc, pole, frequency):
+    return dc / (1 + 1j * np.asarray(frequency) / pole)
+
+
+def two_pole(dc, first, second, frequency):
+    frequency = np.asarray(frequency)
+    return dc / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_figures_take_the_smallest_margin_in_either_order(order):
+    frequency = np.logspace(3, 11, 801)
+    # beta is one pole (about 90 degrees); vpaf and vsgn have a second pole near the crossing
+    gains = [one_pole(100, 1e5, frequency), two_pole(100, 1e5, 1e7, frequency), two_pole(100, 1e5, 3e7, frequency)]
+    loops = {name: (frequency, gain) for name, gain in zip(["beta", "vpaf", "vsgn"], gains[::order])}
+    found = loopgain.loop_figures(loops, {"beta": 20.0, "vpaf": 20.0, "vsgn": 20.0})
+    margins = {name: found[f"pm_{name}_deg"] for name in loops}
+    assert found["pm_min_deg"] == pytest.approx(min(margins.values()))
+    assert found["pm_min_deg"] < 60 and max(margins.values()) > 85
+    assert found["dc_gain_beta_db"] == pytest.approx(40.0, abs=0.01)
+    assert found["loops"] == 3
+
+
+def test_loop_figures_fail_a_loop_below_its_dc_gain():
+    frequency = np.logspace(3, 11, 801)
+    loops = {"beta": (frequency, one_pole(100, 1e5, frequency)), "vpaf": (frequency, one_pole(5, 1e5, frequency))}
+    with pytest.raises(measure.MeasureError, match="vpaf: DC loop gain"):
+        loopgain.loop_figures(loops, {"beta": 20.0, "vpaf": 20.0})
+
+
+def test_loop_figures_fail_a_loop_with_no_crossing():
+    frequency = np.logspace(3, 11, 801)
+    loops = {"beta": (frequency, one_pole(100, 1e5, frequency)), "vsgn": (frequency, one_pole(0.8, 1e5, frequency))}
+    with pytest.raises(measure.MeasureError):
+        loopgain.loop_figures(loops, {"beta": 20.0, "vsgn": -10.0})
+
+
+def test_every_loop_has_a_stated_minimum():
+    assert set(loopgain.DC_GAIN_MIN_DB) == set(loopgain.LOOPS)
+    assert all(minimum > 0 for minimum in loopgain.DC_GAIN_MIN_DB.values())
 
 
 @pytest.mark.parametrize("gain", [[2.0, 3.0], [2.0, float("nan")], [2.0, 0.0]])

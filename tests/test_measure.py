@@ -134,13 +134,28 @@ def test_reactance_garbled():
 # trim
 @pytest.mark.parametrize("rising", [True, False])
 @pytest.mark.parametrize("target", [-7.3, -0.2, 0.0, 3.49, 9.9])
-def test_trim_search(rising, target):
-    slope = 0.9 if rising else -0.9
-    q = lambda code: slope * (code - 8) + 0.4
-    best, seen = measure.trim_search(q, target, rising=rising)
+@pytest.mark.parametrize("step", [0.7, 1.1, 1.5])
+def test_trim_search(rising, target, step):
+    slope = step if rising else -step
+    q = lambda code: slope * (code - 8) + 0.4 + 0.01 * (code - 8) ** 2 * (1 if rising else -1)
+    best, seen = measure.trim_search(q, target, rising=rising, slope=1.1 if rising else -1.1)
     expected = min(range(16), key=lambda code: (abs(q(code) - target), code))
     assert best == expected
     assert len(seen) <= 5
+    assert 8 in seen
+
+
+def test_trim_search_takes_three_evaluations_near_the_middle():
+    # q falls 1.1 degrees a code; the target sits between codes 9 and 10
+    q = lambda code: 3.0 - 1.1 * (code - 8)
+    best, seen = measure.trim_search(q, 1.0, rising=False, slope=-1.1)
+    assert best == 10 and len(seen) == 3
+
+
+@pytest.mark.parametrize("end, target", [(0, 20.0), (15, -20.0)])
+def test_trim_search_stops_at_the_end_of_the_range(end, target):
+    best, seen = measure.trim_search(lambda code: 3.0 - 1.1 * (code - 8), target, rising=False, slope=-1.1)
+    assert best == end and len(seen) <= 5
 
 
 def test_trim_tie_goes_low():
@@ -151,6 +166,22 @@ def test_trim_tie_goes_low():
 def test_trim_rejects_nan():
     with pytest.raises(measure.MeasureError):
         measure.trim_search(lambda code: float("nan"), 0.0)
+
+
+@pytest.mark.parametrize("q", [
+    {8: 3.0, 10: 3.5},                      # moves the wrong way from the start
+    {8: 3.0, 10: 0.8, 9: 0.5},              # out of order between two seen codes
+    {8: 3.0, 10: 3.0},                      # a code that moves nothing
+])
+def test_trim_search_fails_when_q_is_not_monotonic(q):
+    with pytest.raises(measure.MeasureError, match="monotonic"):
+        measure.trim_search(lambda code: q.get(code, 0.0), 1.0, rising=False, slope=-1.1)
+
+
+def test_trim_search_keeps_to_its_budget():
+    q = lambda code: 3.0 - 1.1 * (code - 8)
+    with pytest.raises(measure.MeasureError, match="more than 2"):
+        measure.trim_search(q, 1.0, rising=False, slope=-1.1, budget=2)
 
 
 # tables
