@@ -195,13 +195,14 @@ def rotator_table(codes, frequency, window, output_deg, angle_deg, third=0.0):
     angle = np.asarray([angle_deg[code] for code in codes])[index]
     x = 2 * math.pi * frequency * time
 
-    def node(delay):
+    def node(delay, harmonic_rad):
         theta = x - np.radians(delay)
-        # a harmonic at an odd phase moves the crossings but not the fundamental
-        return 0.03 * (np.cos(theta) + third * np.cos(3 * theta + 1.0))
+        return 0.03 * (np.cos(theta) + third * np.cos(3 * theta + harmonic_rad))
 
+    # The filter passes the third harmonic at another phase than three times the
+    # fundamental's, so it moves the crossings of I and Q by different amounts.
     return {"time": time, "vin": np.tanh(8 * np.cos(x)), "vout": np.tanh(8 * np.cos(x - np.radians(output))),
-            "vi": node(10.0), "vq": node(100.0 + angle)}
+            "vi": node(10.0, 1.0), "vq": node(100.0 + angle, -0.6)}
 
 
 def test_rotator_output_phase_is_a_delay():
