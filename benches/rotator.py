@@ -20,6 +20,7 @@ TRIM_CODES = 16
 
 # q falls as the trim code rises (the bank adds to C1, which delays I)
 TRIM_RISING = False
+# the search's first step assumes the mean trim step at 14 GHz
 TRIM_SLOPE_DEG = -1.1
 # q at tt that picks the trim code whose worst 10, 14 and 20 GHz errors sit
 # at the smallest fraction of their limits (code 9 on the front-end bench);
