@@ -130,7 +130,7 @@ def word_sources(codes, switch_times, high="{vdig}", edge=CODE_EDGE):
         for moment, before, after in zip(switch_times[1:], levels, levels[1:]):
             if after != before:
                 points += [(moment, before), (moment + edge, after)]
-        lines.append(f"v{pin:<5} {pin:<5} 0 pwl(" + " ".join(f"{t * 1e9:.4g}n {v}" for t, v in points) + ")")
+        lines.append(f"v{pin:<5} {pin:<5} 0 pwl(" + " ".join(f"{t * 1e9:.6g}n {v}" for t, v in points) + ")")
     return lines
 
 
