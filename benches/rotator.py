@@ -34,9 +34,10 @@ Q_TARGET_DEG = 1.0
 # point. The limiter's couplers move the output phase for about 0.7 ns at
 # slow_cold after the operating point, so the first window settles longer.
 OUTPUT_WINDOW = {"first": 1.0e-9, "settle": 0.3e-9, "half_periods": 2}
-# The filter nodes see a load that does not move with the code, so the rows
-# read there settle within a few periods.
-FILTER_WINDOW = {"first": 0.3e-9, "settle": 0.05e-9, "half_periods": 1}
+# Rows read at the filter nodes wait for no limiter, so their first window is
+# shorter and each half is one period. A code step still kicks the filter
+# nodes through the quads, so later codes settle as long as at the output.
+FILTER_WINDOW = {"first": 0.5e-9, "settle": 0.3e-9, "half_periods": 1}
 CODE_EDGE = 30e-12
 WORKERS = 2
 

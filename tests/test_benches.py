@@ -96,7 +96,7 @@ def test_code_windows_settle_then_measure_two_halves():
         assert (second[1] - second[0]) == pytest.approx(2 * period)
         assert first[0] - switch >= 0.3e-9 - 1e-15
     short, end = rotator.schedule([0, 8], 10e9, rotator.FILTER_WINDOW)
-    assert end == pytest.approx(0.3e-9 + 0.2e-9 + 0.05e-9 + 0.2e-9)
+    assert end == pytest.approx(0.5e-9 + 0.2e-9 + 0.3e-9 + 0.2e-9)
 
 
 def test_word_sources_step_true_and_complement_together():
