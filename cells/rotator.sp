@@ -9,14 +9,22 @@
 * signal path
 xclkbuf  clk_in_p clk_in_n fin_p fin_n bandh bandhb vbn vcc vss clkbuf
 xpaf     fin_p fin_n ip in qp qn vpaf th0 th0b th1 th1b th2 th2b th3 th3b vcc vss paf
-xvmcore  ip in qp qn sum_p sum_n si sib sq sqb
-+ ci0 ci0b ci1 ci1b ci2 ci2b ci3 ci3b ci4 ci4b ci5 ci5b ci6 ci6b ci7 ci7b ci8 ci8b
-+ cq0 cq0b cq1 cq1b cq2 cq2b cq3 cq3b cq4 cq4b cq5 cq5b cq6 cq6b cq7 cq7b cq8 cq8b
+xvmcore  ip in qp qn sum_p sum_n ysi ysib ysq ysqb
++ wi0 wi0b wi1 wi1b wi2 wi2b wi3 wi3b wi4 wi4b wi5 wi5b wi6 wi6b wi7 wi7b wi8 wi8b
++ wq0 wq0b wq1 wq1b wq2 wq2b wq3 wq3b wq4 wq4b wq5 wq5b wq6 wq6b wq7 wq7b wq8 wq8b
 + vgdac vsgn vka vcc vss vmcore
 xlimiter sum_p sum_n clk_out_p clk_out_n bandh bandhb vbn vlim vcc vss limiter
 xbias    iref vbn vpaf vlim vgdac vsgn vka vcc vss bias
 
-* level shifters
+* code path
+xsteer   si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8 cq0 cq1 cq2 cq3 cq4 cq5 cq6 cq7 cq8
++ sib sqb ci0b ci1b ci2b ci3b ci4b ci5b ci6b ci7b ci8b cq0b cq1b cq2b cq3b cq4b cq5b cq6b cq7b cq8b
++ ysi ysib ysq ysqb
++ wi0 wi0b wi1 wi1b wi2 wi2b wi3 wi3b wi4 wi4b wi5 wi5b wi6 wi6b wi7 wi7b wi8 wi8b
++ wq0 wq0b wq1 wq1b wq2 wq2b wq3 wq3b wq4 wq4b wq5 wq5b wq6 wq6b wq7 wq7b wq8 wq8b
++ vdig vss steer
+
+* trim and band level shifters
 xls_t0   t0   th0   th0b   vdig vcc vss lshift
 xls_t1   t1   th1   th1b   vdig vcc vss lshift
 xls_t2   t2   th2   th2b   vdig vcc vss lshift
@@ -41,4 +49,46 @@ xw_th2   th2   vss cparasitic c=6f
 xw_th2b  th2b  vss cparasitic c=6f
 xw_th3   th3   vss cparasitic c=6f
 xw_th3b  th3b  vss cparasitic c=6f
+
+* steering lines, steer to the switch array beside the core
+xw_ysi   ysi   vss cparasitic c=20f
+xw_ysib  ysib  vss cparasitic c=20f
+xw_ysq   ysq   vss cparasitic c=20f
+xw_ysqb  ysqb  vss cparasitic c=20f
+xw_wi0   wi0   vss cparasitic c=20f
+xw_wi0b  wi0b  vss cparasitic c=20f
+xw_wi1   wi1   vss cparasitic c=20f
+xw_wi1b  wi1b  vss cparasitic c=20f
+xw_wi2   wi2   vss cparasitic c=20f
+xw_wi2b  wi2b  vss cparasitic c=20f
+xw_wi3   wi3   vss cparasitic c=20f
+xw_wi3b  wi3b  vss cparasitic c=20f
+xw_wi4   wi4   vss cparasitic c=20f
+xw_wi4b  wi4b  vss cparasitic c=20f
+xw_wi5   wi5   vss cparasitic c=20f
+xw_wi5b  wi5b  vss cparasitic c=20f
+xw_wi6   wi6   vss cparasitic c=20f
+xw_wi6b  wi6b  vss cparasitic c=20f
+xw_wi7   wi7   vss cparasitic c=20f
+xw_wi7b  wi7b  vss cparasitic c=20f
+xw_wi8   wi8   vss cparasitic c=20f
+xw_wi8b  wi8b  vss cparasitic c=20f
+xw_wq0   wq0   vss cparasitic c=20f
+xw_wq0b  wq0b  vss cparasitic c=20f
+xw_wq1   wq1   vss cparasitic c=20f
+xw_wq1b  wq1b  vss cparasitic c=20f
+xw_wq2   wq2   vss cparasitic c=20f
+xw_wq2b  wq2b  vss cparasitic c=20f
+xw_wq3   wq3   vss cparasitic c=20f
+xw_wq3b  wq3b  vss cparasitic c=20f
+xw_wq4   wq4   vss cparasitic c=20f
+xw_wq4b  wq4b  vss cparasitic c=20f
+xw_wq5   wq5   vss cparasitic c=20f
+xw_wq5b  wq5b  vss cparasitic c=20f
+xw_wq6   wq6   vss cparasitic c=20f
+xw_wq6b  wq6b  vss cparasitic c=20f
+xw_wq7   wq7   vss cparasitic c=20f
+xw_wq7b  wq7b  vss cparasitic c=20f
+xw_wq8   wq8   vss cparasitic c=20f
+xw_wq8b  wq8b  vss cparasitic c=20f
 .ends rotator

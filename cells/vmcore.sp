@@ -14,10 +14,10 @@
 .subckt vmcore_gilbert bp bn op on bus sa sb vsgn vka vcc vss
 
 * sign drivers
-xpa  ba sa vsgn vsgn sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ own well, holds the base against bus kicks
-xna  ba sa vss  vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ sized for a vdig gate
-xpb  bb sb vsgn vsgn sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xnb  bb sb vss  vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpa  ba sa vsgn vsgn sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ own well, holds the base against bus kicks
+xna  ba sa vss  vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ sized for a vdig gate, 0.3 ns sign change at slow_cold
+xpb  bb sb vsgn vsgn sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xnb  bb sb vss  vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * sign pair
 xsa  ea ba bus vss npn13G2 Nx=4     $ 1.24 mA at full weight
@@ -46,18 +46,18 @@ xsrc src vgdac vss vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32
 .ends vmcore_source
 
 .subckt vmcore_switch4 gil dum src t tb vss
-xon  gil t  src vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 4 um a unit, src near 0.4 V at slow_cold
-xoff dum tb src vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xon  gil t  src vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ 3 um a unit, gate load set by the 60 ps line
+xoff dum tb src vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 .ends vmcore_switch4
 
 .subckt vmcore_switch2 gil dum src t tb vss
-xon  gil t  src vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xoff dum tb src vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xon  gil t  src vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xoff dum tb src vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends vmcore_switch2
 
 .subckt vmcore_switch1 gil dum src t tb vss
-xon  gil t  src vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xoff dum tb src vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xon  gil t  src vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xoff dum tb src vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends vmcore_switch1
 
 *==============================================================================
