@@ -43,7 +43,7 @@ def pins(sign_i, units_i):
     return levels
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdig):
     lines = [
         "* filter-node capacitance of vmcore against the I weight",
         f".include {header}",
@@ -56,8 +56,8 @@ def deck(header, netlist, vdd):
         lines.append(f"vt{node} {node} vpaf dc 0 ac 0")
     first = pins(*SETTINGS[0])
     for pin, level in first.items():
-        lines.append(f"v{pin}  {pin}  0 dc {{vdd * {level}}}")
-        lines.append(f"v{pin}b {pin}b 0 dc {{vdd * {1 - level}}}")
+        lines.append(f"v{pin}  {pin}  0 dc {{vdig * {level}}}")
+        lines.append(f"v{pin}b {pin}b 0 dc {{vdig * {1 - level}}}")
     wi = " ".join(f"wi{n} wi{n}b" for n in range(9))
     wq = " ".join(f"wq{n} wq{n}b" for n in range(9))
     lines += [
@@ -69,7 +69,7 @@ def deck(header, netlist, vdd):
     ]
     for sign, units in SETTINGS:
         for pin, level in pins(sign, units).items():
-            lines += [f"alter @v{pin}[dc] = {vdd} * {level}", f"alter @v{pin}b[dc] = {vdd} * {1 - level}"]
+            lines += [f"alter @v{pin}[dc] = {vdig} * {level}", f"alter @v{pin}b[dc] = {vdig} * {1 - level}"]
         for node in NODES:
             lines += [
                 f"alter @vt{node}[acmag] = 1",
@@ -178,8 +178,8 @@ def node_spans(by_node):
 
 
 def main():
-    header, netlist, folder, vdd = environment("header", "netlist", "dir", "vdd").values()
-    (Path(folder) / "filterload.sp").write_text(deck(header, netlist, vdd))
+    header, netlist, folder, vdd, vdig = environment("header", "netlist", "dir", "vdd", "vdig").values()
+    (Path(folder) / "filterload.sp").write_text(deck(header, netlist, vdig))
     output = run_ngspice(folder, "filterload.sp", "filterload.log")
     found = VALUE.findall(output)
     if len(found) != len(SETTINGS) * len(NODES):

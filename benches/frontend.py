@@ -45,6 +45,11 @@ SWING = 0.2
 # deck
 # ----------------------------------------------------------------------------
 
+def supply(pin):
+    """The modulator's steering and sign lines swing to vdig; the trim and band lines to vdd."""
+    return "vdig" if pin[0] in "sw" else "vdd"
+
+
 def static_levels(code, trim, band):
     levels = rotator.pin_levels(code, "wi", "wq")
     levels |= {f"t{bit}": trim >> bit & 1 for bit in range(4)}
@@ -81,8 +86,8 @@ def circuit(settings, title, nominal=False, temperature=None, frequency=None):
         "rsrcn srcn clk_n 50",
     ]
     for pin, level in static_levels(0, MIDDLE_TRIM, 1).items():
-        lines.append(f"v{pin}  {pin}  0 dc {{vdd * {level}}}")
-        lines.append(f"v{pin}b {pin}b 0 dc {{vdd * {1 - level}}}")
+        lines.append(f"v{pin}  {pin}  0 dc {{{supply(pin)} * {level}}}")
+        lines.append(f"v{pin}b {pin}b 0 dc {{{supply(pin)} * {1 - level}}}")
     wi = " ".join(f"wi{n} wi{n}b" for n in range(9))
     wq = " ".join(f"wq{n} wq{n}b" for n in range(9))
     lines += [
@@ -103,21 +108,23 @@ def circuit(settings, title, nominal=False, temperature=None, frequency=None):
     return lines
 
 
-def set_pins(code, trim, band, vdd):
+def set_pins(code, trim, band, vdd, vdig):
+    rails = {"vdd": vdd, "vdig": vdig}
     lines = []
     for pin, level in static_levels(code, trim, band).items():
-        lines += [f"alter @v{pin}[dc] = {vdd} * {level}", f"alter @v{pin}b[dc] = {vdd} * {1 - level}"]
+        rail = rails[supply(pin)]
+        lines += [f"alter @v{pin}[dc] = {rail} * {level}", f"alter @v{pin}b[dc] = {rail} * {1 - level}"]
     return lines
 
 
 def ac_deck(settings, cases, nominal=False, temperature=None):
     """One .ac per (code, trim, band) case, each written to its own file."""
-    vdd = "2.5" if nominal else settings["vdd"]
+    vdd, vdig = ("2.5", "1.2") if nominal else (settings["vdd"], settings["vdig"])
     lines = circuit(settings, "frontend .ac", nominal, temperature)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for code, trim, band in cases:
         points = BAND_FREQUENCIES[band]
-        lines += set_pins(code, trim, band, vdd)
+        lines += set_pins(code, trim, band, vdd, vdig)
         lines += [
             f"ac lin {len(points)} {points[0]:g} {points[-1]:g}",
             "let vi = v(ip) - v(in)",
@@ -138,7 +145,7 @@ def tran_deck(settings, frequency, code, trim, band):
     stop = SETTLE + PERIODS / frequency
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(f"v({node})" for node in PROBES)]
-    lines += set_pins(code, trim, band, settings["vdd"])
+    lines += set_pins(code, trim, band, settings["vdd"], settings["vdig"])
     lines += [
         f"tran 0.5p {stop:.4e} 0 1p",
         "let vfin = v(fin_p) - v(fin_n)",

@@ -1,7 +1,7 @@
 * limiter.sp  limiter driven from the summing node at 20 GHz
 * ----------------------------------------------------------------------------
 
-.param vdd=2.5
+.param vdd=2.5 vdig=1.2
 .param freq=20e9 drive=15m code8=0
 
 * ---------------------------------------------------------------- supplies ---
@@ -27,48 +27,48 @@ rdqn  dqn   qn    25
 * Code 0 is I +31 and Q 0. Setting code8 moves four I cells to Q, for I +20
 * and Q +20.
 vsi   si    0  0
-vsib  sib   0  {vdd}
+vsib  sib   0  {vdig}
 vsq   sq    0  0
-vsqb  sqb   0  {vdd}
-vwi0  wi0   0  {vdd}
+vsqb  sqb   0  {vdig}
+vwi0  wi0   0  {vdig}
 vwi0b wi0b  0  0
-vwi1  wi1   0  {vdd}
+vwi1  wi1   0  {vdig}
 vwi1b wi1b  0  0
-vwi2  wi2   0  {vdd}
+vwi2  wi2   0  {vdig}
 vwi2b wi2b  0  0
-vwi3  wi3   0  {vdd}
+vwi3  wi3   0  {vdig}
 vwi3b wi3b  0  0
-vwi4  wi4   0  {vdd}
+vwi4  wi4   0  {vdig}
 vwi4b wi4b  0  0
-vwi5  wi5   0  {vdd * (1 - code8)}
-vwi5b wi5b  0  {vdd * code8}
-vwi6  wi6   0  {vdd * (1 - code8)}
-vwi6b wi6b  0  {vdd * code8}
-vwi7  wi7   0  {vdd * (1 - code8)}
-vwi7b wi7b  0  {vdd * code8}
-vwi8  wi8   0  {vdd * (1 - code8)}
-vwi8b wi8b  0  {vdd * code8}
-vwq0  wq0   0  {vdd * code8}
-vwq0b wq0b  0  {vdd * (1 - code8)}
-vwq1  wq1   0  {vdd * code8}
-vwq1b wq1b  0  {vdd * (1 - code8)}
-vwq2  wq2   0  {vdd * code8}
-vwq2b wq2b  0  {vdd * (1 - code8)}
-vwq3  wq3   0  {vdd * code8}
-vwq3b wq3b  0  {vdd * (1 - code8)}
-vwq4  wq4   0  {vdd * code8}
-vwq4b wq4b  0  {vdd * (1 - code8)}
+vwi5  wi5   0  {vdig * (1 - code8)}
+vwi5b wi5b  0  {vdig * code8}
+vwi6  wi6   0  {vdig * (1 - code8)}
+vwi6b wi6b  0  {vdig * code8}
+vwi7  wi7   0  {vdig * (1 - code8)}
+vwi7b wi7b  0  {vdig * code8}
+vwi8  wi8   0  {vdig * (1 - code8)}
+vwi8b wi8b  0  {vdig * code8}
+vwq0  wq0   0  {vdig * code8}
+vwq0b wq0b  0  {vdig * (1 - code8)}
+vwq1  wq1   0  {vdig * code8}
+vwq1b wq1b  0  {vdig * (1 - code8)}
+vwq2  wq2   0  {vdig * code8}
+vwq2b wq2b  0  {vdig * (1 - code8)}
+vwq3  wq3   0  {vdig * code8}
+vwq3b wq3b  0  {vdig * (1 - code8)}
+vwq4  wq4   0  {vdig * code8}
+vwq4b wq4b  0  {vdig * (1 - code8)}
 vwq5  wq5   0  0
-vwq5b wq5b  0  {vdd}
+vwq5b wq5b  0  {vdig}
 vwq6  wq6   0  0
-vwq6b wq6b  0  {vdd}
+vwq6b wq6b  0  {vdig}
 vwq7  wq7   0  0
-vwq7b wq7b  0  {vdd}
+vwq7b wq7b  0  {vdig}
 vwq8  wq8   0  0
-vwq8b wq8b  0  {vdd}
+vwq8b wq8b  0  {vdig}
 
 * band 1
-vband  band  0  {vdd}
+vband  band  0  {vdig}
 vbandb bandb 0  0
 
 * ---------------------------------------------------------------- blocks ---
