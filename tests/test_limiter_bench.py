@@ -15,13 +15,13 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "limiter.sp"
 
 
 def deck_levels(code8):
-    """Pin levels of the deck's steering sources, 0 or 1, for one value of code8."""
+    """Pin levels of the deck's steering sources in units of vdig, for one value of code8."""
     levels = {}
     for line in DECK.read_text().splitlines():
         match = re.match(r"v(s[iq]b?|w[iq]\d+b?)\s+(\S+)\s+0\s+(\S+|\{.*\})\s*$", line)
         if match:
             expression = match[3].strip("{}")
-            levels[match[2]] = eval(expression, {}, {"vdd": 1, "code8": code8})
+            levels[match[2]] = eval(expression, {}, {"vdd": 2, "vdig": 1, "code8": code8})
     return levels
 
 
