@@ -1,15 +1,11 @@
 # ----------------------------------------------------------------------------
 # steering.py  thin-oxide steering: levels, sign change, line settling
 # ----------------------------------------------------------------------------
-"""Command bench: vmcore with its bias, driven at vdig levels.
+"""Command bench: vmcore with its bias and steer, driven at vdig levels.
 
-Three decks run at the corner. The first holds every code at its operating
-point with the steering lines from sources and reads the unit drains, the
-buses and every thin-oxide switch terminal. The second flips the I sign
-through steer's sign cell and back, with no Q weight, and reads the
-collector currents of the I sign pair. The third runs the whole of steer,
-toggles every steering cell and back with both paths weighted, then takes
-the I path to no weight and on to two units.
+The unit drains and switch terminals are read at every code's operating
+point, the I sign is flipped through steer's sign cell and back, and every
+steering line of steer is timed on its estimated load.
 """
 
 import re

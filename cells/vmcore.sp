@@ -41,6 +41,9 @@ xkb  eb vka vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * sources of one steering cell join at one thin-oxide switch pair in the switch
 * array, sized in proportion to the cell's units. The buses sit one sign-pair
 * Vbe below vsgn (0.46 to 0.56 V), so no switch terminal sees more than vdig.
+* With vdig on its gate a switch is in triode, so a unit drain follows the bus
+* its cell is steered to, and cells on the two buses differ by the buses'
+* Vbe difference.
 .subckt vmcore_source src vgdac vss
 xsrc src vgdac vss vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  $ 40 uA, saturated down to 0.35 V at fast_hot
 .ends vmcore_source
