@@ -18,8 +18,10 @@ def printed(text):
 def bench_folder(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text(".subckt paf a b ip in qp qn\n.ends paf\n.subckt vmcore ip in qp qn\n.ends vmcore\n")
-    for name, value in {"HEADER": "header.spice", "NETLIST": "cells.spice", "DIR": "", "VDD": "2.5"}.items():
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / value) if value != "2.5" else value)
+    for name, value in {"HEADER": "header.spice", "NETLIST": "cells.spice", "DIR": ""}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / value))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.2")
     return tmp_path
 
 
