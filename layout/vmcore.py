@@ -1,19 +1,35 @@
 # ----------------------------------------------------------------------------
 # vmcore.py  layout of the vector modulator core
 # ----------------------------------------------------------------------------
-"""Kit devices in rows, straight stubs to channel tracks on Metal3, and one
-trunk for each net that leaves its channel, on Metal4 or, for the outputs,
-Metal5."""
-
 import argparse
 import os
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
 
-# layers (number, datatype)
+# ============================================================================
+# Device sizes
+# ============================================================================
+# Every size of cells/vmcore.sp that the layout draws, as (PCell, w, l) in um.
+# LVS compares sizes within 1 %, so a netlist change is copied here.
+SIZES = {
+    "unit":      ("nmosHV", 16.0, 1.0),
+    "switch4":   ("nmos",   16.0, 0.13),
+    "switch2":   ("nmos",    8.0, 0.13),
+    "switch1":   ("nmos",    4.0, 0.13),
+    "bleed":     ("nmosHV",  1.0, 4.0),
+    "keepalive": ("nmosHV",  4.0, 1.0),
+    "sign_up":   ("pmosHV", 12.0, 0.45),
+    "sign_down": ("nmosHV",  4.0, 0.45),
+}
+RSIL_W, RSIL_L = 1.0, 42.0
+DECAP_SIDE = {"vgdac": 20.0, "vka": 10.0, "vsgn": 40.0}
+SWITCH_OF_CELL = ["switch4"] * 7 + ["switch2", "switch1"]
+
+# ============================================================================
+# Layers
+# ============================================================================
 GATPOLY, CONT, NWELL, THICKOX = (5, 0), (6, 0), (31, 0), (44, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
@@ -21,52 +37,105 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 LABEL = {4: (50, 25), 5: (67, 25)}
 PIN = {4: (50, 2), 5: (67, 2)}
 
-# wiring pitch, um
+# ============================================================================
+# Kit figures for supplies
+# ============================================================================
+# Sheet resistance (ohm/sq) and DC current density limit (mA per um of width,
+# mA per cut for vias) from the kit's technology LEF,
+# libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef (RESISTANCE RPERSQ,
+# DCCURRENTDENSITY AVERAGE, RESISTANCE of each cut layer). Its metal figures
+# are the higher of the kit's two sets (the KLayout extraction deck has 0.088).
+SHEET_OHM = {1: 0.135, 2: 0.103, 3: 0.103, 4: 0.103, 5: 0.103, "tm1": 0.021}
+LIMIT_MA_PER_UM = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0, "tm1": 15.0}
+VIA_OHM = {1: 20.0, 2: 20.0, 3: 20.0, 4: 20.0, "tv1": 4.0}
+VIA_LIMIT_MA = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, "tv1": 1.4}
+UNIT_CURRENT_MA = 0.040
+DROP_LIMIT_MV = 0.2
+
+# ============================================================================
+# Pitches and wire widths (um)
+# ============================================================================
 VIA_SIZE    = 0.19
+VIA_PITCH   = 0.48
+TOPVIA_SIZE = 0.42
+TOPVIA_PITCH = 0.84
+VIA_MARGIN  = 0.06
+TOPVIA_MARGIN = 0.45
 STUB_WIDTH  = 0.30
+TRACK_PITCH = 1.60
 TRACK_WIDTH = 0.40
-TRACK_PITCH = 0.80
-TRUNK_WIDTH = 0.40
-TRUNK_PITCH = 0.90
-TRACK_GAP   = 1.00
-CHANNEL_GAP = 1.20
-ROW_GAP     = 3.00
 
-# Gilbert cluster: two half rows of ten npn13G2 each side of a centre gap,
-# sign pair outside, quad inside
-NPN_PITCH     = 7.10
-NPN_TOP       = 3.33
-EDGE          = 8.10
-CENTRE_GAP    = 2.00
-CLUSTER_WIDTH = 2 * (EDGE + 9 * NPN_PITCH + 3.35) + CENTRE_GAP
-INNER_PITCH   = 2.40
-INNER_TRACKS  = 2
-RF_PITCH      = 1.60
-RF_GAP        = 0.50
-RF_SPACE      = 1.50
+# current-source array
+CORE        = 8
+RING        = 1
+SIDE        = CORE + 2 * RING
+SITE_X      = 4.2
+SITE_Y      = 19.0
+ARRAY_X0    = -SIDE * SITE_X / 2
+ARRAY_Y0    = 35.0
+DEVICE_DX   = 1.0
+DEVICE_DY   = 2.4
+STRAP_LOW   = 0.4
+STRAP_HIGH  = 7.6
+SOURCE_TRACK_Y     = 9.4
+SOURCE_TRACK_PITCH = 1.2
+VGDAC_LINE_Y = -0.85
+GUARD_LINE_Y = -1.85
+EDGE_WIDTH  = 7.0
+BAR_LOW, BAR_HIGH = 27.0, 33.0
+TOP_BAR_LOW = ARRAY_Y0 + SIDE * SITE_Y + 1.0
+TOP_BAR_HIGH = TOP_BAR_LOW + 6.0
+VGDAC_TRUNK_X = ARRAY_X0 + 0.6
 
+# switch array and DAC trunks, distances from the centre line
+SOURCE_TRUNK_X  = 29.0
+SOURCE_TRUNK_PITCH = 1.0
+SWITCH_TIE_X    = 38.6
+SWITCH_ON_X     = 40.0
+SWITCH_OFF_X    = 41.8
+SWITCH_SOURCE_Y = 1.0
+SWITCH_BUS_Y    = 2.2
+SWITCH_DUMMY_Y  = 3.4
+LINE_TRUE_Y     = -1.6
+LINE_COMPLEMENT_Y = -2.6
+SWITCH_BUS_X    = 48.5
+SWITCH_DUMMY_BUS_X = 50.5
+LINE_PIN_X      = 53.0
+BUS_JOG_Y       = {"bus": 228.0, "dbus": 230.0}
 
-def column_x(column, dummy):
-    """Real halves count from the left edge, dummy halves from the right."""
-    x = EDGE + column * NPN_PITCH
-    return CLUSTER_WIDTH - x if dummy else x
+# Gilbert cluster
+NPN_PITCH   = 7.1
+NPN_HALF    = 3.35
+CENTRE_GAP  = 4.0
+INNER_TRACK = (4.03, 6.43)
+ROW_PAIR    = 10.46
+OUTPUT_TRUNK_X = 1.1
+INPUT_TRUNK_X = {"plus": 23.1, "minus": 16.0}
+# driver groups sit where their stubs miss the npn stubs of the same channel
+GROUP_X     = {(False, -1): -72.3, (False, +1): 44.9, (True, -1): -69.2, (True, +1): 40.9}
+LOAD_X      = {"outp": -3.5, "outn": 2.5, "dump": -8.5, "dumn": 7.5}
 
-
-# RF nets stay inside the cluster. Each output trunk runs between two columns of
-# its own group, and the inputs cross at the centre, clear of the output trunks.
-LOCAL_TRUNKS = {
-    "outn": column_x(5, False) + NPN_PITCH / 2, "outp": column_x(8, False) + NPN_PITCH / 2,
-    "dumn": column_x(5, True) - NPN_PITCH / 2, "dump": column_x(8, True) - NPN_PITCH / 2,
-    "ip": CLUSTER_WIDTH / 2, "in": CLUSTER_WIDTH / 2, "qp": CLUSTER_WIDTH / 2, "qn": CLUSTER_WIDTH / 2,
+# Trunks of the cluster, distance from the centre line, width and layer.
+# Each side carries its own path's nets, so the I and Q sets are mirrored.
+FIELD = {
+    "ba":   (75.2, 0.4, 4),
+    "bb":   (76.2, 0.4, 4),
+    "tail": (77.4, 0.8, 4),
+    "bus":  (79.0, 1.0, 4),
+    "dbus": (80.6, 1.0, 4),
+    "vcc":  (82.6, 1.6, 4),
+    "vss":  (85.0, 2.0, 4),
+    "vsgn": (87.2, 0.8, 4),
+    "vka":  (88.6, 0.6, 4),
 }
-# vgdac and vka trunks sit next to the array, and a supply trunk lies between
-# each of them and the signal trunks (doc/failures.rst 4.7).
-LEFT_TRUNKS  = ["vka", "vss", "vsgn"]
-RIGHT_TRUNKS = ["vgdac", "vcc"]
+PORT_X = 91.0
+PORT_TRUNK_SIDE = {"outp": False, "outn": True, "ip": False, "in": False, "qp": True, "qn": True,
+                   "vcc": True, "vss": True, "vsgn": True, "vka": False}
 
-PORTS = ("ip in qp qn outp outn si sib sq sqb "
-         + " ".join(f"w{p}{n}{b}" for p in "iq" for n in range(9) for b in ("", "b"))
-         + " vgdac vsgn vka vcc vss").split()
+# Wire widths by current: a bus carries 31 units (1.24 mA), an emitter node
+# a whole path, an output both paths and vcc all of them.
+WIDE = {"bus": 1.0, "tail": 0.8, "out": 1.3, "vcc": 1.6, "vss": 0.8}
+WIRE_CURRENT_MA = {"bus": 1.24, "tail": 1.24, "out": 2.48, "vcc": 2.8, "vss": 1.4}
 
 
 # ============================================================================
@@ -75,9 +144,8 @@ PORTS = ("ip in qp qn outp outn si sib sq sqb "
 # The 8 x 8 core is split into orbits of four sites, mirrored about both axes.
 # Each four-unit cell owns one orbit. Orbits alternate between the paths in a
 # checkerboard of the quadrant, so I and Q interleave across the whole array.
-
-CORE = 8
-RING = 1
+SHARED_ORBIT, BINARY_ORBIT = (2, 3), (3, 3)
+SHARED_CROSSING = (5, 4)
 
 
 def orbit(i, j):
@@ -86,37 +154,191 @@ def orbit(i, j):
 
 
 def array_plan():
-    """{(row, column) of the core: (path, cell)}, path None for a dummy."""
+    """{(row, column) of the core: (path, cell)}, path None for a spare site."""
     plan = {}
-    binary_orbit, shared_orbit = (3, 3), (2, 3)
     counts = {"i": 0, "q": 0}
     for i in range(CORE // 2):
         for j in range(CORE // 2):
-            if (i, j) in (binary_orbit, shared_orbit):
+            if (i, j) in (BINARY_ORBIT, SHARED_ORBIT):
                 continue
             path = "i" if (i + j) % 2 == 0 else "q"
             for site in orbit(i, j):
                 plan[site] = (path, counts[path])
             counts[path] += 1
-    if counts != {"i": 7, "q": 7}:
-        raise SystemExit(f"array plan: thermometer cells per path {counts}, want 7 each")
 
-    a, b, c, d = orbit(*shared_orbit)
+    a, b, c, d = orbit(*SHARED_ORBIT)
     plan[a] = plan[d] = ("i", 7)
     plan[b] = plan[c] = ("q", 7)
-    a, b, c, d = orbit(*binary_orbit)
+    a, b, c, d = orbit(*BINARY_ORBIT)
     plan[a] = ("i", 8)
     plan[d] = ("q", 8)
     plan[b] = plan[c] = (None, None)
     return plan
 
 
-def unit_nets(path, cell):
-    """Nets of a unit: gil, dum, t, tb, vgdac and the source's node."""
-    if path is None:
-        return dict(gil="vss", dum="vss", t="vss", tb="vss", vgdac="vss", x="vss")
-    return dict(gil=f"bus_{path}", dum=f"dbus_{path}", t=f"w{path}{cell}", tb=f"w{path}{cell}b",
-                vgdac="vgdac", x=None)
+def site_origin(row, column):
+    """Lower left corner of an array site, ring included."""
+    return ARRAY_X0 + column * SITE_X, ARRAY_Y0 + row * SITE_Y
+
+
+def check_array(plan, origins):
+    """Fail unless each four-unit cell holds one orbit and the pitch is fixed.
+
+    plan maps core sites to (path, cell); origins maps every array site,
+    ring included, to the device origin that was drawn there."""
+    cells = {}
+    for site, owner in plan.items():
+        if owner[0] is not None:
+            cells.setdefault(owner, set()).add(site)
+    last = CORE - 1
+    for (path, cell), sites in sorted(cells.items()):
+        units = 4 if cell < 7 else 2 if cell == 7 else 1
+        if len(sites) != units:
+            raise ValueError(f"cell {path}{cell} has {len(sites)} units, want {units}")
+        if units == 4:
+            first = min(sites)
+            if sites != set(orbit(min(first[0], last - first[0]), min(first[1], last - first[1]))):
+                raise ValueError(f"cell {path}{cell} is not mirrored about both axes: {sorted(sites)}")
+    for path in "iq":
+        total = sum(len(sites) for (owner, _), sites in cells.items() if owner == path)
+        if total != 31:
+            raise ValueError(f"path {path} has {total} units, want 31")
+
+    reference = origins[(0, 0)]
+    for (row, column), (x, y) in origins.items():
+        want = (reference[0] + column * SITE_X, reference[1] + row * SITE_Y)
+        if abs(x - want[0]) > 1e-6 or abs(y - want[1]) > 1e-6:
+            raise ValueError(f"site {row},{column} at {x:.3f},{y:.3f}, off the {SITE_X} x {SITE_Y} um pitch")
+
+
+def source_track(site):
+    """Track of a core site's steering cell within its array row. In the
+    shared orbit's second row the I unit lies right of the Q unit, so it
+    takes a track of its own."""
+    row, column = site
+    if (row, column) == SHARED_CROSSING:
+        return CORE // 2
+    return min(column, CORE - 1 - column)
+
+
+# ============================================================================
+# Supply check
+# ============================================================================
+def solve(conductance, current):
+    """Node voltages of G v = i by Gaussian elimination."""
+    size = len(current)
+    matrix = [row[:] + [current[index]] for index, row in enumerate(conductance)]
+    for pivot in range(size):
+        best = max(range(pivot, size), key=lambda row: abs(matrix[row][pivot]))
+        matrix[pivot], matrix[best] = matrix[best], matrix[pivot]
+        head = matrix[pivot]
+        for row in range(pivot + 1, size):
+            factor = matrix[row][pivot] / head[pivot]
+            if factor:
+                target = matrix[row]
+                for column in range(pivot, size + 1):
+                    target[column] -= factor * head[column]
+    voltage = [0.0] * size
+    for row in range(size - 1, -1, -1):
+        total = matrix[row][size] - sum(matrix[row][column] * voltage[column] for column in range(row + 1, size))
+        voltage[row] = total / matrix[row][row]
+    return voltage
+
+
+def via_grid(width, height, size, pitch, margin):
+    across = max(int((width - size - 2 * margin) / pitch + 1e-9) + 1, 1)
+    along = max(int((height - size - 2 * margin) / pitch + 1e-9) + 1, 1)
+    return across, along
+
+
+def via_count(width, height, pitch=VIA_PITCH, size=VIA_SIZE):
+    margin = TOPVIA_MARGIN if size == TOPVIA_SIZE else VIA_MARGIN
+    across, along = via_grid(width, height, size, pitch, margin)
+    return across * along
+
+
+def vss_mesh(plan):
+    """(worst source-to-source drop in mV, largest density as a fraction of
+    the limit, description) for the vss mesh under the unit sources."""
+    strap = STRAP_HIGH - STRAP_LOW
+    plate_width, plate_height = EDGE_WIDTH - 0.8, strap - 0.8
+    stack = sum(VIA_OHM[level] / via_count(plate_width, plate_height) for level in (2, 3, 4))
+    stack += VIA_OHM["tv1"] / via_count(plate_width, plate_height, TOPVIA_PITCH, TOPVIA_SIZE)
+    feed = FIELD["vss"][1]
+    feed_stack = (VIA_OHM[4] / via_count(feed, BAR_HIGH - BAR_LOW)
+                  + VIA_OHM["tv1"] / via_count(feed, BAR_HIGH - BAR_LOW, TOPVIA_PITCH, TOPVIA_SIZE))
+    edge_x = ARRAY_X0 - EDGE_WIDTH / 2
+    bar_height = BAR_HIGH - BAR_LOW
+
+    nodes, resistors, sinks = {}, [], {}
+
+    def node(name):
+        return nodes.setdefault(name, len(nodes))
+
+    def wire(a, b, ohm, width, layer, what):
+        resistors.append((node(a), node(b), ohm, width, layer, what))
+
+    rows = range(RING, RING + CORE)
+    for row in rows:
+        for column in range(SIDE - 1):
+            wire(("site", row, column), ("site", row, column + 1),
+                 SHEET_OHM[2] * SITE_X / strap, strap, 2, "Metal2 strap")
+        for side, column in ((-1, 0), (+1, SIDE - 1)):
+            x = site_origin(row, column)[0] + DEVICE_DX + 0.15
+            length = abs(side * abs(edge_x) - x)
+            wire(("site", row, column), ("end", row, side), SHEET_OHM[2] * length / strap, strap, 2, "Metal2 strap")
+            wire(("end", row, side), ("edge", row, side), stack, None, "via", "edge via stack")
+        for column in range(SIDE):
+            core = (row - RING, column - RING)
+            if core in plan and plan[core][0] is not None:
+                sinks[node(("site", row, column))] = UNIT_CURRENT_MA
+    for side in (-1, +1):
+        for row in list(rows)[:-1]:
+            wire(("edge", row, side), ("edge", row + 1, side),
+                 SHEET_OHM["tm1"] * SITE_Y / EDGE_WIDTH, EDGE_WIDTH, "tm1", "TopMetal1 edge")
+        for end, row, bar_y in (("bottom", rows[0], (BAR_LOW + BAR_HIGH) / 2),
+                                ("top", rows[-1], (TOP_BAR_LOW + TOP_BAR_HIGH) / 2)):
+            row_y = site_origin(row, 0)[1] + DEVICE_DY + (STRAP_LOW + STRAP_HIGH) / 2
+            wire(("edge", row, side), ("corner", end, side),
+                 SHEET_OHM["tm1"] * abs(row_y - bar_y) / EDGE_WIDTH, EDGE_WIDTH, "tm1", "TopMetal1 edge")
+            wire(("corner", end, side), ("feed", end, side),
+                 SHEET_OHM["tm1"] * (FIELD["vss"][0] - abs(edge_x)) / bar_height, bar_height, "tm1", "TopMetal1 bar")
+            wire(("feed", end, side), "ground", feed_stack, None, "via", "feed via stack")
+
+    ground = nodes["ground"]
+    size = len(nodes)
+    conductance = [[0.0] * size for _ in range(size)]
+    for a, b, ohm, *_ in resistors:
+        for one, other in ((a, b), (b, a)):
+            conductance[one][one] += 1 / ohm
+            conductance[one][other] -= 1 / ohm
+    conductance[ground] = [0.0] * size
+    conductance[ground][ground] = 1.0
+    current = [-sinks.get(index, 0.0) for index in range(size)]
+    current[ground] = 0.0
+    volts = solve(conductance, current)          # mA and ohm give V in mV
+
+    drops = [volts[index] for index in sinks]
+    worst_drop = max(drops) - min(drops)
+    density, what = UNIT_CURRENT_MA / 0.16 / LIMIT_MA_PER_UM[1], "Metal1 source strip of a unit"
+    for a, b, ohm, width, layer, name in resistors:
+        amps = abs(volts[a] - volts[b]) / ohm
+        if layer == "via":
+            continue
+        ratio = amps / width / LIMIT_MA_PER_UM[layer]
+        if ratio > density:
+            density, what = ratio, name
+    return worst_drop, density, what
+
+
+def check_wires():
+    """Largest density of the drawn wide nets against the Metal limit."""
+    worst, what = 0.0, ""
+    for kind, current in WIRE_CURRENT_MA.items():
+        ratio = current / WIDE[kind] / LIMIT_MA_PER_UM[3]
+        if ratio > worst:
+            worst, what = ratio, kind
+    return worst, what
 
 
 # ============================================================================
@@ -131,6 +353,7 @@ class Drawing:
         self.cell = self.top
         self.layers = {}
         self.npn = self._kit_npn()
+        self.pcells = {}
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -148,10 +371,17 @@ class Drawing:
         self.cell.insert(self.pya.DCellInstArray(cell.cell_index(), trans))
 
     def pcell(self, name, **params):
-        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-        if cell is None or cell.bbox().empty():
-            raise SystemExit(f"the kit's {name} PCell drew nothing for {params}")
-        return cell
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+            if cell is None or cell.bbox().empty():
+                raise SystemExit(f"the kit's {name} PCell drew nothing for {params}")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def label(self, net, layer, x1, y1, x2, y2):
+        self.box(PIN[layer], x1, y1, x2, y2)
+        self.top.shapes(self.layer(LABEL[layer])).insert(self.pya.DText(net, self.pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
     def _kit_npn(self):
         path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
@@ -167,13 +397,6 @@ class Drawing:
         return cell
 
 
-# ============================================================================
-# Devices
-# ============================================================================
-# A pin is (net, x, y, direction, layer): a via stack at (x, y) from the pin's
-# metal to a stub on Metal2 (Metal4 from a Metal2 pin) that runs up (+1) or
-# down (-1) to the row's channel.
-
 def via_stack(draw, x, y, low, high):
     for level in range(low, high):
         draw.square(VIA[level], x, y, VIA_SIZE)
@@ -181,48 +404,78 @@ def via_stack(draw, x, y, low, high):
     draw.square(METAL[low], x, y, 0.39)
 
 
-def mos(draw, x, y, kind, w, l, gate, source, drain):
-    """sg13_hv_nmos or sg13_hv_pmos; gate contact below, source and drain taps near the top."""
-    draw.place(draw.pcell("nmosHV" if kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=1), x, y)
-    gate_x, drain_x, tap_y = x + 0.34 + l / 2, x + l + 0.53, y + max(w - 0.25, 0.25)
-
-    # gate contact
-    draw.box(GATPOLY, x + 0.34, y - 0.80, x + 0.34 + l, y)
-    draw.square(GATPOLY, gate_x, y - 0.65, 0.36)
-    draw.square(CONT, gate_x, y - 0.65, 0.16)
-    draw.box(METAL[1], gate_x - 0.145, y - 1.15, gate_x + 0.145, y - 0.52)
-
-    pins = [(gate, gate_x, y - 0.95, -1, 1), (source, x + 0.15, tap_y, +1, 1), (drain, drain_x, tap_y, +1, 1)]
-    return pins, (x - 0.7, y - 1.4, x + l + 1.4, y + w + 0.7)
+def via_array(draw, level, x1, y1, x2, y2, size=VIA_SIZE, pitch=VIA_PITCH):
+    """Cuts of one via level filling a box, with at least 0.05 um of metal round them."""
+    spec = VIA[level] if level != "tv1" else TOPVIA1
+    margin = TOPVIA_MARGIN if level == "tv1" else VIA_MARGIN
+    across, along = via_grid(x2 - x1, y2 - y1, size, pitch, margin)
+    x0 = (x1 + x2) / 2 - (across - 1) * pitch / 2
+    y0 = (y1 + y2) / 2 - (along - 1) * pitch / 2
+    for i in range(across):
+        for j in range(along):
+            draw.square(spec, x0 + i * pitch, y0 + j * pitch, size)
 
 
-def npn(draw, x, y, collector, base, emitter, emitter_up=True, flip=False):
-    """The kit's npn13G2 cell, one emitter; collector tap right, base tap left.
-    A flipped cell is turned half round, so its base leaves upward."""
+def stack_box(draw, x1, y1, x2, y2, low, high):
+    """Metal plates and via arrays from Metal low up to Metal high (6 for TopMetal1)."""
+    for level in range(low, high):
+        draw.box(METAL[level], x1, y1, x2, y2)
+        if level == 5:
+            via_array(draw, "tv1", x1, y1, x2, y2, TOPVIA_SIZE, TOPVIA_PITCH)
+        else:
+            via_array(draw, level, x1, y1, x2, y2)
+    draw.box(METAL[high] if high <= 5 else TOPMETAL1, x1, y1, x2, y2)
+
+
+# ============================================================================
+# Devices
+# ============================================================================
+# Each helper returns its pins as (x, y, layer) in a fixed order; the caller
+# gives every pin its net and channel.
+
+def mos(draw, x, y, size, flip=False):
+    """Kit MOS PCell, one finger. Gate contact below (above when flipped),
+    source and drain taps at the far end from it. Pins: gate, source, drain."""
+    name, w, l = SIZES[size]
+    draw.place(draw.pcell(name, w=f"{w}u", l=f"{l}u", ng=1), x, y)
+    gate_x, drain_x = x + 0.34 + l / 2, x + l + 0.53
+    if flip:
+        base, sign, tap_y = y + w, +1, y + min(0.25, w / 2)
+    else:
+        base, sign, tap_y = y, -1, y + max(w - 0.25, w / 2)
+    draw.box(GATPOLY, x + 0.34, base, x + 0.34 + l, base + sign * 0.80)
+    draw.square(GATPOLY, gate_x, base + sign * 0.65, 0.36)
+    draw.square(CONT, gate_x, base + sign * 0.65, 0.16)
+    draw.box(METAL[1], gate_x - 0.145, base + sign * 0.52, gate_x + 0.145, base + sign * 1.15)
+    return [(gate_x, base + sign * 0.95, 1), (x + 0.15, tap_y, 1), (drain_x, tap_y, 1)]
+
+
+def npn(draw, x, y, flip=False):
+    """The kit's npn13G2 cell, one emitter. Pins: collector, base, emitter.
+    A flipped cell is turned half round, so its base faces up."""
     sign = -1 if flip else 1
     draw.place(draw.npn, x, y, flip)
     draw.box(METAL[1], x + sign * 0.9, y + sign * 0.965, x + sign * 1.75, y + sign * 1.295)
     draw.box(METAL[1], x - sign * 1.75, y - sign * 1.305, x - sign * 0.9, y - sign * 0.975)
     draw.square(VIA[2], x, y, VIA_SIZE)
     draw.square(METAL[3], x, y, 0.5)
-    pins = [(collector, x + sign * 1.55, y + sign * 1.13, sign, 1), (base, x - sign * 1.55, y - sign * 1.14, -sign, 1),
-            (emitter, x, y, +1 if emitter_up else -1, 3)]
-    low, high = sorted((y - sign * 3.33, y + sign * 3.78))
-    return pins, (x - 3.35, low, x + 3.35, high)
+    return [(x + sign * 1.55, y + sign * 1.13, 1), (x - sign * 1.55, y - sign * 1.14, 1), (x, y, 3)]
 
 
-def tap(draw, x, y, net, well=False, up=True):
+def tap(draw, x, y, well=False):
     draw.place(draw.pcell("ntap1" if well else "ptap1", w="1u", l="1u"), x, y)
-    return [(net, x + 0.5, y + 0.5, +1 if up else -1, 1)], (x - 0.3, y - 0.3, x + 1.3, y + 1.3)
+    return [(x + 0.5, y + 0.5, 1)]
 
 
-def rsil(draw, x, y, top, bottom):
-    draw.place(draw.pcell("rsil", w="1u", l="42u"), x, y)
-    return [(top, x + 0.5, y + 42.2, +1, 1), (bottom, x + 0.5, y - 0.2, -1, 1)], (x - 0.2, y - 0.6, x + 1.2, y + 42.6)
+def rsil(draw, x, y):
+    """Pins: top, bottom."""
+    draw.place(draw.pcell("rsil", w=f"{RSIL_W}u", l=f"{RSIL_L}u"), x, y)
+    return [(x + 0.5, y + RSIL_L + 0.2, 1), (x + 0.5, y - 0.2, 1)]
 
 
-def cmim(draw, x, y, size, top, bottom):
-    """cap_cmim; the top plate leaves upward on TopMetal1 and drops to Metal4."""
+def cmim(draw, x, y, size):
+    """cap_cmim; the top plate leaves upward on TopMetal1 and drops to Metal4.
+    Pins: top plate, bottom plate, both on Metal4."""
     draw.place(draw.pcell("cmim", w=f"{size}u", l=f"{size}u"), x, y)
     middle = x + size / 2
     draw.box(METAL[5], middle - 0.5, y - 2.0, middle + 0.5, y)
@@ -233,232 +486,81 @@ def cmim(draw, x, y, size, top, bottom):
     draw.square(TOPVIA1, middle, y + size + 3.9, 0.42)
     draw.square(VIA[4], middle, y + size + 2.8, VIA_SIZE)
     draw.square(METAL[4], middle, y + size + 2.8, 0.39)
-    pins = [(top, middle, y + size + 2.8, +1, 4), (bottom, middle, y - 1.5, -1, 4)]
-    return pins, (x - 0.6, y - 2.0, x + size + 0.6, y + size + 4.7)
+    return [(middle, y + size + 2.8, 4), (middle, y - 1.5, 4)]
 
 
 # ============================================================================
-# Rows and channels
+# Channel wiring
 # ============================================================================
-class Row:
-    def __init__(self, draw, name):
-        self.name = name
-        self.cell = draw.layout.create_cell(name)
-        draw.cell = self.cell
+# A channel is a band of Metal3 tracks between two device rows. Its table
+# lists the nets of each track from the bottom up; nets that share a track
+# sit on opposite sides of the centre line. A pin reaches its track with a
+# straight stub (Metal2, or Metal4 from a Metal3 or Metal4 pin), and a trunk
+# joins one net's tracks in several channels.
+class Wiring:
+    def __init__(self, draw):
+        self.draw = draw
+        self.channels = {}
         self.pins = []
-        self.box = None
-        self.tracks = {}
-        self.inner = None
-        self.pitch, self.gap, self.space = TRACK_PITCH, CHANNEL_GAP, ROW_GAP
+        self.trunks = []
 
-    def add(self, result):
-        pins, box = result
-        self.pins += pins
-        self.box = box if self.box is None else (min(self.box[0], box[0]), min(self.box[1], box[1]),
-                                                 max(self.box[2], box[2]), max(self.box[3], box[3]))
+    def channel(self, name, bottom, tracks):
+        y = {}
+        for index, nets in enumerate(tracks):
+            for net in nets:
+                y[net] = bottom + index * TRACK_PITCH
+        self.channels[name] = y
+        return bottom + (len(tracks) - 1) * TRACK_PITCH
 
+    def connect(self, channel, pins, nets):
+        for (x, y, layer), net in zip(pins, nets):
+            if net is not None:
+                self.pins.append((channel, net, x, y, layer))
 
-def build_rows(draw):
-    """Every row's devices at y = 0; place_rows stacks them."""
-    rows = []
-    plan = array_plan()
-    side = CORE + 2 * RING
-    tile = 8.4
+    def trunk(self, net, x, width, layer, channels, extra=()):
+        """Vertical trunk at x joining net's tracks in channels; extra holds
+        further heights that it reaches (jogs, pins)."""
+        self.trunks.append((net, x, width, layer, channels, tuple(extra)))
 
-    # unit array, ring of dummies round the core
-    for row in range(side):
-        line = Row(draw, f"array{row}")
-        for column in range(side):
-            core = (row - RING, column - RING)
-            path, cell = plan.get(core, (None, None))
-            nets = unit_nets(path, cell)
-            node = nets["x"] or f"x_{row}_{column}"
-            x = column * tile
-            line.add(mos(draw, x, 0, "n", 16, 1, nets["vgdac"], "vss", node))
-            line.add(mos(draw, x + 2.6, 0, "n", 2, 0.45, nets["t"], node, nets["gil"]))
-            line.add(mos(draw, x + 4.6, 0, "n", 2, 0.45, nets["tb"], node, nets["dum"]))
-            line.add(tap(draw, x + 6.5, 4.0, "vss"))
-        draw.box(THICKOX, *line.box)
-        rows.append(line)
+    def draw_all(self, widths):
+        draw = self.draw
+        spans = {}
+        for channel, net, x, _y, _layer in self.pins:
+            spans.setdefault((channel, net), []).append((x - 0.25, x + 0.25))
+        for net, x, width, _layer, channels, _extra in self.trunks:
+            for channel in channels:
+                spans.setdefault((channel, net), []).append((x - width / 2, x + width / 2))
 
-    # Gilbert cluster, each path's real half left of its dummy half
-    nets = {}
-    for path, dummy in ((path, dummy) for path in "iq" for dummy in (False, True)):
-        name = f"gil_{path}{'d' if dummy else ''}"
-        nets[path, dummy] = dict(
-            bus=f"dbus_{path}" if dummy else f"bus_{path}", plus=f"{path}p", minus=f"{path}n",
-            out_p="dump" if dummy else "outp", out_n="dumn" if dummy else "outn",
-            sign_a="vss" if dummy else f"s{path}", sign_b="vcc" if dummy else f"s{path}b",
-            **{node: f"{name}_{node}" for node in ("ea", "eb", "ba", "bb")})
+        # tracks
+        drawn = {}
+        for (channel, net), xs in spans.items():
+            if net not in self.channels[channel]:
+                raise SystemExit(f"channel {channel} has no track for {net}")
+            y, width = self.channels[channel][net], widths.get(net, TRACK_WIDTH)
+            low, high = min(low for low, _ in xs), max(high for _, high in xs)
+            draw.box(METAL[3], low, y - width / 2, high, y + width / 2)
+            drawn.setdefault((channel, y), []).append((low, high, net, width))
+        for (channel, y), pieces in drawn.items():
+            pieces.sort()
+            for (low, high, net, _w), (other_low, _h, other, _w2) in zip(pieces, pieces[1:]):
+                if other_low < high + 0.6:
+                    raise SystemExit(f"channel {channel}: {net} and {other} overlap on one track")
 
-    pairs = {}
-    for path in "iq":
-        pair = pairs[path] = Row(draw, f"gil_{path}")
-        pair.pitch, pair.gap, pair.space = RF_PITCH, RF_GAP, RF_SPACE
-        pair.inner = (NPN_TOP + RF_GAP + TRACK_WIDTH / 2, INNER_PITCH, INNER_TRACKS)
-        upper_y = 2 * NPN_TOP + 2 * RF_GAP + TRACK_WIDTH + (INNER_TRACKS - 1) * INNER_PITCH
-        for dummy in (False, True):
-            n = nets[path, dummy]
+        # Stubs must not meet: a pin closer than a stub pitch to another of
+        # its channel would short or overlap their vias.
+        for channel in self.channels:
+            for metal in ((1,), (3, 4)):
+                xs = sorted((x, net) for name, net, x, _y, layer in self.pins if name == channel and layer in metal)
+                for (x, net), (other_x, other) in zip(xs, xs[1:]):
+                    if other_x - x < 0.62:
+                        raise SystemExit(f"channel {channel}: stubs of {net} and {other} meet at x = {x:.2f}")
 
-            # The lower row is turned half round, so both rows' bases meet in the
-            # inner channel. The output groups stay put and the inputs swap
-            # between the rows, so each output keeps one straight trunk and each
-            # input pair sees the same wiring.
-            for flip, y, sign_base, emitter, far, near in (
-                    (True, 0.0, n["ba"], n["ea"], (n["out_n"], n["plus"]), (n["out_p"], n["minus"])),
-                    (False, upper_y, n["bb"], n["eb"], (n["out_n"], n["minus"]), (n["out_p"], n["plus"]))):
-                devices = [(emitter, sign_base, n["bus"])] * 4 + [(*far, emitter)] * 3 + [(*near, emitter)] * 3
-                start = len(pair.pins)
-                for column, (collector, base, emitter_net) in enumerate(devices):
-                    pair.add(npn(draw, column_x(column, dummy), y, collector, base, emitter_net,
-                                 emitter_up=not flip, flip=flip))
-                inward = +1 if flip else -1
-                pair.pins[start:] = [(net, x, y, 0 if d == inward else d, layer)
-                                     for net, x, y, d, layer in pair.pins[start:]]
-                pair.add(tap(draw, CLUSTER_WIDTH - 1.0 if dummy else 0.0, y - 0.5, "vss", up=not flip))
-
-    # sign drivers and keep-alive sinks
-    mos_rows = {}
-    for path in "iq":
-        line = mos_rows[path] = Row(draw, f"mos_{path}")
-        for dummy in (False, True):
-            n = nets[path, dummy]
-            x = CLUSTER_WIDTH - 30.0 if dummy else 0.0
-            line.add(mos(draw, x + 2.0, 0, "p", 12, 0.45, n["sign_a"], "vsgn", n["ba"]))
-            line.add(mos(draw, x + 4.2, 0, "p", 12, 0.45, n["sign_b"], "vsgn", n["bb"]))
-            line.add(tap(draw, x + 6.6, 5.5, "vsgn", well=True))
-            draw.box(NWELL, x + 0.8, -1.6, x + 8.6, 13.2)
-            line.add(mos(draw, x + 12.0, 0, "n", 0.5, 2, n["sign_a"], "vss", n["ba"]))
-            line.add(mos(draw, x + 16.0, 0, "n", 0.5, 2, n["sign_b"], "vss", n["bb"]))
-            line.add(mos(draw, x + 21.0, 0, "n", 4, 1, "vka", "vss", n["ea"]))
-            line.add(mos(draw, x + 24.5, 0, "n", 4, 1, "vka", "vss", n["eb"]))
-            line.add(tap(draw, x + 28.0, 1.5, "vss"))
-        draw.box(THICKOX, *line.box)
-
-    # summing and replica loads under the output trunks, outputs at the top
-    loads = Row(draw, "loads")
-    loads.pitch, loads.gap, loads.space = RF_PITCH, RF_GAP, RF_SPACE
-    for net, x in LOCAL_TRUNKS.items():
-        if net.startswith(("out", "dum")):
-            loads.add(rsil(draw, x - 0.5, 0, net, "vcc"))
-    rows += [mos_rows["i"], loads, pairs["i"], pairs["q"], mos_rows["q"]]
-
-    # bias decoupling
-    line = Row(draw, "decoupling")
-    x = 1.0
-    for net, size in (("vgdac", 20), ("vka", 10), ("vsgn", 40)):
-        line.add(cmim(draw, x, 0, size, net, "vss"))
-        x += size + 4.0
-    rows.append(line)
-    return rows
-
-
-def assign_tracks(intervals, first=()):
-    """First-fit packing: {net: track index} for {net: (low, high)}.
-
-    The nets in first take the tracks nearest the devices, one each, in order.
-    RF nets go next and take the nearest free tracks, for the shortest stubs.
-    Emitter nodes follow, so their stubs stay clear of other nets."""
-    def rank(item):
-        net, (low, _high) = item
-        return (0 if net in LOCAL_TRUNKS else 1 if net.endswith(("_ea", "_eb")) else 2), low, net
-
-    tracks = {net: index for index, net in enumerate(first)}
-    used = [[] for _ in first]
-    for net, (low, high) in sorted(intervals.items(), key=rank):
-        if net in tracks:
-            continue
-        for index, spans in enumerate(used[len(first):], len(first)):
-            if all(high + TRACK_GAP < start or end + TRACK_GAP < low for start, end in spans):
-                break
-        else:
-            index = len(used)
-            used.append([])
-        used[index].append((low, high))
-        tracks[net] = index
-    return tracks, len(used)
-
-
-def route(draw, rows):
-    # nets that leave their channel get a trunk
-    channels = defaultdict(set)
-    for index, row in enumerate(rows):
-        for net, _x, _y, direction, _layer in row.pins:
-            channels[net].add((index, direction))
-    trunked = sorted(net for net, places in channels.items() if len(places) > 1 or net in PORTS)
-    missing = sorted(set(PORTS) - set(channels))
-    if missing:
-        raise SystemExit(f"ports with no pin in the layout: {' '.join(missing)}")
-
-    width = max(row.box[2] for row in rows)
-    rest = [net for net in trunked if net not in LEFT_TRUNKS + RIGHT_TRUNKS + list(LOCAL_TRUNKS)]
-    real = [net for net in rest if net.startswith(("gil_i_", "gil_q_", "bus_"))]
-    dummy = [net for net in rest if net.startswith(("gil_id_", "gil_qd_", "dbus_"))]
-    rest = [net for net in rest if net not in real + dummy]
-    left = LEFT_TRUNKS + real + rest[0::2]
-    right = RIGHT_TRUNKS + dummy + rest[1::2]
-    trunk_x = {net: -3.0 - n * TRUNK_PITCH for n, net in enumerate(left)}
-    trunk_x |= {net: width + 3.0 + n * TRUNK_PITCH for n, net in enumerate(right)}
-    trunk_x |= LOCAL_TRUNKS
-
-    # stack rows with their channels
-    y = 0.0
-    for row in rows:
-        for direction in (-1, 0, +1):
-            intervals = defaultdict(list)
-            for net, x, _y, d, _layer in row.pins:
-                if d == direction:
-                    intervals[net].append(x)
-            spans = {}
-            for net, xs in intervals.items():
-                low, high = min(xs), max(xs)
-                if net in trunk_x:
-                    low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
-                spans[net] = (low - TRACK_WIDTH / 2, high + TRACK_WIDTH / 2)
-            # A bias gate (vgdac of the DAC sources, vka of the keep-alive
-            # sinks) takes the track nearest the devices, and vss the next one
-            # over its whole length as a guard: a bit line beside vgdac kicked
-            # every source at each code change (failures 4.7).
-            first = ()
-            for bias in ("vgdac", "vka"):
-                if bias in spans and "vss" in spans:
-                    first = (bias, "vss")
-                    spans["vss"] = (min(spans["vss"][0], spans[bias][0]), max(spans["vss"][1], spans[bias][1]))
-            tracks, count = assign_tracks(spans, first)
-            if direction == 0 and count > (row.inner[2] if row.inner else 0):
-                raise SystemExit(f"{row.name}: {count} tracks in the inner channel")
-            row.tracks[direction] = (tracks, count, spans)
-
-        below, above = (max(row.tracks[d][1] - 1, 0) * row.pitch + TRACK_WIDTH for d in (-1, +1))
-        row.offset = y + below + row.gap - row.box[1]
-        row.channel = {-1: y + TRACK_WIDTH / 2, +1: row.offset + row.box[3] + row.gap + TRACK_WIDTH / 2}
-        y = row.offset + row.box[3] + row.gap + above + row.space
-
-    return trunk_x, y
-
-
-def draw_wires(draw, rows, trunk_x):
-    trunk_span = defaultdict(list)
-    for row in rows:
-        for direction in (-1, 0, +1):
-            tracks, _count, spans = row.tracks[direction]
-            if direction == 0:
-                base, pitch = (row.offset + row.inner[0], row.inner[1]) if row.inner else (0, 0)
-                track_y = {net: base + index * pitch for net, index in tracks.items()}
-            else:
-                base = row.channel[direction]
-                track_y = {net: base + (index if direction > 0 else downward(row, index)) * row.pitch
-                           for net, index in tracks.items()}
-            for net, (low, high) in spans.items():
-                draw.box(METAL[3], low, track_y[net] - TRACK_WIDTH / 2, high, track_y[net] + TRACK_WIDTH / 2)
-                if net in trunk_x:
-                    via_stack(draw, trunk_x[net], track_y[net], 3, trunk_layer(net))
-                    trunk_span[net].append(track_y[net])
-            row.track_y = getattr(row, "track_y", {}) | {direction: track_y}
-
-        for net, x, y, direction, layer in row.pins:
-            y += row.offset
-            end = row.track_y[direction][net]
+        # stubs
+        for channel, net, x, y, layer in self.pins:
+            if layer == 0:
+                continue
+            end = self.channels[channel][net]
+            reach = 0.15 if end > y else -0.15
             if layer == 1:
                 via_stack(draw, x, y, 1, 2)
                 stub, via = METAL[2], VIA[2]
@@ -467,39 +569,440 @@ def draw_wires(draw, rows, trunk_x):
                 stub, via = METAL[4], VIA[3]
             else:
                 stub, via = METAL[4], VIA[3]
-            reach = 0.15 if end > y else -0.15
             draw.box(stub, x - STUB_WIDTH / 2, y - reach, x + STUB_WIDTH / 2, end + reach)
             draw.square(via, x, end, VIA_SIZE)
 
-    # trunks and port labels
-    for net, ys in trunk_span.items():
-        x, layer = trunk_x[net], trunk_layer(net)
-        low, high = min(ys) - 0.3, max(ys) + 0.3
-        draw.box(METAL[layer], x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
-        if net in PORTS:
-            draw.box(PIN[layer], x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
-            draw.top.shapes(draw.layer(LABEL[layer])).insert(draw.pya.DText(net, draw.pya.DTrans(x, (low + high) / 2)))
+        # trunks
+        for net, x, width, layer, channels, extra in self.trunks:
+            ys = [self.channels[channel][net] for channel in channels] + list(extra)
+            track = widths.get(net, TRACK_WIDTH)
+            for channel in channels:
+                y = self.channels[channel][net]
+                stack_via(draw, x, y, width, track, 3, layer)
+            draw.box(METAL[layer], x - width / 2, min(ys) - track / 2, x + width / 2, max(ys) + track / 2)
 
 
-def trunk_layer(net):
-    """Output trunks run on Metal5, which couples less into the input tracks they cross."""
-    return 5 if net.startswith(("out", "dum")) else 4
+def stack_via(draw, x, y, width, height, low, high):
+    """Via arrays between Metal low and Metal high over a crossing."""
+    for level in range(low, high):
+        via_array(draw, level, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        if level > low:
+            draw.box(METAL[level], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-def downward(row, index):
-    """Tracks below a row count down from the row, so the lowest index is nearest it."""
-    return row.tracks[-1][1] - 1 - index
+# ============================================================================
+# Current-source array
+# ============================================================================
+def draw_array(draw, plan):
+    """Units, ring, vss mesh and vgdac lines. Returns the device origins and
+    the ends of the steering cells' tracks, {(path, cell): [y, ...]}."""
+    origins, source_y = {}, {}
+    width = SITE_X * SIDE
+    for row in range(SIDE):
+        sx, sy = site_origin(row, 0)
+        y0 = sy + DEVICE_DY
+
+        # supply strap, guard and vgdac line
+        draw.box(METAL[2], ARRAY_X0 - EDGE_WIDTH, y0 + STRAP_LOW, ARRAY_X0 + width + EDGE_WIDTH, y0 + STRAP_HIGH)
+        draw.box(METAL[2], ARRAY_X0 - EDGE_WIDTH, y0 + GUARD_LINE_Y - 0.2, ARRAY_X0 + width + EDGE_WIDTH, y0 + GUARD_LINE_Y + 0.2)
+        last_gate = site_origin(row, SIDE - 1)[0] + DEVICE_DX + 0.34 + SIZES["unit"][2] / 2
+        draw.box(METAL[2], VGDAC_TRUNK_X - 0.2, y0 + VGDAC_LINE_Y - 0.2, last_gate + 0.2, y0 + VGDAC_LINE_Y + 0.2)
+        via_stack(draw, VGDAC_TRUNK_X, y0 + VGDAC_LINE_Y, 2, 4)
+
+        for column in range(SIDE):
+            x0 = site_origin(row, column)[0] + DEVICE_DX
+            origins[(row, column)] = (x0, y0)
+            gate, source, drain = mos(draw, x0, y0, "unit")
+            core = (row - RING, column - RING)
+            path, cell = plan.get(core, (None, None))
+
+            # source to the strap
+            for k in range(7):
+                via_stack(draw, source[0], y0 + STRAP_LOW + 0.6 + k * 1.0, 1, 2)
+            tap(draw, x0 + 2.2, y0 + 3.0)
+            via_stack(draw, x0 + 2.7, y0 + 3.5, 1, 2)
+
+            if path is None:
+                # ring and spare sites: drain and gate on vss
+                for k in range(7):
+                    via_stack(draw, drain[0], y0 + STRAP_LOW + 0.6 + k * 1.0, 1, 2)
+                draw.box(METAL[1], gate[0] - 0.145, y0 + GUARD_LINE_Y - 0.2, gate[0] + 0.145, y0 - 0.52)
+                via_stack(draw, gate[0], y0 + GUARD_LINE_Y, 1, 2)
+                continue
+
+            via_stack(draw, gate[0], y0 + VGDAC_LINE_Y, 1, 2)
+            track_y = y0 + SOURCE_TRACK_Y + source_track(core) * SOURCE_TRACK_PITCH
+            via_stack(draw, drain[0], track_y, 1, 3)
+            source_y.setdefault((path, cell), {}).setdefault(track_y, []).append(drain[0])
+
+    # substrate ties for the switch pairs on the straps' ends
+    for row in range(RING, SIDE):
+        y0 = site_origin(row, 0)[1] + DEVICE_DY
+        for side in (-1, +1):
+            draw.box(METAL[2], side * (ARRAY_X0 * -1 + EDGE_WIDTH), y0 + STRAP_LOW, side * SWITCH_TIE_X, y0 + STRAP_HIGH)
+            tap(draw, side * SWITCH_TIE_X - (0 if side < 0 else 1.0), y0 + 3.0)
+            via_stack(draw, side * (SWITCH_TIE_X - 0.5), y0 + 3.5, 1, 2)
+
+    draw.box(THICKOX, ARRAY_X0 - 0.5, ARRAY_Y0 + DEVICE_DY - 2.4, ARRAY_X0 + width + 0.5,
+             ARRAY_Y0 + (SIDE - 1) * SITE_Y + DEVICE_DY + 16.8)
+    return origins, source_y
 
 
-def stack_rows(draw, rows):
-    draw.cell = draw.top
-    for row in rows:
-        draw.place(row.cell, 0, row.offset)
+def draw_edges(draw):
+    """vss edges of the array on Metal2 and TopMetal1, and the two bars that
+    feed them from the vss trunks."""
+    width = SITE_X * SIDE
+    top = TOP_BAR_HIGH
+    for side in (-1, +1):
+        inner = side * width / 2
+        outer = side * (width / 2 + EDGE_WIDTH)
+        draw.box(METAL[2], inner, BAR_HIGH, outer, TOP_BAR_LOW)
+        draw.box(TOPMETAL1, inner, BAR_LOW, outer, top)
+        for row in range(SIDE):
+            y0 = site_origin(row, 0)[1] + DEVICE_DY
+            stack_box(draw, min(inner, outer) + 0.4, y0 + STRAP_LOW + 0.4,
+                      max(inner, outer) - 0.4, y0 + STRAP_HIGH - 0.4, 2, 6)
+    x, width_vss = FIELD["vss"][0], FIELD["vss"][1]
+    for low, high in ((BAR_LOW, BAR_HIGH), (TOP_BAR_LOW, TOP_BAR_HIGH)):
+        draw.box(TOPMETAL1, -x - width_vss / 2 - 0.5, low, x + width_vss / 2 + 0.5, high)
+        for side in (-1, +1):
+            stack_box(draw, side * x - width_vss / 2, low, side * x + width_vss / 2, high, 4, 6)
+
+
+# ============================================================================
+# Switch array
+# ============================================================================
+def draw_switches(draw, source_y):
+    """One switch pair a steering cell beside each array row. Returns the
+    heights that each source trunk and bus trunk must reach."""
+    reach = {}
+    for side, path in ((-1, "i"), (+1, "q")):
+        for cell, size in enumerate(SWITCH_OF_CELL):
+            row = cell + 1
+            y0 = site_origin(row, 0)[1] + DEVICE_DY
+            width = 0.81
+            on_x = -SWITCH_ON_X if side < 0 else SWITCH_ON_X - width
+            off_x = -SWITCH_OFF_X if side < 0 else SWITCH_OFF_X - width
+            on_gate, on_left, on_right = mos(draw, on_x, y0, size)
+            off_gate, off_left, off_right = mos(draw, off_x, y0, size)
+
+            # the source strip faces the array on both sides
+            if side < 0:
+                on_source, on_drain, off_source, off_drain = on_right, on_left, off_right, off_left
+            else:
+                on_source, on_drain, off_source, off_drain = on_left, on_right, off_left, off_right
+
+            trunk_x = side * (SOURCE_TRUNK_X + cell * SOURCE_TRUNK_PITCH)
+            y = y0 + SWITCH_SOURCE_Y
+            for pin in (on_source, off_source):
+                via_stack(draw, pin[0], y, 1, 3)
+            draw.box(METAL[3], min(off_source[0], trunk_x) - 0.25, y - 0.2, max(off_source[0], trunk_x) + 0.25, y + 0.2)
+            draw.square(VIA[3], trunk_x, y, VIA_SIZE)
+            source_y.setdefault((path, cell), {}).setdefault(y, [])
+            reach.setdefault((path, cell), []).append(y)
+
+            for pin, line_y, bus_x, bus in ((on_drain, SWITCH_BUS_Y, SWITCH_BUS_X, "bus"),
+                                            (off_drain, SWITCH_DUMMY_Y, SWITCH_DUMMY_BUS_X, "dbus")):
+                y = y0 + line_y
+                via_stack(draw, pin[0], y, 1, 3)
+                draw.box(METAL[3], pin[0], y - 0.2, side * (bus_x + WIDE["bus"] / 2), y + 0.2)
+                stack_via(draw, side * bus_x, y, WIDE["bus"], 0.4, 3, 4)
+                reach.setdefault((path, bus), []).append(y)
+
+            # steering lines, true and complement side by side out to their pins
+            for gate, line_y, suffix in ((on_gate, LINE_TRUE_Y, ""), (off_gate, LINE_COMPLEMENT_Y, "b")):
+                y = y0 + line_y
+                via_stack(draw, gate[0], gate[1], 1, 2)
+                draw.box(METAL[2], gate[0] - STUB_WIDTH / 2, y - 0.15, gate[0] + STUB_WIDTH / 2, gate[1] + 0.15)
+                draw.square(VIA[2], gate[0], y, VIA_SIZE)
+                end = side * LINE_PIN_X
+                draw.box(METAL[3], gate[0] - side * 0.25, y - 0.2, end + side * 0.3, y + 0.2)
+                draw.square(VIA[3], end, y, VIA_SIZE)
+                draw.box(METAL[4], end - 0.4, y - 0.25, end + 0.4, y + 0.25)
+                draw.label(f"w{path}{cell}{suffix}", 4, end - 0.4, y - 0.25, end + 0.4, y + 0.25)
+    return reach
+
+
+def draw_source_trunks(draw, source_y, reach):
+    """Each steering cell's tracks run out to its own trunk in the field beside
+    its switch; the trunk joins the cell's array rows and its switch."""
+    for (path, cell), tracks in source_y.items():
+        side = -1 if path == "i" else +1
+        trunk_x = side * (SOURCE_TRUNK_X + cell * SOURCE_TRUNK_PITCH)
+        for y, drains in tracks.items():
+            if drains:
+                far = max(drains) if side < 0 else min(drains)
+                draw.box(METAL[3], min(trunk_x, far) - 0.25, y - 0.2, max(trunk_x, far) + 0.25, y + 0.2)
+                draw.square(VIA[3], trunk_x, y, VIA_SIZE)
+        ys = list(tracks)
+        draw.box(METAL[4], trunk_x - 0.2, min(ys) - 0.2, trunk_x + 0.2, max(ys) + 0.2)
+
+
+# ============================================================================
+# Gilbert cluster
+# ============================================================================
+def column_x(side, column):
+    """Column 0 holds the outermost sign device, column 9 sits next to the centre."""
+    return side * (CENTRE_GAP / 2 + NPN_HALF + (9 - column) * NPN_PITCH)
+
+
+def half_nets(path, dummy):
+    suffix = f"{path}{'d' if dummy else ''}"
+    plus, minus = (f"{path}p", f"{path}n")
+    return dict(
+        bus=f"dbus_{path}" if dummy else f"bus_{path}", plus=plus, minus=minus,
+        op="dump" if dummy else "outp", on="dumn" if dummy else "outn",
+        sa="vss" if dummy else f"s{path}", sb="vcc" if dummy else f"s{path}b",
+        ea=f"ea_{suffix}", eb=f"eb_{suffix}", ba=f"ba_{suffix}", bb=f"bb_{suffix}")
+
+
+def draw_pair(draw, wiring, y_low, dummy, low, inner, up):
+    """One row pair: both paths' halves, I left of the centre line and Q right.
+    The lower row is turned half round, so both rows' bases meet in the inner
+    channel."""
+    y_up = y_low + ROW_PAIR
+    for side, path in ((-1, "i"), (+1, "q")):
+        n = half_nets(path, dummy)
+        for column in range(10):
+            x = column_x(side, column)
+            if column < 4:
+                lower = (n["ea"], n["ba"], n["bus"])
+                upper = (n["eb"], n["bb"], n["bus"])
+            elif column % 2 == 0:
+                lower = (n["on"], n["plus"], n["ea"])
+                upper = (n["op"], n["plus"], n["eb"])
+            else:
+                lower = (n["op"], n["minus"], n["ea"])
+                upper = (n["on"], n["minus"], n["eb"])
+            collector, base, emitter = npn(draw, x, y_low, flip=True)
+            wiring.connect(low, [collector, emitter], [lower[0], lower[2]])
+            wiring.connect(inner, [base], [lower[1]])
+            collector, base, emitter = npn(draw, x, y_up)
+            wiring.connect(up, [collector, emitter], [upper[0], upper[2]])
+            wiring.connect(inner, [base], [upper[1]])
+        edge = side * (column_x(side, 0) * side + NPN_HALF + 0.4) - (1.0 if side < 0 else 0.0)
+        wiring.connect(low, tap(draw, edge, y_low - 0.5), ["vss"])
+        wiring.connect(up, tap(draw, edge, y_up - 0.5), ["vss"])
+
+
+def draw_drivers(draw, wiring, y, dummy, gates, drains):
+    """Sign drivers, keep-alive sinks and the bus bleed of each half; a
+    flipped row has its gates on top."""
+    for side, path in ((-1, "i"), (+1, "q")):
+        n = half_nets(path, dummy)
+        x0 = GROUP_X[(dummy, side)]
+        devices = [
+            (2.0, "sign_up", n["sa"], "vsgn", n["ba"]),
+            (4.2, "sign_up", n["sb"], "vsgn", n["bb"]),
+            (11.0, "sign_down", n["sa"], "vss", n["ba"]),
+            (13.5, "sign_down", n["sb"], "vss", n["bb"]),
+            (16.3, "keepalive", "vka", "vss", n["ea"]),
+            (19.3, "keepalive", "vka", "vss", n["eb"]),
+            (23.3, "bleed", "vka", "vss", n["bus"]),
+        ]
+        for offset, size, gate, source, drain in devices:
+            pins = mos(draw, x0 + offset, y, size, flip=dummy)
+            wiring.connect(gates, pins[:1], [gate])
+            wiring.connect(drains, pins[1:], [source, drain])
+        wiring.connect(drains, tap(draw, x0 + 6.6, y + 5.5, well=True), ["vsgn"])
+        wiring.connect(drains, tap(draw, x0 + 9.3, y + 1.5), ["vss"])
+        if dummy:
+            draw.box(NWELL, x0 + 0.8, y - 1.2, x0 + 8.6, y + 13.6)
+            draw.box(THICKOX, x0 + 0.5, y - 1.6, x0 + 29.5, y + 14.0)
+        else:
+            draw.box(NWELL, x0 + 0.8, y - 1.6, x0 + 8.6, y + 13.2)
+            draw.box(THICKOX, x0 + 0.5, y - 2.0, x0 + 29.5, y + 13.6)
+
+
+def cluster_tracks():
+    """Track tables of the cluster's channels, bottom up."""
+    def both(kind, dummy=False):
+        return tuple(half_nets(path, dummy)[kind] for path in "iq")
+
+    return {
+        "gates_real": [("vka",), ("vss",), ("si", "sq"), ("sib", "sqb")],
+        "real_low": [("vss",), ("vsgn",), both("ba"), both("bb"), both("eb"), both("bus"), both("ea"),
+                     ("outn",), ("outp",)],
+        "real_inner": None,
+        "real_up": [("outp",), ("outn",), both("eb"), both("bus"), ("vss",), ("vcc",)],
+        "dummy_low": [("vcc",), ("vss",), both("bus", True), both("ea", True), ("dumn",), ("dump",)],
+        "dummy_inner": None,
+        "dummy_up": [("dump",), ("dumn",), both("ea", True), both("bus", True), both("eb", True),
+                     both("bb", True), both("ba", True), ("vsgn",), ("vss",)],
+        "gates_dummy": [("vss",), ("vcc",), ("vka",)],
+    }
+
+
+def inner_tracks():
+    """Inner channel: the sign bases share tracks with the inputs of their own side."""
+    return {dummy: [tuple(half_nets(path, dummy)["ba"] for path in "iq") + ("ip", "qp"),
+                    tuple(half_nets(path, dummy)["bb"] for path in "iq") + ("in", "qn")]
+            for dummy in (False, True)}
+
+
+def track_widths():
+    widths = {"vcc": WIDE["vcc"], "vss": WIDE["vss"]}
+    for net in ("outp", "outn", "dump", "dumn"):
+        widths[net] = WIDE["out"]
+    for path in "iq":
+        for dummy in (False, True):
+            n = half_nets(path, dummy)
+            widths[n["bus"]] = WIDE["bus"]
+            widths[n["ea"]] = widths[n["eb"]] = WIDE["tail"]
+    return widths
+
+
+def draw_cluster(draw, y_base):
+    """Returns the cluster's Wiring and its top edge."""
+    wiring = Wiring(draw)
+    tables = cluster_tracks()
+    inner = inner_tracks()
+
+    # heights, bottom up
+    top = wiring.channel("gates_real", y_base + 1.0, tables["gates_real"])
+    y_real_drivers = top + 2.2
+    top = wiring.channel("real_low", y_real_drivers + 14.2, tables["real_low"])
+    y_real = top + 5.0
+    wiring.channel("real_inner", y_real + INNER_TRACK[0], inner[False])
+    top = wiring.channel("real_up", y_real + ROW_PAIR + 3.78 + 1.2, tables["real_up"])
+    y_loads = top + 1.6
+    top = wiring.channel("dummy_low", y_loads + RSIL_L + 2.0, tables["dummy_low"])
+    y_dummy = top + 5.0
+    wiring.channel("dummy_inner", y_dummy + INNER_TRACK[0], inner[True])
+    top = wiring.channel("dummy_up", y_dummy + ROW_PAIR + 3.78 + 1.2, tables["dummy_up"])
+    y_dummy_drivers = top + 2.0
+    top = wiring.channel("gates_dummy", y_dummy_drivers + 14.8, tables["gates_dummy"])
+
+    # devices
+    draw_drivers(draw, wiring, y_real_drivers, False, "gates_real", "real_low")
+    draw_pair(draw, wiring, y_real, False, "real_low", "real_inner", "real_up")
+    draw_pair(draw, wiring, y_dummy, True, "dummy_low", "dummy_inner", "dummy_up")
+    draw_drivers(draw, wiring, y_dummy_drivers, True, "gates_dummy", "dummy_up")
+    for net, x in LOAD_X.items():
+        top_pin, bottom_pin = rsil(draw, x, y_loads)
+        if net.startswith("out"):
+            wiring.connect("real_up", [bottom_pin], [net])
+            wiring.connect("dummy_low", [top_pin], ["vcc"])
+        else:
+            wiring.connect("real_up", [bottom_pin], ["vcc"])
+            wiring.connect("dummy_low", [top_pin], [net])
+
+    # outputs on Metal5 through each pair
+    wiring.trunk("outp", -OUTPUT_TRUNK_X, WIDE["out"], 5, ["real_low", "real_up"])
+    wiring.trunk("outn", +OUTPUT_TRUNK_X, WIDE["out"], 5, ["real_low", "real_up"])
+    wiring.trunk("dump", -OUTPUT_TRUNK_X, WIDE["out"], 5, ["dummy_low", "dummy_up"])
+    wiring.trunk("dumn", +OUTPUT_TRUNK_X, WIDE["out"], 5, ["dummy_low", "dummy_up"])
+
+    # inputs from the real pair's inner channel to the dummy pair's
+    for side, path in ((-1, "i"), (+1, "q")):
+        wiring.trunk(f"{path}p", side * INPUT_TRUNK_X["plus"], 0.4, 4, ["real_inner", "dummy_inner"])
+        wiring.trunk(f"{path}n", side * INPUT_TRUNK_X["minus"], 0.4, 4, ["real_inner", "dummy_inner"])
+
+    # side fields
+    for side, path in ((-1, "i"), (+1, "q")):
+        real, dummy = half_nets(path, False), half_nets(path, True)
+        x = {name: side * value[0] for name, value in FIELD.items()}
+        width = {name: value[1] for name, value in FIELD.items()}
+        wiring.trunk(real["ba"], x["ba"], width["ba"], 4, ["real_inner", "real_low"])
+        wiring.trunk(real["bb"], x["bb"], width["bb"], 4, ["real_inner", "real_low"])
+        wiring.trunk(real["eb"], x["tail"], width["tail"], 4, ["real_low", "real_up"])
+        wiring.trunk(dummy["ba"], x["ba"], width["ba"], 4, ["dummy_inner", "dummy_up"])
+        wiring.trunk(dummy["bb"], x["bb"], width["bb"], 4, ["dummy_inner", "dummy_up"])
+        wiring.trunk(dummy["ea"], x["tail"], width["tail"], 4, ["dummy_low", "dummy_up"])
+        wiring.trunk(real["bus"], x["bus"], width["bus"], 4, ["real_low", "real_up"], [BUS_JOG_Y["bus"]])
+        wiring.trunk(dummy["bus"], x["dbus"], width["dbus"], 4, ["dummy_low", "dummy_up"], [BUS_JOG_Y["dbus"]])
+        wiring.trunk("vcc", x["vcc"], width["vcc"], 4, ["real_up", "dummy_low", "gates_dummy"])
+        wiring.trunk("vss", x["vss"], width["vss"], 4,
+                     ["gates_real", "real_low", "real_up", "dummy_low", "dummy_up", "gates_dummy"],
+                     [-DECAP_BOTTOM_Y, TOP_BAR_LOW, BAR_HIGH])
+        wiring.trunk("vsgn", x["vsgn"], width["vsgn"], 4, ["real_low", "dummy_up"],
+                     [DECAP_PIN_Y] if side > 0 else [])
+        wiring.trunk("vka", x["vka"], width["vka"], 4, ["gates_real", "gates_dummy"],
+                     [DECAP_PIN_Y] if side < 0 else [])
+
+    # sign inputs out to their pins
+    for side, path in ((-1, "i"), (+1, "q")):
+        for net in (f"s{path}", f"s{path}b"):
+            y = wiring.channels["gates_real"][net]
+            end = side * PORT_X
+            draw.box(METAL[4], end - 0.4, y - 0.25, end + 0.4, y + 0.25)
+            draw.label(net, 4, end - 0.4, y - 0.25, end + 0.4, y + 0.25)
+            draw.square(VIA[3], end, y, VIA_SIZE)
+            wiring.pins.append(("gates_real", net, end, y, 0))
+    return wiring, top
+
+
+# ============================================================================
+# Decoupling
+# ============================================================================
+DECAP_TOP_Y = -5.0
+DECAP_PIN_Y = DECAP_TOP_Y + 2.8
+DECAP_BOTTOM_Y = 48.0
+DECAP_X = {"vka": -70.0, "vgdac": -10.0, "vsgn": 40.0}
+
+
+def draw_decaps(draw):
+    for net, side in DECAP_SIDE.items():
+        x, y = DECAP_X[net], DECAP_TOP_Y - side
+        top_pin, bottom_pin = cmim(draw, x, y, side)
+        trunk = {"vka": -FIELD["vka"][0], "vsgn": FIELD["vsgn"][0], "vgdac": VGDAC_TRUNK_X}[net]
+        draw.box(METAL[3], min(trunk, top_pin[0]) - 0.25, DECAP_PIN_Y - 0.2,
+                 max(trunk, top_pin[0]) + 0.25, DECAP_PIN_Y + 0.2)
+        draw.square(VIA[3], top_pin[0], DECAP_PIN_Y, VIA_SIZE)
+        draw.square(VIA[3], trunk, DECAP_PIN_Y, VIA_SIZE)
+        draw.box(METAL[4], bottom_pin[0] - STUB_WIDTH / 2, -DECAP_BOTTOM_Y - 0.15,
+                 bottom_pin[0] + STUB_WIDTH / 2, bottom_pin[1] + 0.15)
+        draw.square(VIA[3], bottom_pin[0], -DECAP_BOTTOM_Y, VIA_SIZE)
+    x = FIELD["vss"][0]
+    draw.box(METAL[3], -x - FIELD["vss"][1] / 2, -DECAP_BOTTOM_Y - 0.4, x + FIELD["vss"][1] / 2, -DECAP_BOTTOM_Y + 0.4)
+    for side in (-1, +1):
+        stack_via(draw, side * x, -DECAP_BOTTOM_Y, FIELD["vss"][1], 0.8, 3, 4)
+
+    # vgdac trunk from the array down to its decap, with the port
+    top = site_origin(SIDE - 1, 0)[1] + DEVICE_DY + VGDAC_LINE_Y
+    draw.box(METAL[4], VGDAC_TRUNK_X - 0.2, DECAP_PIN_Y - 0.2, VGDAC_TRUNK_X + 0.2, top + 0.2)
+    draw.label("vgdac", 4, VGDAC_TRUNK_X - 0.2, DECAP_PIN_Y + 2.0, VGDAC_TRUNK_X + 0.2, BAR_LOW - 1.0)
+
+
+def draw_bus_trunks(draw, reach):
+    """Bus trunks beside the switch columns, jogging out to the cluster's field."""
+    for side, path in ((-1, "i"), (+1, "q")):
+        for bus, x, field in (("bus", SWITCH_BUS_X, "bus"), ("dbus", SWITCH_DUMMY_BUS_X, "dbus")):
+            ys = reach[(path, bus)]
+            jog = BUS_JOG_Y[bus]
+            width = WIDE["bus"]
+            draw.box(METAL[4], side * x - width / 2, min(ys) - 0.2, side * x + width / 2, jog + width / 2)
+            far = side * FIELD[field][0]
+            draw.box(METAL[3], min(side * x, far) - width / 2, jog - width / 2, max(side * x, far) + width / 2, jog + width / 2)
+            for trunk_x in (side * x, far):
+                stack_via(draw, trunk_x, jog, width, width, 3, 4)
 
 
 # ============================================================================
 # Main
 # ============================================================================
+def build(pya):
+    draw = Drawing(pya)
+    plan = array_plan()
+    origins, source_y = draw_array(draw, plan)
+    check_array(plan, origins)
+    draw_edges(draw)
+    reach = draw_switches(draw, source_y)
+    draw_source_trunks(draw, source_y, reach)
+    draw_bus_trunks(draw, reach)
+    draw_decaps(draw)
+    wiring, _top = draw_cluster(draw, TOP_BAR_HIGH + 3.0)
+    wiring.draw_all(track_widths())
+
+    # port labels on trunks
+    for net, x, width, layer, channels, _extra in wiring.trunks:
+        if PORT_TRUNK_SIDE.get(net) == (x > 0):
+            ys = [wiring.channels[channel][net] for channel in channels]
+            low, high = min(ys), max(ys)
+            draw.label(net, layer, x - width / 2, low + 0.5, x + width / 2, high - 0.5)
+    return draw, plan
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the vmcore layout.")
     parser.add_argument("output", help="GDS file to write")
@@ -514,19 +1017,27 @@ def main(argv=None):
     if "PDK_ROOT" not in os.environ:
         sys.exit("vmcore.py: PDK_ROOT is not set")
 
+    plan = array_plan()
+    drop, density, where = vss_mesh(plan)
+    wire_density, wire = check_wires()
+    print(f"vmcore.py: worst source-to-source vss drop {drop * 1000:.1f} uV (limit {DROP_LIMIT_MV * 1000:.0f} uV)")
+    print(f"vmcore.py: largest vss mesh current density {density * 100:.0f} % of the kit's limit ({where})")
+    print(f"vmcore.py: largest signal wire current density {wire_density * 100:.0f} % of the kit's limit ({wire})")
+    if drop > DROP_LIMIT_MV or density > 1.0 or wire_density > 1.0:
+        sys.exit("vmcore.py: supply check failed")
+
     kit_python = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.path[0:0] = [str(kit_python), str(kit_python / "pycell4klayout-api/source/python")]
     import pya
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-    draw = Drawing(pya)
-    rows = build_rows(draw)
-    trunk_x, height = route(draw, rows)
-    width = max(trunk_x.values()) - min(trunk_x.values())
-    stack_rows(draw, rows)
-    draw_wires(draw, rows, trunk_x)
+    try:
+        draw, _plan = build(pya)
+    except ValueError as error:
+        sys.exit(f"vmcore.py: {error}")
     draw.layout.write(str(output))
-    print(f"vmcore.py: wrote {output}, {width:.0f} x {height:.0f} um")
+    box = draw.top.dbbox()
+    print(f"vmcore.py: wrote {output}, {box.width():.1f} x {box.height():.1f} um")
 
 
 if __name__ == "__main__":
