@@ -4,8 +4,8 @@
 """Command bench: vmcore alone at 14 GHz, one run for each octant code.
 
 I and Q come in quadrature from ideal sources behind 50 ohm, each side a
-sine around 1.75 V, 60 mVppd. Bits and signs are DC levels from the weight
-table. The DAC and keep-alive gates come from replica mirrors at 40 uA and
+sine around 1.75 V, 60 mVppd. Steering lines and signs are DC levels at
+vdig from the weight table. The DAC and keep-alive gates come from replica mirrors at 40 uA and
 20 uA, and vsgn from an ideal source at the bias block's level.
 """
 
@@ -30,7 +30,7 @@ def levels(code):
     return pin_levels(code, "wi", "wq")
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, vdig):
     amplitude = SWING_VPP / 4
     lines = [
         "* vmcore phase error over the octant codes",
@@ -70,7 +70,7 @@ def deck(header, netlist, vdd):
     ]
     for code in CODES:
         for pin, level in levels(code).items():
-            lines += [f"alter v{pin} dc = {vdd * level}", f"alter v{pin}b dc = {vdd * (1 - level)}"]
+            lines += [f"alter v{pin} dc = {vdig * level}", f"alter v{pin}b dc = {vdig * (1 - level)}"]
         lines += [
             f"tran 1p {STOP_NS}n 0 1p",
             "let vin = v(ip) - v(in)",
@@ -100,9 +100,10 @@ def phases(folder):
 
 
 def main():
-    settings = environment("header", "netlist", "dir", "vdd")
+    settings = environment("header", "netlist", "dir", "vdd", "vdig")
     folder = Path(settings["dir"])
-    (folder / "vmphase.sp").write_text(deck(settings["header"], settings["netlist"], float(settings["vdd"])))
+    (folder / "vmphase.sp").write_text(deck(settings["header"], settings["netlist"], float(settings["vdd"]),
+                                            float(settings["vdig"])))
     run_ngspice(folder, "vmphase.sp", "vmphase.log")
 
     found, drift = phases(folder)

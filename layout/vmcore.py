@@ -109,11 +109,12 @@ NPN_HALF    = 3.35
 CENTRE_GAP  = 4.0
 INNER_TRACK = (4.03, 6.43)
 ROW_PAIR    = 10.46
-OUTPUT_TRUNK_X = 1.1
+OUTPUT_TRUNK_X = 2.0
 INPUT_TRUNK_X = {"plus": 23.1, "minus": 16.0}
 # driver groups sit where their stubs miss the npn stubs of the same channel
 GROUP_X     = {(False, -1): -72.3, (False, +1): 44.9, (True, -1): -69.2, (True, +1): 40.9}
-LOAD_X      = {"outp": -3.5, "outn": 2.5, "dump": -8.5, "dumn": 7.5}
+LOAD_X      = {"outp": -3.5, "outn": 2.5}
+DUMMY_OF    = {"outp": "dump", "outn": "dumn"}
 
 # Trunks of the cluster, distance from the centre line, width and layer.
 # Each side carries its own path's nets, so the I and Q sets are mirrored.
@@ -133,9 +134,10 @@ PORT_TRUNK_SIDE = {"outp": False, "outn": True, "ip": False, "in": False, "qp": 
                    "vcc": True, "vss": True, "vsgn": True, "vka": False}
 
 # Wire widths by current: a bus carries 31 units (1.24 mA), an emitter node
-# a whole path, an output both paths and vcc all of them.
-WIDE = {"bus": 1.0, "tail": 0.8, "out": 1.3, "vcc": 1.6, "vss": 0.8}
-WIRE_CURRENT_MA = {"bus": 1.24, "tail": 1.24, "out": 2.48, "vcc": 2.8, "vss": 1.4}
+# a whole path, a summing load half of both paths on average and vcc all of
+# the core's current.
+WIDE = {"bus": 1.0, "tail": 0.8, "out": 0.8, "out_track": 0.4, "vcc": 1.6, "vss": 0.8}
+WIRE_CURRENT_MA = {"bus": 1.24, "tail": 1.24, "out": 1.24, "out_track": 0.62, "vcc": 2.8, "vss": 1.4}
 
 
 # ============================================================================
@@ -501,15 +503,22 @@ class Wiring:
     def __init__(self, draw):
         self.draw = draw
         self.channels = {}
+        self.guards = {}
         self.pins = []
         self.trunks = []
 
     def channel(self, name, bottom, tracks):
-        y = {}
+        """Pins of a net go to its first track; further tracks of the net
+        (guards) join it through its trunks."""
+        y, more = {}, {}
         for index, nets in enumerate(tracks):
             for net in nets:
-                y[net] = bottom + index * TRACK_PITCH
+                if net in y:
+                    more.setdefault(net, []).append(bottom + index * TRACK_PITCH)
+                else:
+                    y[net] = bottom + index * TRACK_PITCH
         self.channels[name] = y
+        self.guards[name] = more
         return bottom + (len(tracks) - 1) * TRACK_PITCH
 
     def connect(self, channel, pins, nets):
@@ -536,24 +545,31 @@ class Wiring:
         for (channel, net), xs in spans.items():
             if net not in self.channels[channel]:
                 raise SystemExit(f"channel {channel} has no track for {net}")
-            y, width = self.channels[channel][net], widths.get(net, TRACK_WIDTH)
+            width = widths.get(net, TRACK_WIDTH)
             low, high = min(low for low, _ in xs), max(high for _, high in xs)
-            draw.box(METAL[3], low, y - width / 2, high, y + width / 2)
-            drawn.setdefault((channel, y), []).append((low, high, net, width))
+            for y in [self.channels[channel][net]] + self.guards[channel].get(net, []):
+                draw.box(METAL[3], low, y - width / 2, high, y + width / 2)
+                drawn.setdefault((channel, y), []).append((low, high, net, width))
         for (channel, y), pieces in drawn.items():
             pieces.sort()
             for (low, high, net, _w), (other_low, _h, other, _w2) in zip(pieces, pieces[1:]):
                 if other_low < high + 0.6:
                     raise SystemExit(f"channel {channel}: {net} and {other} overlap on one track")
 
-        # Stubs must not meet: a pin closer than a stub pitch to another of
-        # its channel would short or overlap their vias.
+        # Stubs must not meet: two stubs of one metal that are closer than a
+        # stub pitch and overlap in height would short or merge their vias.
         for channel in self.channels:
             for metal in ((1,), (3, 4)):
-                xs = sorted((x, net) for name, net, x, _y, layer in self.pins if name == channel and layer in metal)
-                for (x, net), (other_x, other) in zip(xs, xs[1:]):
-                    if other_x - x < 0.62:
-                        raise SystemExit(f"channel {channel}: stubs of {net} and {other} meet at x = {x:.2f}")
+                stubs = sorted((x, min(y, self.channels[channel][net]), max(y, self.channels[channel][net]), net)
+                               for name, net, x, y, layer in self.pins if name == channel and layer in metal)
+                for index, (x, low, high, net) in enumerate(stubs):
+                    for other_x, other_low, other_high, other in stubs[index + 1:]:
+                        if other_x - x >= 0.62:
+                            break
+                        if other == net and other_x == x:
+                            continue
+                        if other_low < high + 0.5 and low < other_high + 0.5:
+                            raise SystemExit(f"channel {channel}: stubs of {net} and {other} meet at x = {x:.2f}")
 
         # stubs
         for channel, net, x, y, layer in self.pins:
@@ -577,8 +593,9 @@ class Wiring:
             ys = [self.channels[channel][net] for channel in channels] + list(extra)
             track = widths.get(net, TRACK_WIDTH)
             for channel in channels:
-                y = self.channels[channel][net]
-                stack_via(draw, x, y, width, track, 3, layer)
+                for y in [self.channels[channel][net]] + self.guards[channel].get(net, []):
+                    stack_via(draw, x, y, width, track, 3, layer)
+                    ys.append(y)
             draw.box(METAL[layer], x - width / 2, min(ys) - track / 2, x + width / 2, max(ys) + track / 2)
 
 
@@ -815,21 +832,24 @@ def draw_drivers(draw, wiring, y, dummy, gates, drains):
 
 
 def cluster_tracks():
-    """Track tables of the cluster's channels, bottom up."""
+    """Track tables of the cluster's channels, bottom up. In the middle channel
+    the real pair's nets lie below the dummy pair's, so that stubs from the two
+    rows never overlap. Empty tracks keep the outputs off their neighbours, and
+    each output lies nearest its row in one channel and farthest in the other."""
     def both(kind, dummy=False):
         return tuple(half_nets(path, dummy)[kind] for path in "iq")
 
     return {
-        "gates_real": [("vka",), ("vss",), ("si", "sq"), ("sib", "sqb")],
-        "real_low": [("vss",), ("vsgn",), both("ba"), both("bb"), both("eb"), both("bus"), both("ea"),
-                     ("outn",), ("outp",)],
-        "real_inner": None,
-        "real_up": [("outp",), ("outn",), both("eb"), both("bus"), ("vss",), ("vcc",)],
-        "dummy_low": [("vcc",), ("vss",), both("bus", True), both("ea", True), ("dumn",), ("dump",)],
-        "dummy_inner": None,
-        "dummy_up": [("dump",), ("dumn",), both("ea", True), both("bus", True), both("eb", True),
+        "vcc_real": [("vcc",)],
+        "gates_real": [("vka",), ("vss",), ("si", "sqb"), ("sib", "sq"), ("vss",)],
+        "real_low": [("vss",), ("vsgn",), both("ba"), both("bb"), both("eb"), both("bus"), (),
+                     ("outn",), (), both("ea"), (), ("outp",)],
+        "mid": [("outn",), (), both("eb"), (), ("outp",), both("bus"), ("vss",),
+                both("bus", True), ("dump",), (), both("ea", True), (), ("dumn",)],
+        "dummy_up": [("dump",), (), both("eb", True), (), ("dumn",), both("ea", True), both("bus", True),
                      both("bb", True), both("ba", True), ("vsgn",), ("vss",)],
         "gates_dummy": [("vss",), ("vcc",), ("vka",)],
+        "vcc_dummy": [("vcc",)],
     }
 
 
@@ -843,7 +863,7 @@ def inner_tracks():
 def track_widths():
     widths = {"vcc": WIDE["vcc"], "vss": WIDE["vss"]}
     for net in ("outp", "outn", "dump", "dumn"):
-        widths[net] = WIDE["out"]
+        widths[net] = WIDE["out_track"]
     for path in "iq":
         for dummy in (False, True):
             n = half_nets(path, dummy)
@@ -858,40 +878,43 @@ def draw_cluster(draw, y_base):
     tables = cluster_tracks()
     inner = inner_tracks()
 
-    # heights, bottom up
-    top = wiring.channel("gates_real", y_base + 1.0, tables["gates_real"])
+    # heights, bottom up; each load stands beside its driver rows with its
+    # output end at its pair's outer channel
+    wiring.channel("vcc_real", y_base + 1.0, tables["vcc_real"])
+    y_real_loads = y_base + 2.6
+    top = wiring.channel("gates_real", y_real_loads + 14.0, tables["gates_real"])
     y_real_drivers = top + 2.2
-    top = wiring.channel("real_low", y_real_drivers + 14.2, tables["real_low"])
+    bottom = max(y_real_drivers + 14.2, y_real_loads + RSIL_L + 1.4)
+    top = wiring.channel("real_low", bottom, tables["real_low"])
     y_real = top + 5.0
     wiring.channel("real_inner", y_real + INNER_TRACK[0], inner[False])
-    top = wiring.channel("real_up", y_real + ROW_PAIR + 3.78 + 1.2, tables["real_up"])
-    y_loads = top + 1.6
-    top = wiring.channel("dummy_low", y_loads + RSIL_L + 2.0, tables["dummy_low"])
+    top = wiring.channel("mid", y_real + ROW_PAIR + 3.78 + 1.2, tables["mid"])
     y_dummy = top + 5.0
     wiring.channel("dummy_inner", y_dummy + INNER_TRACK[0], inner[True])
     top = wiring.channel("dummy_up", y_dummy + ROW_PAIR + 3.78 + 1.2, tables["dummy_up"])
+    y_dummy_loads = top + 1.4
     y_dummy_drivers = top + 2.0
     top = wiring.channel("gates_dummy", y_dummy_drivers + 14.8, tables["gates_dummy"])
+    top = wiring.channel("vcc_dummy", max(top + 1.6, y_dummy_loads + RSIL_L + 1.8), tables["vcc_dummy"])
 
     # devices
     draw_drivers(draw, wiring, y_real_drivers, False, "gates_real", "real_low")
-    draw_pair(draw, wiring, y_real, False, "real_low", "real_inner", "real_up")
-    draw_pair(draw, wiring, y_dummy, True, "dummy_low", "dummy_inner", "dummy_up")
+    draw_pair(draw, wiring, y_real, False, "real_low", "real_inner", "mid")
+    draw_pair(draw, wiring, y_dummy, True, "mid", "dummy_inner", "dummy_up")
     draw_drivers(draw, wiring, y_dummy_drivers, True, "gates_dummy", "dummy_up")
     for net, x in LOAD_X.items():
-        top_pin, bottom_pin = rsil(draw, x, y_loads)
-        if net.startswith("out"):
-            wiring.connect("real_up", [bottom_pin], [net])
-            wiring.connect("dummy_low", [top_pin], ["vcc"])
-        else:
-            wiring.connect("real_up", [bottom_pin], ["vcc"])
-            wiring.connect("dummy_low", [top_pin], [net])
+        top_pin, bottom_pin = rsil(draw, x, y_real_loads)
+        wiring.connect("real_low", [top_pin], [net])
+        wiring.connect("vcc_real", [bottom_pin], ["vcc"])
+        top_pin, bottom_pin = rsil(draw, x, y_dummy_loads)
+        wiring.connect("dummy_up", [bottom_pin], [DUMMY_OF[net]])
+        wiring.connect("vcc_dummy", [top_pin], ["vcc"])
 
     # outputs on Metal5 through each pair
-    wiring.trunk("outp", -OUTPUT_TRUNK_X, WIDE["out"], 5, ["real_low", "real_up"])
-    wiring.trunk("outn", +OUTPUT_TRUNK_X, WIDE["out"], 5, ["real_low", "real_up"])
-    wiring.trunk("dump", -OUTPUT_TRUNK_X, WIDE["out"], 5, ["dummy_low", "dummy_up"])
-    wiring.trunk("dumn", +OUTPUT_TRUNK_X, WIDE["out"], 5, ["dummy_low", "dummy_up"])
+    wiring.trunk("outp", -OUTPUT_TRUNK_X, WIDE["out"], 5, ["real_low", "mid"])
+    wiring.trunk("outn", +OUTPUT_TRUNK_X, WIDE["out"], 5, ["real_low", "mid"])
+    wiring.trunk("dump", -OUTPUT_TRUNK_X, WIDE["out"], 5, ["mid", "dummy_up"])
+    wiring.trunk("dumn", +OUTPUT_TRUNK_X, WIDE["out"], 5, ["mid", "dummy_up"])
 
     # inputs from the real pair's inner channel to the dummy pair's
     for side, path in ((-1, "i"), (+1, "q")):
@@ -905,15 +928,15 @@ def draw_cluster(draw, y_base):
         width = {name: value[1] for name, value in FIELD.items()}
         wiring.trunk(real["ba"], x["ba"], width["ba"], 4, ["real_inner", "real_low"])
         wiring.trunk(real["bb"], x["bb"], width["bb"], 4, ["real_inner", "real_low"])
-        wiring.trunk(real["eb"], x["tail"], width["tail"], 4, ["real_low", "real_up"])
+        wiring.trunk(real["eb"], x["tail"], width["tail"], 4, ["real_low", "mid"])
         wiring.trunk(dummy["ba"], x["ba"], width["ba"], 4, ["dummy_inner", "dummy_up"])
         wiring.trunk(dummy["bb"], x["bb"], width["bb"], 4, ["dummy_inner", "dummy_up"])
-        wiring.trunk(dummy["ea"], x["tail"], width["tail"], 4, ["dummy_low", "dummy_up"])
-        wiring.trunk(real["bus"], x["bus"], width["bus"], 4, ["real_low", "real_up"], [BUS_JOG_Y["bus"]])
-        wiring.trunk(dummy["bus"], x["dbus"], width["dbus"], 4, ["dummy_low", "dummy_up"], [BUS_JOG_Y["dbus"]])
-        wiring.trunk("vcc", x["vcc"], width["vcc"], 4, ["real_up", "dummy_low", "gates_dummy"])
+        wiring.trunk(dummy["ea"], x["tail"], width["tail"], 4, ["mid", "dummy_up"])
+        wiring.trunk(real["bus"], x["bus"], width["bus"], 4, ["real_low", "mid"], [BUS_JOG_Y["bus"]])
+        wiring.trunk(dummy["bus"], x["dbus"], width["dbus"], 4, ["mid", "dummy_up"], [BUS_JOG_Y["dbus"]])
+        wiring.trunk("vcc", x["vcc"], width["vcc"], 4, ["vcc_real", "gates_dummy", "vcc_dummy"])
         wiring.trunk("vss", x["vss"], width["vss"], 4,
-                     ["gates_real", "real_low", "real_up", "dummy_low", "dummy_up", "gates_dummy"],
+                     ["gates_real", "real_low", "mid", "dummy_up", "gates_dummy"],
                      [-DECAP_BOTTOM_Y, TOP_BAR_LOW, BAR_HIGH])
         wiring.trunk("vsgn", x["vsgn"], width["vsgn"], 4, ["real_low", "dummy_up"],
                      [DECAP_PIN_Y] if side > 0 else [])
