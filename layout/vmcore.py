@@ -263,12 +263,12 @@ def vss_mesh(plan):
     """(worst source-to-source drop in mV, largest density as a fraction of
     the limit, description) for the vss mesh under the unit sources."""
     strap = STRAP_HIGH - STRAP_LOW
-    plate_width, plate_height = EDGE_WIDTH - 0.8, strap - 0.8
-    stack = sum(VIA_OHM[level] / via_count(plate_width, plate_height) for level in (2, 3, 4))
-    stack += VIA_OHM["tv1"] / via_count(plate_width, plate_height, TOPVIA_PITCH, TOPVIA_SIZE)
-    feed = FIELD["vss"][1]
-    feed_stack = (VIA_OHM[4] / via_count(feed, BAR_HIGH - BAR_LOW)
-                  + VIA_OHM["tv1"] / via_count(feed, BAR_HIGH - BAR_LOW, TOPVIA_PITCH, TOPVIA_SIZE))
+    plate = (EDGE_WIDTH - 0.8, strap - 0.8)
+    edge_cuts = (via_count(*plate), via_count(*plate, TOPVIA_PITCH, TOPVIA_SIZE))
+    stack = 3 * VIA_OHM[2] / edge_cuts[0] + VIA_OHM["tv1"] / edge_cuts[1]
+    feed = (FIELD["vss"][1], BAR_HIGH - BAR_LOW)
+    feed_cuts = (via_count(*feed), via_count(*feed, TOPVIA_PITCH, TOPVIA_SIZE))
+    feed_stack = VIA_OHM[4] / feed_cuts[0] + VIA_OHM["tv1"] / feed_cuts[1]
     edge_x = ARRAY_X0 - EDGE_WIDTH / 2
     bar_height = BAR_HIGH - BAR_LOW
 
@@ -289,7 +289,7 @@ def vss_mesh(plan):
             x = site_origin(row, column)[0] + DEVICE_DX + 0.15
             length = abs(side * abs(edge_x) - x)
             wire(("site", row, column), ("end", row, side), SHEET_OHM[2] * length / strap, strap, 2, "Metal2 strap")
-            wire(("end", row, side), ("edge", row, side), stack, None, "via", "edge via stack")
+            wire(("end", row, side), ("edge", row, side), stack, edge_cuts, "via", "edge via stack")
         for column in range(SIDE):
             core = (row - RING, column - RING)
             if core in plan and plan[core][0] is not None:
@@ -305,7 +305,7 @@ def vss_mesh(plan):
                  SHEET_OHM["tm1"] * abs(row_y - bar_y) / EDGE_WIDTH, EDGE_WIDTH, "tm1", "TopMetal1 edge")
             wire(("corner", end, side), ("feed", end, side),
                  SHEET_OHM["tm1"] * (FIELD["vss"][0] - abs(edge_x)) / bar_height, bar_height, "tm1", "TopMetal1 bar")
-            wire(("feed", end, side), "ground", feed_stack, None, "via", "feed via stack")
+            wire(("feed", end, side), "ground", feed_stack, feed_cuts, "via", "feed via stack")
 
     ground = nodes["ground"]
     size = len(nodes)
@@ -326,8 +326,9 @@ def vss_mesh(plan):
     for a, b, ohm, width, layer, name in resistors:
         amps = abs(volts[a] - volts[b]) / ohm
         if layer == "via":
-            continue
-        ratio = amps / width / LIMIT_MA_PER_UM[layer]
+            ratio = max(amps / width[0] / VIA_LIMIT_MA[2], amps / width[1] / VIA_LIMIT_MA["tv1"])
+        else:
+            ratio = amps / width / LIMIT_MA_PER_UM[layer]
         if ratio > density:
             density, what = ratio, name
     return worst_drop, density, what
