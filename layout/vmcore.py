@@ -24,18 +24,18 @@ SIZES = {
     "sign_down": ("nmosHV",  4.0, 0.45),
 }
 RSIL_W, RSIL_L = 1.0, 42.0
-DECAP_SIDE = {"vgdac": 20.0, "vka": 10.0, "vsgn": 40.0}
+DECAP_SIDE     = {"vgdac": 20.0, "vka": 10.0, "vsgn": 40.0}
 SWITCH_OF_CELL = ["switch4"] * 7 + ["switch2", "switch1"]
 
 # ============================================================================
 # Layers
 # ============================================================================
 GATPOLY, CONT, NWELL, THICKOX = (5, 0), (6, 0), (31, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-LABEL = {4: (50, 25), 5: (67, 25)}
-PIN = {4: (50, 2), 5: (67, 2)}
+METAL                         = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA                           = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOPVIA1, TOPMETAL1            = (125, 0), (126, 0)
+LABEL                         = {4: (50, 25), 5: (67, 25)}
+PIN                           = {4: (50, 2), 5: (67, 2)}
 
 # ============================================================================
 # Kit figures for supplies
@@ -45,76 +45,76 @@ PIN = {4: (50, 2), 5: (67, 2)}
 # libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef (RESISTANCE RPERSQ,
 # DCCURRENTDENSITY AVERAGE, RESISTANCE of each cut layer). Its metal figures
 # are the higher of the kit's two sets (the KLayout extraction deck has 0.088).
-SHEET_OHM = {1: 0.135, 2: 0.103, 3: 0.103, 4: 0.103, 5: 0.103, "tm1": 0.021}
+SHEET_OHM       = {1: 0.135, 2: 0.103, 3: 0.103, 4: 0.103, 5: 0.103, "tm1": 0.021}
 LIMIT_MA_PER_UM = {1: 1.0, 2: 2.0, 3: 2.0, 4: 2.0, 5: 2.0, "tm1": 15.0}
-VIA_OHM = {1: 20.0, 2: 20.0, 3: 20.0, 4: 20.0, "tv1": 4.0}
-VIA_LIMIT_MA = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, "tv1": 1.4}
+VIA_OHM         = {1: 20.0, 2: 20.0, 3: 20.0, 4: 20.0, "tv1": 4.0}
+VIA_LIMIT_MA    = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, "tv1": 1.4}
 UNIT_CURRENT_MA = 0.040
-DROP_LIMIT_MV = 0.2
+DROP_LIMIT_MV   = 0.2
 
 # ============================================================================
 # Pitches and wire widths (um)
 # ============================================================================
-VIA_SIZE    = 0.19
-VIA_PITCH   = 0.48
-TOPVIA_SIZE = 0.42
-TOPVIA_PITCH = 0.84
-VIA_MARGIN  = 0.06
+VIA_SIZE      = 0.19
+VIA_PITCH     = 0.48
+TOPVIA_SIZE   = 0.42
+TOPVIA_PITCH  = 0.84
+VIA_MARGIN    = 0.06
 TOPVIA_MARGIN = 0.45
-STUB_WIDTH  = 0.30
-TRACK_PITCH = 1.60
-TRACK_WIDTH = 0.40
+STUB_WIDTH    = 0.30
+TRACK_PITCH   = 1.60
+TRACK_WIDTH   = 0.40
 
 # current-source array
-CORE        = 8
-RING        = 1
-SIDE        = CORE + 2 * RING
-SITE_X      = 4.2
-SITE_Y      = 19.0
-ARRAY_X0    = -SIDE * SITE_X / 2
-ARRAY_Y0    = 35.0
-DEVICE_DX   = 1.0
-DEVICE_DY   = 2.4
-STRAP_LOW   = 0.4
-STRAP_HIGH  = 7.6
+CORE               = 8
+RING               = 1
+SIDE               = CORE + 2 * RING
+SITE_X             = 4.2
+SITE_Y             = 19.0
+ARRAY_X0           = -SIDE * SITE_X / 2
+ARRAY_Y0           = 35.0
+DEVICE_DX          = 1.0
+DEVICE_DY          = 2.4
+STRAP_LOW          = 0.4
+STRAP_HIGH         = 7.6
 SOURCE_TRACK_Y     = 9.4
 SOURCE_TRACK_PITCH = 1.2
-VGDAC_LINE_Y = -0.85
-GUARD_LINE_Y = -1.85
-EDGE_WIDTH  = 7.0
-BAR_LOW, BAR_HIGH = 27.0, 33.0
-TOP_BAR_LOW = ARRAY_Y0 + SIDE * SITE_Y + 1.0
-TOP_BAR_HIGH = TOP_BAR_LOW + 6.0
-VGDAC_TRUNK_X = ARRAY_X0 + 0.6
+VGDAC_LINE_Y       = -0.85
+GUARD_LINE_Y       = -1.85
+EDGE_WIDTH         = 7.0
+BAR_LOW, BAR_HIGH  = 27.0, 33.0
+TOP_BAR_LOW        = ARRAY_Y0 + SIDE * SITE_Y + 1.0
+TOP_BAR_HIGH       = TOP_BAR_LOW + 6.0
+VGDAC_TRUNK_X      = ARRAY_X0 + 0.6
 
 # switch array and DAC trunks, distances from the centre line
-SOURCE_TRUNK_X  = 29.0
+SOURCE_TRUNK_X     = 29.0
 SOURCE_TRUNK_PITCH = 1.0
-SWITCH_TIE_X    = 38.6
-SWITCH_ON_X     = 40.0
-SWITCH_OFF_X    = 41.8
-SWITCH_SOURCE_Y = 1.0
-SWITCH_BUS_Y    = 2.2
-SWITCH_DUMMY_Y  = 3.4
-LINE_TRUE_Y     = -1.6
-LINE_COMPLEMENT_Y = -2.6
-SWITCH_BUS_X    = 48.5
+SWITCH_TIE_X       = 38.6
+SWITCH_ON_X        = 40.0
+SWITCH_OFF_X       = 41.8
+SWITCH_SOURCE_Y    = 1.0
+SWITCH_BUS_Y       = 2.2
+SWITCH_DUMMY_Y     = 3.4
+LINE_TRUE_Y        = -1.6
+LINE_COMPLEMENT_Y  = -2.6
+SWITCH_BUS_X       = 48.5
 SWITCH_DUMMY_BUS_X = 50.5
-LINE_PIN_X      = 53.0
-BUS_JOG_Y       = {"bus": 228.0, "dbus": 230.0}
+LINE_PIN_X         = 53.0
+BUS_JOG_Y          = {"bus": 228.0, "dbus": 230.0}
 
 # Gilbert cluster
-NPN_PITCH   = 7.1
-NPN_HALF    = 3.35
-CENTRE_GAP  = 4.0
-INNER_TRACK = (4.03, 6.43)
-ROW_PAIR    = 10.46
+NPN_PITCH      = 7.1
+NPN_HALF       = 3.35
+CENTRE_GAP     = 4.0
+INNER_TRACK    = (4.03, 6.43)
+ROW_PAIR       = 10.46
 OUTPUT_TRUNK_X = 2.0
-INPUT_TRUNK_X = {"plus": 23.1, "minus": 16.0}
+INPUT_TRUNK_X  = {"plus": 30.2, "minus": 16.0}
 # driver groups sit where their stubs miss the npn stubs of the same channel
-GROUP_X     = {(False, -1): -72.3, (False, +1): 44.9, (True, -1): -69.2, (True, +1): 40.9}
-LOAD_X      = {"outp": -3.5, "outn": 2.5}
-DUMMY_OF    = {"outp": "dump", "outn": "dumn"}
+GROUP_X  = {(False, -1): -72.3, (False, +1): 44.9, (True, -1): -69.2, (True, +1): 40.9}
+LOAD_X   = {"outp": -3.5, "outn": 2.5}
+DUMMY_OF = {"outp": "dump", "outn": "dumn"}
 
 # Trunks of the cluster, distance from the centre line, width and layer.
 # Each side carries its own path's nets, so the I and Q sets are mirrored.
@@ -129,14 +129,14 @@ FIELD = {
     "vsgn": (87.2, 0.8, 4),
     "vka":  (88.6, 0.6, 4),
 }
-PORT_X = 91.0
+PORT_X          = 91.0
 PORT_TRUNK_SIDE = {"outp": False, "outn": True, "ip": False, "in": False, "qp": True, "qn": True,
                    "vcc": True, "vss": True, "vsgn": True, "vka": False}
 
 # Wire widths by current: a bus carries 31 units (1.24 mA), an emitter node
 # a whole path, a summing load half of both paths on average and vcc all of
 # the core's current.
-WIDE = {"bus": 1.0, "tail": 0.8, "out": 0.8, "out_track": 0.4, "vcc": 1.6, "vss": 0.8}
+WIDE            = {"bus": 1.0, "tail": 0.8, "out": 0.8, "out_track": 0.4, "vcc": 1.6, "vss": 0.8}
 WIRE_CURRENT_MA = {"bus": 1.24, "tail": 1.24, "out": 1.24, "out_track": 0.62, "vcc": 2.8, "vss": 1.4}
 
 
@@ -147,7 +147,7 @@ WIRE_CURRENT_MA = {"bus": 1.24, "tail": 1.24, "out": 1.24, "out_track": 0.62, "v
 # Each four-unit cell owns one orbit. Orbits alternate between the paths in a
 # checkerboard of the quadrant, so I and Q interleave across the whole array.
 SHARED_ORBIT, BINARY_ORBIT = (2, 3), (3, 3)
-SHARED_CROSSING = (5, 4)
+SHARED_CROSSING            = (5, 4)
 
 
 def orbit(i, j):
@@ -786,7 +786,7 @@ def draw_pair(draw, wiring, y_low, dummy, low, inner, up):
             if column < 4:
                 lower = (n["ea"], n["ba"], n["bus"])
                 upper = (n["eb"], n["bb"], n["bus"])
-            elif column % 2 == 0:
+            elif column < 7:
                 lower = (n["on"], n["plus"], n["ea"])
                 upper = (n["op"], n["plus"], n["eb"])
             else:
@@ -959,10 +959,10 @@ def draw_cluster(draw, y_base):
 # ============================================================================
 # Decoupling
 # ============================================================================
-DECAP_TOP_Y = -5.0
-DECAP_PIN_Y = DECAP_TOP_Y + 2.8
+DECAP_TOP_Y    = -5.0
+DECAP_PIN_Y    = DECAP_TOP_Y + 2.8
 DECAP_BOTTOM_Y = 48.0
-DECAP_X = {"vka": -70.0, "vgdac": -10.0, "vsgn": 40.0}
+DECAP_X        = {"vka": -70.0, "vgdac": -10.0, "vsgn": 40.0}
 
 
 def draw_decaps(draw):
