@@ -33,7 +33,7 @@ layout:
 	$(KLAYOUT_PYTHON) layout/vmcore.py build/gds/vmcore.gds
 
 picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py build/gds/vmcore.gds doc/vmcore_layout.png --width 500
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/vmcore.gds doc/vmcore_layout.png --width 560
 
 # the committed table must be the generator's
 check-table:

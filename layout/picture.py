@@ -21,6 +21,7 @@ MARKS = [
     (PINS, 0xff00ff, 0), (SCALE, 0x000000, 0), (NOTES, 0x000000, 1),
 ]
 SCALE_UM = 50.0
+MARGIN_UM = 55.0
 PORT_LAYERS = ((50, 25), (67, 25))
 
 
@@ -54,7 +55,7 @@ def pin_groups(layout, top):
             for name, points in groups.items()}
 
 
-def annotate(db, layout, top, vmcore):
+def annotate(db, layout, top, vmcore, frame):
     def box(spec, x1, y1, x2, y2):
         top.shapes(layout.layer(*spec)).insert(db.DBox(x1, y1, x2, y2))
 
@@ -71,24 +72,30 @@ def annotate(db, layout, top, vmcore):
                 I_SITES if owner[0] == "i" else Q_SITES
             box(spec, x + 0.6, y + vmcore.DEVICE_DY, x + 2.9, y + vmcore.DEVICE_DY + 16.0)
 
-    # pins
-    for name, (x, y) in pin_groups(layout, top).items():
+    # pins, names of the left side's pins in the left margin, close names moved apart
+    placed = []
+    for name, (x, y) in sorted(pin_groups(layout, top).items(), key=lambda item: item[1]):
         box(PINS, x - 1.5, y - 1.5, x + 1.5, y + 1.5)
-        note(name, x + 2.0, y)
+        text_x = x + 2.0 if x > -50.0 else frame.left - MARGIN_UM + 2.0
+        while any(abs(text_x - other_x) < 20.0 and abs(y - other_y) < 6.0 for other_x, other_y in placed):
+            y -= 6.0
+        placed.append((text_x, y))
+        note(name, text_x, y)
 
     # blocks
     bottom = vmcore.ARRAY_Y0
     height = vmcore.SIDE * vmcore.SITE_Y
-    note("I sites (red), Q sites (blue)", vmcore.ARRAY_X0, bottom - 12.0)
-    note("dummy ring (grey)", vmcore.ARRAY_X0, bottom - 20.0)
+    note("I sites red", frame.right + 2.0, bottom + height / 2 + 8.0)
+    note("Q sites blue", frame.right + 2.0, bottom + height / 2)
+    note("dummy ring grey", frame.right + 2.0, bottom + height / 2 - 8.0)
     for side, path in ((-1, "I"), (+1, "Q")):
         note(f"{path} switch array", side * vmcore.SWITCH_OFF_X - (18.0 if side < 0 else 0.0), bottom + height - 6.0)
-    cluster = top.dbbox().top
+    cluster = frame.top
     note("Gilbert cluster, real halves below, dummy halves above", -80.0, cluster + 8.0)
     note("I left, Q right", -80.0, cluster + 2.0)
 
     # scale bar
-    x0, y0 = top.dbbox().left + 5.0, top.dbbox().bottom - 10.0
+    x0, y0 = frame.left + 5.0, frame.bottom - 10.0
     box(SCALE, x0, y0, x0 + SCALE_UM, y0 + 1.5)
     note(f"{SCALE_UM:.0f} um", x0 + SCALE_UM + 3.0, y0)
 
@@ -108,7 +115,8 @@ def main(argv=None):
     view.load_layout(args.gds, False)
     layout = view.active_cellview().layout()
     top = layout.top_cell()
-    annotate(db, layout, top, load_script())
+    frame = top.dbbox()
+    annotate(db, layout, top, load_script(), frame)
     view.max_hier()
     view.clear_layers()
 
@@ -130,10 +138,10 @@ def main(argv=None):
                        ("cell-box-visible", "false"), ("markers-visible", "false"), ("text-color", "#000000"),
                        ("default-text-size", "6")):
         view.set_config(key, value)
-    box = top.dbbox().enlarged(8, 8)
-    box = db.DBox(box.left, box.bottom, box.right + 60.0, box.top)
-    view.zoom_box(box)
+    box = db.DBox(frame.left - MARGIN_UM, frame.bottom - 16.0, frame.right + MARGIN_UM, frame.top + 16.0)
     height = round(args.width * box.height() / box.width())
+    view.resize(args.width, height)
+    view.zoom_box(box)
     view.save_image(args.png, args.width, height)
 
 
