@@ -613,7 +613,7 @@ def stack_via(draw, x, y, width, height, low, high):
 # ============================================================================
 def draw_array(draw, plan):
     """Units, ring, vss mesh and vgdac lines. Returns the device origins and
-    the ends of the steering cells' tracks, {(path, cell): [y, ...]}."""
+    the steering cells' tracks, {(path, cell): {y: [drain x, ...]}}."""
     origins, source_y = {}, {}
     width = SITE_X * SIDE
     for row in range(SIDE):
@@ -692,13 +692,13 @@ def draw_edges(draw):
 # ============================================================================
 def draw_switches(draw, source_y):
     """One switch pair a steering cell beside each array row. Returns the
-    heights that each source trunk and bus trunk must reach."""
+    heights that each bus trunk must reach."""
     reach = {}
     for side, path in ((-1, "i"), (+1, "q")):
         for cell, size in enumerate(SWITCH_OF_CELL):
             row = cell + 1
             y0 = site_origin(row, 0)[1] + DEVICE_DY
-            width = 0.81
+            width = SIZES[size][2] + 0.68
             on_x = -SWITCH_ON_X if side < 0 else SWITCH_ON_X - width
             off_x = -SWITCH_OFF_X if side < 0 else SWITCH_OFF_X - width
             on_gate, on_left, on_right = mos(draw, on_x, y0, size)
