@@ -15,13 +15,13 @@ KITS = ("ihp-sg13g2",)
 # LVS compares sizes within 1 %, so a netlist change is copied here.
 SIZES = {
     "unit":      ("nmosHV", 16.0, 1.0),
-    "switch4":   ("nmos",   16.0, 0.13),
-    "switch2":   ("nmos",    8.0, 0.13),
-    "switch1":   ("nmos",    4.0, 0.13),
+    "switch4":   ("nmos",   12.0, 0.13),
+    "switch2":   ("nmos",    6.0, 0.13),
+    "switch1":   ("nmos",    3.0, 0.13),
     "bleed":     ("nmosHV",  1.0, 4.0),
     "keepalive": ("nmosHV",  4.0, 1.0),
-    "sign_up":   ("pmosHV", 12.0, 0.45),
-    "sign_down": ("nmosHV",  4.0, 0.45),
+    "sign_up":   ("pmosHV", 16.0, 0.45),
+    "sign_down": ("nmosHV", 12.0, 0.45),
 }
 RSIL_W, RSIL_L = 1.0, 42.0
 DECAP_SIDE     = {"vgdac": 20.0, "vka": 10.0, "vsgn": 40.0}
@@ -93,9 +93,9 @@ SOURCE_TRUNK_PITCH = 1.0
 SWITCH_TIE_X       = 38.6
 SWITCH_ON_X        = 40.0
 SWITCH_OFF_X       = 41.8
-SWITCH_SOURCE_Y    = 1.0
-SWITCH_BUS_Y       = 2.2
-SWITCH_DUMMY_Y     = 3.4
+SWITCH_SOURCE_Y    = 0.6
+SWITCH_BUS_Y       = 1.5
+SWITCH_DUMMY_Y     = 2.4
 LINE_TRUE_Y        = -1.6
 LINE_COMPLEMENT_Y  = -2.6
 SWITCH_BUS_X       = 48.5
