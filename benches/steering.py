@@ -55,8 +55,9 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 def inner_nets(netlist):
     """Probe names of each path's bus, dummy bus and unit drains.
 
-    The schematic keeps its hierarchy; an extracted core must label these
-    nets in its top cell, or the bench stops here.
+    The schematic keeps its hierarchy; the extraction flattens it and names
+    each net as its schematic path joined by underscores (xpi_bus), or the
+    bench stops here.
     """
     text = Path(netlist).read_text().lower()
     nets = {}
@@ -68,7 +69,7 @@ def inner_nets(netlist):
                           "pair": [f"@q.{inner}.xgil.{device}.qnpn13g2[ic]" for device in ("xsa", "xsb")]}
         return nets
     for path in PATHS:
-        wanted = {"bus": f"bus_{path}", "dbus": f"dbus_{path}", "src": [f"src_{path}{cell}" for cell in CELLS]}
+        wanted = {"bus": f"xp{path}_bus", "dbus": f"xp{path}_dbus", "src": [f"xp{path}_src{cell}" for cell in CELLS]}
         for name in [wanted["bus"], wanted["dbus"], *wanted["src"]]:
             if not re.search(rf"(?<![\w.]){re.escape(name)}(?![\w.])", text):
                 raise BenchError(f"the extracted vmcore has no net {name}")
