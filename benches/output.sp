@@ -28,15 +28,15 @@ vci1   ci1   0 dc {vdig}
 vci2   ci2   0 dc {vdig}
 vci3   ci3   0 dc {vdig}
 vci4   ci4   0 dc {vdig}
-vci5   ci5   0 pwl(0n {vdig} 1.7n {vdig} 1.73n 0)
-vci6   ci6   0 pwl(0n {vdig} 1.2n {vdig} 1.23n 0)
-vci7   ci7   0 pwl(0n {vdig} 1.7n {vdig} 1.73n 0)
-vci8   ci8   0 pwl(0n {vdig} 1.2n {vdig} 1.23n 0)
-vcq0   cq0   0 pwl(0n 0 1.2n 0 1.23n {vdig})
-vcq1   cq1   0 pwl(0n 0 1.2n 0 1.23n {vdig})
-vcq2   cq2   0 pwl(0n 0 1.2n 0 1.23n {vdig})
-vcq3   cq3   0 pwl(0n 0 1.2n 0 1.23n {vdig})
-vcq4   cq4   0 pwl(0n 0 1.7n 0 1.73n {vdig})
+vci5   ci5   0 pwl(0n {vdig} 1.705n {vdig} 1.735n 0)
+vci6   ci6   0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
+vci7   ci7   0 pwl(0n {vdig} 1.705n {vdig} 1.735n 0)
+vci8   ci8   0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
+vcq0   cq0   0 pwl(0n 0 1.205n 0 1.235n {vdig})
+vcq1   cq1   0 pwl(0n 0 1.205n 0 1.235n {vdig})
+vcq2   cq2   0 pwl(0n 0 1.205n 0 1.235n {vdig})
+vcq3   cq3   0 pwl(0n 0 1.205n 0 1.235n {vdig})
+vcq4   cq4   0 pwl(0n 0 1.705n 0 1.735n {vdig})
 vcq5   cq5   0 dc 0
 vcq6   cq6   0 dc 0
 vcq7   cq7   0 dc 0
@@ -48,15 +48,15 @@ vci1b  ci1b  0 dc 0
 vci2b  ci2b  0 dc 0
 vci3b  ci3b  0 dc 0
 vci4b  ci4b  0 dc 0
-vci5b  ci5b  0 pwl(0n 0 1.7n 0 1.73n {vdig})
-vci6b  ci6b  0 pwl(0n 0 1.2n 0 1.23n {vdig})
-vci7b  ci7b  0 pwl(0n 0 1.7n 0 1.73n {vdig})
-vci8b  ci8b  0 pwl(0n 0 1.2n 0 1.23n {vdig})
-vcq0b  cq0b  0 pwl(0n {vdig} 1.2n {vdig} 1.23n 0)
-vcq1b  cq1b  0 pwl(0n {vdig} 1.2n {vdig} 1.23n 0)
-vcq2b  cq2b  0 pwl(0n {vdig} 1.2n {vdig} 1.23n 0)
-vcq3b  cq3b  0 pwl(0n {vdig} 1.2n {vdig} 1.23n 0)
-vcq4b  cq4b  0 pwl(0n {vdig} 1.7n {vdig} 1.73n 0)
+vci5b  ci5b  0 pwl(0n 0 1.705n 0 1.735n {vdig})
+vci6b  ci6b  0 pwl(0n 0 1.205n 0 1.235n {vdig})
+vci7b  ci7b  0 pwl(0n 0 1.705n 0 1.735n {vdig})
+vci8b  ci8b  0 pwl(0n 0 1.205n 0 1.235n {vdig})
+vcq0b  cq0b  0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
+vcq1b  cq1b  0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
+vcq2b  cq2b  0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
+vcq3b  cq3b  0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
+vcq4b  cq4b  0 pwl(0n {vdig} 1.705n {vdig} 1.735n 0)
 vcq5b  cq5b  0 dc {vdig}
 vcq6b  cq6b  0 dc {vdig}
 vcq7b  cq7b  0 dc {vdig}

@@ -39,6 +39,10 @@ OUTPUT_WINDOW = {"first": 1.0e-9, "settle": 0.3e-9, "half_periods": 2}
 # nodes through the quads, so later codes settle as long as at the output.
 FILTER_WINDOW = {"first": 0.5e-9, "settle": 0.3e-9, "half_periods": 1}
 CODE_EDGE = 30e-12
+# Each step starts a little after its window's boundary. A step that starts
+# within a femtosecond of one of the clock source's own breakpoints stalled
+# the timestep in a clkbuf HBT (slow models at 100 C).
+CODE_DELAY = 5e-12
 WORKERS = 2
 
 
@@ -130,7 +134,7 @@ def word_sources(codes, switch_times, high="{vdig}", edge=CODE_EDGE):
         points = [(0.0, levels[0])]
         for moment, before, after in zip(switch_times[1:], levels, levels[1:]):
             if after != before:
-                points += [(moment, before), (moment + edge, after)]
+                points += [(moment + CODE_DELAY, before), (moment + CODE_DELAY + edge, after)]
         lines.append(f"v{pin:<5} {pin:<5} 0 pwl(" + " ".join(f"{t * 1e9:.6g}n {v}" for t, v in points) + ")")
     return lines
 

@@ -101,10 +101,18 @@ def test_code_windows_settle_then_measure_two_halves():
 
 def test_word_sources_step_true_and_complement_together():
     lines = {line.split()[0]: line for line in rotator.word_sources([0, 16], [0.0, 1e-9])}
-    assert lines["vci0"].endswith("pwl(0n {vdig} 1n {vdig} 1.03n 0)")
-    assert lines["vci0b"].endswith("pwl(0n 0 1n 0 1.03n {vdig})")
+    assert lines["vci0"].endswith("pwl(0n {vdig} 1.005n {vdig} 1.035n 0)")
+    assert lines["vci0b"].endswith("pwl(0n 0 1.005n 0 1.035n {vdig})")
     assert lines["vsi"].endswith("dc 0") and lines["vsib"].endswith("dc {vdig}")
     assert len(lines) == 40
+
+
+def test_word_steps_miss_the_clock_breakpoints():
+    # every switch time is a whole number of clock periods; the ramp must not start there
+    period = 1 / 14e9
+    lines = rotator.word_sources([0, 16, 32], [0.0, 9 * period, 17 * period])
+    starts = [float(word[:-1]) * 1e-9 for word in lines[2].split("pwl(")[1].rstrip(")").split()[2::4]]
+    assert starts and all(abs(start / period - round(start / period)) * period > 1e-12 for start in starts)
 
 
 def test_deck_steps_every_code_in_one_transient():
