@@ -33,11 +33,16 @@ Q_TARGET_DEG = 1.0
 # Codes are stepped inside one transient from the first code's operating
 # point. The limiter's couplers move the output phase for about 0.7 ns at
 # slow_cold after the operating point, so the first window settles longer.
-OUTPUT_WINDOW = {"first": 1.0e-9, "settle": 0.3e-9, "half_periods": 2}
+# A quadrant crossing at slow_cold takes about 0.4 ns at the sign bases and
+# kicks the summing node, and the couplers then hold the output phase off for
+# about 0.4 ns more, so each later code settles 0.9 ns (0.3 ns left code 32
+# 20 degrees off).
+OUTPUT_WINDOW = {"first": 1.0e-9, "settle": 0.9e-9, "half_periods": 2}
 # Rows read at the filter nodes wait for no limiter, so their first window is
 # shorter and each half is one period. A code step still kicks the filter
-# nodes through the quads, so later codes settle as long as at the output.
-FILTER_WINDOW = {"first": 0.5e-9, "settle": 0.3e-9, "half_periods": 1}
+# nodes through the quads; with the slow models at 100 C a sign change moved
+# the angle by 0.57 degree after 0.6 ns, so later codes settle 0.8 ns.
+FILTER_WINDOW = {"first": 0.5e-9, "settle": 0.8e-9, "half_periods": 1}
 CODE_EDGE = 30e-12
 # Each step starts a little after its window's boundary. A step that starts
 # within a femtosecond of one of the clock source's own breakpoints stalled

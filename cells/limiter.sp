@@ -28,8 +28,8 @@ xrsn    band   swn    vss  rppd  w=0.5e-6  l=19.2e-6
 * Collectors cross over in every stage so that each output follows its input
 xqap    gain1n ina    ea     vss  npn13G2  Nx=2                      ; Nx=4 loaded the summing node for no net gain
 xqan    gain1p inb    ea     vss  npn13G2  Nx=2
-xrap    vcc    gain1p vss  rsil  w=1e-6    l=22.24e-6               ; 165 ohm, 109 mV at limp at fast_hot with 150
-xran    vcc    gain1n vss  rsil  w=1e-6    l=22.24e-6
+xrap    vcc    gain1p vss  rsil  w=1e-6    l=24.4e-6                ; 180 ohm, 107 mV at limp at fast_hot with 165 on the redrawn core
+xran    vcc    gain1n vss  rsil  w=1e-6    l=24.4e-6
 
 * Tail, 2 mA
 xras    ea     sinka  vss  rsil  w=2e-6    l=21.7e-6                ; 80 ohm, tail Vce at 2.625 V
