@@ -86,7 +86,7 @@ def test_trim_range_fails_when_the_excursions_do_not_oppose(low, high):
 
 
 def test_code_windows_settle_then_measure_two_halves():
-    spans, stop = rotator.schedule([0, 16, 32, 48], 14e9, rotator.OUTPUT_WINDOW)
+    spans, stop = rotator.schedule([0, 16, 32, 48], 14e9, {"first": 1.0e-9, "settle": 0.3e-9, "half_periods": 2})
     period = 1 / 14e9
     assert spans[0][0] == 0.0
     assert spans[1][0] == pytest.approx(1.0e-9 + 4 * period)
@@ -95,7 +95,7 @@ def test_code_windows_settle_then_measure_two_halves():
         assert second[1] == pytest.approx(following) and first[1] == second[0]
         assert (second[1] - second[0]) == pytest.approx(2 * period)
         assert first[0] - switch >= 0.3e-9 - 1e-15
-    short, end = rotator.schedule([0, 8], 10e9, rotator.FILTER_WINDOW)
+    short, end = rotator.schedule([0, 8], 10e9, {"first": 0.5e-9, "settle": 0.3e-9, "half_periods": 1})
     assert end == pytest.approx(0.5e-9 + 0.2e-9 + 0.3e-9 + 0.2e-9)
 
 
