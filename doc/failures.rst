@@ -113,6 +113,21 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
    The 300 ps is not met. A sizing search on the same topology at slow_cold stopped near 410 ps, because the latch node that must rise carries the gate of the 11 um output PMOS and is charged by a 4.5 um PMOS, and the falling output fights that PMOS until it is off. A series pull-up path gated by the falling latch node and the still low output added gate load and was slower. The hot corners are slower than slow_cold because vcas falls with temperature. The thin-oxide maximum of 1.37 to 1.38 V at fast_hot and fast_cold is the input inverter's output rising about 60 mV above vdig for some 20 ps while its input rises (Miller feedthrough), and the pull-down midpoints stay below 1.13 V.
 
+3.10 Unit drains follow their bus (first attempt)
+   With the level shifters gone, each steering cell's four unit sources join at one thin-oxide switch pair driven from vdig (cells/steer.sp). The plan put each unit drain at vdig less the switch's Vgs, the same for every cell. On the steering bench the drains spread by 56.2 mV at tt, 35.9 mV at slow_cold and 109.3 mV at fast_hot against 5 mV. With vdig on its gate every switch runs in triode (vdig less the bus is 0.68 to 0.86 V, above the thin-oxide threshold), so each drain sits just below the bus it is steered to, and a path's bus and dummy bus differ by the sign pairs' Vbe difference, up to about 90 mV between 1 and 31 units. No switch width changes that. About 1 % of a unit's current moves for 50 mV of drain, so the spread is about 2 % of a unit at fast_hot. A fix needs either a switch-gate high level below vdig that tracks the bus, so that every switch saturates, or a cascode for each cell. The row ``unit_drain_spread`` is pending.
+
+3.11 Sign change at slow_cold with vdig-level drivers (first attempt)
+   The sign drivers (inverters from vsgn in each Gilbert half) now take vdig-level inputs from steer, with 12/0.45 um HV NMOS pull-downs and 16/0.45 um PMOS pull-ups. On the steering bench the old-sign device still carried 0.571 % of the current 0.3 ns after the step at slow_cold against 0.5 % (0.0026 % at tt, 0.0126 % at fast_hot). As the line that turns a base off rises, its PMOS gate charge pushes the old base 0.25 to 0.3 V above vsgn, and the new base cannot take the current until the HV NMOS, with vdig on its gate (26 uA/um at slow_cold), pulls the old base down. The bus dips to 0.34 V meanwhile, so the bases break before they make although steer's sign lines make first. 22 combinations of driver and steer sizes stayed at 0.51 to 0.62 %, and larger drivers were worse. A sign pair of Nx = 2 gave 0.27 % but the bias block's operating point then failed at fast_hot. In the whole rotator at slow_cold (code 16 to code 32) the old base took about 0.25 ns to fall and the new one 0.35 ns to reach vsgn, the bus rose to 1.08 V, and the summing node saw a 50 mV differential step (3.13 and 5.18). The row ``sign_change`` is pending.
+
+3.12 Steering lines overshoot vdig at fast_hot
+   The largest voltage across any pair of thin-oxide terminals was 1.404 V at fast_hot against 1.32 V (1.312 V at tt, 1.223 V at slow_cold). The 20 ps edges at steer's inputs couple through each inverter's gate-drain capacitance and push its output about 80 mV above vdig for some picoseconds. The figure counts every terminal pair of every device, edge kicks included. The row ``thin_oxide`` is pending.
+
+3.13 Cross-coupled steering cell too slow
+   A steering cell of two NAND gates, each waiting for its partner line, made the two switches of a pair overlap, but at slow_cold a line reached 90 % of its level only 150 to 161 ps after its pin and fell to 10 % after 179 to 220 ps, against 60 ps. The waiting line also floated and was kicked to 1.26 V with vdig at 1.08 V. Each line is now one inverter from the opposite pin, so a pair crosses with a short gap in which the cell's drain dips by about 70 mV at tt and recovers. Drivers larger than 16/8 um were slower (66 ps with 20/10 um on the first 16 um switch) through their Miller kick and self-load, and the switches went from 4 to 3 um a unit, which brought slow_cold to 57.3 ps.
+
+3.14 Steering bench operating point at fast_hot
+   At codes 14 and 46 the steering bench found no operating point at fast_hot with the default gmin (with ``rshunt=1e12`` it failed from code 17 on). The bench now tries gmin of 1e-10, then 1e-11, then 1e-9 for each code and prints which it used. A code that fails at every step fails the bench.
+
 4. Limiter
 ==========
 
@@ -142,6 +157,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
 4.9 Duty cycle of one mismatch sample set after the limiting stage's input
    With the guarded vgdac and the 165 ohm first loads, the output bench's 10 samples at tt gave 44.24 % in sample 7 against 45, and 47.3 to 50.4 % in the other nine. In sample 7 the limiting stage's input (after its coupler) crosses with 50.06 % duty at 131 mV peak, while the output crosses at 44.24 % and its mean sits 42 mV below zero. The input is well above a pair's offset, so the duty cycle is not set by the earlier stages. What in the limiting stage or in the next-stage pair of the bench moves the crossing was not traced in this session.
+
+4.10 Level at the limiting stage short on the redrawn core
+   On the redrawn core (section 7) with steer, the output bench gave 121.3 mV at tt, 108.5 mV at slow_cold and 107.3 mV at fast_hot at the limiting stage against 110 (131.1, 118.4 and 115.9 mV on the first drawn core). The summing nodes carry 22.5 fF of wiring each against 16.4 fF before, which alone takes about 6 % at 20 GHz with the 300 ohm loads. The first gain stage's loads went from 165 to 180 ohm, and the output bench then gave 113.3 mV at slow_cold and 112.0 mV at fast_hot, with 405 and 467 mVppd of swing and 1.44 and 1.34 V of Vce.
 
 5. Whole-circuit benches
 ========================
@@ -194,6 +212,18 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 5.16 Loop-gain deck without an operating point at fast_hot
    In the clean-clone CI run at commit 5bb5a4c the vpaf deck of the loopgain bench found no operating point at fast_hot: an npn13G2 thermal node received NaN, and dynamic gmin, true gmin, source stepping and the transient operating point all failed, so bias_phase_margin had no value there. The same deck converged at tt and slow_cold, and the beta deck converged at fast_hot. A copy of the deck converged with ``.options rshunt=1e12`` and with ``gmin=1e-14``. The loopgain bench now writes ``rshunt=1e12`` (1 pS on every node) into its decks. It then gave 54.97 degrees at fast_hot, and exactly the CI run's figures at tt (54.75 degrees). No full CI run was made after this change.
 
+5.17 Decoder in d_cosim hung with a 40-bit output
+   Once the decoder gained complement outputs, its d_cosim wrapper had one 40-bit output port, and every deck that clocks the decoder hung at its first time step until its time-out. The Icarus shim busy-loops whenever an output port is wider than 32 bits (20 and 32 bits run, 33 and 40 hang), and ngspice refuses a second Icarus instance in one process. The wrapper now has two 20-bit ports, the true and the complement word, which map onto the same node order.
+
+5.18 Code windows after a quadrant crossing
+   With the codes stepped in one transient, 0.3 ns of settling was not enough. Without steer, code 32 of the cardinal run moved by 1.45 degrees between the halves of its window at tt, 0.5 ns left 0.63 degree and 0.7 ns 0.05 degree. With steer and the redrawn core, code 32 moved by 20.5 degrees at slow_cold. A copy of that run with the inner nodes saved showed the I sign bases taking 0.25 ns (falling) and 0.35 ns (rising) at slow_cold (3.11), the bus rising to 1.08 V between them, a 50 mV differential step at the summing node, and the limiter's 0.16 ns couplers holding the output off its phase for about 0.4 ns more. The rotator bench now settles each later code for 0.9 ns at the output, where every window then agreed within 0.10 degree at slow_cold, and for 0.8 ns at the filter nodes, where the held trim at 100 C had moved by 0.57 degree with 0.6 ns. The plan's 0.3 ns stays open (``code_window_settle``).
+
+5.19 Code steps on the clock source's breakpoints
+   The held-trim run at 100 C on the slow models stopped with 'Timestep too small' in an HBT of the buffer's bleed replica (xclkbuf.xqh) exactly at its first code step. Each step started at a whole number of clock periods, written to 1 fs, so it fell within a femtosecond of a breakpoint of the clock's repeating PWL. gmin, rshunt, method=trap, a smaller maximum step and a slower edge all failed the same way at the same instant. Each step now starts 5 ps after its window's boundary, and the same deck runs to its end.
+
+5.20 Smaller bench failures of the stepped benches
+   The output bench's post step failed under ``--schematic`` because its Vce save lines named only the extracted nodes; they now carry both names. The planted Q sign fault no longer applied once the shifters were gone; it now swaps steer's Q sign outputs at vmcore, and a test checks that every planted fault applies. ngspice printed nothing for ``rusage cputime``, and it substitutes every $ in a shell line, so each plain deck calls benches/cputime.sh, which reads the ngspice process's CPU time from /proc.
+
 6. Crossed corners
 ==================
 
@@ -210,3 +240,23 @@ The sign-off corners pair slow with cold and fast with hot. Each block's shortes
 
 6.4 Level shifter and modulator
    The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The steering shifter ``lsfast`` of section 3.9 settled in 575 ps at slow_hot and 350 ps at fast_cold on its block bench. The modulator's filter load (filterload) is given in section 6.5.
+
+7. Drawn core
+=============
+
+The core was redrawn on fixed tiles with the switch array apart from the source array (layout/vmcore.py).
+
+7.1 Design rules of the first redraw
+   The first run of the kit's DRC deck failed on Metal3 end enclosure of Via2 and Via3 at line ends (M3.c1, V3.c1), fixed by extending the lines past their via arrays. The switch pairs sat more than 20 um from a substrate tie (LU.b), so a ptap now stands at each strap end beside each pair. Stubs of one net landed 0.1 um apart (V2.a), fixed with fixed driver positions per channel and a stub check in the script. TopVia1 arrays needed a 0.45 um margin (TV1.c, TV1.d), and a ptap sat 0.4 um from the sign drivers' NWell where 0.62 um is needed (NW.f1).
+
+7.2 Two source nodes shorted in the shared orbit
+   In the orbit shared by the two-unit cells, an I unit sat right of a Q unit on the same track, which shorted the two cells' source nodes, and LVS failed. That site now takes a track of its own.
+
+7.3 Summing-node wiring of the first cluster
+   The first cluster had the loads between the pairs and 1.3 um output tracks side by side, which gave 45.3 fF on outp, 52.7 fF on outn and 23.8 fF between them. The loads moved beside the drivers, the output tracks became 0.4 um with empty tracks around them, and the quads were grouped by output, which gave 22.5 to 24 fF on each output net and 13 fF on each input net (4.10).
+
+7.4 Unequal Q sign lines
+   sq and sqb carried 7.33 and 6.94 fF (5.5 % apart). vss guards on both sides and a swapped track order gave 7.15 and 7.20 fF.
+
+7.5 Switch taps outside a 3 um finger
+   When the switches went from 4 to 3 um a unit, the one-unit cell's dummy-bus tap (3.4 um above the finger's edge) fell outside its 3 um finger and LVS found the dummy bus one switch short. The three taps of each switch now sit at 0.6, 1.5 and 2.4 um.
