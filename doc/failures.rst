@@ -117,7 +117,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    With the level shifters gone, each steering cell's four unit sources join at one thin-oxide switch pair driven from vdig (cells/steer.sp). The plan put each unit drain at vdig less the switch's Vgs, the same for every cell. On the steering bench the drains spread by 56.2 mV at tt, 35.9 mV at slow_cold and 109.3 mV at fast_hot against 5 mV. With vdig on its gate every switch runs in triode (vdig less the bus is 0.68 to 0.86 V, above the thin-oxide threshold), so each drain sits just below the bus it is steered to, and a path's bus and dummy bus differ by the sign pairs' Vbe difference, up to about 90 mV between 1 and 31 units. No switch width changes that. About 1 % of a unit's current moves for 50 mV of drain, so the spread is about 2 % of a unit at fast_hot. A fix needs either a switch-gate high level below vdig that tracks the bus, so that every switch saturates, or a cascode for each cell. The row ``unit_drain_spread`` is pending.
 
 3.11 Sign change at slow_cold with vdig-level drivers (first attempt)
-   The sign drivers (inverters from vsgn in each Gilbert half) now take vdig-level inputs from steer, with 12/0.45 um HV NMOS pull-downs and 16/0.45 um PMOS pull-ups. On the steering bench the old-sign device still carried 0.571 % of the current 0.3 ns after the step at slow_cold against 0.5 % (0.0026 % at tt, 0.0126 % at fast_hot). As the line that turns a base off rises, its PMOS gate charge pushes the old base 0.25 to 0.3 V above vsgn, and the new base cannot take the current until the HV NMOS, with vdig on its gate (26 uA/um at slow_cold), pulls the old base down. The bus dips to 0.34 V meanwhile, so the bases break before they make although steer's sign lines make first. 22 combinations of driver and steer sizes stayed at 0.51 to 0.62 %, and larger drivers were worse. A sign pair of Nx = 2 gave 0.27 % but the bias block's operating point then failed at fast_hot. In the whole rotator at slow_cold (code 16 to code 32) the old base took about 0.25 ns to fall and the new one 0.35 ns to reach vsgn, the bus rose to 1.08 V, and the summing node saw a 50 mV differential step (3.13 and 5.18). The row ``sign_change`` is pending.
+   The sign drivers (inverters from vsgn in each Gilbert half) now take vdig-level inputs from steer, with 12/0.45 um HV NMOS pull-downs and 16/0.45 um PMOS pull-ups. On the steering bench the old-sign device still carried 0.571 % of the current 0.3 ns after the step at slow_cold against 0.5 % (0.0026 % at tt, 0.0126 % at fast_hot). As the line that turns a base off rises, its PMOS gate charge pushes the old base 0.25 to 0.3 V above vsgn, and the new base cannot take the current until the HV NMOS, with vdig on its gate (26 uA/um at slow_cold), pulls the old base down. The bus dips to 0.34 V meanwhile, so the bases break before they make although steer's sign lines make first. 22 combinations of driver and steer sizes stayed at 0.51 to 0.62 %, and larger drivers were worse. A sign pair of Nx = 2 gave 0.27 % but the bias block's operating point then failed at fast_hot. In the whole rotator at slow_cold (code 16 to code 32) the old base took about 0.25 ns to fall and the new one 0.35 ns to reach vsgn, the bus rose to 1.08 V, and the summing node saw a 50 mV differential step (5.18). The row ``sign_change`` is pending.
 
 3.12 Steering lines overshoot vdig at fast_hot
    The largest voltage across any pair of thin-oxide terminals was 1.404 V at fast_hot against 1.32 V (1.312 V at tt, 1.223 V at slow_cold). The 20 ps edges at steer's inputs couple through each inverter's gate-drain capacitance and push its output about 80 mV above vdig for some picoseconds. The figure counts every terminal pair of every device, edge kicks included. The row ``thin_oxide`` is pending.
