@@ -172,7 +172,102 @@ The first circuit on transistors was then read as a design review, from its netl
      - About 134 ohm between the emitters at 2 mA a side.
      - ``function`` prints the quad-base levels. The model's h3 print is pending with the model.
 
-3. Other cases
+3. Review of the drawn core and of the code path
+=================================================
+
+The project was read again once its core was drawn: the netlists, benches, measurement code, layout script and records, with a few targeted runs on copies. A further reading of the revised plan added findings 41 and 42. The table keeps those findings in short form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Every trunk of the drawn core was 0.4 um wide, vss included, so one Metal4 trunk of about 107 ohm returned the DAC's 2.48 mA and put 0.9 to 3.0 mV under the sources of one row, moving the thermometer cells by -1.8 to -2.5 %. The capacitance-only extraction and an ideal vss hid it.
+     - high
+     - vss under the unit sources is a Metal2 strap mesh fed from both ends through wide edge trunks. The layout script solves the mesh as a resistor network from its own geometry and the kit's sheet resistances and stops over 0.2 mV or over the kit's current density.
+     - ``make layout`` prints the worst source-to-source drop (58.7 uV) and the largest current density (25 % of the kit's limit in the mesh, 87 % on the vcc trunk). ``tests/test_layout.py`` checks the limits and that a narrow edge trunk fails. The model's DAC term is pending with the model.
+   * - 29
+     - Every real-half trunk was routed to the left in name order, so the I and Q buses ran side by side: 95.96 fF between them and 301.0 against 255.1 fF in all.
+     - medium
+     - I buses on one side of the array and Q buses on the other, vss between them, equal lengths.
+     - One extraction of the redrawn core gave 84.46 and 84.33 fF on the I and Q buses, 90.36 and 89.94 fF on the dummy buses, and no capacitance between an I and a Q bus.
+   * - 30
+     - Every true steering line ran on the left and every complement on the right, up to 100 um from the array (wi2 70.4 against wi2b 106.4 fF), so each pair switched with a skew.
+     - medium
+     - The switch array sits beside the source array, and each pair's two lines run side by side from its switch to its pin.
+     - One extraction of the redrawn core gave every pair within 1.1 to 1.5 % (2.2 to 2.5 fF a line), and the sign pairs within 0.8 %.
+   * - 31
+     - LVS cannot tell one unit of a path from another, so a unit moved to another site passed, and the row pitch followed the router's track counts.
+     - medium
+     - The layout script asserts that every four-unit cell sits on one set of sites mirrored about both axes, that each path has 31 units and that every site is on the fixed pitch.
+     - ``tests/test_layout.py``: a moved unit, a unit swapped between I and Q and a shifted row each fail the script.
+   * - 32
+     - The layout script had grown to 533 lines with a first-fit track packer, trunk sides chosen by sorted net names and row offsets from track counts, so renaming a net moved its trunk.
+     - medium
+     - The script was rewritten on fixed tiles and pitches with explicit tables of tracks, trunks and device positions, and no packer.
+     - ``layout/vmcore.py`` as read: no net's name decides where it runs.
+   * - 33
+     - The limiting stage's own offset reaches the DC-coupled output: one sigma of its area mismatch gave 13.4 mV of offset and about 2 % of duty at tt, and the 44.24 % sample carries 42 mV of output mean.
+     - high
+     - An offset-cancellation loop around the limiting stage, with its loop in the loop-gain bench.
+     - Open. ``duty_low_mismatch`` stays in ``signoff/pending``; the loop is not built yet.
+   * - 34
+     - At a cardinal code one path's bus has no current and sat near 1 V, set by gmin and leakage, against 0.46 to 0.56 V with current, so the next code had to pull it down first.
+     - medium
+     - A bleed of about 1.25 uA (HV NMOS 1/4 um on vka) on every bus and dummy bus.
+     - ``steering`` prints the bus at zero weight (0.69 to 0.73 V at its operating point over the corners). The output bench's settling check after code 0, and the rotator bench's after each cardinal code.
+   * - 35
+     - The trim excursions were taken as magnitudes and the search never checked that q is monotonic, so a trim MSB with swapped outputs read a range of 7.7 degrees and passed.
+     - high
+     - Signed excursions that must oppose each other in the trim's known direction, and a search that fails when q is out of order.
+     - ``trim_range`` and ``tests/test_benches.py`` (a same-sign case and an out-of-order search must fail).
+   * - 36
+     - Nine of twelve one-line slips in the figure code passed all tests.
+     - high
+     - Every printed figure is a function of the parsed results, with known-answer tests of both signs, unequal values in both orders, harmonics on the filter nodes and missing or garbled files.
+     - The tests. The twelve slips were run again on scratch copies: the octant error's worst as a plain max, the limiter level from the last code, the jitter slope from the first periods, the filter-load span as the smallest, the quadrature worst as the smallest, the filter nodes read by crossings, the output phase's sign, the smallest phase margin as the largest, vm_rms_8 halved, the duty minimum as the maximum, the trim range as the larger excursion and the stability figure as the largest. The first pass caught eleven and missed the crossing read of the filter nodes, because the test gave I and Q the same harmonic shape; with that test corrected every slip is caught.
+   * - 37
+     - The output, function and jitter benches fixed trim 8, so swing, duty, the limiting stage's level, power and Vce were judged where the corners' trims are 10, 12 and 6.
+     - medium
+     - The output bench runs its codes at both ends of the trim range.
+     - Open. The output bench runs codes 0, 6 and 8 at trim 8, and the function bench says that it is untrimmed.
+   * - 38
+     - Records contradicted the code: q_target, the stability bench's states, the Vce-worst code, quad_14g's figure, the decoder's power and the stretch rows.
+     - medium
+     - The records corrected, code 6 and the four stability states back in CI, the decoder's power from the flow.
+     - Partly. Code 6 is back in the output bench. q_target is 1.0 degree in the bench and the notes. The four stability states, the decoder's power and the step rows are open and listed in ``signoff/pending``.
+   * - 39
+     - The phase-margin function returned 180 degrees whenever the loop gain never reached 1, and nothing judged the printed DC loop gain.
+     - medium
+     - Each loop's DC gain is held above a minimum stated in the bench (beta helper 20 dB, vpaf follower 40 dB, vsgn shunt 20 dB), and a loop with no unity crossing fails.
+     - ``loopgain`` and ``tests/test_loopgain.py``.
+   * - 40
+     - One 0.886 ns whole-rotator window cost 57 s at tt with 830 MOS, 360 of them in level shifters that three attempts could not make fast, and CI took about 600 CPU-minutes.
+     - high
+     - No level shifter on the code path: thin-oxide switch pairs in a switch array, driven at vdig from steer, the unit sources alone in the matched array, and small static shifters for trim and band only. The whole rotator has 292 MOS on its schematic (326 with the extracted core's dummy sources).
+     - The README's table of each bench's CPU time and CI's wall and CPU time from a clean clone.
+   * - 41
+     - The sign drivers' weak 0.5/2 um pull-down with vdig on its gate took 1.2 to 2.9 ns to change a sign, and widening it alone let the bus fall to 25 mV.
+     - high
+     - Pull-downs sized for vdig (HV NMOS 12/0.45 um) and make-before-break sequencing in steer, where the line that turns a base on switches first.
+     - ``steering`` (row ``sign_change``): 0.0026 and 0.0126 % at tt and fast_hot, 0.571 % at slow_cold against 0.5 %, pending after the attempts of ``doc/failures.rst`` 3.11. The settling check of every window after a quadrant crossing.
+   * - 42
+     - By the plan's own cost per MOS, 350 MOS came to 240 to 272 CPU-minutes, against 200.
+     - high
+     - Rows at the filter nodes on shorter windows, the trim search bracketing by slope, and only the function bench clocking the decoder. The table was rebuilt from measured windows: 8.2 s of one core for a 0.886 ns window at tt and 8.1 s at slow_cold (schematic core, one ngspice thread).
+     - The README's table of each bench's CPU time and CI's wall and CPU time from a clean clone.
+   * - 43
+     - ``make demo`` took 33 minutes on a fresh clone and then failed in its plot step, which nothing tested.
+     - medium
+     - The demo runs the function bench at tt on the schematic and draws its plot, which has a test on a small case in ``tests/cases/``. CI draws the plot from its own sign-off run's function output.
+     - ``tests/test_plots.py`` and the ``plot`` step of ``make ci``. ``make demo`` took 1 min 45 s.
+
+4. Other cases
 ==============
 
 One more case came from reading the plan, and is covered by a row of the project's own configuration.
