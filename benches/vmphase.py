@@ -7,10 +7,15 @@ I and Q come in quadrature from ideal sources behind 50 ohm, each side a
 sine around 1.75 V, 60 mVppd. Steering lines and signs are DC levels at
 vdig from the weight table. The DAC and keep-alive gates come from replica mirrors at 40 uA and
 20 uA, and vsgn from an ideal source at the bias block's level.
+
+The bench also prints the extracted wire loads of the I and Q buses and of
+the steering lines, with their balance. A schematic netlist has no wire
+loads and fails the bench.
 """
 
 from pathlib import Path
 
+from benches import wireload
 from benches.ngspice import bench_main, environment, run as run_ngspice
 from benches.rotator import pin_levels
 from model import measure, weights
@@ -102,6 +107,12 @@ def phases(folder):
 def main():
     settings = environment("header", "netlist", "dir", "vdd", "vdig")
     folder = Path(settings["dir"])
+
+    # wire balance
+    balance = wireload.figures(settings["netlist"])
+    for name, value in balance.items():
+        print(f"{name} = {value:.4g}")
+
     (folder / "vmphase.sp").write_text(deck(settings["header"], settings["netlist"], float(settings["vdd"]),
                                             float(settings["vdig"])))
     run_ngspice(folder, "vmphase.sp", "vmphase.log")

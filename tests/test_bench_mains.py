@@ -51,6 +51,7 @@ def test_filterload_span_is_the_largest_node_span(tmp_path, monkeypatch, capsys,
 @pytest.mark.parametrize("sign", [1, -1])
 def test_vmphase_rms_of_known_code_errors(tmp_path, monkeypatch, capsys, sign):
     bench_folder(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(Path(__file__).parent / "cases" / "vmcore_wires.spice"))
     offsets = {code: 0.0 for code in vmphase.CODES}
     offsets[16] = 2.0 * sign
 
@@ -71,3 +72,5 @@ def test_vmphase_rms_of_known_code_errors(tmp_path, monkeypatch, capsys, sign):
     errors -= errors.mean()
     assert values["error_code16_deg"] == pytest.approx(errors[2], abs=0.01)
     assert values["rms_8_deg"] == pytest.approx(math.sqrt(np.mean(errors ** 2)), abs=0.01)
+    assert values["bus_balance_worst_pct"] == pytest.approx(1.6, rel=1e-3)
+    assert values["line_balance_pct"] == pytest.approx(3.922, rel=1e-3)
