@@ -54,7 +54,7 @@ xi4  ci4 ci4b wi4 wi4b vdig vss steer_cell
 xi5  ci5 ci5b wi5 wi5b vdig vss steer_cell
 xi6  ci6 ci6b wi6 wi6b vdig vss steer_cell
 xi7  ci7 ci7b wi7 wi7b vdig vss steer_cell wp=12u wn=6u
-xi8  ci8 ci8b wi8 wi8b vdig vss steer_cell wp=10u wn=5u
+xi8  ci8 ci8b wi8 wi8b vdig vss steer_cell wp=12u wn=6u
 
 * Q cells
 xq0  cq0 cq0b wq0 wq0b vdig vss steer_cell
@@ -65,5 +65,5 @@ xq4  cq4 cq4b wq4 wq4b vdig vss steer_cell
 xq5  cq5 cq5b wq5 wq5b vdig vss steer_cell
 xq6  cq6 cq6b wq6 wq6b vdig vss steer_cell
 xq7  cq7 cq7b wq7 wq7b vdig vss steer_cell wp=12u wn=6u
-xq8  cq8 cq8b wq8 wq8b vdig vss steer_cell wp=10u wn=5u
+xq8  cq8 cq8b wq8 wq8b vdig vss steer_cell wp=12u wn=6u
 .ends steer
