@@ -18,8 +18,9 @@ rsrcn srcn  clk_in_n 50
 
 * The decoder's registered word is held from sources with 30 ps edges. The
 * operating point holds code 0, which settles for 1 ns; codes 6 and 8 follow
-* at 1.2 ns and 1.7 ns. Code 6 leaves the dummy halves the fewest units, so it
-* sets their highest Vce.
+* at 1.2 ns and 2.3 ns, because a path leaving zero weight moved code 6 by
+* 0.56 degree 0.3 ns after its step in three mismatch samples. Code 6 leaves
+* the dummy halves the fewest units, so it sets their highest Vce.
 * decoder word, written by python3 -m benches.rotator word-sources
 vsi    si    0 dc 0
 vsq    sq    0 dc 0
@@ -28,15 +29,15 @@ vci1   ci1   0 dc {vdig}
 vci2   ci2   0 dc {vdig}
 vci3   ci3   0 dc {vdig}
 vci4   ci4   0 dc {vdig}
-vci5   ci5   0 pwl(0n {vdig} 1.705n {vdig} 1.735n 0)
+vci5   ci5   0 pwl(0n {vdig} 2.305n {vdig} 2.335n 0)
 vci6   ci6   0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
-vci7   ci7   0 pwl(0n {vdig} 1.705n {vdig} 1.735n 0)
+vci7   ci7   0 pwl(0n {vdig} 2.305n {vdig} 2.335n 0)
 vci8   ci8   0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
 vcq0   cq0   0 pwl(0n 0 1.205n 0 1.235n {vdig})
 vcq1   cq1   0 pwl(0n 0 1.205n 0 1.235n {vdig})
 vcq2   cq2   0 pwl(0n 0 1.205n 0 1.235n {vdig})
 vcq3   cq3   0 pwl(0n 0 1.205n 0 1.235n {vdig})
-vcq4   cq4   0 pwl(0n 0 1.705n 0 1.735n {vdig})
+vcq4   cq4   0 pwl(0n 0 2.305n 0 2.335n {vdig})
 vcq5   cq5   0 dc 0
 vcq6   cq6   0 dc 0
 vcq7   cq7   0 dc 0
@@ -48,15 +49,15 @@ vci1b  ci1b  0 dc 0
 vci2b  ci2b  0 dc 0
 vci3b  ci3b  0 dc 0
 vci4b  ci4b  0 dc 0
-vci5b  ci5b  0 pwl(0n 0 1.705n 0 1.735n {vdig})
+vci5b  ci5b  0 pwl(0n 0 2.305n 0 2.335n {vdig})
 vci6b  ci6b  0 pwl(0n 0 1.205n 0 1.235n {vdig})
-vci7b  ci7b  0 pwl(0n 0 1.705n 0 1.735n {vdig})
+vci7b  ci7b  0 pwl(0n 0 2.305n 0 2.335n {vdig})
 vci8b  ci8b  0 pwl(0n 0 1.205n 0 1.235n {vdig})
 vcq0b  cq0b  0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
 vcq1b  cq1b  0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
 vcq2b  cq2b  0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
 vcq3b  cq3b  0 pwl(0n {vdig} 1.205n {vdig} 1.235n 0)
-vcq4b  cq4b  0 pwl(0n {vdig} 1.705n {vdig} 1.735n 0)
+vcq4b  cq4b  0 pwl(0n {vdig} 2.305n {vdig} 2.335n 0)
 vcq5b  cq5b  0 dc {vdig}
 vcq6b  cq6b  0 dc {vdig}
 vcq7b  cq7b  0 dc {vdig}
@@ -83,7 +84,7 @@ itail ntail 0 2m
 xnr1  nvcc ncp 0 rsil w=2e-6 l=40e-6
 xnr2  nvcc ncn 0 rsil w=2e-6 l=40e-6
 
-.tran 1p 2.2n 0 2p
+.tran 1p 3.4n 0 2p
 
 .control
 * npn13G2 collectors and emitters, written by python3 -m model.figures vce-saves;
@@ -108,7 +109,7 @@ write output.raw
 
 * supply power over the code windows; the decoder's own power is not simulated
 let supply = -i(vcc) * v(vcc) - i(vdig) * v(vdig)
-meas tran supply_w avg supply from=0.98n to=2.18n
+meas tran supply_w avg supply from=0.98n to=3.38n
 let power_mw = 1000 * supply_w
 print power_mw
 set wr_singlescale

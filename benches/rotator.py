@@ -367,7 +367,7 @@ def main():
 # the output bench's codes and switch times, in step with model.figures.OUTPUT
 OUTPUT_DECK = ROOT / "benches" / "output.sp"
 OUTPUT_CODES = [0, 6, 8]
-OUTPUT_SWITCHES = [0.0, 1.2e-9, 1.7e-9]
+OUTPUT_SWITCHES = [0.0, 1.2e-9, 2.3e-9]
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["word-sources"]:

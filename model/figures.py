@@ -127,7 +127,7 @@ def function(place):
     show("cpu_s", deck_cpu_s(place))
 
 
-OUTPUT = {"frequency": 20e9, "first": 0.7e-9, "length": 0.5e-9, "periods": 4}
+OUTPUT = {"frequency": 20e9, "first": 0.1e-9, "length": 1.1e-9, "periods": 4}
 OUTPUT_CODES = [0, 6, 8]
 
 
