@@ -1,13 +1,14 @@
 # Clock phase rotator for IHP SG13G2
 
-A hard IP block for the clock and data recovery of one lane of a four-lane optical receiver. It takes a 10 to 20 GHz differential clock and returns it delayed by one of 64 codes over 360 degrees, 5.625 degrees a code. A linear CML input buffer drives a second-order polyphase all-pass filter that splits the clock into I and Q. Two Gilbert-cell vector modulators weight I and Q with currents from a segmented sg13_hv current DAC and sum them, and a CML limiter drives the next stage. A registered SystemVerilog decoder turns the code into quadrant signs and sine-law weights.
+A hard IP block for the clock and data recovery of one lane of a four-lane optical receiver. It takes a 10 to 20 GHz differential clock and returns it delayed by one of 64 codes over 360 degrees, 5.625 degrees a code. A linear CML input buffer drives a second-order polyphase all-pass filter that splits the clock into I and Q. Two Gilbert-cell vector modulators weight I and Q with currents from a segmented sg13_hv current DAC and sum them, and a CML limiter drives the next stage. A registered SystemVerilog decoder turns the code into quadrant signs and sine-law weights, with true and complement outputs. Thin-oxide drivers on vdig carry them to the DAC's thin-oxide switch pairs and to the sign drivers, so the code path has no level shifter.
 
 ```
  clk_in ─► clkbuf ──AC──► paf ─┬─ I ─► vmcore: Gilbert I ─┐
  50 Ω, band caps     trim bank └─ Q ─► vmcore: Gilbert Q ─┴─ sum ──AC──► limiter ─► clk_out
-                                          ▲ DAC units, dummy halves        band cap
- code ─► decoder ─► lshift ───────────────┘           iref ─► bias ─► tails, vpaf, vlim, DAC
- trim, band ─────► lshift ─► paf trim, band caps
+                                          ▲ switch array, dummy halves     band cap
+                                          ▲ current-source array
+ code ─► decoder ─► steer (vdig levels) ──┘           iref ─► bias ─► tails, vpaf, vlim, DAC
+ trim, band ─────► lshift (static) ─► paf trim, band caps
 ```
 
 Three choices set the design apart. The filter is sized with its real load, and that load does not move with the code, because every DAC unit is steered either into its Gilbert cell or into a dummy half on the same filter nodes and keep-alive currents hold every base-side device on. The chain up to the summing node is linear, with switched band-0 capacitors for 10 to 13 GHz, and the weight table is pre-distorted for the quads' transconductance law. The production trim is repeated on every process corner and then held over supply and temperature.
@@ -86,7 +87,7 @@ The block has the following pins.
 | iref | in | 2.5 V | 100 uA sunk from the chip's bias block |
 | vcc, vdig, vss | supply | | 2.5 V +-5 %, 1.2 V +-10 %, ground |
 
-The analog top level, `cells/rotator.sp`, takes the decoder's registered outputs (si, sq, ci0 to ci8, cq0 to cq8) in place of code, clk_dig and rst_n. In every whole-circuit bench the decoder runs in ngspice's d_cosim (Icarus) between real-edged bridges.
+The analog top level, `cells/rotator.sp`, takes the decoder's registered outputs and their complements (si, sq, ci0 to ci8, cq0 to cq8, then sib, sqb, ci0b to ci8b, cq0b to cq8b) in place of code, clk_dig and rst_n. The function bench runs the decoder in ngspice's d_cosim (Icarus) between real-edged bridges, clocked at 1.0 GHz. The other whole-circuit benches hold the decoder's word from sources with 30 ps edges at vdig levels.
 
 ## 4. Blocks
 
@@ -96,11 +97,26 @@ One block is one file in `cells/`. The coil model is `models/coil.sp`, because t
 |---|---|---|
 | clkbuf | cells/clkbuf.sp | rsil terminations, three-node band-0 ladder, emitter followers, degenerated npn13G2 pair at 2.5 mA a side with split tails, PMOS bleed into the rsil loads from a Vbe/rsil replica, cap_cmim couplers |
 | paf | cells/paf.sp | two constant-resistance bridges (R in rsil and rhigh, for a near-zero temperature coefficient), cap_cmim, coils, a 4-bit trim bank across C1, and an rhigh shunt across Q that matches the bank's loss on I |
-| vmcore | cells/vmcore.sp | two Gilbert cells (Nx = 3 quads over Nx = 4 sign pairs), dummy halves with an rsil replica load, keep-alive sinks, rsil summing loads, 62 HV NMOS DAC units |
+| vmcore | cells/vmcore.sp | two Gilbert cells (Nx = 3 quads over Nx = 4 sign pairs) with sign drivers from vsgn taking vdig-level inputs, dummy halves with an rsil replica load, keep-alive sinks, rsil summing loads, 62 HV NMOS unit sources (source devices only), one thin-oxide switch pair a steering cell (3 um a unit), a 1.25 uA bleed on every bus |
 | limiter | cells/limiter.sp | cap_cmim couplers biased from vlim, band-0 caps with biased switch drains, two DC-coupled gain stages, then cap_cmim couplers directly ahead of the limiting output stage |
 | bias | cells/bias.sp | all bias from iref: vbn, vpaf, vlim, vgdac, vsgn, vka |
-| lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 25 copies |
-| decoder | rtl/decoder.sv | registered code to signs and steering cells, with its table in rtl/decoder_table.svh written by model/weights.py |
+| steer | cells/steer.sp | thin-oxide CMOS inverters on vdig: one a steering line (18 pairs), each from the opposite pin, and the four sign lines, whose stronger NMOS lets the line that turns a base on switch first |
+| lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 6 MOS, 5 copies for trim and band only |
+| decoder | rtl/decoder.sv | registered code to signs and steering cells, true and complement, with its table in rtl/decoder_table.svh written by model/weights.py |
+
+Simulation cost follows the number of PSP MOS devices, so the count is kept in view. The table gives it per block.
+
+| Block | MOS | HBT |
+|---|---|---|
+| clkbuf | 16 | 14 |
+| paf | 15 | 0 |
+| vmcore, schematic | 126 | 24 |
+| vmcore, extracted (38 dummy sources tied to vss added) | 164 | 24 |
+| limiter | 2 | 19 |
+| bias | 23 | 5 |
+| steer | 80 | 0 |
+| lshift, 5 copies | 30 | 0 |
+| whole rotator, schematic / with the extracted core | 292 / 330 | 62 |
 
 ## 5. Sign-off
 
@@ -110,30 +126,36 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim, eight octant codes stepped at 14 GHz in 3 ns windows, trim 8 |
-| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V, then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C; each code from its own operating point |
-| output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0 and 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
-| loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, with iref behind 100 kohm and 0.5 pF |
+| function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim on a 1.0 GHz clk_dig, the eight octant codes stepped at 14 GHz in one 8.3 ns transient, 1 ns a code, trim 8 (untrimmed) |
+| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V (from trim 8, stepped by the measured slope, then bisected; it fails if q is not monotonic), then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C, and the trim's signed excursions at trims 0 and 15; the codes of each run are stepped in one transient from one operating point, the first settling 1 ns (0.5 ns at the filter nodes) and each later one 0.9 ns (0.8 ns) |
+| output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0, 6 and 8 stepped in one 3.4 ns transient at trim 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
+| loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, with iref behind 100 kohm and 0.5 pF; each loop's DC gain is held above a stated minimum (20, 40 and 20 dB), and a loop with no unity crossing fails |
+| steering | command, `benches/steering.py` | steer, vmcore and bias: every code at its operating point (unit drains, thin-oxide terminals, the bus at zero weight), an I sign flip through steer's sign cell (current left in the old-sign device 0.3 ns after the step, the bus's minimum), and every steering line toggled (settling within 10 % of vdig) |
 | stability | command, `benches/stability.py` | odd- and even-mode impedance of eleven node pairs (follower bases and outputs, filter input, I and Q quad bases, summing node, four limiter nodes, clk_out) and of the six bias nodes, 1 MHz to 100 GHz, in two states that hold each band, code (0, 8) and trim (0, 15) once |
 | jitter | plain deck, `benches/jitter.sp` | output noise from .noise at the balanced operating point over a transient's crossing slope (an estimate), with an rsil noise check |
 | filterload | command, `benches/filterload.py` | capacitance of each filter node at 14 GHz as the I weight sweeps 0 to 31 and its sign flips, Q weight 15, and each node's total load (bases, wire, coil end, trim residue) at trims 0, 8 and 15 |
 | decoder, reset | command, `benches/decoder.py` | Icarus testbenches: every code against the model's table (`benches/decoder_tb.sv`), and outputs under reset with no clock edge (`benches/reset_tb.sv`) |
 | frontend, frontquick | command, `benches/frontend.py`, blocks | buffer, filter and modulator load: .ac trim choice, octant codes, held trim, and 10, 14 and 20 GHz transients with levels, h3 and the buffer pair's Vbc and Vce |
 | limiter | plain deck, `benches/limiter.sp`, blocks | limiter driven from the real summing node at 20 GHz, codes 0 and 8 |
-| vmphase | command, `benches/vmphase.py`, `signoff/vmcore.toml` | vmcore alone on its extracted layout at 14 GHz, eight octant codes, I and Q in quadrature behind 50 ohm at 60 mVppd, replica bias mirrors |
+| vmphase | command, `benches/vmphase.py`, `signoff/vmcore.toml` | vmcore alone on its extracted layout at 14 GHz, eight octant codes, I and Q in quadrature behind 50 ohm at 60 mVppd, replica bias mirrors, lines at vdig; it also totals the extracted wiring of every bus and line and prints their I/Q and true/complement balance |
 
-The modulator core is also drawn. `layout/vmcore.py` places the kit's npn13G2 cells and KLayout PCells in rows and wires them with straight stubs, Metal3 channel tracks and trunks on Metal4 (Metal5 for the outputs). The four Gilbert halves form one cluster of two row pairs, one pair for each path, with the real half left of its dummy half. In each pair the lower row is turned half round, so the bases of both rows meet in an inner channel, and the quads sit next to a centre gap where the inputs cross. The summing and replica loads stand directly under the output trunks. The 62 DAC units sit in an 8 by 8 common-centroid core, each four-unit cell on four sites mirrored about both axes, with I and Q cells alternating, and a ring of shorted dummy units around it. The cluster meets the array only through the bus nets, vgdac, the bit lines and the supplies. vgdac takes the channel track nearest the units in every array row, with a vss track beside it over its whole length, and its trunk runs next to the array with the vcc trunk between it and the dummy buses. vka is guarded the same way in the sign-driver rows.
+The modulator core is also drawn. `layout/vmcore.py` places the kit's npn13G2 cells and KLayout PCells on fixed tiles and pitches and wires them from explicit tables of tracks and trunks, with no router. The current-source array is a 10 by 10 grid of sites: the 8 by 8 core, where each four-unit cell sits on four sites mirrored about both axes and I and Q cells alternate, inside a ring of dummy sources with every terminal on vss. Each array row has its own vgdac line with a vss guard beside it. The switch pairs stand in columns beside the array, I on the left and Q on the right, each with its two steering lines side by side out to their pins, and each cell's source trunk runs between the array and its switch. The bus trunks run up the outside of each side to the Gilbert cluster above, where the real halves form the lower row pair and the dummy halves the upper one, I left of the centre line and Q mirrored on the right, with the loads beside the drivers. The script refuses to write the GDS unless every four-unit cell sits on one mirrored set of sites, each path has 31 units and every site is on the fixed pitch.
 
-The extracted wiring loads each net as in the table below (every capacitor on the net, to vss and to other nets).
+vss under the sources is a 7.2 um Metal2 strap under each row, fed from both ends by wide edge trunks. The extraction is capacitance only, so `make layout` prints the IR check: the worst source-to-source vss drop from the script's own strap geometry and the kit's sheet resistances (58.7 uV against 200 uV), and the largest current density against the kit's limit (25 % in the vss mesh, 87 % on the vcc trunk). It stops over either limit.
+
+The extracted wiring loads each net as in the table below (every capacitor on the net, to vss and to other nets), from the vmphase bench of `signoff/vmcore.toml`.
 
 | nets | load | target |
 | --- | --- | --- |
-| outp, outn, dump, dumn | 16.4 fF each, pairs within 0.02 fF | 20 fF, pairs within 2 fF |
-| ip, in, qp, qn | 14.0 fF each | 15 fF |
-| any input to outp or outn | 0.13 fF at most | 0.2 fF |
-| a bit line to vgdac, vka or vsgn | 0.47 fF at most (was 31 fF before the guard tracks) | no target; the kick moved every DAC source (`doc/failures.rst` 4.7) |
+| I bus, Q bus | 82.35 and 82.23 fF, 0.15 % apart, no I to Q coupling | within 2 % (row vm_bus_balance) |
+| I dummy bus, Q dummy bus | 87.85 and 87.43 fF, 0.48 % apart | within 2 % (row vm_bus_balance) |
+| steering lines, true and complement | 2.2 to 2.5 fF, pairs at most 0.99 % apart | within 5 % (row vm_line_balance) |
+| si, sib, sq, sqb | 6.95, 6.90, 8.07, 8.13 fF | within 5 % (row vm_line_balance) |
+| outp, outn, dump, dumn | 22.7, 22.5, 24.0, 23.6 fF | |
+| ip, in, qp, qn | 12.9, 13.1, 12.9, 13.1 fF | |
+| a steering line to vgdac, vka or vsgn | none extracted | |
 
-`signoff/vmcore.toml` (kind analog) checks DRC and LVS, extracts the core with capacitance only, and holds the vm_rms_8 row (at most 2.5 deg), which the extracted core meets with 0.020 to 0.039 deg over the three corners (0.045 deg on the schematic). The core measures 216 by 541 um. Its planted fault (`tests/faults/array_unit_swap.patch`) moves one I unit onto the Q bus, and LVS catches it. The whole run takes about 7 minutes with `-j 2`. `signoff/rotator.toml` reads the layout too, so every bench of the rotator simulates the extracted core.
+`signoff/vmcore.toml` (kind analog) checks DRC and LVS, extracts the core with capacitance only, and holds the rows vm_rms_8 (at most 2.5 deg, met with 0.094 to 0.101 deg over the three corners), vm_bus_balance and vm_line_balance. The core measures 182.8 by 469.1 um (85,748 um2, from the GDS). Its planted fault (`tests/faults/array_unit_swap.patch`) wires the corner unit of I cell 0 to Q cell 0's source node, and LVS catches it. `signoff/rotator.toml` reads the layout too, so every bench of the rotator simulates the extracted core.
 
 ![vmcore layout](doc/vmcore_layout.png)
 
