@@ -161,6 +161,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 4.10 Level at the limiting stage short on the redrawn core
    On the redrawn core (section 7) with steer, the output bench gave 121.3 mV at tt, 108.5 mV at slow_cold and 107.3 mV at fast_hot at the limiting stage against 110 (131.1, 118.4 and 115.9 mV on the first drawn core). The summing nodes carry 22.5 fF of wiring each against 16.4 fF before, which alone takes about 6 % at 20 GHz with the 300 ohm loads. The first gain stage's loads went from 165 to 180 ohm, and the output bench then gave 113.3 mV at slow_cold and 112.0 mV at fast_hot, with 405 and 467 mVppd of swing and 1.44 and 1.34 V of Vce.
 
+4.11 Duty cycle of one mismatch sample on the redrawn core
+   With steer and the redrawn core the output bench's 10 samples at tt gave 47.2 to 52.1 % in nine samples and 55.86 % in sample 5 (code 6; 55.12 % at code 8) against 55. The device list changed, so each sample draws differently from the first drawn core's, where sample 7 gave 44.24 % low. In sample 5 the limiting stage's input is only 100 to 107 mV, against 128 mV without mismatch, so an offset in the DC-coupled gain stages and the limiting stage's own offset both act. The offset-cancellation loop of review finding 33 is the fix at the cause and is not built yet. 0.3 ns of settling after a code step also left code 6 of three samples 0.56 degree apart between its halves, when the Q path left zero weight, so the output bench gives codes 6 and 8 1.1 ns each.
+
 5. Whole-circuit benches
 ========================
 
