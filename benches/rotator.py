@@ -23,9 +23,11 @@ TRIM_RISING = False
 # the search's first step assumes the mean trim step at 14 GHz
 TRIM_SLOPE_DEG = -1.1
 # q at tt that picks the trim code whose worst 10, 14 and 20 GHz errors sit
-# at the smallest fraction of their limits (code 9 on the front-end bench);
-# the output q reads about 0.4 degrees below the filter nodes' angle
-Q_TARGET_DEG = 1.0
+# at the smallest fraction of their limits. On the redrawn core the worst
+# octant's filter angle at 14 GHz reads 0.15 to 0.67 degree above the output
+# q, so the target sits 0.1 degree under the middle of the code's 1 degree
+# step; it picks codes 10, 12 and 6 at the three corners.
+Q_TARGET_DEG = 0.9
 
 # ----------------------------------------------------------------------------
 # code windows

@@ -227,6 +227,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 5.20 Smaller bench failures of the stepped benches
    The output bench's post step failed under ``--schematic`` because its Vce save lines named only the extracted nodes; they now carry both names. The planted Q sign fault no longer applied once the shifters were gone; it now swaps steer's Q sign outputs at vmcore, and a test checks that every planted fault applies. ngspice printed nothing for ``rusage cputime``, and it substitutes every $ in a shell line, so each plain deck calls benches/cputime.sh, which reads the ngspice process's CPU time from /proc.
 
+5.21 q_target on the redrawn core
+   The rotator bench carried a q_target of +1.0 degree while note 5.8 still gave -0.3 degree (review finding 38). On the redrawn core with steer, the five mismatch samples at tt with +1.0 chose trims 10, 9, 9, 9 and 10, and sample 2 saw q of 1.34 degrees at trim 9 and 0.53 at trim 10, took trim 9 and read 2.01 degrees at 14 GHz against 2, because the worst octant's filter angle reads 0.15 to 0.67 degree above the output q. q_target is now 0.9 degree, which moves only sample 2's choice (to trim 10) and keeps codes 10, 12 and 6 at the three corners.
+
 6. Crossed corners
 ==================
 
