@@ -114,13 +114,19 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    The 300 ps is not met. A sizing search on the same topology at slow_cold stopped near 410 ps, because the latch node that must rise carries the gate of the 11 um output PMOS and is charged by a 4.5 um PMOS, and the falling output fights that PMOS until it is off. A series pull-up path gated by the falling latch node and the still low output added gate load and was slower. The hot corners are slower than slow_cold because vcas falls with temperature. The thin-oxide maximum of 1.37 to 1.38 V at fast_hot and fast_cold is the input inverter's output rising about 60 mV above vdig for some 20 ps while its input rises (Miller feedthrough), and the pull-down midpoints stay below 1.13 V.
 
 3.10 Unit drains follow their bus (first attempt)
-   With the level shifters gone, each steering cell's four unit sources join at one thin-oxide switch pair driven from vdig (cells/steer.sp). The plan put each unit drain at vdig less the switch's Vgs, the same for every cell. On the steering bench the drains spread by 56.2 mV at tt, 35.9 mV at slow_cold and 109.3 mV at fast_hot against 5 mV. With vdig on its gate every switch runs in triode (vdig less the bus is 0.68 to 0.86 V, above the thin-oxide threshold), so each drain sits just below the bus it is steered to, and a path's bus and dummy bus differ by the sign pairs' Vbe difference, up to about 90 mV between 1 and 31 units. No switch width changes that. About 1 % of a unit's current moves for 50 mV of drain, so the spread is about 2 % of a unit at fast_hot. A fix needs either a switch-gate high level below vdig that tracks the bus, so that every switch saturates, or a cascode for each cell. The row ``unit_drain_spread`` is pending.
+   With the level shifters gone, each steering cell's four unit sources join at one thin-oxide switch pair driven from vdig (cells/steer.sp). The plan put each unit drain at vdig less the switch's Vgs, the same for every cell. On the steering bench the drains spread by 56.2 mV at tt, 35.9 mV at slow_cold and 109.3 mV at fast_hot against 5 mV. With vdig on its gate every switch runs in triode (vdig less the bus is 0.68 to 0.86 V, above the thin-oxide threshold), so each drain sits just below the bus it is steered to, and a path's bus and dummy bus differ by the sign pairs' Vbe difference, up to about 90 mV between 1 and 31 units. No switch width changes that. About 1 % of a unit's current moves for 50 mV of drain, so the spread is about 2 % of a unit at fast_hot. A fix needs either a switch-gate high level below vdig that tracks the bus, so that every switch saturates, or a cascode for each cell.
+
+   A second attempt worked both out on the steering bench's own decks. A vdig gate can never saturate the switch: that needs the bus above vdig less the threshold, about 0.75 V at tt and 0.95 V at fast_hot, and the bus cannot rise, because at slow_cold the on-side sign device is already 0.37 V forward from base to collector. With the gate's high level lowered (0.75 to 1.0 V in place of vdig) each switch acts as a cascode but still passes 55 to 90 mV of its drain for each volt, which over the bus spread within one code (87 to 118 mV) leaves 5 to 10 mV: 6.8 mV at tt with 0.85 V, 10.4 mV at fast_hot with 0.75 V, and 4.3 mV only at slow_cold, where the unit drains fall to 0.20 V, far under the 0.35 V the unit source needs. It also showed that a single 12 um finger and a 3 um device at the same current density differ by 30 mV of Vgs in the thin-oxide model, while four 3 um fingers match, which matters once the switches act as cascodes. Longer switches reach only 35 to 41 mV/V at 10 to 60 times the gate area, far outside the line's 60 ps. A bleed of about 200 uA would narrow the bus spread but its current flows through the quads at zero weight, about 8 degrees of error, so it was rejected. A cascode for each cell adds 18 devices to the drawn core and has almost no headroom (the bus falls to 0.458 V at fast_hot against the sources' 0.35 V floor). Nothing was changed. The row ``unit_drain_spread`` is pending after two attempts.
 
 3.11 Sign change at slow_cold with vdig-level drivers (first attempt)
-   The sign drivers (inverters from vsgn in each Gilbert half) now take vdig-level inputs from steer, with 12/0.45 um HV NMOS pull-downs and 16/0.45 um PMOS pull-ups. On the steering bench the old-sign device still carried 0.571 % of the current 0.3 ns after the step at slow_cold against 0.5 % (0.0026 % at tt, 0.0126 % at fast_hot). As the line that turns a base off rises, its PMOS gate charge pushes the old base 0.25 to 0.3 V above vsgn, and the new base cannot take the current until the HV NMOS, with vdig on its gate (26 uA/um at slow_cold), pulls the old base down. The bus dips to 0.34 V meanwhile, so the bases break before they make although steer's sign lines make first. 22 combinations of driver and steer sizes stayed at 0.51 to 0.62 %, and larger drivers were worse. A sign pair of Nx = 2 gave 0.27 % but the bias block's operating point then failed at fast_hot. In the whole rotator at slow_cold (code 16 to code 32) the old base took about 0.25 ns to fall and the new one 0.35 ns to reach vsgn, the bus rose to 1.08 V, and the summing node saw a 50 mV differential step (5.18). The row ``sign_change`` is pending.
+   The sign drivers (inverters from vsgn in each Gilbert half) now take vdig-level inputs from steer, with 12/0.45 um HV NMOS pull-downs and 16/0.45 um PMOS pull-ups. On the steering bench the old-sign device still carried 0.571 % of the current 0.3 ns after the step at slow_cold against 0.5 % (0.0026 % at tt, 0.0126 % at fast_hot). As the line that turns a base off rises, its PMOS gate charge pushes the old base 0.25 to 0.3 V above vsgn, and the new base cannot take the current until the HV NMOS, with vdig on its gate (26 uA/um at slow_cold), pulls the old base down. The bus dips to 0.34 V meanwhile, so the bases break before they make although steer's sign lines make first. 22 combinations of driver and steer sizes stayed at 0.51 to 0.62 %, and larger drivers were worse. A sign pair of Nx = 2 gave 0.27 % but the bias block's operating point then failed at fast_hot. On the redrawn core the same bench gives 1.076 % at slow_cold.
+
+   A second attempt found the residual capacitive: at the readout the old device's Vbe is already -0.12 V, and its 8.5 uA is displacement current through its base-collector capacitance (1.55 fF at -5.5 V/ns) while the old base falls from its kicked peak of 1.75 V. The break line's edge lifts the old base by about 0.3 V, the old device then follows as an emitter follower and pumps the bus from 0.56 to 0.89 V, and the new base is pulled to -0.3 V and reaches 1.0 V only after 300 ps. A pull-down to a fixed level in place of ground left all the current in the old device, because the HV NMOS has at most 0.78 V of gate drive at slow_cold. Break-before-make sizings of steer's sign cell gave 0.47 % one way and 0.63 % the other (24/6 um) or worse. Capacitors from each pin onto its sign line (3.12) gave 0.977 %. A limited base swing needs its own strong device in each Gilbert half, a change to the drawn core that was not made. In the whole rotator at slow_cold (code 16 to code 32) the old base took about 0.25 ns to fall and the new one 0.35 ns to reach vsgn, the bus rose to 1.08 V, and the summing node saw a 50 mV differential step (5.18). The row ``sign_change`` is pending after two attempts.
 
 3.12 Steering lines overshoot vdig at fast_hot
-   The largest voltage across any pair of thin-oxide terminals was 1.404 V at fast_hot against 1.32 V (1.312 V at tt, 1.223 V at slow_cold). The 20 ps edges at steer's inputs couple through each inverter's gate-drain capacitance and push its output about 80 mV above vdig for some picoseconds. The figure counts every terminal pair of every device, edge kicks included. The row ``thin_oxide`` is pending.
+   The largest voltage across any pair of thin-oxide terminals was 1.404 V at fast_hot against 1.32 V (1.312 V at tt, 1.223 V at slow_cold). The 20 ps edges at steer's inputs couple through each inverter's gate-drain capacitance and push its output about 80 mV above vdig for some picoseconds. The figure counts every terminal pair of every device, edge kicks included. The sign lines overshoot the same way, to 1.398 V at fast_hot.
+
+   A second attempt put a cap_cmim from the pin of the same polarity onto each steer line (about 26 fF on the four-unit cells' lines, 37 fF on the sign lines), a little above the gate-drain charge, so that the kick cancels. That brought fast_hot to 1.324 V, the rest coming back from the core: when the dummy bus steps, the charge couples through the off switches into the gates that steer holds high through its PMOS. The capacitors load each line once its pin has moved and cost about 6.5 ps of settling at slow_cold, which took line_settle from 60.3 to 66.9 ps against 60, and no inverter size gave both. The change was not taken. The row ``thin_oxide`` is pending after two attempts.
 
 3.13 Cross-coupled steering cell too slow
    A steering cell of two NAND gates, each waiting for its partner line, made the two switches of a pair overlap, but at slow_cold a line reached 90 % of its level only 150 to 161 ps after its pin and fell to 10 % after 179 to 220 ps, against 60 ps. The waiting line also floated and was kicked to 1.26 V with vdig at 1.08 V. Each line is now one inverter from the opposite pin, so a pair crosses with a short gap in which the cell's drain dips by about 70 mV at tt and recovers. Drivers larger than 16/8 um were slower (66 ps with 20/10 um on the first 16 um switch) through their Miller kick and self-load, and the switches went from 4 to 3 um a unit, which brought slow_cold to 57.3 ps.
