@@ -249,7 +249,7 @@ The project was read again once its core was drawn: the netlists, benches, measu
    * - 40
      - One 0.886 ns whole-rotator window cost 57 s at tt with 830 MOS, 360 of them in level shifters that three attempts could not make fast, and CI took about 600 CPU-minutes.
      - high
-     - No level shifter on the code path: thin-oxide switch pairs in a switch array, driven at vdig from steer, the unit sources alone in the matched array, and small static shifters for trim and band only. The whole rotator has 292 MOS on its schematic (326 with the extracted core's dummy sources).
+     - No level shifter on the code path: thin-oxide switch pairs in a switch array, driven at vdig from steer, the unit sources alone in the matched array, and small static shifters for trim and band only. The whole rotator has 292 MOS on its schematic (330 with the extracted core's dummy sources).
      - The README's table of each bench's CPU time and CI's wall and CPU time from a clean clone.
    * - 41
      - The sign drivers' weak 0.5/2 um pull-down with vdig on its gate took 1.2 to 2.9 ns to change a sign, and widening it alone let the bus fall to 25 mV.

@@ -15,44 +15,49 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-20, at commit 5bb5a4c) of `signoff run signoff/rotator.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks from their schematics with estimated wire loads. Each row holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 1.0 degree), and the untrimmed figure is at trim code 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. That run ended with SIGNOFF FAIL, because the loopgain bench's vpaf deck found no operating point at fast_hot, so bias_phase_margin had no value there. The bench now puts 1 pS on every node, and `signoff sim` of the loopgain bench then gave 54.97 degrees at fast_hot and the CI run's own figures at tt (`doc/failures.rst` 5.16); the fast_hot margin in the table comes from that run, not from CI.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit ca17ccd) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 0.9 degree), and the untrimmed figure is at trim code 8. The output bench runs at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
 
-The table gives each row of the specification at each corner, with the benches that made it.
+The table gives each row of the specification and each own row at each corner, with the bench that made it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
-| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.66 | 2.99 | 2.24 | yes | function |
-| Quadrature error, 10 GHz (deg) | <= 4 | 2.52 | 3.92 | 1.99 | yes | rotator |
-| Quadrature error, 14 GHz (deg) | <= 2 | 0.98 | 2.04 | 0.85 | no | rotator |
-| Quadrature error, 20 GHz (deg) | <= 4 | 3.06 | 1.02 | 4.38 | no | rotator |
-| Quadrature error, 14 GHz, untrimmed (deg) | | 3.03 | 5.92 | 1.27 | | rotator |
-| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.08 | 2.45 | 1.28 | no | rotator |
-| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.58 | 6.40 | 6.28 | yes | rotator |
-| Trim step, mean at 14 GHz (deg) | | 1.10 | 1.12 | 1.01 | | rotator |
-| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.45 | 2.33 | 1.48 | yes | rotator |
-| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.96 to 1.77 | | | yes | rotator |
-| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.36 to 0.64 | | | yes | rotator |
-| Output swing at 20 GHz (mVppd) | >= 250 | 499 | 425 | 483 | yes | output |
-| Duty cycle at 20 GHz (%) | 45 to 55 | 49.9 | 49.9 to 50.0 | 49.9 | yes | output |
-| Duty cycle, 10 mismatch samples at tt (%) | 45 to 55 | 44.2 to 51.3 | | | high end only | output |
-| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 131.1 | 118.4 | 115.9 | yes | output |
-| Power (mW) | <= 120 | 48.2 | 45.9 | 51.3 | yes | output |
-| Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | 1.44 | 1.35 | yes | output |
-| Bias loops: smallest phase margin (deg, own row) | >= 45 | 54.8 | 53.2 | 55.0 (see below) | yes | loopgain |
-| Stability: least resistance at a reactance zero (ohm) | >= 0 | 11.3 | 10.2 | 11.4 | yes | stability |
-| Filter-load span over code (fF, own row) | <= 1 | 1.15 | 1.27 | 1.02 | no | filterload |
-| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 400 | 379 | 435 | no | jitter |
+| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.83 | 2.92 | 2.20 | yes | function |
+| Quadrature error, 10 GHz (deg) | <= 4 | 2.56 | 4.04 | 2.00 | no | rotator |
+| Quadrature error, 14 GHz (deg) | <= 2 | 0.92 | 1.82 | 0.89 | yes | rotator |
+| Quadrature error, 20 GHz (deg) | <= 4 | 3.12 | 0.94 | 4.34 | no | rotator |
+| Quadrature error, 14 GHz, untrimmed (deg) | | 2.98 | 5.76 | 1.27 | | rotator |
+| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.09 | 2.33 | 1.28 | no | rotator |
+| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.64 | 6.48 | 6.31 | yes | rotator |
+| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.53 | 2.38 | 1.41 | yes | rotator |
+| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.77 to 1.63 | | | yes | rotator |
+| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.46 to 0.86 | | | yes | rotator |
+| Output swing at 20 GHz (mVppd) | >= 250 | 487 | 409 | 467 | yes | output |
+| Duty cycle at 20 GHz (%) | 45 to 55 | 49.7 to 49.9 | 49.5 to 50.0 | 49.7 to 49.8 | yes | output |
+| Duty cycle, lowest and highest, 10 mismatch samples at tt (%) | 45 to 55 | 47.2 to 52.1, 47.5 to 55.9 | | | low end only | output |
+| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 127.8 | 114.0 | 112.0 | yes | output |
+| Power (mW) | <= 120 | 46.4 | | | yes | output |
+| Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | 1.44 | 1.34 | yes | output |
+| Bias loops: smallest phase margin (deg, own row) | >= 45 | 54.7 | 53.2 | 55.1 | yes | loopgain |
+| Stability: least resistance at a reactance zero (ohm) | >= 0 | 11.3 | 10.1 | 11.4 | yes | stability |
+| Filter-load span over code (fF, own row) | <= 1 | 1.07 | 1.07 | 0.99 | no | filterload |
+| Sign change: current left in the old-sign device 0.3 ns after the step (%, own row) | <= 0.5 | 0.018 | 1.076 | 0.020 | no | steering |
+| Thin-oxide terminals: largest voltage across any pair (V, own row) | <= 1.32 | 1.316 | 1.227 | 1.406 | no | steering |
+| Unit drains: spread over cells and codes (mV, own row) | <= 5 | 56.2 | 35.9 | 109.3 | no | steering |
+| Steering lines: settling within 10 % of vdig (ps, own row, judged at slow_cold) | <= 60 | | 58.3 | | yes | steering |
+| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 422 | 400 | 458 | no | jitter |
 | RMS error over 64 codes, amplitude variation, model agreement, phase step | | | | | not built | model |
 | Decoder bench: failures over 128 checks of 64 codes | 0, >= 64 checks | 0 of 128 | | | yes | decoder |
 | Decoder reset test: unknown outputs | 0 | 0 | | | yes | reset |
 | Decoder through the stock OpenROAD flow | | | | | not built | flow |
-| vmcore alone: RMS phase error, 8 octant codes, quadrature drive (deg, own row, `signoff/vmcore.toml`) | <= 2.5 | 0.039 | 0.020 | 0.037 | yes | vmphase |
+| vmcore alone: RMS phase error, 8 octant codes, quadrature drive (deg, own row, `signoff/vmcore.toml`) | <= 2.5 | 0.101 | 0.094 | 0.097 | yes | vmphase |
+| vmcore: I/Q bus wiring imbalance, worse of bus and dummy bus (%, own row) | <= 2 | 0.48 | 0.48 | 0.48 | yes | vmphase |
+| vmcore: true/complement line wiring imbalance, worst pair (%, own row) | <= 5 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 
-Every slow_cold figure of the function, output and rotator benches is now measured. Three changes brought them back, each traced on a copy of a failing run. The layout had run vgdac, the gate of every DAC source, beside four bit lines in every array row, so each code change pulled it down by about 30 mV and it recovered over several nanoseconds. vgdac now has a guarded track of its own, and that also gave the limiting stage back its level (`doc/failures.rst` 4.6 and 4.7). The static level shifters take up to 1.8 ns at slow_cold on the extracted bit lines, and vsgn recovers from a sign change for about 1 ns more, so the output bench gives each code 2.5 ns and the function bench 3 ns. The rotator bench lets each code settle for 0.6 ns from its operating point, because the limiter's couplers move the phase for about 0.7 ns at slow_cold (`doc/failures.rst` 5.15). The first gain stage's loads went to 165 ohm for the level at fast_hot (4.8).
+The code path no longer has a level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 292 MOS on its schematic and 330 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to 88 CPU-minutes (section 6).
 
-Five rows stay open. The filter's error curve tilts differently over the band on each corner's resistors, which leaves quad_14g at 2.04 degrees at slow_cold, quad_20g at 4.38 degrees at fast_hot and the held trim at 2.45 degrees at slow_cold. A filter re-solved against the transistors at the three corners together met all of them on the front-end bench, but has not yet run in the whole circuit, so it is not in the design (`doc/failures.rst` 2.9). One duty-cycle sample sits at 44.2 %, although the limiting stage's input crosses at 50.1 % in that sample (4.9). The filter-load span is 1.02 to 1.27 fF against 1.0.
+Seven rows stay open. The filter's error curve tilts over the band by 5.86 degrees from 10 to 14 GHz at slow_cold, against the 6 degrees between the two limits, so the trim's 1 degree step decides which of quad_10g and quad_14g misses there. On the first drawn core quad_14g missed (2.04 degrees) and quad_10g met (3.92). On this core quad_10g misses by 0.04 degree and quad_14g meets. quad_20g at fast_hot and the held trim at slow_cold miss as before, and a filter fitted at three corners together is the fix at the cause (`doc/failures.rst` 2.9). One duty-cycle sample sits at 55.9 %, where the first drawn core had one at 44.2 %. The mismatch draws changed with the device list, and in both cases the limiting stage's own offset sets the duty (review finding 33). The steering rows show that the new code path is not yet what the plan assumed. With vdig on their gates the thin-oxide switches run in triode, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. The sign change leaves 1.08 % in the old-sign device at slow_cold, and steer's lines overshoot vdig by 86 mV at fast_hot. Two recorded attempts at each are in `doc/failures.rst` 3.10 to 3.12. The sign change at slow_cold is also why each later code of the rotator bench settles for 0.9 ns rather than 0.3 ns (5.18).
 
-The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 55.7 mVppd on I and 56.2 mVppd on Q at tt, 53.2 and 50.2 mVppd at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8, with the extracted core's wiring: 75, 135, 81 and 74 fF on ip, in, qp and qn at tt (81, 144, 88 and 80 fF at slow_cold), the in node carrying the trim bank's residue. The jitter estimate rose from about 170 fs because the limiter now has three stages, whose small-signal gain at the balanced operating point multiplies the output noise; it is a stretch row.
+The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 55.7 and 56.3 mVppd on I and Q at tt, 54.4 and 59.2 at slow_cold, 53.2 and 50.2 at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8 with the extracted core's wiring: 73.0 fF on ip and 132.8 fF on in at tt, the in node carrying the trim bank's residue.
 
 ## 2. Error budget
 
@@ -170,19 +175,21 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true HOME= bash .ci/run` in a fresh clone of commit 5bb5a4c, 8 cores, no other simulation on the machine) took 6856 s of wall time and 36202 s of user CPU (603 CPU-minutes): 5222 s in the spec check of `signoff/rotator.toml`, 1430 s in its planted faults and about 5 minutes for `signoff/vmcore.toml`. It ended with SIGNOFF FAIL for the rotator, because the loopgain bench's vpaf deck found no operating point at fast_hot (`doc/failures.rst` 5.16), and SIGNOFF PASS for vmcore. Every other failure was on the pending list, and both planted faults of the rotator and the layout fault were caught. The loopgain fix came after that run and was checked only with `signoff sim` of the loopgain bench at fast_hot and tt; no full CI run was made after it. The table below gives the CPU time of each bench in that run, estimated from the wall time of its single-threaded runs scaled to the measured total, so it is approximate.
+The last CI run (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone of commit ca17ccd beside the repository, 8 cores, no other simulation on the machine) took 1256 s of wall time and 5254 s of user CPU with 26 s of system time (88 CPU-minutes): 1045 s in the spec check of `signoff/rotator.toml`, 120 s in its planted faults and about 3 minutes for `signoff/vmcore.toml`. On a 2-core machine the same CPU time comes to about 45 minutes. The table below gives the CPU time of each bench in that run. Each command bench prints its children's CPU time and each plain deck its ngspice process's, as `cpu_s`; the filterload and steering benches print none yet, so their figures are the wall time of their single-threaded runs, an estimate.
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples, 66 code transients at a full corner and 24 a sample, each settled for 0.6 ns from its operating point | about 285 |
-| output | 6 corner runs and 10 samples, 5.5 ns each | about 120 |
-| function | 3 corners, 24.5 ns each, and the fault's rerun at tt | about 140 |
-| stability | 3 corners, 2 states | about 20 |
-| loopgain, jitter, filterload | 3 corners each (loopgain's failed fast_hot deck included) | about 30 |
-| vmcore: DRC, LVS, extraction, vmphase at 3 corners, layout fault | once | about 5 |
-| decoder, reset, pytest, build, layout | once | under 2 |
+| rotator | 3 corners and 5 samples; a corner runs 12 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 43.1 |
+| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 11.8 |
+| steering | 3 corners, three decks each (507 s at fast_hot, where some codes need a second gmin) | about 10.4 (wall) |
+| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 120 s) | 5.9 |
+| stability | 3 corners, 2 states | 4.7 |
+| filterload | 3 corners | about 3.4 (wall) |
+| jitter, loopgain | 3 corners each | 2.3 |
+| vmcore: DRC, LVS, extraction, vmphase at 3 corners, layout fault | once | about 3 |
+| faults of the rotator, decoder, reset, pytest, build, layout, plot | once | about 4 |
 
-CI is far above the aim of 200 CPU-minutes and 30 minutes of wall time, and it rose from 451 CPU-minutes with the longer code windows that slow_cold needs. The rotator bench starts each of its codes from its own operating point, and the function and output benches give each code 2.5 to 3 ns for the static level shifters (`signoff/pending`, `code_window_cost`, `lshift_speed` and `ci_time`).
+The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.886 ns window at tt and 2.5 times that at slow_cold. Measured on the schematic core, one 0.886 ns window of the whole rotator from its operating point at 14 GHz cost 8.2 s of one core at tt and 8.1 s at slow_cold, about 28 ms a MOS, and the extracted core's dummy sources and wiring add to it. The model and the flow are still to come.
 
 ## 7. Files
 
@@ -195,5 +202,5 @@ CI is far above the aim of 200 CPU-minutes and 30 minutes of wall time, and it r
 | benches/ | sign-off benches |
 | layout/ | layout script of vmcore and the picture script |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
-| tests/ | tests of the Python code |
+| tests/ | tests of the Python code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design review, failure notes, plots |
