@@ -190,17 +190,17 @@ The project was read again once its core was drawn: the netlists, benches, measu
      - Every trunk of the drawn core was 0.4 um wide, vss included, so one Metal4 trunk of about 107 ohm returned the DAC's 2.48 mA and put 0.9 to 3.0 mV under the sources of one row, moving the thermometer cells by -1.8 to -2.5 %. The capacitance-only extraction and an ideal vss hid it.
      - high
      - vss under the unit sources is a Metal2 strap mesh fed from both ends through wide edge trunks. The layout script solves the mesh as a resistor network from its own geometry and the kit's sheet resistances and stops over 0.2 mV or over the kit's current density.
-     - ``make layout`` prints the worst source-to-source drop (58.7 uV) and the largest current density (25 % of the kit's limit in the mesh, 87 % on the vcc trunk). ``tests/test_layout.py`` checks the limits and that a narrow edge trunk fails. The model's DAC term is pending with the model.
+     - ``make layout`` prints the worst source-to-source drop (58.7 uV) and the largest current density (25 % of the kit's limit in the mesh, 87 % on the vcc trunk); CI runs it. ``tests/test_layout.py`` checks the limits and that a narrow edge trunk fails. The model's DAC term is pending with the model.
    * - 29
      - Every real-half trunk was routed to the left in name order, so the I and Q buses ran side by side: 95.96 fF between them and 301.0 against 255.1 fF in all.
      - medium
      - I buses on one side of the array and Q buses on the other, vss between them, equal lengths.
-     - One extraction of the redrawn core gave 84.46 and 84.33 fF on the I and Q buses, 90.36 and 89.94 fF on the dummy buses, and no capacitance between an I and a Q bus.
+     - Own row ``vm_bus_balance`` of ``signoff/vmcore.toml``: the vmphase bench totals the extracted wiring of each bus (82.35 and 82.23 fF, dummy buses 87.85 and 87.43 fF, worse imbalance 0.48 % against 2 %), with known-answer tests in ``tests/test_balance.py``.
    * - 30
      - Every true steering line ran on the left and every complement on the right, up to 100 um from the array (wi2 70.4 against wi2b 106.4 fF), so each pair switched with a skew.
      - medium
      - The switch array sits beside the source array, and each pair's two lines run side by side from its switch to its pin.
-     - One extraction of the redrawn core gave every pair within 1.1 to 1.5 % (2.2 to 2.5 fF a line), and the sign pairs within 0.8 %.
+     - Own row ``vm_line_balance`` of ``signoff/vmcore.toml``: the worst of the 18 steering pairs and the two sign pairs, 0.99 % against 5 %, with known-answer tests in ``tests/test_balance.py``.
    * - 31
      - LVS cannot tell one unit of a path from another, so a unit moved to another site passed, and the row pitch followed the router's track counts.
      - medium
