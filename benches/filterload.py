@@ -22,6 +22,7 @@ import re
 from pathlib import Path
 
 from benches.ngspice import BenchError, bench_main, environment, run as run_ngspice
+from benches.rotator import children_cpu_s
 from model import weights
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -217,6 +218,7 @@ def main():
             print(f"c_{tag}_residue_ff = {1e15 * (filter_c - part['coil'] - part['paf']):.4g}")
             print(f"c_{tag}_total_ff = {1e15 * (modulator + filter_c):.4g}")
             print(f"r_{tag}_shunt_kohm = {1e-3 / ground.real if ground.real > 0 else float('inf'):.4g}")
+    print(f"cpu_s = {children_cpu_s():.4g}")
     return 0
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.ngspice import BenchError, bench_main, environment, run as run_ngspice
+from benches.rotator import children_cpu_s
 from model import weights
 
 PATHS = ("i", "q")
@@ -464,6 +465,7 @@ def main():
                                       figures["thin_oxide_lines_v"])
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {children_cpu_s():.4g}")
     return 0
 
 
