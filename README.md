@@ -168,7 +168,7 @@ The extracted wiring loads each net as in the table below (every capacitor on th
 
 Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
 
-- `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. It took 124 s of wall time and 107 s of CPU in the development tree (2026-12-21, 8 cores, one ngspice thread); it was not timed on a fresh clone.
+- `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. On a fresh clone it took 173 s of wall time and 150 s of CPU (2026-12-21, 8 cores shared with a CI run, one ngspice thread).
 - `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and `signoff/vmcore.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
 `make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
