@@ -15,7 +15,7 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit ca17ccd) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 0.9 degree), and the untrimmed figure is at trim code 8. The output bench runs at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 802a3a5; an earlier run at ca17ccd gave the same figures) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 0.9 degree), and the untrimmed figure is at trim code 8. The output bench runs at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
 
 The table gives each row of the specification and each own row at each corner, with the bench that made it.
 
@@ -175,19 +175,18 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone of commit ca17ccd beside the repository, 8 cores, no other simulation on the machine) took 1256 s of wall time and 5254 s of user CPU with 26 s of system time (88 CPU-minutes): 1045 s in the spec check of `signoff/rotator.toml`, 120 s in its planted faults and about 3 minutes for `signoff/vmcore.toml`. On a 2-core machine the same CPU time comes to about 45 minutes. The table below gives the CPU time of each bench in that run. Each command bench prints its children's CPU time and each plain deck its ngspice process's, as `cpu_s`; the filterload and steering benches print none yet, so their figures are the wall time of their single-threaded runs, an estimate.
+The last CI run (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone of commit 802a3a5 beside the repository, 8 cores, with a `make demo` run sharing the machine for its first 3 minutes) took 1344 s of wall time and 5270 s of user CPU with 26 s of system time (88 CPU-minutes): 1134 s in the spec check of `signoff/rotator.toml`, 122 s in its planted faults and about 2 minutes for `signoff/vmcore.toml`. The run before it, at ca17ccd with the machine otherwise idle, took 1256 s of wall time and the same CPU time. On a 2-core machine that CPU time comes to about 45 minutes. The table below gives the CPU time of each bench in the run at 802a3a5, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples; a corner runs 12 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 43.1 |
-| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 11.8 |
-| steering | 3 corners, three decks each (507 s at fast_hot, where some codes need a second gmin) | about 10.4 (wall) |
-| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 120 s) | 5.9 |
-| stability | 3 corners, 2 states | 4.7 |
-| filterload | 3 corners | about 3.4 (wall) |
-| jitter, loopgain | 3 corners each | 2.3 |
-| vmcore: DRC, LVS, extraction, vmphase at 3 corners, layout fault | once | about 3 |
-| faults of the rotator, decoder, reset, pytest, build, layout, plot | once | about 4 |
+| rotator | 3 corners and 5 samples; a corner runs 12 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 43.9 |
+| steering | 3 corners, three decks each (fast_hot takes most, where some codes need a second gmin) | 11.5 |
+| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 11.4 |
+| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 122 s) | 7.2 |
+| stability | 3 corners, 2 states | 3.8 |
+| filterload | 3 corners | 2.6 |
+| jitter, loopgain | 3 corners each | 1.7 |
+| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 6 (the rest of the total) |
 
 The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.886 ns window at tt and 2.5 times that at slow_cold. Measured on the schematic core, one 0.886 ns window of the whole rotator from its operating point at 14 GHz cost 8.2 s of one core at tt and 8.1 s at slow_cold, about 28 ms a MOS, and the extracted core's dummy sources and wiring add to it. The model and the flow are still to come.
 
