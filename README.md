@@ -55,7 +55,7 @@ The table gives each row of the specification and each own row at each corner, w
 
 The code path no longer has a level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 292 MOS on its schematic and 330 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to 88 CPU-minutes (section 6).
 
-Seven rows stay open. The filter's error curve tilts over the band by 5.86 degrees from 10 to 14 GHz at slow_cold, against the 6 degrees between the two limits, so the trim's 1 degree step decides which of quad_10g and quad_14g misses there. On the first drawn core quad_14g missed (2.04 degrees) and quad_10g met (3.92). On this core quad_10g misses by 0.04 degree and quad_14g meets. quad_20g at fast_hot and the held trim at slow_cold miss as before, and a filter fitted at three corners together is the fix at the cause (`doc/failures.rst` 2.9). One duty-cycle sample sits at 55.9 %, where the first drawn core had one at 44.2 %. The mismatch draws changed with the device list, and in both cases the limiting stage's own offset sets the duty (review finding 33). The steering rows show that the new code path is not yet what the plan assumed. With vdig on their gates the thin-oxide switches run in triode, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. The sign change leaves 1.08 % in the old-sign device at slow_cold, and steer's lines overshoot vdig by 86 mV at fast_hot. Two recorded attempts at each are in `doc/failures.rst` 3.10 to 3.12. The sign change at slow_cold is also why each later code of the rotator bench settles for 0.9 ns rather than 0.3 ns (5.18).
+Eight rows stay open. The filter's error curve tilts over the band by 5.86 degrees from 10 to 14 GHz at slow_cold, against the 6 degrees between the two limits, so the trim's 1 degree step decides which of quad_10g and quad_14g misses there. On the first drawn core quad_14g missed (2.04 degrees) and quad_10g met (3.92). On this core quad_10g misses by 0.04 degree and quad_14g meets. quad_20g at fast_hot and the held trim at slow_cold miss as before, and a filter fitted at three corners together is the fix at the cause (`doc/failures.rst` 2.9). One duty-cycle sample sits at 55.9 %, where the first drawn core had one at 44.2 %. The mismatch draws changed with the device list, and in both cases the limiting stage's own offset sets the duty (review finding 33). The steering rows show that the new code path is not yet what the plan assumed. With vdig on their gates the thin-oxide switches run in triode, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. The sign change leaves 1.08 % in the old-sign device at slow_cold, and steer's lines overshoot vdig by 86 mV at fast_hot. Two recorded attempts at each are in `doc/failures.rst` 3.10 to 3.12. The filter-load span is 1.07 fF at tt and slow_cold against 1.0 and was not worked on. The sign change at slow_cold is also why each later code of the rotator bench settles for 0.9 ns rather than 0.3 ns (5.18).
 
 The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 55.7 and 56.3 mVppd on I and Q at tt, 54.4 and 59.2 at slow_cold, 53.2 and 50.2 at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8 with the extracted core's wiring: 73.0 fF on ip and 132.8 fF on in at tt, the in node carrying the trim bank's residue.
 
