@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches.ngspice import bench_main, environment, run as run_ngspice
-from model import measure, weights
+from model import figures, measure, weights
 
 ROOT = Path(__file__).resolve().parent.parent
 OCTANTS = list(range(0, weights.CODES, weights.CODES // 8))
@@ -366,10 +366,10 @@ def main():
     return 0
 
 
-# the output bench's codes and switch times, in step with model.figures.OUTPUT
+# the output bench's codes and switch times, from the windows its figures read
 OUTPUT_DECK = ROOT / "benches" / "output.sp"
-OUTPUT_CODES = [0, 6, 8]
-OUTPUT_SWITCHES = [0.0, 1.2e-9, 2.3e-9]
+OUTPUT_CODES = figures.OUTPUT_CODES
+OUTPUT_SWITCHES = [0.0] + [figures.OUTPUT["first"] + n * figures.OUTPUT["length"] for n in range(1, len(OUTPUT_CODES))]
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["word-sources"]:
