@@ -23,7 +23,9 @@ from pathlib import Path
 
 from benches.ngspice import BenchError, bench_main, environment, run as run_ngspice
 from benches.rotator import children_cpu_s
+from benches.wireload import cell_lines
 from model import weights
+from model.measure import spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 NODES = ["ip", "in", "qp", "qn"]
@@ -34,7 +36,6 @@ VALUE = re.compile(r"(?m)^\s*(c_\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 GROUND = re.compile(r"(?m)^\s*(real|imag)\((y_\w+)\)\s*=\s*([-+0-9.eE]+)\s*$")
 TRIMS = [0, 8, 15]
 COIL = re.compile(r"(?m)^\.param\s+cend\s*=\s*\{\s*([0-9.eE+-]+)\s*\*\s*l\s*\}")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
 def pins(sign_i, units_i):
@@ -123,47 +124,28 @@ def filter_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def value(text):
-    text = text.lower()
-    scale = SUFFIX.get(text[-1], 1.0)
-    return float(text[:-1] if text[-1] in SUFFIX else text) * scale
-
-
 def netlist_parts(netlist):
     """Per node: wire capacitance in each of vmcore and paf (estimates or extracted), and the coil end in paf."""
-    cells = {}
-    current = None
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split("$")[0].split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1].lower()
-            cells[current] = []
-        elif head.startswith(".ends"):
-            current = None
-        elif current:
-            cells[current].append(words)
+    cells = {cell: [words for _, words in cell_lines(netlist, cell)] for cell in ("vmcore", "paf")}
     match = COIL.search((ROOT / "models" / "coil.sp").read_text())
-    if not match or "paf" not in cells or "vmcore" not in cells:
-        raise BenchError("the netlist lacks paf or vmcore, or the coil model lacks cend")
+    if not match:
+        raise BenchError("the coil model lacks cend")
     per_henry = float(match.group(1))
     parts = {node: {"vmcore": 0.0, "paf": 0.0, "coil": 0.0} for node in NODES}
     for cell in ("vmcore", "paf"):
         for words in cells[cell]:
             options = dict(word.lower().split("=", 1) for word in words if "=" in word)
             if words[-1 - len(options)].lower() == "cparasitic" and words[1].lower() in parts:
-                parts[words[1].lower()][cell] += value(options["c"])
+                parts[words[1].lower()][cell] += spice_value(options["c"])
 
             # an extracted cell's wiring: plain capacitors, couplings counted at both ends
             if words[0][0].lower() == "c" and len(words) >= 4:
                 for node in {words[1].lower(), words[2].lower()} & parts.keys():
-                    parts[node][cell] += value(words[3])
+                    parts[node][cell] += spice_value(words[3])
             if cell == "paf" and words[-1 - len(options)].lower() == "inductor":
                 for node in (words[1].lower(), words[2].lower()):
                     if node in parts:
-                        parts[node]["coil"] += per_henry * value(options["l"].rstrip("h"))
+                        parts[node]["coil"] += per_henry * spice_value(options["l"].rstrip("h"))
     return parts
 
 

@@ -2,27 +2,15 @@
 # wireload.py  extracted wire loads and balance of vmcore
 # ----------------------------------------------------------------------------
 import math
-import re
 from pathlib import Path
 
 from benches.ngspice import BenchError
+from model.measure import spice_value
 
 CELL     = "vmcore"
 BUSES    = {"bus": ("xpi_bus", "xpq_bus"), "dbus": ("xpi_dbus", "xpq_dbus")}
 STEERING = [(f"w{path}{n}", f"w{path}{n}b") for path in "iq" for n in range(9)]
 SIGNS    = [("si", "sib"), ("sq", "sqb")]
-NUMBER   = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?")
-SCALE    = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-            "f": 1e-15, "a": 1e-18}
-
-
-def farads(text):
-    match = NUMBER.fullmatch(text.lower())
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def cell_lines(netlist, cell=CELL):
     """(line number, words) of each element line in the cell's .subckt body."""
     body, inside, last, seen = [], False, None, False
@@ -67,7 +55,7 @@ def net_totals(netlist, cell=CELL):
         else:
             continue
         try:
-            value = farads(text or "")
+            value = spice_value(text or "")
             if len(plain) < 3 or value < 0 or not math.isfinite(value):
                 raise ValueError(text)
         except ValueError:

@@ -24,6 +24,19 @@ class MeasureError(ValueError):
 # input
 # ----------------------------------------------------------------------------
 
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?")
+SPICE_SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+                "f": 1e-15, "a": 1e-18}
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix (2.5f, 1meg, 3e-15); ValueError if unreadable."""
+    match = SPICE_NUMBER.fullmatch(text.lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
 
