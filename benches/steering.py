@@ -117,7 +117,7 @@ def vmcore_lines(signs=("si", "sib", "sq", "sqb")):
 
 
 def head(title, header, netlist, gmin=1e-10):
-    """Models, cells, supplies and bias.
+    """Models, cells, supplies, bias and the quad bases held at their DC level.
 
     The operating point at fast_hot fails at some codes with ngspice's gmin
     of 1e-12 S. 1e-10 S leaks 0.1 nA at a volt, a ten-thousandth of a bleed.
@@ -125,7 +125,8 @@ def head(title, header, netlist, gmin=1e-10):
     return [f"* {title}", f".include {header}", f".include {netlist}", f".option gmin={gmin:g}",
             "vcc   vcc  0 {vdd}", "vdig  vdig 0 {vdig}", "iref  vcc  iref 100u",
             "xbias iref vbn vpaf vlim vgdac vsgn vka vcc 0 bias",
-            f"xcsp  sum_p 0 cparasitic c={SUM_WIRE}", f"xcsn  sum_n 0 cparasitic c={SUM_WIRE}"]
+            f"xcsp  sum_p 0 cparasitic c={SUM_WIRE}", f"xcsn  sum_n 0 cparasitic c={SUM_WIRE}",
+            "vip ip 0 {vdd - 0.45}", "vin in 0 {vdd - 0.45}", "vqp qp 0 {vdd - 0.45}", "vqn qn 0 {vdd - 0.45}"]
 
 
 def code_bits(code):
@@ -136,11 +137,10 @@ def code_bits(code):
 def levels_deck(header, netlist, nets, vdig, codes, gmin):
     """Each code at its operating point, lines from sources."""
     lines = head("steering levels over every code", header, netlist, gmin)
-    lines += ["vip ip 0 {vdd - 0.45}", "vin in 0 {vdd - 0.45}", "vqp qp 0 {vdd - 0.45}", "vqn qn 0 {vdd - 0.45}"]
     for name in ["si", "sib", "sq", "sqb", *line_names()]:
         lines.append(f"v{name} {name} 0 dc 0")
     lines += vmcore_lines()
-    probes = [f"v({net})" for path in PATHS for net in (nets[path]["bus"], nets[path]["dbus"], *nets[path]["src"])]
+    probes = [f"v({net})" for net in saves(nets, PATHS)]
     lines += [".control", "set numdgt=7"]
     for code in codes:
         bits = code_bits(code)
@@ -176,7 +176,6 @@ def sign_deck(header, netlist, nets, vdig, gmin):
     """Steer's sign cell for I flips the I sign and back."""
     bits = {"i": (0, weights.cells(SIGN_I)), "q": (0, weights.cells(SIGN_Q))}
     lines = head("I sign change through steer's sign cell", header, netlist, gmin)
-    lines += ["vip ip 0 {vdd - 0.45}", "vin in 0 {vdd - 0.45}", "vqp qp 0 {vdd - 0.45}", "vqn qn 0 {vdd - 0.45}"]
     lines += [step("si", 0, [FLIP, BACK], vdig), step("sib", 1, [FLIP, BACK], vdig),
               f"vsq sq 0 0", f"vsqb sqb 0 {vdig}",
               "xsgn si sib ysi ysib vdig 0 steer_sign",
@@ -196,7 +195,6 @@ def sign_deck(header, netlist, nets, vdig, gmin):
 def line_deck(header, netlist, nets, vdig, gmin):
     """The whole of steer, every cell toggled and back."""
     lines = head("steering lines through steer", header, netlist, gmin)
-    lines += ["vip ip 0 {vdd - 0.45}", "vin in 0 {vdd - 0.45}", "vqp qp 0 {vdd - 0.45}", "vqn qn 0 {vdd - 0.45}"]
     for path in PATHS:
         lines += [f"vs{path} s{path} 0 0", f"vs{path}b s{path}b 0 {vdig}"]
         for cell in CELLS:
@@ -273,7 +271,7 @@ def all_levels(folder, header, netlist, nets, vdig):
             text = run_ngspice(folder, f"{name}.sp", f"{name}.log")
         except BenchError:
             text = (folder / f"{name}.log").read_text(errors="replace")
-        levels |= read_levels(text, 22)
+        levels |= read_levels(text, len(saves(nets, PATHS)))
         missing = [code for code in range(weights.CODES) if code not in levels]
         if not missing:
             return levels, attempt
