@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 KITS = ("ihp-sg13g2",)
 
 # ============================================================================
@@ -227,24 +229,8 @@ def source_track(site):
 # Supply check
 # ============================================================================
 def solve(conductance, current):
-    """Node voltages of G v = i by Gaussian elimination."""
-    size = len(current)
-    matrix = [row[:] + [current[index]] for index, row in enumerate(conductance)]
-    for pivot in range(size):
-        best = max(range(pivot, size), key=lambda row: abs(matrix[row][pivot]))
-        matrix[pivot], matrix[best] = matrix[best], matrix[pivot]
-        head = matrix[pivot]
-        for row in range(pivot + 1, size):
-            factor = matrix[row][pivot] / head[pivot]
-            if factor:
-                target = matrix[row]
-                for column in range(pivot, size + 1):
-                    target[column] -= factor * head[column]
-    voltage = [0.0] * size
-    for row in range(size - 1, -1, -1):
-        total = matrix[row][size] - sum(matrix[row][column] * voltage[column] for column in range(row + 1, size))
-        voltage[row] = total / matrix[row][row]
-    return voltage
+    """Node voltages of G v = i."""
+    return numpy.linalg.solve(numpy.array(conductance, float), numpy.array(current, float)).tolist()
 
 
 def via_grid(width, height, size, pitch, margin):
