@@ -20,15 +20,11 @@ xnb  yb  a  vss  vss  sg13_lv_nmos w={wn} l=0.13u as={0.34u*wn} ad={0.34u*wn} ps
 * Sign pair
 *==============================================================================
 * The sign drivers in vmcore invert, so a falling line turns its base on and a
-* rising line turns its base off. The NMOS is the stronger side, so the base
-* that rises is switched first and the other follows late in the edge, when
-* its line passes the HV NMOS threshold.
-.subckt steer_sign s sb y yb vdig vss wp=16u wn=20u
-
-xpy  y   sb vdig vdig sg13_lv_pmos w={wp} l=0.13u as={0.34u*wp} ad={0.34u*wp} ps={2*wp+0.68u} pd={2*wp+0.68u}
-xny  y   sb vss  vss  sg13_lv_nmos w={wn} l=0.13u as={0.34u*wn} ad={0.34u*wn} ps={2*wn+0.68u} pd={2*wn+0.68u}
-xpb  yb  s  vdig vdig sg13_lv_pmos w={wp} l=0.13u as={0.34u*wp} ad={0.34u*wp} ps={2*wp+0.68u} pd={2*wp+0.68u}
-xnb  yb  s  vss  vss  sg13_lv_nmos w={wn} l=0.13u as={0.34u*wn} ad={0.34u*wn} ps={2*wn+0.68u} pd={2*wn+0.68u}
+* rising line turns its base off. This is the steering pair with the NMOS as
+* the stronger side, so the base that rises is switched first and the other
+* follows late in the edge, when its line passes the HV NMOS threshold.
+.subckt steer_sign s sb y yb vdig vss
+xcell s sb y yb vdig vss steer_cell wp=16u wn=20u
 .ends steer_sign
 
 *==============================================================================
