@@ -15,7 +15,7 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 802a3a5; an earlier run at ca17ccd gave the same figures) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 0.9 degree), and the untrimmed figure is at trim code 8. The output bench runs at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit b1f5d16; earlier runs at ca17ccd and 802a3a5 gave the same figures) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 0.9 degree), and the untrimmed figure is at trim code 8. The output bench runs at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
 
 The table gives each row of the specification and each own row at each corner, with the bench that made it.
 
@@ -175,18 +175,18 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone of commit 802a3a5 beside the repository, 8 cores, with a `make demo` run sharing the machine for its first 3 minutes) took 1344 s of wall time and 5270 s of user CPU with 26 s of system time (88 CPU-minutes): 1134 s in the spec check of `signoff/rotator.toml`, 122 s in its planted faults and about 2 minutes for `signoff/vmcore.toml`. The run before it, at ca17ccd with the machine otherwise idle, took 1256 s of wall time and the same CPU time. On a 2-core machine that CPU time comes to about 45 minutes. The table below gives the CPU time of each bench in the run at 802a3a5, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
+The last CI run (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone of commit b1f5d16 beside the repository, 8 cores, nothing else running) took 1576 s of wall time and 6292 s of user CPU with 31 s of system time (105 CPU-minutes): 1261 s in the spec check of `signoff/rotator.toml`, 207 s in its planted faults and about 2 minutes for `signoff/vmcore.toml`. Every bench ran 15 to 20 % slower than in the run at 802a3a5 (1344 s of wall time, 88 CPU-minutes) on the same netlists and with the same figures; the cause was not traced. On a 2-core machine 105 CPU-minutes come to about 55 minutes. The table below gives the CPU time of each bench in the run at b1f5d16, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples; a corner runs 12 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 43.9 |
-| steering | 3 corners, three decks each (fast_hot takes most, where some codes need a second gmin) | 11.5 |
-| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 11.4 |
-| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 122 s) | 7.2 |
-| stability | 3 corners, 2 states | 3.8 |
-| filterload | 3 corners | 2.6 |
-| jitter, loopgain | 3 corners each | 1.7 |
-| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 6 (the rest of the total) |
+| rotator | 3 corners and 5 samples; a corner runs 12 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 51.9 |
+| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 13.7 |
+| steering | 3 corners, three decks each (fast_hot takes most, where some codes need a second gmin) | 12.8 |
+| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 207 s) | 6.6 |
+| stability | 3 corners, 2 states | 5.5 |
+| filterload | 3 corners | 3.6 |
+| jitter, loopgain | 3 corners each | 2.4 |
+| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 9 (the rest of the total) |
 
 The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.886 ns window at tt and 2.5 times that at slow_cold. Measured on the schematic core, one 0.886 ns window of the whole rotator from its operating point at 14 GHz cost 8.2 s of one core at tt and 8.1 s at slow_cold, about 28 ms a MOS, and the extracted core's dummy sources and wiring add to it. The model and the flow are still to come.
 
