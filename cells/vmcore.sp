@@ -11,7 +11,7 @@
 * stays off. The dummy ties sa low and sb high.
 * Their PMOS sit in their own well on vsgn, because with the well on vcc the
 * body effect left them nearly off and the bases followed the bus down.
-.subckt vmcore_gilbert bp bn op on bus sa sb vsgn vka vcc vss
+.subckt vmcore_gilbert bp bn op on bus sa sb ba bb vsgn vka vcc vss
 
 * sign drivers
 xpa  ba sa vsgn vsgn sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ own well, holds the base against bus kicks
@@ -70,8 +70,15 @@ xoff dum tb src vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 + w0 w0b w1 w1b w2 w2b w3 w3b w4 w4b w5 w5b w6 w6b w7 w7b w8 w8b
 + vgdac vsgn vka vcc vss
 
-xgil bp bn op   on   bus  s   sb  vsgn vka vcc vss vmcore_gilbert
-xdum bp bn dump dumn dbus vss vcc vsgn vka vcc vss vmcore_gilbert
+xgil bp bn op   on   bus  s   sb  ba  bb  vsgn vka vcc vss vmcore_gilbert
+xdum bp bn dump dumn dbus vss vcc dba dbb vsgn vka vcc vss vmcore_gilbert
+
+* sign kick cancellers
+* The line that turns a base off lifts that base through its driver's gate
+* charge, about 0.3 V above vsgn at slow_cold, while the other line falls.
+* Each base therefore takes about as much charge from the falling line.
+xcka ba sb cap_cmim w=4u l=4u    $ 25 fF, a little over the driver's gate-drain charge
+xckb bb s  cap_cmim w=4u l=4u
 
 * bus bleeds
 * A path with no weight would leave its bus near 1 V on leakage, and the next

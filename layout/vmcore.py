@@ -27,6 +27,7 @@ SIZES = {
 }
 RSIL_W, RSIL_L = 1.0, 42.0
 DECAP_SIDE     = {"vgdac": 20.0, "vka": 10.0, "vsgn": 40.0}
+KICK_SIDE      = 4.0
 SWITCH_OF_CELL = ["switch4"] * 7 + ["switch2", "switch1"]
 
 # ============================================================================
@@ -116,6 +117,11 @@ INPUT_TRUNK_X  = {"plus": 30.2, "minus": 16.0}
 # driver groups sit where their stubs miss the npn stubs of the same channel
 GROUP_X  = {(False, -1): -72.3, (False, +1): 44.9, (True, -1): -69.2, (True, +1): 40.9}
 LOAD_X   = {"outp": -3.5, "outn": 2.5}
+# sign kick cancellers in the driver row, between the drivers and the loads,
+# left edge from the centre line, with the base they join and the line they take
+KICK_X   = {"ba": 36.0, "bb": 26.0}
+KICK_Y   = 2.5
+KICK_OF  = {"ba": "sb", "bb": "sa"}
 DUMMY_OF = {"outp": "dump", "outn": "dumn"}
 
 # Trunks of the cluster, distance from the centre line, width and layer.
@@ -818,6 +824,18 @@ def draw_drivers(draw, wiring, y, dummy, gates, drains):
             draw.box(THICKOX, x0 + 0.5, y - 2.0, x0 + 29.5, y + 13.6)
 
 
+def draw_kick_caps(draw, wiring, y):
+    """Each real base joins the other sign line through a small MIM cap; the
+    top plate goes up to the base's track, the bottom plate down to the line's."""
+    for side, path in ((-1, "i"), (+1, "q")):
+        n = half_nets(path, False)
+        for base, offset in KICK_X.items():
+            x = side * offset - (KICK_SIDE if side < 0 else 0.0)
+            top_pin, bottom_pin = cmim(draw, x, y + KICK_Y, KICK_SIDE)
+            wiring.connect("real_low", [top_pin], [n[base]])
+            wiring.connect("gates_real", [bottom_pin], [n[KICK_OF[base]]])
+
+
 def cluster_tracks():
     """Track tables of the cluster's channels, bottom up. In the middle channel
     the real pair's nets lie below the dummy pair's, so that stubs from the two
@@ -886,6 +904,7 @@ def draw_cluster(draw, y_base):
 
     # devices
     draw_drivers(draw, wiring, y_real_drivers, False, "gates_real", "real_low")
+    draw_kick_caps(draw, wiring, y_real_drivers)
     draw_pair(draw, wiring, y_real, False, "real_low", "real_inner", "mid")
     draw_pair(draw, wiring, y_dummy, True, "mid", "dummy_inner", "dummy_up")
     draw_drivers(draw, wiring, y_dummy_drivers, True, "gates_dummy", "dummy_up")
