@@ -117,9 +117,10 @@ INPUT_TRUNK_X  = {"plus": 30.2, "minus": 16.0}
 # driver groups sit where their stubs miss the npn stubs of the same channel
 GROUP_X  = {(False, -1): -72.3, (False, +1): 44.9, (True, -1): -69.2, (True, +1): 40.9}
 LOAD_X   = {"outp": -3.5, "outn": 2.5}
-# sign kick cancellers in the driver row, between the drivers and the loads,
-# left edge from the centre line, with the base they join and the line they take
-KICK_X   = {"ba": 36.0, "bb": 26.0}
+# sign kick cancellers in the driver row, between the drivers and the loads.
+# The cap on the higher line track sits farther from the drivers, which
+# evens the two lines' extracted wiring.
+KICK_X   = {"low": 36.0, "high": 30.0}
 KICK_Y   = 2.5
 KICK_OF  = {"ba": "sb", "bb": "sa"}
 DUMMY_OF = {"outp": "dump", "outn": "dumn"}
@@ -827,13 +828,16 @@ def draw_drivers(draw, wiring, y, dummy, gates, drains):
 def draw_kick_caps(draw, wiring, y):
     """Each real base joins the other sign line through a small MIM cap; the
     top plate goes up to the base's track, the bottom plate down to the line's."""
+    tracks = wiring.channels["gates_real"]
     for side, path in ((-1, "i"), (+1, "q")):
         n = half_nets(path, False)
-        for base, offset in KICK_X.items():
+        lines = [n[KICK_OF[base]] for base in KICK_OF]
+        for base, line in KICK_OF.items():
+            offset = KICK_X["low" if tracks[n[line]] == min(tracks[name] for name in lines) else "high"]
             x = side * offset - (KICK_SIDE if side < 0 else 0.0)
             top_pin, bottom_pin = cmim(draw, x, y + KICK_Y, KICK_SIDE)
             wiring.connect("real_low", [top_pin], [n[base]])
-            wiring.connect("gates_real", [bottom_pin], [n[KICK_OF[base]]])
+            wiring.connect("gates_real", [bottom_pin], [n[line]])
 
 
 def cluster_tracks():
