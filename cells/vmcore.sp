@@ -77,8 +77,8 @@ xdum bp bn dump dumn dbus vss vcc dba dbb vsgn vka vcc vss vmcore_gilbert
 * The line that turns a base off lifts that base through its driver's gate
 * charge, about 0.3 V above vsgn at slow_cold, while the other line falls.
 * Each base therefore takes about as much charge from the falling line.
-xcka ba sb cap_cmim w=4u l=4u    $ 25 fF, a little over the driver's gate-drain charge
-xckb bb s  cap_cmim w=4u l=4u
+xcka ba sb cap_cmim w=5.5u l=5.5u    $ 45 fF, sized on the extracted core at slow_cold
+xckb bb s  cap_cmim w=5.5u l=5.5u
 
 * bus bleeds
 * A path with no weight would leave its bus near 1 V on leakage, and the next

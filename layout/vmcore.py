@@ -27,7 +27,7 @@ SIZES = {
 }
 RSIL_W, RSIL_L = 1.0, 42.0
 DECAP_SIDE     = {"vgdac": 20.0, "vka": 10.0, "vsgn": 40.0}
-KICK_SIDE      = 4.0
+KICK_SIDE      = 5.5
 SWITCH_OF_CELL = ["switch4"] * 7 + ["switch2", "switch1"]
 
 # ============================================================================
@@ -120,7 +120,7 @@ LOAD_X   = {"outp": -3.5, "outn": 2.5}
 # sign kick cancellers in the driver row, between the drivers and the loads.
 # The cap on the higher line track sits farther from the drivers, which
 # evens the two lines' extracted wiring.
-KICK_X   = {"low": 36.0, "high": 30.0}
+KICK_X   = {"low": 38.5, "high": 31.5}
 KICK_Y   = 2.5
 KICK_OF  = {"ba": "sb", "bb": "sa"}
 DUMMY_OF = {"outp": "dump", "outn": "dumn"}
