@@ -5,19 +5,22 @@
 *==============================================================================
 * Gilbert half: sign pair under an RF quad
 *==============================================================================
-* The sign drivers are inverters supplied from vsgn and driven at vdig levels
-* from steer, which also sequences the pair so that it makes before it breaks.
-* With vdig high the PMOS sees at most vsgn - vdig (0.36 V at slow_cold) and
-* stays off. The dummy ties sa low and sb high.
-* Their PMOS sit in their own well on vsgn, because with the well on vcc the
-* body effect left them nearly off and the bases followed the bus down.
-.subckt vmcore_gilbert bp bn op on bus sa sb ba bb vsgn vka vcc vss
+* Each base is pulled up from vsgn by a PMOS on its own line and pulled down
+* by a PMOS on the other line, all at vdig levels from steer. With vdig high a
+* PMOS sees at most vsgn - vdig (0.36 V at slow_cold) and stays off. The dummy
+* ties sa low and sb high.
+* All four PMOS sit in their own well on vsgn, because with the well on vcc
+* the body effect left them nearly off and the bases followed the bus down.
+* The pull-downs are PMOS because a vdig-gated HV NMOS took 0.25 ns to pull
+* the old base down at slow_cold. A PMOS has the whole base level as drive
+* and stops about a threshold above vss, which limits the swing.
+.subckt vmcore_gilbert bp bn op on bus sa sb vsgn vka vcc vss
 
 * sign drivers
 xpa  ba sa vsgn vsgn sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ own well, holds the base against bus kicks
-xna  ba sa vss  vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u   $ sized for a vdig gate, 0.3 ns sign change at slow_cold
+xda  ba sb vss  vsgn sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ full vsgn of drive, 0.12 % left at slow_cold
 xpb  bb sb vsgn vsgn sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xnb  bb sb vss  vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xdb  bb sa vss  vsgn sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * sign pair
 xsa  ea ba bus vss npn13G2 Nx=4     $ 1.24 mA at full weight
@@ -70,15 +73,8 @@ xoff dum tb src vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68
 + w0 w0b w1 w1b w2 w2b w3 w3b w4 w4b w5 w5b w6 w6b w7 w7b w8 w8b
 + vgdac vsgn vka vcc vss
 
-xgil bp bn op   on   bus  s   sb  ba  bb  vsgn vka vcc vss vmcore_gilbert
-xdum bp bn dump dumn dbus vss vcc dba dbb vsgn vka vcc vss vmcore_gilbert
-
-* sign kick cancellers
-* The line that turns a base off lifts that base through its driver's gate
-* charge, about 0.3 V above vsgn at slow_cold, while the other line falls.
-* Each base therefore takes about as much charge from the falling line.
-xcka ba sb cap_cmim w=5.5u l=5.5u    $ 45 fF, sized on the extracted core at slow_cold
-xckb bb s  cap_cmim w=5.5u l=5.5u
+xgil bp bn op   on   bus  s   sb  vsgn vka vcc vss vmcore_gilbert
+xdum bp bn dump dumn dbus vss vcc vsgn vka vcc vss vmcore_gilbert
 
 * bus bleeds
 * A path with no weight would leave its bus near 1 V on leakage, and the next

@@ -23,11 +23,10 @@ SIZES = {
     "bleed":     ("nmosHV",  1.0, 4.0),
     "keepalive": ("nmosHV",  4.0, 1.0),
     "sign_up":   ("pmosHV", 16.0, 0.45),
-    "sign_down": ("nmosHV", 12.0, 0.45),
+    "sign_down": ("pmosHV", 12.0, 0.45),
 }
 RSIL_W, RSIL_L = 1.0, 42.0
 DECAP_SIDE     = {"vgdac": 20.0, "vka": 10.0, "vsgn": 40.0}
-KICK_SIDE      = 5.5
 SWITCH_OF_CELL = ["switch4"] * 7 + ["switch2", "switch1"]
 
 # ============================================================================
@@ -117,12 +116,6 @@ INPUT_TRUNK_X  = {"plus": 30.2, "minus": 16.0}
 # driver groups sit where their stubs miss the npn stubs of the same channel
 GROUP_X  = {(False, -1): -72.3, (False, +1): 44.9, (True, -1): -69.2, (True, +1): 40.9}
 LOAD_X   = {"outp": -3.5, "outn": 2.5}
-# sign kick cancellers in the driver row, between the drivers and the loads.
-# The cap on the higher line track sits farther from the drivers, which
-# evens the two lines' extracted wiring.
-KICK_X   = {"low": 38.5, "high": 31.5}
-KICK_Y   = 2.5
-KICK_OF  = {"ba": "sb", "bb": "sa"}
 DUMMY_OF = {"outp": "dump", "outn": "dumn"}
 
 # Trunks of the cluster, distance from the centre line, width and layer.
@@ -805,39 +798,24 @@ def draw_drivers(draw, wiring, y, dummy, gates, drains):
         devices = [
             (2.0, "sign_up", n["sa"], "vsgn", n["ba"]),
             (4.2, "sign_up", n["sb"], "vsgn", n["bb"]),
-            (11.0, "sign_down", n["sa"], "vss", n["ba"]),
-            (13.5, "sign_down", n["sb"], "vss", n["bb"]),
-            (16.3, "keepalive", "vka", "vss", n["ea"]),
-            (19.3, "keepalive", "vka", "vss", n["eb"]),
-            (23.3, "bleed", "vka", "vss", n["bus"]),
+            (11.0, "sign_down", n["sa"], "vss", n["bb"]),
+            (13.5, "sign_down", n["sb"], "vss", n["ba"]),
+            (18.8, "keepalive", "vka", "vss", n["ea"]),
+            (22.2, "keepalive", "vka", "vss", n["eb"]),
+            (25.6, "bleed", "vka", "vss", n["bus"]),
         ]
         for offset, size, gate, source, drain in devices:
             pins = mos(draw, x0 + offset, y, size, flip=dummy)
             wiring.connect(gates, pins[:1], [gate])
             wiring.connect(drains, pins[1:], [source, drain])
         wiring.connect(drains, tap(draw, x0 + 6.6, y + 5.5, well=True), ["vsgn"])
-        wiring.connect(drains, tap(draw, x0 + 9.3, y + 1.5), ["vss"])
+        wiring.connect(drains, tap(draw, x0 + 16.8, y + 1.5), ["vss"])
         if dummy:
-            draw.box(NWELL, x0 + 0.8, y - 1.2, x0 + 8.6, y + 13.6)
-            draw.box(THICKOX, x0 + 0.5, y - 1.6, x0 + 29.5, y + 14.0)
+            draw.box(NWELL, x0 + 0.8, y - 1.2, x0 + 16.0, y + 13.6)
+            draw.box(THICKOX, x0 + 0.5, y - 1.6, x0 + 31.5, y + 14.0)
         else:
-            draw.box(NWELL, x0 + 0.8, y - 1.6, x0 + 8.6, y + 13.2)
-            draw.box(THICKOX, x0 + 0.5, y - 2.0, x0 + 29.5, y + 13.6)
-
-
-def draw_kick_caps(draw, wiring, y):
-    """Each real base joins the other sign line through a small MIM cap; the
-    top plate goes up to the base's track, the bottom plate down to the line's."""
-    tracks = wiring.channels["gates_real"]
-    for side, path in ((-1, "i"), (+1, "q")):
-        n = half_nets(path, False)
-        lines = [n[KICK_OF[base]] for base in KICK_OF]
-        for base, line in KICK_OF.items():
-            offset = KICK_X["low" if tracks[n[line]] == min(tracks[name] for name in lines) else "high"]
-            x = side * offset - (KICK_SIDE if side < 0 else 0.0)
-            top_pin, bottom_pin = cmim(draw, x, y + KICK_Y, KICK_SIDE)
-            wiring.connect("real_low", [top_pin], [n[base]])
-            wiring.connect("gates_real", [bottom_pin], [n[line]])
+            draw.box(NWELL, x0 + 0.8, y - 1.6, x0 + 16.0, y + 13.2)
+            draw.box(THICKOX, x0 + 0.5, y - 2.0, x0 + 31.5, y + 13.6)
 
 
 def cluster_tracks():
@@ -908,7 +886,6 @@ def draw_cluster(draw, y_base):
 
     # devices
     draw_drivers(draw, wiring, y_real_drivers, False, "gates_real", "real_low")
-    draw_kick_caps(draw, wiring, y_real_drivers)
     draw_pair(draw, wiring, y_real, False, "real_low", "real_inner", "mid")
     draw_pair(draw, wiring, y_dummy, True, "mid", "dummy_inner", "dummy_up")
     draw_drivers(draw, wiring, y_dummy_drivers, True, "gates_dummy", "dummy_up")
