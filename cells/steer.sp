@@ -19,10 +19,10 @@ xnb  yb  a  vss  vss  sg13_lv_nmos w={wn} l=0.13u as={0.34u*wn} ad={0.34u*wn} ps
 *==============================================================================
 * Sign pair
 *==============================================================================
-* The sign drivers in vmcore invert, so a falling line turns its base on and a
-* rising line turns its base off. This is the steering pair with the NMOS as
-* the stronger side, so the base that rises is switched first and the other
-* follows late in the edge, when its line passes the HV NMOS threshold.
+* The sign drivers in vmcore are PMOS, so a falling line turns on its own
+* base's pull-up and the other base's pull-down, and a rising line releases
+* both. This is the steering pair with the NMOS as the stronger side, so the
+* falling line leads and both bases move before the rising line lets go.
 .subckt steer_sign s sb y yb vdig vss
 xcell s sb y yb vdig vss steer_cell wp=16u wn=20u
 .ends steer_sign

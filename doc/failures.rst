@@ -118,15 +118,46 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
    A second attempt worked both out on the steering bench's own decks. A vdig gate can never saturate the switch: that needs the bus above vdig less the threshold, about 0.75 V at tt and 0.95 V at fast_hot, and the bus cannot rise, because at slow_cold the on-side sign device is already 0.37 V forward from base to collector. With the gate's high level lowered (0.75 to 1.0 V in place of vdig) each switch acts as a cascode but still passes 55 to 90 mV of its drain for each volt, which over the bus spread within one code (87 to 118 mV) leaves 5 to 10 mV: 6.8 mV at tt with 0.85 V, 10.4 mV at fast_hot with 0.75 V, and 4.3 mV only at slow_cold, where the unit drains fall to 0.20 V, far under the 0.35 V the unit source needs. It also showed that a single 12 um finger and a 3 um device at the same current density differ by 30 mV of Vgs in the thin-oxide model, while four 3 um fingers match, which matters once the switches act as cascodes. Longer switches reach only 35 to 41 mV/V at 10 to 60 times the gate area, far outside the line's 60 ps. A bleed of about 200 uA would narrow the bus spread but its current flows through the quads at zero weight, about 8 degrees of error, so it was rejected. A cascode for each cell adds 18 devices to the drawn core and has almost no headroom (the bus falls to 0.458 V at fast_hot against the sources' 0.35 V floor). Nothing was changed. The row ``unit_drain_spread`` is pending after two attempts.
 
+   A third attempt aimed at the residue of the lowered gate level, which is the switch's output conductance acting on the bus it conducts into. Each line's high level was made to fall with that bus, V0 - k V(bus), so that a higher bus, which lifts the switch's source, also lowers its gate. It was run on the level decks of the steering bench with behavioural sources for the line levels and with every switch drawn as 3 um fingers (four for a four-unit cell). With a fixed 0.95 V level the drains spread by 8.6 mV at tt (0.336 to 0.345 V), set by the one-unit cell on the other bus at 86 mV a volt, and with single fingers at 0.85 V by 32.9 mV. With k = 0.08 the spread fell to 2.15 mV at tt (drains near 0.338 V) and 0.88 mV at slow_cold (0.387 V). At fast_hot it stayed at 8.4 mV with the drains at 0.32 V, below the sources' 0.35 V floor, and raising the level to bring them up gave 13.5 mV (k = 0.10) and 15.5 mV (k = 0.04). The bus with 31 units sits at 0.46 V there, so a switch whose source is held at 0.35 V has about 0.1 V and is not saturated, and no linear law of the bus holds its source. Levels that rise with the other bus of the path, V0 + k V(other bus), gave 7.8 mV at tt, because a path with no weight lets its bus float up to 0.71 V. A transistor version would need four new supplies for steer's line drivers, each an inverting stage with a gain near 0.08 and enough drive for nine lines' edges, and a steering bench that takes the lines' high level from them. Because fast_hot is not met even with ideal sources, it was not built. The row ``unit_drain_spread`` stays pending after three attempts, with 56.2, 35.9 and 109.3 mV on the extracted core.
+
 3.11 Sign change at slow_cold with vdig-level drivers (first attempt)
    The sign drivers (inverters from vsgn in each Gilbert half) now take vdig-level inputs from steer, with 12/0.45 um HV NMOS pull-downs and 16/0.45 um PMOS pull-ups. On the steering bench the old-sign device still carried 0.571 % of the current 0.3 ns after the step at slow_cold against 0.5 % (0.0026 % at tt, 0.0126 % at fast_hot). As the line that turns a base off rises, its PMOS gate charge pushes the old base 0.25 to 0.3 V above vsgn, and the new base cannot take the current until the HV NMOS, with vdig on its gate (26 uA/um at slow_cold), pulls the old base down. The bus dips to 0.34 V meanwhile, so the bases break before they make although steer's sign lines make first. 22 combinations of driver and steer sizes stayed at 0.51 to 0.62 %, and larger drivers were worse. A sign pair of Nx = 2 gave 0.27 % but the bias block's operating point then failed at fast_hot. On the redrawn core the same bench gives 1.076 % at slow_cold.
 
    A second attempt found the residual capacitive: at the readout the old device's Vbe is already -0.12 V, and its 8.5 uA is displacement current through its base-collector capacitance (1.55 fF at -5.5 V/ns) while the old base falls from its kicked peak of 1.75 V. The break line's edge lifts the old base by about 0.3 V, the old device then follows as an emitter follower and pumps the bus from 0.56 to 0.89 V, and the new base is pulled to -0.3 V and reaches 1.0 V only after 300 ps. A pull-down to a fixed level in place of ground left all the current in the old device, because the HV NMOS has at most 0.78 V of gate drive at slow_cold. Break-before-make sizings of steer's sign cell gave 0.47 % one way and 0.63 % the other (24/6 um) or worse. Capacitors from each pin onto its sign line (3.12) gave 0.977 %. A limited base swing needs its own strong device in each Gilbert half, a change to the drawn core that was not made. In the whole rotator at slow_cold (code 16 to code 32) the old base took about 0.25 ns to fall and the new one 0.35 ns to reach vsgn, the bus rose to 1.08 V, and the summing node saw a 50 mV differential step (5.18). The row ``sign_change`` is pending after two attempts.
 
+   A third attempt worked at the base itself, and a capacitor was tried first. A cap_cmim from each real base to the other sign line (ba to sb, bb to sa) takes from the old base about the charge that its own driver puts on it. With ideal capacitors on the schematic, 5, 10, 20, 30 and 40 fF left 0.504, 0.446, 0.357, 0.301 and 0.272 % at slow_cold. Drawn at 4 um (about 25 fF) the extracted core still gave 0.561 % at slow_cold, because the new wiring also loads the bases. At 5.5 um (about 45 fF) it gave 0.072, 0.323 and 0.013 % at tt, slow_cold and fast_hot, and signoff/vmcore.toml passed once the caps were placed so that each sign line kept its wiring load (the first placement left si and sib 9.6 % apart against 5 %). The function bench at tt then refused code 24, whose window moved by 1.15 degrees between its halves. The falling line, which steer switches first, pulled the old base down before the new one had risen, so the bus fell to 0.17 V at slow_cold instead of 0.31 V, and the pair still carried 9 % more than its final current 0.6 ns after the step while the bus recharged. Steer's sign cell at 16/8, 20/10 and 16/12 um made this worse (10 to 12 % over at 0.6 ns). Cross-coupled 4 um HV NMOS pull-downs gated by the other base failed outright, because the lifted old base turned on the new base's pull-down. Neither change was kept.
+
+   The change that was kept replaces each base's pull-down, the vdig-gated 12/0.45 um HV NMOS, with a 12/0.45 um HV PMOS to vss in the same well on vsgn, gated by the other sign line. With that line low the PMOS has the whole base level as gate drive, and it stops about a threshold above vss, below the bus, so the base that turns off swings less. The falling line now turns the new base on and starts the old one down at once, and both bases pass through a middle level together. The pair therefore keeps hold of the bus, whose lowest level at slow_cold is 0.39 V (0.31 V before), and its current never falls below 16 % of its settled value (0.2 % before). No device was added. In the layout the sign drivers' well is widened over the pull-downs, and the substrate tie, the keep-alive sinks and the bleed move to its right. The pull-down of ba takes the outer place, so that si and sib keep their gate positions (the other order left them 6.7 % apart). The steering bench gives the current left in the old-sign device (%) below.
+
+   ========= ====== ========= ========
+   core      tt     slow_cold fast_hot
+   ========= ====== ========= ========
+   schematic 0.097  0.128     {FH}
+   extracted 0.095  0.124     0.089
+   ========= ====== ========= ========
+
+   signoff/vmcore.toml passes, with vm_rms_8 at 0.101, 0.095 and 0.097 degree and vm_line_balance at 0.99 %. On the extracted core the other steering rows keep their figures, except that the largest thin-oxide voltage at fast_hot is 1.407 V (1.406 V before) and now comes from the sign lines. The function bench at tt gives octant_err_max_deg 1.92 degrees (1.83 before), with at most 0.16 degree between the halves of any window. The row ``sign_change`` is met at all three corners.
+
 3.12 Steering lines overshoot vdig at fast_hot
    The largest voltage across any pair of thin-oxide terminals was 1.404 V at fast_hot against 1.32 V (1.312 V at tt, 1.223 V at slow_cold). The 20 ps edges at steer's inputs couple through each inverter's gate-drain capacitance and push its output about 80 mV above vdig for some picoseconds. The figure counts every terminal pair of every device, edge kicks included. The sign lines overshoot the same way, to 1.398 V at fast_hot.
 
    A second attempt put a cap_cmim from the pin of the same polarity onto each steer line (about 26 fF on the four-unit cells' lines, 37 fF on the sign lines), a little above the gate-drain charge, so that the kick cancels. That brought fast_hot to 1.324 V, the rest coming back from the core: when the dummy bus steps, the charge couples through the off switches into the gates that steer holds high through its PMOS. The capacitors load each line once its pin has moved and cost about 6.5 ps of settling at slow_cold, which took line_settle from 60.3 to 66.9 ps against 60, and no inverter size gave both. The change was not taken. The row ``thin_oxide`` is pending after two attempts.
+
+   A third attempt traced the kick to its source. Most of it is the channel charge of the inverter device that holds the line at its rail (the PMOS in triode for the overshoot, the NMOS for the undershoot), pushed through that device's own on-resistance while its gate moves. The product of the two does not depend on width and grows with the square of the channel length, so resizing cannot remove it. Six variants of steer_cell, which the sign cell shares, were run on the schematic with the lines deck of the steering bench. Its largest thin-oxide voltage over the steering lines at fast_hot and its line settling at slow_cold are listed below.
+
+   ========================================= ============= ============ ==============
+   change                                    added         fast_hot (V) slow_cold (ps)
+   ========================================= ============= ============ ==============
+   none                                      none          1.407        57.3
+   cross-coupled keepers, 2 and 1 um         80 MOS        1.390        63.3
+   300 ohm of rppd in series with each pin   40 resistors  1.389        91.0
+   half-width dummy devices on each line     80 MOS        1.332        67.3
+   capacitors, 2.0 fF an um of driver        40 capacitors 1.329        65.2
+   capacitors, 1.6 fF an um, 2 um switches   40 capacitors 1.326        60.7
+   capacitors, 2.0 fF an um, 2 um switches   40 capacitors 1.325        61.8
+   ========================================= ============= ============ ==============
+
+   Each dummy is a PMOS and an NMOS with source and drain on the line and the gate on the pin of the same polarity, so that it draws channel charge from the line while the driver releases its own. The capacitors run from the pin of the same polarity to the line, sized on the wider device of the inverter, and the 2 um switches are those of vmcore at two thirds of their width. The keepers are too weak to hold a line while its driver's gate moves, and any keeper strong enough would fight the driver. The dummy devices and the capacitors both cancel the lines' own edges, but each adds charge that the driver must move in the last part of the edge, about 8 to 10 ps at slow_cold. The smaller switches take back 3 to 4 ps of that. What remains at fast_hot comes from the core. When the I path steps to no weight, the tb lines of the five switching cells kick the dummy bus through their switches' channels, and the dummy bus kicks the lines that cells 5 and 6 hold high by 5 to 9 mV. No change met both rows, so none was taken. The sign lines are not timed by line_settle, so capacitors on steer_sign alone cost nothing there. On the extracted core with the pull-downs of 3.11, 40 or 50 fF from each sign pin to its line of the same polarity brought the sign deck's largest thin-oxide voltage at fast_hot from 1.407 to 1.3204 V, with 0.088 % left at fast_hot and 0.119 % at slow_cold. The last 0.4 mV is ysib pulled below vss about 60 ps after its edge by the bases through the drivers' gates. They were not taken either, because the steering lines would still overshoot. The row ``thin_oxide`` stays pending after three attempts, with 1.316, 1.228 and 1.407 V on the extracted core.
 
 3.13 Cross-coupled steering cell too slow
    A steering cell of two NAND gates, each waiting for its partner line, made the two switches of a pair overlap, but at slow_cold a line reached 90 % of its level only 150 to 161 ps after its pin and fell to 10 % after 179 to 220 ps, against 60 ps. The waiting line also floated and was kicked to 1.26 V with vdig at 1.08 V. Each line is now one inverter from the opposite pin, so a pair crosses with a short gap in which the cell's drain dips by about 70 mV at tt and recovers. Drivers larger than 16/8 um were slower (66 ps with 20/10 um on the first 16 um switch) through their Miller kick and self-load, and the switches went from 4 to 3 um a unit, which brought slow_cold to 57.3 ps.
