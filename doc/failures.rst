@@ -127,12 +127,12 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
    A third attempt worked at the base itself, and a capacitor was tried first. A cap_cmim from each real base to the other sign line (ba to sb, bb to sa) takes from the old base about the charge that its own driver puts on it. With ideal capacitors on the schematic, 5, 10, 20, 30 and 40 fF left 0.504, 0.446, 0.357, 0.301 and 0.272 % at slow_cold. Drawn at 4 um (about 25 fF) the extracted core still gave 0.561 % at slow_cold, because the new wiring also loads the bases. At 5.5 um (about 45 fF) it gave 0.072, 0.323 and 0.013 % at tt, slow_cold and fast_hot, and signoff/vmcore.toml passed once the caps were placed so that each sign line kept its wiring load (the first placement left si and sib 9.6 % apart against 5 %). The function bench at tt then refused code 24, whose window moved by 1.15 degrees between its halves. The falling line, which steer switches first, pulled the old base down before the new one had risen, so the bus fell to 0.17 V at slow_cold instead of 0.31 V, and the pair still carried 9 % more than its final current 0.6 ns after the step while the bus recharged. Steer's sign cell at 16/8, 20/10 and 16/12 um made this worse (10 to 12 % over at 0.6 ns). Cross-coupled 4 um HV NMOS pull-downs gated by the other base failed outright, because the lifted old base turned on the new base's pull-down. Neither change was kept.
 
-   The change that was kept replaces each base's pull-down, the vdig-gated 12/0.45 um HV NMOS, with a 12/0.45 um HV PMOS to vss in the same well on vsgn, gated by the other sign line. With that line low the PMOS has the whole base level as gate drive, and it stops about a threshold above vss, below the bus, so the base that turns off swings less. The falling line now turns the new base on and starts the old one down at once, and both bases pass through a middle level together. The pair therefore keeps hold of the bus, whose lowest level at slow_cold is 0.39 V (0.31 V before), and its current never falls below 16 % of its settled value (0.2 % before). No device was added. In the layout the sign drivers' well is widened over the pull-downs, and the substrate tie, the keep-alive sinks and the bleed move to its right. The pull-down of ba takes the outer place, so that si and sib keep their gate positions (the other order left them 6.7 % apart). The steering bench gives the current left in the old-sign device (%) below.
+   The change that was kept replaces each base's pull-down, the vdig-gated 12/0.45 um HV NMOS, with a 12/0.45 um HV PMOS to vss in the same well on vsgn, gated by the other sign line. With that line low the PMOS has the whole base level as gate drive, and it stops about a threshold above vss, below the bus, so the base that turns off swings less. The falling line now turns the new base on and starts the old one down at once. The pair therefore keeps hold of the bus, whose lowest level at slow_cold is 0.39 V (0.31 V before), and its current never falls below 16 % of its settled value (0.2 % before). No device was added. In the layout the sign drivers' well is widened over the pull-downs, and the substrate tie, the keep-alive sinks and the bleed move to its right. The pull-down of ba stands farther from the pull-ups than that of bb, so that si and sib keep their gate positions (the other order left them 6.7 % apart). The steering bench gives the current left in the old-sign device (%) below.
 
    ========= ====== ========= ========
    core      tt     slow_cold fast_hot
    ========= ====== ========= ========
-   schematic 0.097  0.128     {FH}
+   schematic 0.097  0.128     0.082
    extracted 0.095  0.124     0.089
    ========= ====== ========= ========
 
