@@ -118,7 +118,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
    A second attempt worked both out on the steering bench's own decks. A vdig gate can never saturate the switch: that needs the bus above vdig less the threshold, about 0.75 V at tt and 0.95 V at fast_hot, and the bus cannot rise, because at slow_cold the on-side sign device is already 0.37 V forward from base to collector. With the gate's high level lowered (0.75 to 1.0 V in place of vdig) each switch acts as a cascode but still passes 55 to 90 mV of its drain for each volt, which over the bus spread within one code (87 to 118 mV) leaves 5 to 10 mV: 6.8 mV at tt with 0.85 V, 10.4 mV at fast_hot with 0.75 V, and 4.3 mV only at slow_cold, where the unit drains fall to 0.20 V, far under the 0.35 V the unit source needs. It also showed that a single 12 um finger and a 3 um device at the same current density differ by 30 mV of Vgs in the thin-oxide model, while four 3 um fingers match, which matters once the switches act as cascodes. Longer switches reach only 35 to 41 mV/V at 10 to 60 times the gate area, far outside the line's 60 ps. A bleed of about 200 uA would narrow the bus spread but its current flows through the quads at zero weight, about 8 degrees of error, so it was rejected. A cascode for each cell adds 18 devices to the drawn core and has almost no headroom (the bus falls to 0.458 V at fast_hot against the sources' 0.35 V floor). Nothing was changed. The row ``unit_drain_spread`` is pending after two attempts.
 
-   A third attempt aimed at the residue of the lowered gate level, which is the switch's output conductance acting on the bus it conducts into. Each line's high level was made to fall with that bus, V0 - k V(bus), so that a higher bus, which lifts the switch's source, also lowers its gate. It was run on the level decks of the steering bench with behavioural sources for the line levels and with every switch drawn as 3 um fingers (four for a four-unit cell). With a fixed 0.95 V level the drains spread by 8.6 mV at tt (0.336 to 0.345 V), set by the one-unit cell on the other bus at 86 mV a volt, and with single fingers at 0.85 V by 32.9 mV. With k = 0.08 the spread fell to 2.15 mV at tt (drains near 0.338 V) and 0.88 mV at slow_cold (0.387 V). At fast_hot it stayed at 8.4 mV with the drains at 0.32 V, below the sources' 0.35 V floor, and raising the level to bring them up gave 13.5 mV (k = 0.10) and 15.5 mV (k = 0.04). The bus with 31 units sits at 0.46 V there, so a switch whose source is held at 0.35 V has about 0.1 V and is not saturated, and no linear law of the bus holds its source. Levels that rise with the other bus of the path, V0 + k V(other bus), gave 7.8 mV at tt, because a path with no weight lets its bus float up to 0.71 V. A transistor version would need four new supplies for steer's line drivers, each an inverting stage with a gain near 0.08 and enough drive for nine lines' edges, and a steering bench that takes the lines' high level from them. Because fast_hot is not met even with ideal sources, it was not built. The row ``unit_drain_spread`` stays pending after three attempts, with 56.2, 35.9 and 109.3 mV on the extracted core.
+   A third attempt aimed at the residue of the lowered gate level, which is the switch's output conductance acting on the bus it conducts into. Each line's high level was made to fall with that bus, V0 - k V(bus), so that a higher bus, which lifts the switch's source, also lowers its gate. It was run on the level decks of the steering bench with behavioural sources for the line levels and with every switch modelled as 3 um fingers (four for a four-unit cell). With a fixed 0.95 V level the drains spread by 8.6 mV at tt (0.336 to 0.345 V), set by the one-unit cell on the other bus at 86 mV a volt, and with single fingers at 0.85 V by 32.9 mV. With k = 0.08 the spread fell to 2.15 mV at tt (drains near 0.338 V) and 0.88 mV at slow_cold (0.387 V). At fast_hot it stayed at 8.4 mV with the drains at 0.32 V, below the sources' 0.35 V floor, and raising the level to bring them up gave 13.5 mV (k = 0.10) and 15.5 mV (k = 0.04). The bus with 31 units sits at 0.46 V there, so a switch whose source is held at 0.35 V has about 0.1 V and is not saturated, and no linear law of the bus holds its source. Levels that rise with the other bus of the path, V0 + k V(other bus), gave 7.8 mV at tt, because a path with no weight lets its bus float up to 0.71 V. A transistor version would need four new supplies for steer's line drivers, each an inverting stage with a gain near 0.08 and enough drive for nine lines' edges, and a steering bench that takes the lines' high level from them. Because fast_hot is not met even with ideal sources, it was not built. The row ``unit_drain_spread`` stays pending after three attempts, with 56.2, 35.9 and 109.3 mV on the extracted core.
 
 3.11 Sign change at slow_cold with vdig-level drivers (first attempt)
    The sign drivers (inverters from vsgn in each Gilbert half) now take vdig-level inputs from steer, with 12/0.45 um HV NMOS pull-downs and 16/0.45 um PMOS pull-ups. On the steering bench the old-sign device still carried 0.571 % of the current 0.3 ns after the step at slow_cold against 0.5 % (0.0026 % at tt, 0.0126 % at fast_hot). As the line that turns a base off rises, its PMOS gate charge pushes the old base 0.25 to 0.3 V above vsgn, and the new base cannot take the current until the HV NMOS, with vdig on its gate (26 uA/um at slow_cold), pulls the old base down. The bus dips to 0.34 V meanwhile, so the bases break before they make although steer's sign lines make first. 22 combinations of driver and steer sizes stayed at 0.51 to 0.62 %, and larger drivers were worse. A sign pair of Nx = 2 gave 0.27 % but the bias block's operating point then failed at fast_hot. On the redrawn core the same bench gives 1.076 % at slow_cold.
