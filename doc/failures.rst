@@ -136,7 +136,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    extracted 0.095  0.124     0.089
    ========= ====== ========= ========
 
-   signoff/vmcore.toml passes, with vm_rms_8 at 0.101, 0.095 and 0.097 degree and vm_line_balance at 0.99 %. On the extracted core the other steering rows keep their figures, except that the largest thin-oxide voltage at fast_hot is 1.407 V (1.406 V before) and now comes from the sign lines. The function bench at tt gives octant_err_max_deg 1.92 degrees (1.83 before), with at most 0.16 degree between the halves of any window. The row ``sign_change`` is met at all three corners. The sign deck alone was also run on the extracted core at the crossed corners, with the sign-off corners' headers changed to the temperatures of benches/blocks.toml. fast_cold leaves 0.081 % (0.014 % before). slow_hot leaves 2.29 %, where the old drivers had not finished the change 0.7 ns after the step. Pull-downs of 16, 20 and 28 um bring slow_hot to 1.11, 0.66 and 0.33 % and the three sign-off corners to at most 0.11 %, but they were not drawn.
+   signoff/vmcore.toml passes, with vm_rms_8 at 0.101, 0.095 and 0.097 degree and vm_line_balance at 0.99 %. On the extracted core the other steering rows keep their figures, except that the largest thin-oxide voltage at fast_hot is 1.407 V (1.406 V before) and now comes from the sign lines. The function bench gives octant_err_max_deg 1.92 degrees at tt and 3.02 at slow_cold (1.83 and 2.92 before), with at most 0.16 degree between the halves of any window. The output bench at tt gives the figures of before (487 mVppd of swing, 46.4 mW, 1.35 V of Vce, 127.8 mV at the limiting stage). The row ``sign_change`` is met at all three corners. The sign deck alone was also run on the extracted core at the crossed corners, with the sign-off corners' headers changed to the temperatures of benches/blocks.toml. fast_cold leaves 0.081 % (0.014 % before). slow_hot leaves 2.29 %, where the old drivers had not finished the change 0.7 ns after the step. Pull-downs of 16, 20 and 28 um bring slow_hot to 1.11, 0.66 and 0.33 % and the three sign-off corners to at most 0.11 %, but they were not drawn.
 
 3.12 Steering lines overshoot vdig at fast_hot
    The largest voltage across any pair of thin-oxide terminals was 1.404 V at fast_hot against 1.32 V (1.312 V at tt, 1.223 V at slow_cold). The 20 ps edges at steer's inputs couple through each inverter's gate-drain capacitance and push its output about 80 mV above vdig for some picoseconds. The figure counts every terminal pair of every device, edge kicks included. The sign lines overshoot the same way, to 1.398 V at fast_hot.
