@@ -9,6 +9,11 @@ behind 100 kohm and 0.5 pF. A copy of the netlist splits the named terminal
 with a 0 V probe source and a 0 A probe current, so the operating point is
 the circuit's own; Middlebrook's voltage and current injections then give
 the loop gain, whose phase margin is printed for each loop.
+
+A differential loop is split on both sides and driven in antiphase, and the
+half-difference of the two sides is used. One side alone would also excite
+the common mode, which the loop rejects, and would read about half the
+differential gain.
 """
 
 import cmath
@@ -23,21 +28,24 @@ from benches.ngspice import BenchError, bench_main, environment, run as run_ngsp
 from model import measure
 
 
-# loop: (subcircuit, device, word of its line split from its net)
+# loop: (subcircuit, device or (true, complement) pair, word of its line split from its net)
 LOOPS = {
-    "beta": ("bias", "xmh", 2),     # helper gate on iref
-    "vpaf": ("bias", "xm2", 2),     # pass device gate on nx
-    "vsgn": ("bias", "xqs", 2),     # shunt base on nsb
+    "beta":   ("bias",    "xmh",            2),     # helper gate on iref
+    "vpaf":   ("bias",    "xm2",            2),     # pass device gate on nx
+    "vsgn":   ("bias",    "xqs",            2),     # shunt base on nsb
+    "offset": ("limiter", ("xrep", "xren"), 1),     # sense resistors on outp, outn
 }
+INSTANCES = {"bias": "xbias", "limiter": "xlimiter"}
 SWEEP = "dec 20 1k 100g"
 
 # DC loop gain each loop must keep, in dB. The schematic gave 29.7 to 30.6,
 # 60.0 to 79.3 and 35.2 to 37.0 dB over the three corners; a probe outside
 # the loop, or a loop that has lost a stage, reads far below these.
 DC_GAIN_MIN_DB = {
-    "beta": 20.0,
-    "vpaf": 40.0,
-    "vsgn": 20.0,
+    "beta":   20.0,
+    "vpaf":   40.0,
+    "vsgn":   20.0,
+    "offset": 20.0,
 }
 
 
@@ -45,10 +53,11 @@ DC_GAIN_MIN_DB = {
 # netlist
 # ----------------------------------------------------------------------------
 
-def split_terminal(netlist, cell, device, terminal):
-    """Netlist with device's terminal moved to a new net, probe_y.
+def split_terminal(netlist, cell, device, terminal, side="", phase=0):
+    """Netlist with device's terminal moved to a new net, probe_y plus side.
 
-    Returns (text, net): the original net is the probe's x side.
+    The probe sources carry side in their names and phase (degrees) in their
+    AC values. Returns (text, net): the original net is the probe's x side.
     """
     lines = netlist.splitlines()
     inside, hits = False, []
@@ -68,15 +77,38 @@ def split_terminal(netlist, cell, device, terminal):
     if terminal < 1 or terminal >= len(words) or "=" in words[terminal]:
         raise BenchError(f"{device} has no terminal {terminal}")
     net = words[terminal]
-    words[terminal] = "probe_y"
+    words[terminal] = f"probe_y{side}"
     lines[hits[0]] = " ".join(words)
     # the probe sits inside the cell, beside the device
     ends = next(n for n in range(hits[0], len(lines)) if lines[n].split() and lines[n].split()[0].lower().startswith(".ends"))
-    lines[ends:ends] = [f"vprobe probe_y {net} dc 0 ac 0", f"iprobe 0 {net} dc 0 ac 0"]
+    lines[ends:ends] = [f"vprobe{side} probe_y{side} {net} dc 0 ac 0 {phase}", f"iprobe{side} 0 {net} dc 0 ac 0 {phase}"]
     return "\n".join(lines) + "\n", net
 
 
-def deck(header, netlist, instance):
+def probe_sides(device):
+    """[(device, side, phase)]: one probe, or two in antiphase for a pair."""
+    if isinstance(device, str):
+        return [(device, "", 0)]
+    true, complement = device
+    return [(true, "_p", 0), (complement, "_n", 180)]
+
+
+def split_loop(netlist, cell, device, terminal):
+    """Netlist with every probe of one loop in place, and the probes' sides."""
+    sides = probe_sides(device)
+    for name, side, phase in sides:
+        netlist, _ = split_terminal(netlist, cell, name, terminal, side, phase)
+    return netlist, [side for _, side, _ in sides]
+
+
+def half_difference(template, sides):
+    """ngspice expression of the loop's own signal: one side, or half of p less n."""
+    if len(sides) == 1:
+        return template.format(sides[0])
+    return f"({template.format(sides[0])} - {template.format(sides[1])}) / 2"
+
+
+def deck(header, netlist, instance, sides=("",)):
     lines = rotator.deck_head("loop gain of one bias loop", header, netlist) + [
         "rref  vcc   iref 100k",
         "cref  iref  0 0.5p",
@@ -101,16 +133,16 @@ def deck(header, netlist, instance):
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        f"print v({probe}.probe_y)",
-        f"alter @v.{probe}.vprobe[acmag] = 1",
+        *[f"print v({probe}.probe_y{side})" for side in sides],
+        *[f"alter @v.{probe}.vprobe{side}[acmag] = 1" for side in sides],
         f"ac {SWEEP}",
-        f"let vy = v({probe}.probe_y)",
+        f"let vy = {half_difference('v(' + probe + '.probe_y{})', sides)}",
         "let vyr = real(vy)", "let vyi = imag(vy)",
         "wrdata voltage.txt vyr vyi",
-        f"alter @v.{probe}.vprobe[acmag] = 0",
-        f"alter @i.{probe}.iprobe[acmag] = 1",
+        *[f"alter @v.{probe}.vprobe{side}[acmag] = 0" for side in sides],
+        *[f"alter @i.{probe}.iprobe{side}[acmag] = 1" for side in sides],
         f"ac {SWEEP}",
-        f"let iv = i(v.{probe}.vprobe)",
+        f"let iv = {half_difference('i(v.' + probe + '.vprobe{})', sides)}",
         "let ivr = real(iv)", "let ivi = imag(iv)",
         "wrdata current.txt ivr ivi",
         ".endc",
@@ -197,10 +229,9 @@ def run_loop(settings, name):
     cell, device, terminal = LOOPS[name]
     folder = Path(settings["dir"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    text, _ = split_terminal(Path(settings["netlist"]).read_text(), cell, device, terminal)
+    text, sides = split_loop(Path(settings["netlist"]).read_text(), cell, device, terminal)
     (folder / "cells.spice").write_text(text)
-    instance = {"bias": "xbias"}[cell]
-    (folder / "deck.sp").write_text(deck(settings["header"], folder / "cells.spice", instance))
+    (folder / "deck.sp").write_text(deck(settings["header"], folder / "cells.spice", INSTANCES[cell], sides))
     run_ngspice(folder, "deck.sp", "ngspice.log")
     voltage = measure.read_table(folder / "voltage.txt")
     current = measure.read_table(folder / "current.txt")

@@ -94,14 +94,15 @@ save v(xdut.xbias.n1) v(xdut.xbias.n3) v(xdut.xbias.ne1) v(xdut.xbias.ne2) v(xdu
 save v(xdut.xbias.ng) v(xdut.xbias.nrc) v(xdut.xclkbuf.coln) v(xdut.xclkbuf.colp) v(xdut.xclkbuf.dropn) v(xdut.xclkbuf.dropp)
 save v(xdut.xclkbuf.emn) v(xdut.xclkbuf.emp) v(xdut.xclkbuf.eref) v(xdut.xclkbuf.etn) v(xdut.xclkbuf.etp) v(xdut.xclkbuf.foln)
 save v(xdut.xclkbuf.folp) v(xdut.xclkbuf.gbl) v(xdut.xclkbuf.hbl) v(xdut.xclkbuf.pgate) v(xdut.xclkbuf.vtail) v(xdut.xlimiter.ea)
-save v(xdut.xlimiter.ec) v(xdut.xlimiter.eg) v(xdut.xlimiter.etaa) v(xdut.xlimiter.etab) v(xdut.xlimiter.etac) v(xdut.xlimiter.etad)
-save v(xdut.xlimiter.etca) v(xdut.xlimiter.etcb) v(xdut.xlimiter.etcc) v(xdut.xlimiter.etcd) v(xdut.xlimiter.etga) v(xdut.xlimiter.etgb)
-save v(xdut.xlimiter.etgc) v(xdut.xlimiter.etgd) v(xdut.xlimiter.etge) v(xdut.xlimiter.gain1n) v(xdut.xlimiter.gain1p) v(xdut.xlimiter.gainn)
-save v(xdut.xlimiter.gainp) v(xdut.xlimiter.sinka) v(xdut.xlimiter.sinkc) v(xdut.xlimiter.sinkg) v(xdut.xvmcore.dumn) v(xdut.xvmcore.dump)
-save v(xdut.xvmcore.xpi.bus) v(xdut.xvmcore.xpi.dbus) v(xdut.xvmcore.xpi.xdum.ea) v(xdut.xvmcore.xpi.xdum.eb) v(xdut.xvmcore.xpi.xgil.ea) v(xdut.xvmcore.xpi.xgil.eb)
-save v(xdut.xvmcore.xpi_bus) v(xdut.xvmcore.xpi_dbus) v(xdut.xvmcore.xpi_xdum_ea) v(xdut.xvmcore.xpi_xdum_eb) v(xdut.xvmcore.xpi_xgil_ea) v(xdut.xvmcore.xpi_xgil_eb)
-save v(xdut.xvmcore.xpq.bus) v(xdut.xvmcore.xpq.dbus) v(xdut.xvmcore.xpq.xdum.ea) v(xdut.xvmcore.xpq.xdum.eb) v(xdut.xvmcore.xpq.xgil.ea) v(xdut.xvmcore.xpq.xgil.eb)
-save v(xdut.xvmcore.xpq_bus) v(xdut.xvmcore.xpq_dbus) v(xdut.xvmcore.xpq_xdum_ea) v(xdut.xvmcore.xpq_xdum_eb) v(xdut.xvmcore.xpq_xgil_ea) v(xdut.xvmcore.xpq_xgil_eb)
+save v(xdut.xlimiter.ec) v(xdut.xlimiter.eg) v(xdut.xlimiter.enull) v(xdut.xlimiter.etaa) v(xdut.xlimiter.etab) v(xdut.xlimiter.etac)
+save v(xdut.xlimiter.etad) v(xdut.xlimiter.etca) v(xdut.xlimiter.etcb) v(xdut.xlimiter.etcc) v(xdut.xlimiter.etcd) v(xdut.xlimiter.etga)
+save v(xdut.xlimiter.etgb) v(xdut.xlimiter.etgc) v(xdut.xlimiter.etgd) v(xdut.xlimiter.etge) v(xdut.xlimiter.etn) v(xdut.xlimiter.gain1n)
+save v(xdut.xlimiter.gain1p) v(xdut.xlimiter.gainn) v(xdut.xlimiter.gainp) v(xdut.xlimiter.nulln) v(xdut.xlimiter.nullp) v(xdut.xlimiter.sinka)
+save v(xdut.xlimiter.sinkc) v(xdut.xlimiter.sinkg) v(xdut.xvmcore.dumn) v(xdut.xvmcore.dump) v(xdut.xvmcore.xpi.bus) v(xdut.xvmcore.xpi.dbus)
+save v(xdut.xvmcore.xpi.xdum.ea) v(xdut.xvmcore.xpi.xdum.eb) v(xdut.xvmcore.xpi.xgil.ea) v(xdut.xvmcore.xpi.xgil.eb) v(xdut.xvmcore.xpi_bus) v(xdut.xvmcore.xpi_dbus)
+save v(xdut.xvmcore.xpi_xdum_ea) v(xdut.xvmcore.xpi_xdum_eb) v(xdut.xvmcore.xpi_xgil_ea) v(xdut.xvmcore.xpi_xgil_eb) v(xdut.xvmcore.xpq.bus) v(xdut.xvmcore.xpq.dbus)
+save v(xdut.xvmcore.xpq.xdum.ea) v(xdut.xvmcore.xpq.xdum.eb) v(xdut.xvmcore.xpq.xgil.ea) v(xdut.xvmcore.xpq.xgil.eb) v(xdut.xvmcore.xpq_bus) v(xdut.xvmcore.xpq_dbus)
+save v(xdut.xvmcore.xpq_xdum_ea) v(xdut.xvmcore.xpq_xdum_eb) v(xdut.xvmcore.xpq_xgil_ea) v(xdut.xvmcore.xpq_xgil_eb)
 * waves and supplies
 save v(clk_in_p) v(clk_in_n) v(xdut.xlimiter.limp) v(xdut.xlimiter.limn) v(vdig) i(vcc) i(vdig)
 run

@@ -66,8 +66,8 @@ xrege   etge   vss    vss  rsil  w=1e-6    l=56.4e-6
 * Directly ahead of the limiting stage, so no earlier offset reaches it
 xckp    limp   gainp  cap_cmim   w=11.5e-6 l=11.5e-6                ; 0.2 pF
 xckn    limn   gainn  cap_cmim   w=11.5e-6 l=11.5e-6
-xrkp    vlim   limp   vss  rppd  w=1e-6    l=7.5e-6                 ; 2 kohm, 0.4 ns
-xrkn    vlim   limn   vss  rppd  w=1e-6    l=7.5e-6
+xrkp    nullp  limp   vss  rppd  w=1e-6    l=7.5e-6                 ; 2 kohm, 0.4 ns
+xrkn    nulln  limn   vss  rppd  w=1e-6    l=7.5e-6
 
 * ------------------------------------------------------ limiting stage ---
 xqcp    outn   limp   ec     vss  npn13G2  Nx=2                      ; Nx=3 lost 10 % at limp in the coupler
@@ -88,6 +88,35 @@ xrecc   etcc   vss    vss  rsil  w=1e-6    l=27.6e-6
 xrecd   etcd   vss    vss  rsil  w=1e-6    l=27.6e-6
 
 xcvb    vbn    vss    cap_cmim   w=14e-6   l=14e-6
+
+* --------------------------------------------------------- offset loop ---
+* The output's mean is low-passed and pulls the tops of the coupler's bias
+* resistors apart, so the limiting stage's own offset is nulled. Nothing is
+* added at limp or limn.
+xrep    outp   sensep vss  rhigh w=1e-6    l=73e-6                  ; 100 kohm, a quarter of the pair's input
+xren    outn   sensen vss  rhigh w=1e-6    l=73e-6
+xcs     sensep sensen cap_cmim   w=44e-6   l=44e-6                  ; 3 pF, dominant pole near 350 kHz
+
+* The kit draws each HBT's area apart whatever its Nx, so each side is four
+* instances, which halves the pair's offset.
+xqna    nullp  sensep enull  vss  npn13G2  Nx=1
+xqnb    nullp  sensep enull  vss  npn13G2  Nx=1
+xqnc    nullp  sensep enull  vss  npn13G2  Nx=1
+xqnd    nullp  sensep enull  vss  npn13G2  Nx=1
+xqne    nulln  sensen enull  vss  npn13G2  Nx=1
+xqnf    nulln  sensen enull  vss  npn13G2  Nx=1
+xqng    nulln  sensen enull  vss  npn13G2  Nx=1
+xqnh    nulln  sensen enull  vss  npn13G2  Nx=1
+
+* Loads twice the vlim ladder's 3 kohm at half its current, so nullp and
+* nulln sit at vlim at every corner.
+xrnp    vcc    nullp  vss  rsil  w=1e-6    l=864e-6                 ; 6 kohm, gain 11.5
+xrnn    vcc    nulln  vss  rsil  w=1e-6    l=864e-6
+xcn     nullp  nulln  cap_cmim   w=26e-6   l=26e-6                  ; 1 pF, holds the coupler's 0.4 ns
+
+* Tail, 100 uA, a copy of the vlim ladder's sink
+xtn     enull  vbn    etn    vss  npn13G2  Nx=1
+xretn   etn    vss    vss  rsil  w=1e-6    l=290e-6                 ; 2 kohm
 
 * ---------------------------------------------------- wire load estimates ---
 xcwip    inp     vss  cparasitic c=10f
@@ -128,5 +157,11 @@ xcwca    etca    vss  cparasitic c=1f
 xcwcb    etcb    vss  cparasitic c=1f
 xcwcc    etcc    vss  cparasitic c=1f
 xcwcd    etcd    vss  cparasitic c=1f
+xcwsep   sensep  vss  cparasitic c=3f
+xcwsen   sensen  vss  cparasitic c=3f
+xcwnup   nullp   vss  cparasitic c=5f
+xcwnun   nulln   vss  cparasitic c=5f
+xcwenl   enull   vss  cparasitic c=3f
+xcwetn   etn     vss  cparasitic c=1f
 
 .ends limiter
