@@ -33,6 +33,7 @@ LOOPS = {
     "beta":   ("bias",    "xmh",            2),     # helper gate on iref
     "vpaf":   ("bias",    "xm2",            2),     # pass device gate on nx
     "vsgn":   ("bias",    "xqs",            2),     # shunt base on nsb
+    "gain":   ("limiter", ("xrrp", "xrrn"), 1),     # return resistors on gainn, gainp
     "offset": ("limiter", ("xrep", "xren"), 1),     # sense resistors on outp, outn
 }
 INSTANCES = {"bias": "xbias", "limiter": "xlimiter"}
@@ -45,6 +46,7 @@ DC_GAIN_MIN_DB = {
     "beta":   20.0,
     "vpaf":   40.0,
     "vsgn":   20.0,
+    "gain":   12.0,
     "offset": 20.0,
 }
 

@@ -8,9 +8,19 @@
 * Couplers, bottom plates on the driven side
 xccp    ina    inp    cap_cmim   w=14e-6   l=14e-6                  ; 0.3 pF
 xccn    inb    inn    cap_cmim   w=14e-6   l=14e-6
-xrbp    vlim   ina    vss  rppd  w=1e-6    l=1.28e-6                ; 400 ohm, 0.16 ns with the coupler
-xrbn    vlim   inb    vss  rppd  w=1e-6    l=1.28e-6
-xcvl    vlim   vcc    cap_cmim   w=20e-6   l=20e-6
+xrbp    returnp ina   vss  rppd  w=1e-6    l=1.28e-6                ; 400 ohm, 0.16 ns with the coupler
+xrbn    returnn inb   vss  rppd  w=1e-6    l=1.28e-6
+xcvl    vlim   vcc    cap_cmim   w=20e-6   l=20e-6                  ; kept for the vpaf ladder, vlim feeds no limiter node
+
+* Gain-stage offset return
+* The second stage's output mean, low-passed, biases the opposite input, so
+* the DC-coupled stages sit balanced. Left alone, their offset turns each
+* level step at a code change into a mean step after the coupler below.
+xrrp    gainn  returnp vss  rhigh w=0.5e-6  l=7e-6                  ; 20 kohm, short for little load on gainn
+xrrn    gainp  returnn vss  rhigh w=0.5e-6  l=7e-6
+xcr     returnp returnn cap_cmim  w=36e-6   l=36e-6                 ; 2 pF, pole near 2 MHz
+xcrp    returnp vcc   cap_cmim   w=14e-6   l=14e-6                  ; common mode
+xcrn    returnn vcc   cap_cmim   w=14e-6   l=14e-6
 
 * Band-0 caps
 xcbp    ina    swp    cap_cmim   w=8e-6    l=8e-6
@@ -93,8 +103,8 @@ xcvb    vbn    vss    cap_cmim   w=14e-6   l=14e-6
 * The output's mean is low-passed and pulls the tops of the coupler's bias
 * resistors apart, so the limiting stage's own offset is nulled. Nothing is
 * added at limp or limn.
-xrep    outp   sensep vss  rhigh w=1e-6    l=73e-6                  ; 100 kohm, a quarter of the pair's input
-xren    outn   sensen vss  rhigh w=1e-6    l=73e-6
+xrep    outp   sensep vss  rhigh w=0.5e-6  l=36.5e-6                ; 100 kohm, narrow for little load on outp
+xren    outn   sensen vss  rhigh w=0.5e-6  l=36.5e-6
 xcs     sensep sensen cap_cmim   w=44e-6   l=44e-6                  ; 3 pF, dominant pole near 350 kHz
 
 * The kit draws each HBT's area apart whatever its Nx, so each side is four
@@ -115,7 +125,8 @@ xrnn    vcc    nulln  vss  rsil  w=1e-6    l=864e-6
 xcn     nullp  nulln  cap_cmim   w=26e-6   l=26e-6                  ; 1 pF, holds the coupler's 0.4 ns
 
 * Tail, 100 uA, a copy of the vlim ladder's sink
-xtn     enull  vbn    etn    vss  npn13G2  Nx=1
+xrtn    enull  tailn  vss  rppd  w=1e-6    l=11.3e-6                ; 3 kohm holds Vce under 1.5 V at fast_hot
+xtn     tailn  vbn    etn    vss  npn13G2  Nx=1
 xretn   etn    vss    vss  rsil  w=1e-6    l=290e-6                 ; 2 kohm
 
 * ---------------------------------------------------- wire load estimates ---
@@ -126,6 +137,8 @@ xcwb     inb     vss  cparasitic c=5f
 xcwsp    swp     vss  cparasitic c=2f
 xcwsn    swn     vss  cparasitic c=2f
 xcwvl    vlim    vss  cparasitic c=5f
+xcwrp    returnp vss  cparasitic c=5f
+xcwrn    returnn vss  cparasitic c=5f
 xcw1p    gain1p  vss  cparasitic c=10f
 xcw1n    gain1n  vss  cparasitic c=10f
 xcwea    ea      vss  cparasitic c=5f
@@ -163,5 +176,6 @@ xcwnup   nullp   vss  cparasitic c=5f
 xcwnun   nulln   vss  cparasitic c=5f
 xcwenl   enull   vss  cparasitic c=3f
 xcwetn   etn     vss  cparasitic c=1f
+xcwtln   tailn   vss  cparasitic c=1f
 
 .ends limiter
