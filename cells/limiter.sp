@@ -18,7 +18,7 @@ xcvl    vlim   vcc    cap_cmim   w=20e-6   l=20e-6                  ; kept for t
 * level step at a code change into a mean step after the coupler below.
 xrrp    gainn  returnp vss  rhigh w=0.5e-6  l=7e-6                  ; 20 kohm, short for little load on gainn
 xrrn    gainp  returnn vss  rhigh w=0.5e-6  l=7e-6
-xcr     returnp returnn cap_cmim  w=36e-6   l=36e-6                 ; 2 pF, pole near 2 MHz
+xcr     returnp returnn cap_cmim  w=36e-6   l=36e-6                 ; 2 pF, pole near 4 MHz
 xcrp    returnp vcc   cap_cmim   w=14e-6   l=14e-6                  ; common mode
 xcrn    returnn vcc   cap_cmim   w=14e-6   l=14e-6
 
@@ -103,7 +103,7 @@ xcvb    vbn    vss    cap_cmim   w=14e-6   l=14e-6
 * The output's mean is low-passed and pulls the tops of the coupler's bias
 * resistors apart, so the limiting stage's own offset is nulled. Nothing is
 * added at limp or limn.
-xrep    outp   sensep vss  rhigh w=0.5e-6  l=36.5e-6                ; 100 kohm, narrow for little load on outp
+xrep    outp   sensep vss  rhigh w=0.5e-6  l=36.5e-6                ; 100 kohm, a third of the pair's input
 xren    outn   sensen vss  rhigh w=0.5e-6  l=36.5e-6
 xcs     sensep sensen cap_cmim   w=44e-6   l=44e-6                  ; 3 pF, dominant pole near 350 kHz
 

@@ -170,6 +170,40 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 4.11 Duty cycle of one mismatch sample on the redrawn core
    With steer and the redrawn core the output bench's 10 samples at tt gave 47.2 to 52.1 % in nine samples and 55.86 % in sample 5 (code 6; 55.12 % at code 8) against 55. The device list changed, so each sample draws differently from the first drawn core's, where sample 7 gave 44.24 % low. In sample 5 the limiting stage's input is only 100 to 107 mV, against 128 mV without mismatch, so an offset in the DC-coupled gain stages and the limiting stage's own offset both act. The offset-cancellation loop of review finding 33 is the fix at the cause and is not built yet. 0.3 ns of settling after a code step also left code 6 of three samples 0.56 degree apart between its halves, when the Q path left zero weight, so the output bench gives codes 6 and 8 1.1 ns each.
 
+4.12 Cause of the duty cycle of sample 5
+   The tt output run's sample 5 (55.86 % at code 6) was read period by period, as the mean of each differential node over one period. At the operating point the limiting stage's output sits 14.2 mV off zero with its input balanced (0.55 mV), and with the clock running its output mean is 10.5 mV in the code-0 window, about 2 % of duty. The rest comes from the code steps. In this sample the summing node's mean moves with the code (33.3, 17.8 and 8.3 mV at codes 0, 6 and 8, against 0.6 to 1.0 mV without mismatch), because the code weights the Gilbert cells' own offsets. The input couplers pass each step as a pulse, and the second gain stage, whose output sits 205 mV off balance from the DC-coupled stages' offset, falls to 125 mV and takes about 1 ns to recover. The 0.4 ns coupler ahead of the limiting stage passes that slow recovery as a mean of +10 to +11 mV at the limiting stage 0.8 to 1.0 ns after the step, where the code-6 window is read, and the limiting stage's input then crosses at 53.8 %. Samples 3 and 8 carry the same +11.7 mV at code 6 with smaller static offsets.
+
+4.13 Offset loop at the limiting stage
+   The limiter's output is low-passed (100 kohm a side into 3 pF across) and drives a pair of four Nx = 1 npn13G2 a side at 100 uA. Its collectors pull the tops of the limiting stage's 2 kohm bias resistors (nullp, nulln) through 6 kohm of rsil from vcc, which puts them 0.3 V under vcc like the vlim ladder at every corner, and 1 pF across them keeps the coupler's 0.4 ns. Nothing is added at limp or limn. The kit draws each HBT's area with a 10 % sigma whatever its Nx, so a wider device has the same offset; four instances a side halve it. With 300 kohm sense resistors the pair's input resistance (about 310 kohm a side) halved the sensed mean, and the loop gain was 20.2 dB at tt; 100 kohm gives 23.0 dB. Sense resistors 1 um wide cost 12 mV of swing at tt (474.9 against 487.1 mVppd) through their capacitance on outp, so they are 0.5 um wide. On a copy of sample 5 at tt this loop alone gave 49.70, 53.10 and 52.32 % at codes 0, 6 and 8 (52.14, 55.86 and 55.12 % without it). The static part of 4.12 was gone and the code-step part stayed.
+
+4.14 Offset return around the gain stages
+   The second gain stage's output, low-passed through 20 kohm of rhigh into 2 pF across, now biases the opposite input coupler's 400 ohm resistor in place of vlim, so the DC-coupled gain stages sit balanced and a level step no longer moves their mean. Passive feedback is enough here, because the two stages give the gain, and it adds no pair of its own. On the copy of sample 5 the two loops gave 50.12, 52.11 and 51.55 % and 114.2 mV at the limiting stage (100.4 mV without either loop). The return resistors load the second stage at 20 GHz. At fast_hot the output bench gave 112.04 mV at the limiting stage with the limiting-stage loop alone, 111.00 mV with the return resistors hung on the second stage but the input still biased from vlim, and 110.78 mV with both loops. Longer resistors lost more, through their capacitance (110.73 mV with 40 kohm, 109.84 mV with 100 kohm), and 50 kohm of 1 um rhigh gave only 15.4 dB of loop gain and 124.5 mV at tt. The resistors are 0.5 um by 7 um.
+
+4.15 Vce of the offset loop's tail at fast_hot
+   The loop's 100 uA tail saw 1.499 V of Vce at fast_hot and 2.625 V, because its collector sits one Vbe under the output's common mode. A 3 kohm rppd resistor in its collector brings the limiter's worst Vce to 1.23 V there.
+
+4.16 Loop gain of the differential loops
+   The loopgain bench splits both sense resistors (offset loop) or both return resistors (gain loop) at the driven node and injects in antiphase, and the half-difference of the two sides gives the loop gain. A copy of the tt offset-loop deck injected on one side only read at most 0.876 and never crossed 1, against 23.0 dB with both sides. One side alone leaves the other side's loop closed, so it reads about T/2 / (1 + T/2), which stays under 1 for any T. The two loops hold 16.3 to 24.2 dB with 70.9 to 101.2 degrees of margin over the corners. The beta helper's margin at tt moved from 54.70 to 53.54 degrees with the new limiter (the same deck with the old limiter).
+
+4.17 Start-up from the operating point
+   The benches start from the operating point, where both loops already hold their equilibrium without the clock. Over the output bench's first window at tt (code 0, 0.98 to 1.18 ns) the offset loop's correction (nullp less nulln) moved by 0.06 mV without mismatch and by 0.08 mV in sample 5 (9.76 mV at the operating point). Without mismatch the first window gave 49.85 % and 127.53 mV with the loops, against 49.82 % and 128.53 mV without them, and the 0.8 % of level is the return resistors' load, which the later windows show as well. The loop's start-up therefore fits the first window, which needs no more length. After a code step the coupler's charge moves the correction by up to 1.8 mV (sample 5, code 6), in the direction that opposes the step's mean. With the clock running the code-0 output mean is -0.8 to 5.2 mV over the ten samples, which the loop would remove over its time constant, so the bench reads the duty at the operating point's equilibrium, not the fully settled one.
+
+4.18 Results with both loops
+   The limiter now carries 9 more npn13G2 and no MOS. The output bench gave the figures below on the schematic with the extracted core, each at the corner's nominal supply except Vce at 2.625 V.
+
+   ======================================  =========  =========  =========
+   Figure                                  tt         slow_cold  fast_hot
+   ======================================  =========  =========  =========
+   Swing (mVppd)                           479.0      401.7      458.8
+   Duty cycle (%)                          49.74 to   49.62 to   49.77 to
+                                           49.90      49.98      49.85
+   Level at the limiting stage (mV)        126.49     113.02     110.78
+   Power (mW)                              46.64      43.77      49.53
+   Vce at 2.625 V (V)                      1.347      1.439      1.342
+   ======================================  =========  =========  =========
+
+   The ten mismatch samples at tt gave 49.02 to 51.81 % (47.23 to 55.86 % before), with sample 5 at 49.79, 51.61 and 50.98 % and 117.2 to 151.3 mV at the limiting stage (100.4 to 138.0 mV before). The highest duty cycles are still at code 6 in samples 3, 5 and 8, from the code-step part of 4.12, which comes from the summing node's mean moving with the code and is not removed by either loop. The level at fast_hot keeps 0.78 mV above its 110 mV limit (2.0 mV before).
+
 5. Whole-circuit benches
 ========================
 

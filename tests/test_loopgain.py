@@ -146,3 +146,59 @@ def test_split_terminal_needs_one_device():
         loopgain.split_terminal(TOY, "other", "rlink", 1)
     with pytest.raises(BenchError):
         loopgain.split_terminal(TOY, "bias", "rlink", 9)
+
+
+TOY_PAIR = """\
+.subckt pair vss
+eampp outp vss ap an -5
+eampn outn vss an ap -5
+routp outp inp 1k
+routn outn inn 1k
+cfbp  inp vss 1n
+cfbn  inn vss 1n
+rlinkp inp ap 1k
+rlinkn inn an 1k
+rinp  ap vss 10k
+rinn  an vss 10k
+.ends pair
+"""
+
+
+def test_pair_probes_sit_in_antiphase():
+    assert loopgain.probe_sides("xmh") == [("xmh", "", 0)]
+    assert loopgain.probe_sides(("xa", "xb")) == [("xa", "_p", 0), ("xb", "_n", 180)]
+    text, sides = loopgain.split_loop(TOY_PAIR, "pair", ("rlinkp", "rlinkn"), 1)
+    assert sides == ["_p", "_n"]
+    assert "vprobe_n probe_y_n inn dc 0 ac 0 180" in text
+    assert "rlinkp probe_y_p ap 1k" in text
+    assert loopgain.half_difference("v(y{})", sides) == "(v(y_p) - v(y_n)) / 2"
+    assert loopgain.half_difference("v(y{})", [""]) == "v(y)"
+
+
+def pair_deck(folder, sides):
+    lines = ["* toy pair", ".include cells.spice", "xpair 0 pair", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"alter @v.xpair.vprobe{side}[acmag] = 1" for side in sides]
+    lines += ["ac dec 10 1k 1g", f"let vy = {loopgain.half_difference('v(xpair.probe_y{})', sides)}",
+              "let vyr = real(vy)", "let vyi = imag(vy)", "wrdata voltage.txt vyr vyi"]
+    lines += [f"alter @v.xpair.vprobe{side}[acmag] = 0" for side in sides]
+    lines += [f"alter @i.xpair.iprobe{side}[acmag] = 1" for side in sides]
+    lines += ["ac dec 10 1k 1g", f"let iv = {loopgain.half_difference('i(v.xpair.vprobe{})', sides)}",
+              "let ivr = real(iv)", "let ivi = imag(iv)", "wrdata current.txt ivr ivi", ".endc", ".end", ""]
+    (folder / "deck.sp").write_text("\n".join(lines))
+    run_ngspice(folder, "deck.sp", "deck.log")
+    voltage, current = measure.read_table(folder / "voltage.txt"), measure.read_table(folder / "current.txt")
+    return voltage["frequency"], loopgain.loop_gain(voltage["vyr"] + 1j * voltage["vyi"], current["ivr"] + 1j * current["ivi"])
+
+
+def test_differential_loop_gain_through_ngspice(tmp_path):
+    # Each half is the toy loop with its amplifier fed by the difference, so
+    # the differential loop gain is the toy's and the common mode has none.
+    text, sides = loopgain.split_loop(TOY_PAIR, "pair", ("rlinkp", "rlinkn"), 1)
+    (tmp_path / "cells.spice").write_text(text)
+    frequency, gain = pair_deck(tmp_path, sides)
+    assert np.allclose(gain, toy_gain(frequency), rtol=1e-3)
+
+    # one side alone reads T/2 / (1 + T/2) at DC, under 1 for any T
+    half = toy_gain(frequency[:1])[0] / 2
+    frequency, gain = pair_deck(tmp_path, sides[:1])
+    assert gain[0] == pytest.approx(half / (1 + half), rel=1e-3)
