@@ -202,7 +202,18 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    Vce at 2.625 V (V)                      1.347      1.439      1.342
    ======================================  =========  =========  =========
 
-   The ten mismatch samples at tt gave 49.02 to 51.81 % (47.23 to 55.86 % before), with sample 5 at 49.79, 51.61 and 50.98 % and 117.2 to 151.3 mV at the limiting stage (100.4 to 138.0 mV before). The highest duty cycles are still at code 6 in samples 3, 5 and 8, from the code-step part of 4.12, which comes from the summing node's mean moving with the code and is not removed by either loop. The level at fast_hot keeps 0.78 mV above its 110 mV limit (2.0 mV before).
+   The ten mismatch samples at tt gave 49.02 to 51.81 % (47.23 to 55.86 % before), with sample 5 at 49.79, 51.61 and 50.98 % and 117.2 to 151.3 mV at the limiting stage (100.4 to 138.0 mV before). The highest duty cycles are still at code 6 in samples 3, 5 and 8, from the code-step part of 4.12, which comes from the summing node's mean moving with the code and is not removed by either loop. The level at fast_hot keeps 0.78 mV above its 110 mV limit (2.0 mV before). On a scratch copy of the fast_hot run, 187 ohm in place of 185 ohm in the second stage's loads gave back 0.42 mV (111.20 mV), which was not taken.
+
+   The limiter block bench was run with ten mismatch samples at slow_hot, its weakest corner (113.78 mV at the limiting stage without mismatch, 115.18 mV before the loops on a scratch copy), and at fast_hot, the output bench's weakest sign-off corner. The table below gives the spread over codes 0 and 8.
+
+   ==========  ==============  ==============  ===================
+   Corner      Duty cycle (%)  Level (mV)      Before the loops (%)
+   ==========  ==============  ==============  ===================
+   slow_hot    49.37 to 50.97  106.7 to 118.9  not run
+   fast_hot    49.72 to 50.60  156.1 to 177.2  48.31 to 52.80
+   ==========  ==============  ==============  ===================
+
+   The limiter draws 0.1 mA more (8.39 to 8.71 mA at fast_hot) and its worst Vce on the block bench is 1.25 V. The jitter estimate at tt is 420.5 fs (422 fs before) and the stability bench's least resistance at tt is 11.25 ohm.
 
 5. Whole-circuit benches
 ========================
