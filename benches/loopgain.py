@@ -11,9 +11,8 @@ the circuit's own; Middlebrook's voltage and current injections then give
 the loop gain, whose phase margin is printed for each loop.
 
 A differential loop is split on both sides and driven in antiphase, and the
-half-difference of the two sides is used. One side alone would also excite
-the common mode, which the loop rejects, and would read about half the
-differential gain.
+half-difference of the two sides is used. One side alone leaves the other
+side's loop closed and reads about T/2 / (1 + T/2), under 1 for any T.
 """
 
 import cmath

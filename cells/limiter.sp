@@ -18,7 +18,7 @@ xcvl    vlim   vcc    cap_cmim   w=20e-6   l=20e-6                  ; kept for t
 * level step at a code change into a mean step after the coupler below.
 xrrp    gainn  returnp vss  rhigh w=0.5e-6  l=7e-6                  ; 20 kohm, short for little load on gainn
 xrrn    gainp  returnn vss  rhigh w=0.5e-6  l=7e-6
-xcr     returnp returnn cap_cmim  w=36e-6   l=36e-6                 ; 2 pF, pole near 4 MHz
+xcr     returnp returnn cap_cmim   w=36e-6   l=36e-6                ; 2 pF, pole near 4 MHz
 xcrp    returnp vcc   cap_cmim   w=14e-6   l=14e-6                  ; common mode
 xcrn    returnn vcc   cap_cmim   w=14e-6   l=14e-6
 
@@ -119,7 +119,7 @@ xqng    nulln  sensen enull  vss  npn13G2  Nx=1
 xqnh    nulln  sensen enull  vss  npn13G2  Nx=1
 
 * Loads twice the vlim ladder's 3 kohm at half its current, so nullp and
-* nulln sit at vlim at every corner.
+* nulln sit 0.3 V under vcc at every corner, as vlim does.
 xrnp    vcc    nullp  vss  rsil  w=1e-6    l=864e-6                 ; 6 kohm, gain 11.5
 xrnn    vcc    nulln  vss  rsil  w=1e-6    l=864e-6
 xcn     nullp  nulln  cap_cmim   w=26e-6   l=26e-6                  ; 1 pF, holds the coupler's 0.4 ns
