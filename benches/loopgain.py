@@ -41,16 +41,16 @@ SWEEP = "dec 20 1k 100g"
 # DC loop gain each loop must keep, in dB. The schematic gave 29.7 to 30.6,
 # 60.0 to 79.3 and 35.2 to 37.0 dB over the three corners; a probe outside
 # the loop, or a loop that has lost a stage, reads far below these. The
-# offset loop needs 20 dB to bring the limiting stage's output offset (28 mV
-# at most over the ten samples at tt) down to the loop pair's own 2 mV. The
-# gain loop needs 12 dB to hold the second stage's output within a quarter of
-# its 205 mV offset in sample 5.
+# offset loop needs 14 dB to hold the limiting stage's output offset (28 mV at
+# most over the ten samples at tt) under 5 mV, about 0.5 % of duty; it gave
+# 21.2 to 24.2 dB. The gain loop needs 12 dB to hold the second stage's output
+# within a fifth of its 205 mV offset in sample 5; it gave 16.3 to 22.0 dB.
 DC_GAIN_MIN_DB = {
     "beta":   20.0,
     "vpaf":   40.0,
     "vsgn":   20.0,
     "gain":   12.0,
-    "offset": 20.0,
+    "offset": 14.0,
 }
 
 

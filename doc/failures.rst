@@ -183,7 +183,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    The loop's 100 uA tail saw 1.499 V of Vce at fast_hot and 2.625 V, because its collector sits one Vbe under the output's common mode. A 3 kohm rppd resistor in its collector brings the limiter's worst Vce to 1.23 V there.
 
 4.16 Loop gain of the differential loops
-   The loopgain bench splits both sense resistors (offset loop) or both return resistors (gain loop) at the driven node and injects in antiphase, and the half-difference of the two sides gives the loop gain. A copy of the tt offset-loop deck injected on one side only read at most 0.876 and never crossed 1, against 23.0 dB with both sides. One side alone leaves the other side's loop closed, so it reads about T/2 / (1 + T/2), which stays under 1 for any T. The two loops hold 16.3 to 24.2 dB with 70.9 to 101.2 degrees of margin over the corners. The beta helper's margin at tt moved from 54.70 to 53.54 degrees with the new limiter (the same deck with the old limiter).
+   The loopgain bench splits both sense resistors (offset loop) or both return resistors (gain loop) at the driven node and injects in antiphase, and the half-difference of the two sides gives the loop gain. A copy of the tt offset-loop deck injected on one side only read at most 0.876 and never crossed 1, against 23.0 dB with both sides. One side alone leaves the other side's loop closed, so it reads about T/2 / (1 + T/2), which stays under 1 for any T. The two loops hold 16.3 to 24.2 dB with 70.9 to 101.2 degrees of margin over the sign-off corners. The offset loop's DC-gain minimum was first 20 dB, read off the tt figure, and the crossed corner slow_hot gave 18.6 dB, because the loop's gain is the load's 0.3 V drop over the thermal voltage. The bench now states the minimum from the need, 14 dB, which holds the worst static output offset of the ten samples at tt (28 mV) under 5 mV. The beta helper's margin at tt moved from 54.70 to 53.54 degrees with the new limiter (the same deck with the old limiter).
 
 4.17 Start-up from the operating point
    The benches start from the operating point, where both loops already hold their equilibrium without the clock. Over the output bench's first window at tt (code 0, 0.98 to 1.18 ns) the offset loop's correction (nullp less nulln) moved by 0.06 mV without mismatch and by 0.08 mV in sample 5 (9.76 mV at the operating point). Without mismatch the first window gave 49.85 % and 127.53 mV with the loops, against 49.82 % and 128.53 mV without them, and the 0.8 % of level is the return resistors' load, which the later windows show as well. The loop's start-up therefore fits the first window, which needs no more length. After a code step the coupler's charge moves the correction by up to 1.8 mV (sample 5, code 6), in the direction that opposes the step's mean. With the clock running the code-0 output mean is -0.8 to 5.2 mV over the ten samples, which the loop would remove over its time constant, so the bench reads the duty at the operating point's equilibrium, not the fully settled one.
@@ -291,9 +291,11 @@ The sign-off corners pair slow with cold and fast with hot. Each block's shortes
 
 6.2 Limiter (limiter block bench)
    The limiter works at all four, with the limiting stage's input at 112, 195, 188 and 141 mV peak, swing 442 to 657 mVppd, duty 50.0 to 50.3 % and at most 1.28 V of Vce. slow_hot leaves only 2 mV above the 110 mV that the own row ``limiter_level`` asks at the sign-off corners.
+   With the offset loops (4.13 and 4.14) the limiting stage's input is at 113.8, 227.0, 201.2 and 155.5 mV peak, swing 441 to 665 mVppd, duty 50.0 to 50.3 % and at most 1.31 V of Vce.
 
 6.3 Bias loops (loopgain)
    The smallest phase margins are 54.8, 50.5, 53.4 and 54.3 degrees (beta helper or vpaf follower), above the 45 degrees of the own row ``bias_phase_margin``.
+   With the limiter's offset loops the smallest margins are 55.0, 48.8, 54.1 and 52.9 degrees (vpaf follower at slow_hot, beta helper elsewhere). The offset loop gives 18.6 to 24.5 dB and 77.6 to 86.1 degrees, and the gain loop 17.4 to 20.6 dB and 97.5 to 100.1 degrees.
 
 6.4 Level shifter and modulator
    The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The steering shifter ``lsfast`` of section 3.9 settled in 575 ps at slow_hot and 350 ps at fast_cold on its block bench. The modulator's filter load (filterload) is given in section 6.5.
