@@ -202,7 +202,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    Vce at 2.625 V (V)                      1.347      1.439      1.342
    ======================================  =========  =========  =========
 
-   At the operating point the output offset over the ten samples at tt is -4.4 to +3.7 mV (-21.3 to +27.9 mV before), about the loop pair's own offset. The ten mismatch samples at tt gave 49.02 to 51.81 % (47.23 to 55.86 % before), with sample 5 at 49.79, 51.61 and 50.98 % and 117.2 to 151.3 mV at the limiting stage (100.4 to 138.0 mV before). The highest duty cycles are still at code 6 in samples 3, 5 and 8, from the code-step part of 4.12, which comes from the summing node's mean moving with the code and is not removed by either loop. The level at fast_hot keeps 0.78 mV above its 110 mV limit (2.0 mV before). On a scratch copy of the fast_hot run, 187 ohm in place of 185 ohm in the second stage's loads gave back 0.42 mV (111.20 mV), which was not taken.
+   At the operating point the output offset over the ten samples at tt is -4.4 to +3.7 mV (-21.3 to +27.9 mV before), about the loop pair's own offset. The ten mismatch samples at tt gave 49.02 to 51.81 % (47.23 to 55.86 % before), with sample 5 at 49.79, 51.61 and 50.98 %. Over the samples the limiting stage sees 117.2 to 151.3 mV (100.4 to 138.0 mV before). The highest duty cycles are still at code 6 in samples 3, 5 and 8, from the code-step part of 4.12, which comes from the summing node's mean moving with the code and is not removed by either loop. The level at fast_hot keeps 0.78 mV above its 110 mV limit (2.0 mV before). On a scratch copy of the fast_hot run, 187 ohm in place of 185 ohm in the second stage's loads gave back 0.42 mV (111.20 mV), which was not taken.
 
    The limiter block bench was run with ten mismatch samples at slow_hot, its weakest corner (113.78 mV at the limiting stage without mismatch, 115.18 mV before the loops on a scratch copy), and at fast_hot, the output bench's weakest sign-off corner. The table below gives the spread over codes 0 and 8.
 
