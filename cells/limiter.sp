@@ -8,9 +8,19 @@
 * Couplers, bottom plates on the driven side
 xccp    ina    inp    cap_cmim   w=14e-6   l=14e-6                  ; 0.3 pF
 xccn    inb    inn    cap_cmim   w=14e-6   l=14e-6
-xrbp    vlim   ina    vss  rppd  w=1e-6    l=1.28e-6                ; 400 ohm, 0.16 ns with the coupler
-xrbn    vlim   inb    vss  rppd  w=1e-6    l=1.28e-6
-xcvl    vlim   vcc    cap_cmim   w=20e-6   l=20e-6
+xrbp    returnp ina   vss  rppd  w=1e-6    l=1.28e-6                ; 400 ohm, 0.16 ns with the coupler
+xrbn    returnn inb   vss  rppd  w=1e-6    l=1.28e-6
+xcvl    vlim   vcc    cap_cmim   w=20e-6   l=20e-6                  ; kept for the vpaf ladder, vlim feeds no limiter node
+
+* Gain-stage offset return
+* The second stage's output mean, low-passed, biases the opposite input, so
+* the DC-coupled stages sit balanced. Left alone, their offset turns each
+* level step at a code change into a mean step after the coupler below.
+xrrp    gainn  returnp vss  rhigh w=0.5e-6  l=7e-6                  ; 20 kohm, short for little load on gainn
+xrrn    gainp  returnn vss  rhigh w=0.5e-6  l=7e-6
+xcr     returnp returnn cap_cmim   w=36e-6   l=36e-6                ; 2 pF, pole near 4 MHz
+xcrp    returnp vcc   cap_cmim   w=14e-6   l=14e-6                  ; common mode
+xcrn    returnn vcc   cap_cmim   w=14e-6   l=14e-6
 
 * Band-0 caps
 xcbp    ina    swp    cap_cmim   w=8e-6    l=8e-6
@@ -66,8 +76,8 @@ xrege   etge   vss    vss  rsil  w=1e-6    l=56.4e-6
 * Directly ahead of the limiting stage, so no earlier offset reaches it
 xckp    limp   gainp  cap_cmim   w=11.5e-6 l=11.5e-6                ; 0.2 pF
 xckn    limn   gainn  cap_cmim   w=11.5e-6 l=11.5e-6
-xrkp    vlim   limp   vss  rppd  w=1e-6    l=7.5e-6                 ; 2 kohm, 0.4 ns
-xrkn    vlim   limn   vss  rppd  w=1e-6    l=7.5e-6
+xrkp    nullp  limp   vss  rppd  w=1e-6    l=7.5e-6                 ; 2 kohm, 0.4 ns
+xrkn    nulln  limn   vss  rppd  w=1e-6    l=7.5e-6
 
 * ------------------------------------------------------ limiting stage ---
 xqcp    outn   limp   ec     vss  npn13G2  Nx=2                      ; Nx=3 lost 10 % at limp in the coupler
@@ -89,6 +99,36 @@ xrecd   etcd   vss    vss  rsil  w=1e-6    l=27.6e-6
 
 xcvb    vbn    vss    cap_cmim   w=14e-6   l=14e-6
 
+* --------------------------------------------------------- offset loop ---
+* The output's mean is low-passed and pulls the tops of the coupler's bias
+* resistors apart, so the limiting stage's own offset is nulled. Nothing is
+* added at limp or limn.
+xrep    outp   sensep vss  rhigh w=0.5e-6  l=36.5e-6                ; 100 kohm, a third of the pair's input
+xren    outn   sensen vss  rhigh w=0.5e-6  l=36.5e-6
+xcs     sensep sensen cap_cmim   w=44e-6   l=44e-6                  ; 3 pF, dominant pole near 350 kHz
+
+* The kit draws each HBT's area apart whatever its Nx, so each side is four
+* instances, which halves the pair's offset.
+xqna    nullp  sensep enull  vss  npn13G2  Nx=1
+xqnb    nullp  sensep enull  vss  npn13G2  Nx=1
+xqnc    nullp  sensep enull  vss  npn13G2  Nx=1
+xqnd    nullp  sensep enull  vss  npn13G2  Nx=1
+xqne    nulln  sensen enull  vss  npn13G2  Nx=1
+xqnf    nulln  sensen enull  vss  npn13G2  Nx=1
+xqng    nulln  sensen enull  vss  npn13G2  Nx=1
+xqnh    nulln  sensen enull  vss  npn13G2  Nx=1
+
+* Loads twice the vlim ladder's 3 kohm at half its current, so nullp and
+* nulln sit 0.3 V under vcc at every corner, as vlim does.
+xrnp    vcc    nullp  vss  rsil  w=1e-6    l=864e-6                 ; 6 kohm, gain 11.5
+xrnn    vcc    nulln  vss  rsil  w=1e-6    l=864e-6
+xcn     nullp  nulln  cap_cmim   w=26e-6   l=26e-6                  ; 1 pF, holds the coupler's 0.4 ns
+
+* Tail, 100 uA, a copy of the vlim ladder's sink
+xrtn    enull  tailn  vss  rppd  w=1e-6    l=11.3e-6                ; 3 kohm holds Vce under 1.5 V at fast_hot
+xtn     tailn  vbn    etn    vss  npn13G2  Nx=1
+xretn   etn    vss    vss  rsil  w=1e-6    l=290e-6                 ; 2 kohm
+
 * ---------------------------------------------------- wire load estimates ---
 xcwip    inp     vss  cparasitic c=10f
 xcwin    inn     vss  cparasitic c=10f
@@ -97,6 +137,8 @@ xcwb     inb     vss  cparasitic c=5f
 xcwsp    swp     vss  cparasitic c=2f
 xcwsn    swn     vss  cparasitic c=2f
 xcwvl    vlim    vss  cparasitic c=5f
+xcwrp    returnp vss  cparasitic c=5f
+xcwrn    returnn vss  cparasitic c=5f
 xcw1p    gain1p  vss  cparasitic c=10f
 xcw1n    gain1n  vss  cparasitic c=10f
 xcwea    ea      vss  cparasitic c=5f
@@ -128,5 +170,12 @@ xcwca    etca    vss  cparasitic c=1f
 xcwcb    etcb    vss  cparasitic c=1f
 xcwcc    etcc    vss  cparasitic c=1f
 xcwcd    etcd    vss  cparasitic c=1f
+xcwsep   sensep  vss  cparasitic c=3f
+xcwsen   sensen  vss  cparasitic c=3f
+xcwnup   nullp   vss  cparasitic c=5f
+xcwnun   nulln   vss  cparasitic c=5f
+xcwenl   enull   vss  cparasitic c=3f
+xcwetn   etn     vss  cparasitic c=1f
+xcwtln   tailn   vss  cparasitic c=1f
 
 .ends limiter
