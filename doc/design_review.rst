@@ -214,8 +214,8 @@ The project was read again once its core was drawn: the netlists, benches, measu
    * - 33
      - The limiting stage's own offset reaches the DC-coupled output: one sigma of its area mismatch gave 13.4 mV of offset and about 2 % of duty at tt, and the 44.24 % sample carries 42 mV of output mean.
      - high
-     - An offset-cancellation loop around the limiting stage, with its loop in the loop-gain bench.
-     - Open. ``duty_low_mismatch`` stays in ``signoff/pending``; the loop is not built yet.
+     - An offset-cancellation loop around the limiting stage: the output's mean, low-passed at about 350 kHz, pulls the tops of the limiting stage's bias resistors through a pair of four HBTs a side. A second, passive loop returns the second gain stage's low-passed output to the first stage's input bias, which removes the gain stages' own offset ahead of the coupler.
+     - ``output`` (rows ``duty_low_mismatch`` and ``duty_high_mismatch``): 49.02 to 51.81 % over the ten samples at tt, against 47.23 to 55.86 % before, with a static output offset of -4.4 to +3.7 mV. ``loopgain`` breaks both loops on both sides and prints each loop's DC gain and margin against its own minimum (14 and 12 dB). ``doc/failures.rst`` 4.12 to 4.18.
    * - 34
      - At a cardinal code one path's bus has no current and sat near 1 V, set by gmin and leakage, against 0.46 to 0.56 V with current, so the next code had to pull it down first.
      - medium
@@ -254,8 +254,8 @@ The project was read again once its core was drawn: the netlists, benches, measu
    * - 41
      - The sign drivers' weak 0.5/2 um pull-down with vdig on its gate took 1.2 to 2.9 ns to change a sign, and widening it alone let the bus fall to 25 mV.
      - high
-     - Pull-downs sized for vdig (HV NMOS 12/0.45 um) and make-before-break sequencing in steer, where the line that turns a base on switches first.
-     - ``steering`` (row ``sign_change``): 0.0026 and 0.0126 % at tt and fast_hot, 0.571 % at slow_cold against 0.5 %, pending after the attempts of ``doc/failures.rst`` 3.11. The settling check of every window after a quadrant crossing.
+     - Each base is pulled down by a 12/0.45 um HV PMOS to vss on the other sign line, in the well on vsgn, so that it has the whole base level as drive and stops about a threshold above vss. Steer's sign pair lets the falling line lead, so both bases move before the rising line lets go.
+     - ``steering`` (row ``sign_change``) on the extracted core: 0.095, 0.124 and 0.089 % at tt, slow_cold and fast_hot against 0.5 %, after two attempts with HV NMOS pull-downs (``doc/failures.rst`` 3.11). The settling check of every window after a quadrant crossing.
    * - 42
      - By the plan's own cost per MOS, 350 MOS came to 240 to 272 CPU-minutes, against 200.
      - high
