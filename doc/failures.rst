@@ -303,6 +303,8 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 5.18 Code windows after a quadrant crossing
    With the codes stepped in one transient, 0.3 ns of settling was not enough. Without steer, code 32 of the cardinal run moved by 1.45 degrees between the halves of its window at tt, 0.5 ns left 0.63 degree and 0.7 ns 0.05 degree. With steer and the redrawn core, code 32 moved by 20.5 degrees at slow_cold. A copy of that run with the inner nodes saved showed the I sign bases taking 0.25 ns (falling) and 0.35 ns (rising) at slow_cold (3.11), the bus rising to 1.08 V between them, a 50 mV differential step at the summing node, and the limiter's 0.16 ns couplers holding the output off its phase for about 0.4 ns more. The rotator bench now settles each later code for 0.9 ns at the output, where every window then agreed within 0.10 degree at slow_cold, and for 0.8 ns at the filter nodes, where the held trim at 100 C had moved by 0.57 degree with 0.6 ns. The plan's 0.3 ns stays open (``code_window_settle``).
 
+   With the PMOS sign pull-downs (3.11) and the limiter's offset loops (4.13, 4.14) the rotator bench's cardinal run at 14 GHz and slow_cold was repeated on scratch copies with shorter output windows. With 0.3 ns of settling code 32 moved by 1.45 degrees between its halves (20.5 before) and code 48 by 1.31. With 0.5 ns code 16 moved by 0.08, code 32 by 0.16 and code 48 by 0.52 degree against 0.5, so the bench keeps 0.9 ns. Phases read over two periods sliding by half a period after the step of code 48 still moved by about 3 degrees between 0.29 and 0.36 ns, which is the couplers' recovery of the summing node's mean step.
+
 5.19 Code steps on the clock source's breakpoints
    The held-trim run at 100 C on the slow models stopped with 'Timestep too small' in an HBT of the buffer's bleed replica (xclkbuf.xqh) exactly at its first code step. Each step started at a whole number of clock periods, written to 1 fs, so it fell within a femtosecond of a breakpoint of the clock's repeating PWL. gmin, rshunt, method=trap, a smaller maximum step and a slower edge all failed the same way at the same instant. Each step now starts 5 ps after its window's boundary, and the same deck runs to its end.
 
