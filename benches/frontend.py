@@ -129,7 +129,8 @@ def ac_deck(settings, cases, nominal=False, temperature=None):
             f"ac lin {len(points)} {points[0]:g} {points[-1]:g}",
             "let vi = v(ip) - v(in)",
             "let vq = v(qp) - v(qn)",
-            f"wrdata ac_{code}_{trim}_{band}.txt vi vq",
+            "let vo = v(out_p) - v(out_n)",
+            f"wrdata ac_{code}_{trim}_{band}.txt vi vq vo",
             "destroy all",
         ]
     lines += [".endc", ".end"]
@@ -167,7 +168,7 @@ def tran_deck(settings, frequency, code, trim, band):
 # ----------------------------------------------------------------------------
 
 def read_ac(path):
-    """frequency, vi and vq from a wrdata file of complex vectors."""
+    """frequency, vi and vq from a wrdata file of complex vectors (vo follows)."""
     rows = np.loadtxt(path, skiprows=1)
     frequency = rows[:, 0]
     vi = rows[:, 1] + 1j * rows[:, 2]
