@@ -23,11 +23,11 @@ TRIM_RISING = False
 # the search's first step assumes the mean trim step at 14 GHz
 TRIM_SLOPE_DEG = -1.1
 # q at tt that picks the trim code whose worst 10, 14 and 20 GHz errors sit
-# at the smallest fraction of their limits. On the redrawn core the worst
-# octant's filter angle at 14 GHz reads 0.15 to 0.67 degree above the output
-# q, so the target sits 0.1 degree under the middle of the code's 1 degree
-# step; it picks codes 10, 12 and 6 at the three corners.
-Q_TARGET_DEG = 0.9
+# at the smallest fraction of their limits. The output q sits 0.3, 0.8 and
+# 0.15 degree below the filter angle at tt, slow_cold and fast_hot, and the
+# filter fit (model/paf_fit.py) put the target between the points where
+# slow_cold leaves code 10 (0.70) and fast_hot leaves code 6 (0.55).
+Q_TARGET_DEG = 0.63
 
 # ----------------------------------------------------------------------------
 # code windows

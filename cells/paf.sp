@@ -3,8 +3,10 @@
 * ----------------------------------------------------------------------------
 * I leads Q by 90 degrees: v(ip) - v(in) leads v(qp) - v(qn).
 * Ideal values (pole-placement equations, R = 50 ohm): C1 91.3 fF, C3 555 fF,
-* L1 0.228 nH, L3 1.387 nH. Loaded values come from model/paf_solve.py with the
-* node loads measured on this netlist (30 fF of bases a node assumed).
+* L1 0.228 nH, L3 1.387 nH. The values below were fitted on the front end's
+* transistors at tt, slow_cold and fast_hot together (model/paf_fit.py, run 42
+* of build/paffit/fit.log), because the ideal model misses the I/Q ratio by
+* 0.7 dB at slow_cold.
 * The trim bank's residue and loss sit on in alone and leave I below Q, so a
 * resistor across qp and qn takes a matching loss off Q.
 .subckt paf inp inn ip in qp qn vpaf t0 t0b t1 t1b t2 t2b t3 t3b vcc vss
@@ -12,23 +14,19 @@
 * ----------------------------------------------------------------------------
 * I bridge
 * ----------------------------------------------------------------------------
-xli     inp  ip   vss  inductor  l=0.245n                $ L1: paf_solve.py gives 0.228n; raised on the bench to level 10 and 20 GHz against the bank's loss
-xci     in   inp       cap_cmim  w=3.21u l=3.21u         $ C1 fixed part, 16 fF; with the bank at code 8 it replaces C1 (paf_solve.py 91.2 fF)
-xrip    ip   mip  vss  rsil      w=4u    l=9.3u          $ R arm 18.4 ohm of 49.6 (R = 50 from the equations)
-xrhip   mip  inn  vss  rhigh     w=27u   l=0.5u          $ 31.2 ohm, negative TC1 cancels the rsil drift
-xrin    in   min  vss  rsil      w=4u    l=9.3u          $ same arm
-xrhin   min  inn  vss  rhigh     w=27u   l=0.5u
+xli     inp  ip   vss  inductor  l=0.260n                $ L1: paf_fit run 42 (0.228n ideal), levels 10 and 20 GHz against the bank's loss
+xci     in   inp       cap_cmim  w=3.26u  l=3.26u        $ C1 fixed part 16.5 fF, paf_fit run 42; the bank near code 8 makes up C1
+xrip    ip   inn  vss  rppd      w=10u    l=1.69u        $ R arm 50.9 ohm, paf_fit run 42; 10 um puts 14 % in the ends, whose TC cancels the body's
+xrin    in   inn  vss  rppd      w=10u    l=1.69u        $ same arm
 
 * ----------------------------------------------------------------------------
 * Q bridge
 * ----------------------------------------------------------------------------
-xlq     inp  qp   vss  inductor  l=1.486n                $ L3: paf_solve.py loaded re-solve
-xcq     qn   inp       cap_cmim  w=19.86u l=19.86u       $ C3 594.5 fF: paf_solve.py loaded re-solve, bottom plate on the driven input
-xrqp    qp   mqp  vss  rsil      w=4u    l=9.3u          $ same arm
-xrhqp   mqp  inn  vss  rhigh     w=27u   l=0.5u
-xrqn    qn   mqn  vss  rsil      w=4u    l=9.3u
-xrhqn   mqn  inn  vss  rhigh     w=27u   l=0.5u
-xrsq    qp   qn   vss  rhigh     w=2u    l=1.1u          $ 0.86 kohm across Q, matches the loss that the trim bank puts on in
+xlq     inp  qp   vss  inductor  l=1.489n                $ L3: paf_fit run 42
+xcq     qn   inp       cap_cmim  w=19.75u l=19.75u       $ C3 588 fF: paf_fit run 42, bottom plate on the driven input
+xrqp    qp   inn  vss  rppd      w=10u    l=1.69u        $ same arm
+xrqn    qn   inn  vss  rppd      w=10u    l=1.69u
+xrsq    qp   qn   vss  rhigh     w=2u     l=1.32u        $ 1.02 kohm across Q, paf_fit run 42; matches the bank's loss on in at tt
 
 * ----------------------------------------------------------------------------
 * DC feed
@@ -118,10 +116,6 @@ xcwip    ip   vss  cparasitic c=8f                                     $ wire lo
 xcwin    in   vss  cparasitic c=8f                                     $ wire load estimate
 xcwqp    qp   vss  cparasitic c=8f                                     $ wire load estimate
 xcwqn    qn   vss  cparasitic c=8f                                     $ wire load estimate
-xcwmip   mip  vss  cparasitic c=0.5f                                   $ wire load estimate
-xcwmin   min  vss  cparasitic c=0.5f                                   $ wire load estimate
-xcwmqp   mqp  vss  cparasitic c=0.5f                                   $ wire load estimate
-xcwmqn   mqn  vss  cparasitic c=0.5f                                   $ wire load estimate
 xcwa0    a0   vss  cparasitic c=0.4f                                   $ wire load estimate, grows with the bit
 xcwb0    b0   vss  cparasitic c=0.4f                                   $ wire load estimate, grows with the bit
 xcwg0    g0   vss  cparasitic c=0.4f                                   $ wire load estimate, grows with the bit
