@@ -7,7 +7,7 @@ CONFIG  := signoff/rotator.toml
 VMCORE  := signoff/vmcore.toml
 RTL     := rtl/decoder.sv rtl/decoder_cosim.sv rtl/decoder_table.svh
 
-.PHONY: all deps build layout picture table check-table test signoff plot pending demo budget crossed ci clean
+.PHONY: all deps build layout picture table check-table test signoff plot pending demo budget crossed paffit ci clean
 
 all: build
 
@@ -84,6 +84,10 @@ crossed: build
 	    signoff sim benches/blocks.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# filter fit on the front end at tt, slow_cold and fast_hot (60 runs, about 45 minutes)
+paffit: build layout
+	$(PYTHON) -m model.paf_fit fit build/paffit 60
 
 clean:
 	rm -rf build

@@ -23,10 +23,9 @@ TRIM_RISING = False
 # the search's first step assumes the mean trim step at 14 GHz
 TRIM_SLOPE_DEG = -1.1
 # q at tt that picks the trim code whose worst 10, 14 and 20 GHz errors sit
-# at the smallest fraction of their limits. The output q sits 0.3, 0.8 and
-# 0.15 degree below the filter angle at tt, slow_cold and fast_hot, and the
-# filter fit (model/paf_fit.py) put the target between the points where
-# slow_cold leaves code 10 (0.70) and fast_hot leaves code 6 (0.55).
+# at the smallest fraction of their limits. With the fitted filter this bench
+# picks codes 8, 10 and 6 at the three corners for any target between 0.57
+# and 0.77 degree (doc/failures.rst 5.22).
 Q_TARGET_DEG = 0.63
 
 # ----------------------------------------------------------------------------

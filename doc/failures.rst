@@ -69,6 +69,41 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 2.9 Re-solve against the transistors at three corners (fourth attempt, not merged)
    The filter was fitted on the front-end bench's own circuit at tt, slow_cold and fast_hot together (``model/paf_fit.py`` on the branch ``paf-resolve``, with scipy's Nelder-Mead). The arms became rppd (about 51 ohm, about half the process spread of the rsil and rhigh pair and flat over temperature), L1 0.260 nH, L3 1.489 nH, C1's fixed part 16.5 fF, C3 588 fF and a 0.9 kohm Q shunt, with q_target 0.65 degree. On the front-end bench the trim then chose codes 8, 10 and 6, and the worst errors at 10, 14 and 20 GHz came to -2.12, +1.26 and -2.83 degrees at tt, -3.28, +0.82 and -2.35 at slow_cold and -2.12, +1.18 and -3.24 at fast_hot, with the held figure at most 1.61 degrees and trim excursions of at least 6.55 degrees. The old filter gave -3.98 degrees at 10 GHz at slow_cold and -4.04 at 20 GHz at fast_hot on the same bench. The whole circuit reads about 0.3 degree worse at 20 GHz than this bench. The rotator bench was not run on the new filter in this session, so it is not in the design yet, and quad_14g, quad_20g and quad_14g_held stay open until it has run at every corner and over the samples.
 
+2.10 Three-corner fit on the redrawn core (fifth attempt)
+   The fit of 2.9 was rebuilt as ``model/paf_fit.py`` and run again from its values, because the redrawn core changed the loads. Bench ``paffit`` of ``benches/blocks.toml`` writes each corner's header and netlist through signoff, and the fit then swaps the filter's devices in those netlists and runs the front end's own .ac decks (``benches/frontend.py``) at tt, slow_cold and fast_hot for every candidate, with codes 0 and 8 standing for the eight octants. The cost is the worst row as a fraction of its limit, with 0.3 degree added at 20 GHz for the whole circuit. The trim is chosen as the rotator bench chooses it, on the output's q, which sits 0.3, 0.8 and 0.15 degree below the filter angle at code 0 at tt, slow_cold and fast_hot. The .ac does not show this offset (0.03 degree), so it is taken from transients of the four cardinal codes and moved with the I/Q ratio in between. The trim's 1 degree steps make the cost flat between jumps, and 60 Nelder-Mead runs (about 40 s each) stayed near the start. Run 42 is in the design: arms of rppd 10 by 1.69 um (50.9 ohm), L1 0.260 nH, L3 1.489 nH, C1's fixed part 16.5 fF, C3 588 fF and a 1.02 kohm rhigh Q shunt, with q_target 0.63 degree (note 5.22).
+
+   The rotator bench (extracted core, production trim) gave these figures with the fitted filter.
+
+   ======================  =====  =========  ========  =====
+   Row                     tt     slow_cold  fast_hot  Limit
+   ======================  =====  =========  ========  =====
+   trim code               8      10         6
+   quad_10g (deg)          2.05   3.29       1.98      4
+   quad_14g (deg)          1.29   0.77       1.30      2
+   quad_20g (deg)          3.06   2.62       3.38      4
+   quad_14g_held (deg)     1.66   1.70       1.37      2
+   trim_range (deg)        6.74   6.77       6.47      6.0 min
+   rms_8 (deg)             0.59   1.45       0.97      2.5
+   ======================  =====  =========  ========  =====
+
+   The front-end bench (``benches/frontend.py``, all eight octants, trim chosen by its own score at 27 C and 2.5 V) chose the same codes and gave these figures.
+
+   ==========================  =====  =========  ========
+   Figure                      tt     slow_cold  fast_hot
+   ==========================  =====  =========  ========
+   quad_err_10g (deg)          -2.13  -3.36      -2.07
+   quad_err_14g (deg)          +1.28  +0.73      +1.29
+   quad_err_20g (deg)          -2.75  -2.31      -3.06
+   quad_err_14g_held (deg)     1.53   1.58       1.32
+   trim down (deg)             10.23  10.57      9.54
+   trim up (deg)               6.73   6.65       6.60
+   I/Q ratio 10 GHz (dB)       +0.11  -0.43      +0.66
+   I/Q ratio 14 GHz (dB)       -0.15  -0.74      +0.44
+   I/Q ratio 20 GHz (dB)       +0.11  -0.25      +0.42
+   ==========================  =====  =========  ========
+
+   The I/Q ratio at 14 GHz was -0.17, -1.14 and +0.66 dB with the rsil and rhigh arms, so its spread shrinks from 1.8 to 1.2 dB but stays outside the plan's 0.3 dB. The whole circuit reads 0.31 degree worse at 20 GHz than the front end at all three corners.
+
 3. Vector modulator, bias and level shifter
 ===========================================
 
@@ -235,6 +270,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
 5.21 q_target on the redrawn core
    The rotator bench carried a q_target of +1.0 degree while note 5.8 still gave -0.3 degree (review finding 38). On the redrawn core with steer, the five mismatch samples at tt with +1.0 chose trims 10, 9, 9, 9 and 10, and sample 2 saw q of 1.34 degrees at trim 9 and 0.53 at trim 10, took trim 9 and read 2.01 degrees at 14 GHz against 2, because the worst octant's filter angle reads 0.15 to 0.67 degree above the output q. q_target is now 0.9 degree, which moves only sample 2's choice (to trim 10) and keeps codes 10, 12 and 6 at the three corners.
+
+5.22 q_target with the fitted filter
+   With the filter of 2.10 the rotator bench read q of 1.11 and 0.02 degree at trims 8 and 9 at tt, 1.33 and 0.21 at trims 9 and 10 at slow_cold, and 1.80 and 0.62 at trims 5 and 6 at fast_hot. Codes 8, 10 and 6 are therefore chosen for any q_target between 0.57 and 0.77 degree. q_target is 0.63 degree, which was run at the three corners, and it sits 0.06 degree above the point where tt moves to trim 9. The bench's q came out 0.14 and 0.07 degree above the fit's at tt and slow_cold and 0.48 degree below it at fast_hot, so the fit's offsets are good to about half a degree.
 
 6. Crossed corners
 ==================
