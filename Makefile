@@ -87,7 +87,7 @@ crossed: build
 
 # filter fit on the front end at tt, slow_cold and fast_hot (60 runs, about 45 minutes)
 paffit: build layout
-	$(PYTHON) -m model.paf_fit fit build/paffit 60
+	$(PYTHON) -m model.paf_fit fit build/paffit
 
 clean:
 	rm -rf build

@@ -4,9 +4,9 @@
 * I leads Q by 90 degrees: v(ip) - v(in) leads v(qp) - v(qn).
 * Ideal values (pole-placement equations, R = 50 ohm): C1 91.3 fF, C3 555 fF,
 * L1 0.228 nH, L3 1.387 nH. The values below were fitted on the front end's
-* transistors at tt, slow_cold and fast_hot together (model/paf_fit.py, run 42
-* of build/paffit/fit.log), because the ideal model misses the I/Q ratio by
-* 0.7 dB at slow_cold.
+* transistors at tt, slow_cold and fast_hot together (run 42 of make paffit,
+* model/paf_fit.py), because the ideal model misses the I/Q ratio by 0.7 dB at
+* slow_cold.
 * The trim bank's residue and loss sit on in alone and leave I below Q, so a
 * resistor across qp and qn takes a matching loss off Q.
 .subckt paf inp inn ip in qp qn vpaf t0 t0b t1 t1b t2 t2b t3 t3b vcc vss

@@ -65,7 +65,7 @@ ALLOWANCE_20G = 0.3
 SPREAD_WEIGHT = 0.1
 RATIO_WEIGHT = 0.02
 # A target within this of the point where the trim choice flips is a coin
-# toss for the rotator bench, whose q differs from the fit's by about 0.1.
+# toss for the rotator bench, whose q differs from the fit's by 0.1 to 0.5.
 CHOICE_MARGIN = 0.3
 CHOICE_WEIGHT = 0.1
 
@@ -108,7 +108,7 @@ class Filter:
 # doc/failures.rst 2.9
 START = Filter(arm_ohm=51.0, l1_nh=0.260, l3_nh=1.489, c1_ff=16.5, c3_ff=588.0, shunt_ohm=900.0, target_deg=0.65)
 STEPS = Filter(arm_ohm=3.0, l1_nh=0.012, l3_nh=0.06, c1_ff=2.0, c3_ff=25.0, shunt_ohm=150.0, target_deg=0.15)
-MAX_EVALUATIONS = 48
+MAX_EVALUATIONS = 60
 # run 42 of 60 from START, the values in cells/paf.sp
 FITTED = Filter(arm_ohm=51.02, l1_nh=0.2598, l3_nh=1.489, c1_ff=16.51, c3_ff=588.1, shunt_ohm=1013.0, target_deg=0.668)
 
@@ -296,7 +296,6 @@ class Corner:
         (folder / "deck.sp").write_text(frontend.ac_deck(settings, cases, **options))
         with self.slots:
             run_ngspice(folder, "deck.sp", "ngspice.log")
-        self.last = folder
         return frontend.ac_results(folder, cases)
 
     def calibrate(self, netlist, trim, angle, ratio):
