@@ -272,7 +272,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    The rotator bench carried a q_target of +1.0 degree while note 5.8 still gave -0.3 degree (review finding 38). On the redrawn core with steer, the five mismatch samples at tt with +1.0 chose trims 10, 9, 9, 9 and 10, and sample 2 saw q of 1.34 degrees at trim 9 and 0.53 at trim 10, took trim 9 and read 2.01 degrees at 14 GHz against 2, because the worst octant's filter angle reads 0.15 to 0.67 degree above the output q. q_target is now 0.9 degree, which moves only sample 2's choice (to trim 10) and keeps codes 10, 12 and 6 at the three corners.
 
 5.22 q_target with the fitted filter
-   With the filter of 2.10 the rotator bench read q of 1.11 and 0.02 degree at trims 8 and 9 at tt, 1.33 and 0.21 at trims 9 and 10 at slow_cold, and 1.80 and 0.62 at trims 5 and 6 at fast_hot. Codes 8, 10 and 6 are therefore chosen for any q_target between 0.57 and 0.77 degree. q_target is 0.63 degree, which was run at the three corners, and it sits 0.06 degree above the point where tt moves to trim 9. The bench's q came out 0.14 and 0.07 degree above the fit's at tt and slow_cold and 0.48 degree below it at fast_hot, so the fit's offsets are good to about half a degree. The five mismatch samples at tt chose trims 8, 8, 9, 9 and 8 and read 1.98, 0.95, 0.36, 0.49 and 0.73 degree at 14 GHz (quad_14g_mismatch 1.98 against 2) and rms_8 of at most 0.92 degree. Sample 1 (q of 1.06 and -0.07 degree at trims 8 and 9) keeps trim 8 for any target above 0.50, so a lower target would also move tt itself to trim 9.
+   With the filter of 2.10 the rotator bench read q of 1.11 and 0.02 degree at trims 8 and 9 at tt, 1.33 and 0.21 at trims 9 and 10 at slow_cold, and 1.80 and 0.62 at trims 5 and 6 at fast_hot. Codes 8, 10 and 6 are therefore chosen for any q_target between 0.57 and 0.77 degree. q_target is 0.63 degree, which was run at the three corners, and it sits 0.06 degree above the point where tt moves to trim 9. The bench's q came out 0.14 and 0.07 degree above the fit's at tt and slow_cold and 0.48 degree below it at fast_hot, so the fit's offsets are good to about half a degree. The five mismatch samples at tt chose trims 8, 8, 9, 9 and 8 and read 1.98, 0.95, 0.36, 0.49 and 0.73 degree at 14 GHz (quad_14g_mismatch 1.98 against 2) and rms_8 of at most 0.92 degree. Sample 1 (q of 1.06 and -0.07 degree at trims 8 and 9) keeps trim 8 for any target above 0.50, and a target low enough to move it would also move tt itself to trim 9.
 
 6. Crossed corners
 ==================
