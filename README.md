@@ -101,11 +101,11 @@ One block is one file in `cells/`. The coil model is `models/coil.sp`, because t
 | Block | File | Content |
 |---|---|---|
 | clkbuf | cells/clkbuf.sp | rsil terminations, three-node band-0 ladder, emitter followers, degenerated npn13G2 pair at 2.5 mA a side with split tails, PMOS bleed into the rsil loads from a Vbe/rsil replica, cap_cmim couplers |
-| paf | cells/paf.sp | two constant-resistance bridges (R in rsil and rhigh, for a near-zero temperature coefficient), cap_cmim, coils, a 4-bit trim bank across C1, and an rhigh shunt across Q that matches the bank's loss on I |
-| vmcore | cells/vmcore.sp | two Gilbert cells (Nx = 3 quads over Nx = 4 sign pairs) with sign drivers from vsgn taking vdig-level inputs, dummy halves with an rsil replica load, keep-alive sinks, rsil summing loads, 62 HV NMOS unit sources (source devices only), one thin-oxide switch pair a steering cell (3 um a unit), a 1.25 uA bleed on every bus |
-| limiter | cells/limiter.sp | cap_cmim couplers biased from vlim, band-0 caps with biased switch drains, two DC-coupled gain stages, then cap_cmim couplers directly ahead of the limiting output stage |
+| paf | cells/paf.sp | two constant-resistance bridges with 50.9 ohm rppd arms, cap_cmim and coils, a 4-bit trim bank across C1, and an rhigh shunt across Q that matches the bank's loss on I; the values were fitted on the transistors at tt, slow_cold and fast_hot together by `model/paf_fit.py` (`make paffit`) |
+| vmcore | cells/vmcore.sp | two Gilbert cells (Nx = 3 quads over Nx = 4 sign pairs) with sign drivers of HV PMOS on vsgn taking vdig-level inputs (each base pulled up on its own line and down on the other), dummy halves with an rsil replica load, keep-alive sinks, rsil summing loads, 62 HV NMOS unit sources (source devices only), one thin-oxide switch pair a steering cell (3 um a unit), a 1.25 uA bleed on every bus |
+| limiter | cells/limiter.sp | cap_cmim couplers, band-0 caps with biased switch drains, two DC-coupled gain stages whose low-passed output returns to the first stage's input bias, then cap_cmim couplers directly ahead of the limiting output stage, and an offset loop that low-passes the output at about 350 kHz and pulls the tops of the limiting stage's bias resistors apart |
 | bias | cells/bias.sp | all bias from iref: vbn, vpaf, vlim, vgdac, vsgn, vka |
-| steer | cells/steer.sp | thin-oxide CMOS inverters on vdig: one a steering line (18 pairs), each from the opposite pin, and the four sign lines, whose stronger NMOS lets the line that turns a base on switch first |
+| steer | cells/steer.sp | thin-oxide CMOS inverters on vdig: one a steering line (18 pairs), each from the opposite pin, and the four sign lines, whose stronger NMOS lets the falling line lead |
 | lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 6 MOS, 5 copies for trim and band only |
 | decoder | rtl/decoder.sv | registered code to signs and steering cells, true and complement, with its table in rtl/decoder_table.svh written by model/weights.py |
 
@@ -117,11 +117,11 @@ Simulation cost follows the number of PSP MOS devices, so the count is kept in v
 | paf | 15 | 0 |
 | vmcore, schematic | 126 | 24 |
 | vmcore, extracted (38 dummy sources tied to vss added) | 164 | 24 |
-| limiter | 2 | 19 |
+| limiter | 2 | 28 |
 | bias | 23 | 5 |
 | steer | 80 | 0 |
 | lshift, 5 copies | 30 | 0 |
-| whole rotator, schematic / with the extracted core | 292 / 330 | 62 |
+| whole rotator, schematic / with the extracted core | 292 / 330 | 71 |
 
 ## 5. Sign-off
 
@@ -134,7 +134,7 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 | function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim on a 1.0 GHz clk_dig, the eight octant codes stepped at 14 GHz in one 8.3 ns transient, 1 ns a code, trim 8 (untrimmed) |
 | rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V (from trim 8, stepped by the measured slope, then bisected; it fails if q is not monotonic), then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C, and the trim's signed excursions at trims 0 and 15; the codes of each run are stepped in one transient from one operating point, the first settling 1 ns (0.5 ns at the filter nodes) and each later one 0.9 ns (0.8 ns) |
 | output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0, 6 and 8 stepped in one 3.4 ns transient at trim 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
-| loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, with iref behind 100 kohm and 0.5 pF; each loop's DC gain is held above a stated minimum (20, 40 and 20 dB), and a loop with no unity crossing fails |
+| loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, and of the limiter's two offset loops, each broken on both sides and injected in antiphase, with iref behind 100 kohm and 0.5 pF; each loop's DC gain is held above a minimum stated in the bench (20, 40, 20, 12 and 14 dB), and a loop with no unity crossing fails |
 | steering | command, `benches/steering.py` | steer, vmcore and bias: every code at its operating point (unit drains, thin-oxide terminals, the bus at zero weight), an I sign flip through steer's sign cell (current left in the old-sign device 0.3 ns after the step, the bus's minimum), and every steering line toggled (settling within 10 % of vdig) |
 | stability | command, `benches/stability.py` | odd- and even-mode impedance of eleven node pairs (follower bases and outputs, filter input, I and Q quad bases, summing node, four limiter nodes, clk_out) and of the six bias nodes, 1 MHz to 100 GHz, in two states that hold each band, code (0, 8) and trim (0, 15) once |
 | jitter | plain deck, `benches/jitter.sp` | output noise from .noise at the balanced operating point over a transient's crossing slope (an estimate), with an rsil noise check |
@@ -171,7 +171,7 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 - `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. On a fresh clone it took 173 s of wall time and 150 s of CPU (2026-12-21, 8 cores shared with a CI run, one ngspice thread).
 - `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and `signoff/vmcore.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
-`make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
+`make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make paffit` reruns the filter fit on the front end's transistors at tt, slow_cold and fast_hot (60 evaluations of scipy's Nelder-Mead, outside CI). `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
 
 ![Output phase against code](doc/phase_vs_code.png)
 
@@ -197,7 +197,7 @@ The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.88
 | cells/ | one SPICE subcircuit a block, and the top level rotator.sp |
 | models/coil.sp | lumped coil model |
 | rtl/ | decoder, its generated table and the d_cosim wrapper |
-| model/ | error budget, weight table, filter solver, measurements, bench figures, plots |
+| model/ | error budget, weight table, ideal filter solver, filter fit on the transistors, measurements, bench figures, plots |
 | benches/ | sign-off benches |
 | layout/ | layout script of vmcore and the picture script |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
