@@ -23,10 +23,11 @@ TRIM_RISING = False
 # the search's first step assumes the mean trim step at 14 GHz
 TRIM_SLOPE_DEG = -1.1
 # q at tt that picks the trim code whose worst 10, 14 and 20 GHz errors sit
-# at the smallest fraction of their limits. With the fitted filter this bench
-# picks codes 8, 10 and 6 at the three corners for any target between 0.57
-# and 0.77 degree (doc/failures.rst 5.22).
-Q_TARGET_DEG = 0.63
+# at the smallest fraction of their limits. With the fitted filter, the
+# offset loops and the PMOS sign pull-downs this bench picks codes 8, 10 and 6
+# at the three corners for any target between 0.82 and 0.95 degree
+# (doc/failures.rst 5.22).
+Q_TARGET_DEG = 0.88
 
 # ----------------------------------------------------------------------------
 # code windows

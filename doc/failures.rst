@@ -352,6 +352,8 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 5.22 q_target with the fitted filter
    With the filter of 2.10 the rotator bench read q of 1.11 and 0.02 degree at trims 8 and 9 at tt, 1.33 and 0.21 at trims 9 and 10 at slow_cold, and 1.80 and 0.62 at trims 5 and 6 at fast_hot. Codes 8, 10 and 6 are therefore chosen for any q_target between 0.57 and 0.77 degree. q_target is 0.63 degree, which was run at the three corners, and it sits 0.06 degree above the point where tt moves to trim 9. The bench's q came out 0.14 and 0.07 degree above the fit's at tt and slow_cold and 0.48 degree below it at fast_hot, so the fit's offsets are good to about half a degree. The five mismatch samples at tt chose trims 8, 8, 9, 9 and 8 and read 1.98, 0.95, 0.36, 0.49 and 0.73 degree at 14 GHz (quad_14g_mismatch 1.98 against 2) and rms_8 of at most 0.92 degree. Sample 1 (q of 1.06 and -0.07 degree at trims 8 and 9) keeps trim 8 for any target above 0.50, and a target low enough to move it would also move tt itself to trim 9.
 
+   With the offset loops (4.13, 4.14) and the PMOS sign pull-downs (3.11) merged beside the filter, the clean-clone CI run read q 0.25 degree higher at tt (1.36 and 0.27 degree at trims 8 and 9) while the filter angle at trim 8 stayed at 1.29 degrees. q_target 0.63 then chose trim 9 at tt, where quad_20g read 4.09 degrees against 4 (10 GHz -3.05, 14 GHz +0.23). In that run slow_cold read q 1.51 and 0.39 degree at trims 9 and 10 and fast_hot 0.85 and -0.23 at trims 6 and 7, so codes 8, 10 and 6 are chosen for any q_target between 0.82 and 0.95 degree. q_target is now 0.88 degree, the middle of that span, which leaves 0.06 degree to the next code at tt and 0.07 at slow_cold. The rotator bench at tt (``signoff sim``, five samples) then chose trim 8 and read 2.06, 1.29 and 3.05 degrees at 10, 14 and 20 GHz, 1.66 held and 0.65 rms_8, and the samples chose trims 9, 8, 8, 9 and 8 with at most 1.45 degrees at 14 GHz (sample 3, whose q sits 0.004 degree nearer trim 8's). The span is narrow because the error curve tilts by 4.3 degrees from 14 to 20 GHz at tt and 4.7 at fast_hot, so the 14 GHz error must stay within about 0.7 to 2.0 degrees, and each trim step is 1.1 degrees.
+
 6. Crossed corners
 ==================
 
