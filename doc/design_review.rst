@@ -95,7 +95,7 @@ The first circuit on transistors was then read as a design review, from its netl
      - The summing node's pole near 5.5 GHz left the limiter about 70 mVppd at 20 GHz, so it stayed nearly linear and its first pair's offset set the duty cycle (35.5 to 62.7 % over 10 samples).
      - high
      - AC coupling directly ahead of the first stage that limits, which must see at least 110 mV peak at 20 GHz at the weakest code and slow_cold.
-     - ``duty_low_mismatch`` and ``duty_high_mismatch``. ``output`` prints the limiting stage's input level, held by the own row ``limiter_level``. One sample still sits at 44.2 % with a balanced input to the limiting stage, so ``duty_low_mismatch`` is pending (``doc/failures.rst`` 4.9).
+     - ``duty_low_mismatch`` and ``duty_high_mismatch``. ``output`` prints the limiting stage's input level, held by the own row ``limiter_level``. The limiter's offset loops (finding 33) hold every one of the ten samples at tt within 48.0 to 51.3 % (``doc/failures.rst`` 4.12 to 4.18).
    * - 13
      - The buffer pair's fixed load drop forward-biases its base-collector junction on slow resistors at 100 C, a corner that sign-off does not pair.
      - high
@@ -114,8 +114,8 @@ The first circuit on transistors was then read as a design review, from its netl
    * - 16
      - The filter was solved for 30 fF of bases a node while the modulator presents 52.7 fF at tt and 58.5 fF at slow_cold.
      - high
-     - The re-solve takes each node's total load from the ``filterload`` bench at each corner.
-     - ``quad_10g``, ``quad_14g``, ``quad_20g`` and ``quad_14g_held``.
+     - The filter is fitted on the front end's own transistors at tt, slow_cold and fast_hot together (``model/paf_fit.py``), so each node carries its real load. The ``filterload`` bench prints each node's total at each corner.
+     - ``quad_10g``, ``quad_14g``, ``quad_20g`` and ``quad_14g_held``, all met after the production trim (``doc/failures.rst`` 2.10).
    * - 17
      - The stability deck held one state (band 1, code 8, trim 8), probed no follower base or limiter node, and passed with an impedance file missing.
      - medium
@@ -124,7 +124,7 @@ The first circuit on transistors was then read as a design review, from its netl
    * - 18
      - Code windows opened before the slow level shifters had switched, and a transient that stopped short was measured early without an error.
      - medium
-     - Each window checked for settling (first half against second half), and a run that stops short fails. The faster shifter is pending, so the output bench gives each code 2.5 ns and the function bench 3 ns and the rotator bench starts each code from its own operating point and lets it settle for 0.6 ns.
+     - Each window checked for settling (first half against second half), and a run that stops short fails. The code path has no level shifter now, and the codes of each run are stepped in one transient. Each later code of the rotator bench settles for 0.9 ns against the plan's 0.3 ns, which is pending (``code_window_settle``).
      - ``function``, ``output`` and ``rotator`` benches print ``window_drift_max_deg`` and fail above 0.5 degrees.
    * - 19
      - Six one-line changes to the measurement code passed every test.
@@ -240,7 +240,7 @@ The project was read again once its core was drawn: the netlists, benches, measu
      - Records contradicted the code: q_target, the stability bench's states, the Vce-worst code, quad_14g's figure, the decoder's power and the stretch rows.
      - medium
      - The records corrected, code 6 and the four stability states back in CI, the decoder's power from the flow.
-     - Partly. Code 6 is back in the output bench. q_target is 1.0 degree in the bench and the notes. The four stability states, the decoder's power and the step rows are open and listed in ``signoff/pending``.
+     - Partly. Code 6 is back in the output bench. q_target is 0.88 degree in the bench and in the notes (``doc/failures.rst`` 5.22). The four stability states, the decoder's power and the step rows are open and listed in ``signoff/pending``.
    * - 39
      - The phase-margin function returned 180 degrees whenever the loop gain never reached 1, and nothing judged the printed DC loop gain.
      - medium
@@ -265,7 +265,7 @@ The project was read again once its core was drawn: the netlists, benches, measu
      - ``make demo`` took 33 minutes on a fresh clone and then failed in its plot step, which nothing tested.
      - medium
      - The demo runs the function bench at tt on the schematic and draws its plot, which has a test on a small case in ``tests/cases/``. CI draws the plot from its own sign-off run's function output.
-     - ``tests/test_plots.py`` and the ``plot`` step of ``make ci``. ``make demo`` took 1 min 45 s.
+     - ``tests/test_plots.py`` and the ``plot`` step of ``make ci``. ``make demo`` took 158 s on a fresh clone of 559fe0a.
 
 4. Other cases
 ==============

@@ -15,49 +15,51 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit b1f5d16; earlier runs at ca17ccd and 802a3a5 gave the same figures) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 10 at tt, 12 at slow_cold and 6 at fast_hot (q_target 0.9 degree), and the untrimmed figure is at trim code 8. The output bench runs at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 559fe0a) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 8 at tt, 10 at slow_cold and 6 at fast_hot (q_target 0.88 degree), and the untrimmed figure is at trim code 8. The output bench runs at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
 
 The table gives each row of the specification and each own row at each corner, with the bench that made it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
-| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.83 | 2.92 | 2.20 | yes | function |
-| Quadrature error, 10 GHz (deg) | <= 4 | 2.56 | 4.04 | 2.00 | no | rotator |
-| Quadrature error, 14 GHz (deg) | <= 2 | 0.92 | 1.82 | 0.89 | yes | rotator |
-| Quadrature error, 20 GHz (deg) | <= 4 | 3.12 | 0.94 | 4.34 | no | rotator |
-| Quadrature error, 14 GHz, untrimmed (deg) | | 2.98 | 5.76 | 1.27 | | rotator |
-| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.09 | 2.33 | 1.28 | no | rotator |
-| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.64 | 6.48 | 6.31 | yes | rotator |
-| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.53 | 2.38 | 1.41 | yes | rotator |
-| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.77 to 1.63 | | | yes | rotator |
-| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.46 to 0.86 | | | yes | rotator |
-| Output swing at 20 GHz (mVppd) | >= 250 | 487 | 409 | 467 | yes | output |
-| Duty cycle at 20 GHz (%) | 45 to 55 | 49.7 to 49.9 | 49.5 to 50.0 | 49.7 to 49.8 | yes | output |
-| Duty cycle, lowest and highest, 10 mismatch samples at tt (%) | 45 to 55 | 47.2 to 52.1, 47.5 to 55.9 | | | low end only | output |
-| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 127.8 | 114.0 | 112.0 | yes | output |
-| Power (mW) | <= 120 | 46.4 | | | yes | output |
+| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.01 | 1.73 | 1.38 | yes | function |
+| Quadrature error, 10 GHz (deg) | <= 4 | 2.06 | 3.30 | 1.98 | yes | rotator |
+| Quadrature error, 14 GHz (deg) | <= 2 | 1.29 | 0.77 | 1.31 | yes | rotator |
+| Quadrature error, 20 GHz (deg) | <= 4 | 3.05 | 2.60 | 3.37 | yes | rotator |
+| Quadrature error, 14 GHz, untrimmed (deg) | | 1.29 | 2.90 | 0.91 | | rotator |
+| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.66 | 1.71 | 1.37 | yes | rotator |
+| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.74 | 6.77 | 6.47 | yes | rotator |
+| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.65 | 1.46 | 1.01 | yes | rotator |
+| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.49 to 1.45 | | | yes | rotator |
+| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.38 to 1.00 | | | yes | rotator |
+| Output swing at 20 GHz (mVppd) | >= 250 | 492 | 413 | 485 | yes | output |
+| Duty cycle at 20 GHz (%) | 45 to 55 | 49.8 to 49.9 | 49.7 to 50.0 | 49.8 to 49.9 | yes | output |
+| Duty cycle, lowest and highest, 10 mismatch samples at tt (%) | 45 to 55 | 48.0 to 49.9, 49.5 to 51.3 | | | yes | output |
+| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 131.6 | 116.0 | 119.3 | yes | output |
+| Power, analog block without the decoder (mW) | <= 120 | 46.6 | | | yes | output |
 | Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | 1.44 | 1.34 | yes | output |
-| Bias loops: smallest phase margin (deg, own row) | >= 45 | 54.7 | 53.2 | 55.1 | yes | loopgain |
-| Stability: least resistance at a reactance zero (ohm) | >= 0 | 11.3 | 10.1 | 11.4 | yes | stability |
-| Filter-load span over code (fF, own row) | <= 1 | 1.07 | 1.07 | 0.99 | no | filterload |
-| Sign change: current left in the old-sign device 0.3 ns after the step (%, own row) | <= 0.5 | 0.018 | 1.076 | 0.020 | no | steering |
-| Thin-oxide terminals: largest voltage across any pair (V, own row) | <= 1.32 | 1.316 | 1.227 | 1.406 | no | steering |
+| Bias and offset loops: smallest phase margin (deg, own row) | >= 45 | 53.5 | 52.1 | 55.4 | yes | loopgain |
+| Stability: least resistance at a reactance zero (ohm) | >= 0 | 11.6 | 10.6 | 12.6 | yes | stability |
+| Filter-load span over code (fF, own row) | <= 1 | 1.09 | 1.06 | 1.00 | no | filterload |
+| Sign change: current left in the old-sign device 0.3 ns after the step (%, own row) | <= 0.5 | 0.095 | 0.124 | 0.089 | yes | steering |
+| Thin-oxide terminals: largest voltage across any pair (V, own row) | <= 1.32 | 1.316 | 1.228 | 1.407 | no | steering |
 | Unit drains: spread over cells and codes (mV, own row) | <= 5 | 56.2 | 35.9 | 109.3 | no | steering |
 | Steering lines: settling within 10 % of vdig (ps, own row, judged at slow_cold) | <= 60 | | 58.3 | | yes | steering |
-| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 422 | 400 | 458 | no | jitter |
+| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 412 | 393 | 440 | no | jitter |
 | RMS error over 64 codes, amplitude variation, model agreement, phase step | | | | | not built | model |
 | Decoder bench: failures over 128 checks of 64 codes | 0, >= 64 checks | 0 of 128 | | | yes | decoder |
 | Decoder reset test: unknown outputs | 0 | 0 | | | yes | reset |
 | Decoder through the stock OpenROAD flow | | | | | not built | flow |
-| vmcore alone: RMS phase error, 8 octant codes, quadrature drive (deg, own row, `signoff/vmcore.toml`) | <= 2.5 | 0.101 | 0.094 | 0.097 | yes | vmphase |
-| vmcore: I/Q bus wiring imbalance, worse of bus and dummy bus (%, own row) | <= 2 | 0.48 | 0.48 | 0.48 | yes | vmphase |
+| vmcore alone: RMS phase error, 8 octant codes, quadrature drive (deg, own row, `signoff/vmcore.toml`) | <= 2.5 | 0.101 | 0.095 | 0.097 | yes | vmphase |
+| vmcore: I/Q bus wiring imbalance, worse of bus and dummy bus (%, own row) | <= 2 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 | vmcore: true/complement line wiring imbalance, worst pair (%, own row) | <= 5 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 
-The code path no longer has a level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 292 MOS on its schematic and 330 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to 88 CPU-minutes (section 6).
+The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 292 MOS on its schematic and 330 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to 134 CPU-minutes (section 6).
 
-Eight rows stay open. The filter's error curve tilts over the band by 5.86 degrees from 10 to 14 GHz at slow_cold, against the 6 degrees between the two limits, so the trim's 1 degree step decides which of quad_10g and quad_14g misses there. On the first drawn core quad_14g missed (2.04 degrees) and quad_10g met (3.92). On this core quad_10g misses by 0.04 degree and quad_14g meets. quad_20g at fast_hot and the held trim at slow_cold miss as before, and a filter fitted at three corners together is the fix at the cause (`doc/failures.rst` 2.9). One duty-cycle sample sits at 55.9 %, where the first drawn core had one at 44.2 %. The mismatch draws changed with the device list, and in both cases the limiting stage's own offset sets the duty (review finding 33). The steering rows show that the new code path is not yet what the plan assumed. With vdig on their gates the thin-oxide switches run in triode, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. The sign change leaves 1.08 % in the old-sign device at slow_cold, and steer's lines overshoot vdig by 86 mV at fast_hot. Two recorded attempts at each are in `doc/failures.rst` 3.10 to 3.12. The filter-load span is 1.07 fF at tt and slow_cold against 1.0 and was not worked on. The sign change at slow_cold is also why each later code of the rotator bench settles for 0.9 ns rather than 0.3 ns (5.18).
+The filter was fitted on the front end's transistors at tt, slow_cold and fast_hot together (`model/paf_fit.py`, `doc/failures.rst` 2.10), with 50.9 ohm rppd arms in place of the rsil and rhigh pairs, and every quadrature row is now met after the production trim. The window that the trim must hit is narrow. The error curve tilts by 4.3 degrees from 14 to 20 GHz at tt and 4.7 degrees at fast_hot, so the 14 GHz error must sit between about 0.7 and 2.0 degrees, while each trim step is 1.1 degrees, and q_target 0.88 degree leaves 0.06 degree to the next code at tt (5.22). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.0 to 51.3 % (4.12 to 4.18). The sign drivers' pull-downs are now HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
 
-The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 55.7 and 56.3 mVppd on I and Q at tt, 54.4 and 59.2 at slow_cold, 53.2 and 50.2 at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8 with the extracted core's wiring: 73.0 fF on ip and 132.8 fF on in at tt, the in node carrying the trim bank's residue.
+Three own rows stay open. The thin-oxide switches run in triode with vdig on their gates, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. Steer's lines overshoot vdig by 87 mV at fast_hot through the channel charge of the device that holds each line at its rail. Three recorded attempts at each are in `doc/failures.rst` 3.10 and 3.12. The filter-load span is 1.09 fF at tt against 1.0 and was not worked on. Each later code of the rotator bench settles for 0.9 ns rather than the plan's 0.3 ns, because the limiter's couplers recover from the summing node's mean step after a quadrant crossing (5.18).
+
+The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 57.1 and 58.4 mVppd on I and Q at tt, 54.2 and 57.9 at slow_cold, 56.9 and 55.3 at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8 with the extracted core's wiring: 69.2 fF on ip and 128.9 fF on in at tt, the in node carrying the trim bank's residue. The power row counts vcc and vdig of the analog block. The decoder runs in d_cosim, so its own power is left out until the flow reports it.
 
 ## 2. Error budget
 
@@ -75,7 +77,7 @@ The budget splits the RMS phase error among its mechanisms, each computed on the
 | RSS | 1.33 | 2.34 |
 | limit | 2.50 | 3.50 |
 
-The transistor figures above show where the design departs from it: the I/Q amplitude imbalance at the quad bases (about 1.2 dB at tt) is four times its allocation.
+The transistor figures show where the design departs from it: the I/Q amplitude ratio at the quad bases spans -0.74 to +0.44 dB over the corners at 14 GHz (front-end bench with the fitted filter), up to two and a half times its allocation.
 
 ## 3. Ports
 
@@ -152,15 +154,15 @@ The extracted wiring loads each net as in the table below (every capacitor on th
 
 | nets | load | target |
 | --- | --- | --- |
-| I bus, Q bus | 82.35 and 82.23 fF, 0.15 % apart, no I to Q coupling | within 2 % (row vm_bus_balance) |
-| I dummy bus, Q dummy bus | 87.85 and 87.43 fF, 0.48 % apart | within 2 % (row vm_bus_balance) |
+| I bus, Q bus | 82.58 and 81.77 fF, 0.99 % apart, no I to Q coupling | within 2 % (row vm_bus_balance) |
+| I dummy bus, Q dummy bus | 88.02 and 87.35 fF, 0.77 % apart | within 2 % (row vm_bus_balance) |
 | steering lines, true and complement | 2.2 to 2.5 fF, pairs at most 0.99 % apart | within 5 % (row vm_line_balance) |
-| si, sib, sq, sqb | 6.95, 6.90, 8.07, 8.13 fF | within 5 % (row vm_line_balance) |
+| si, sib, sq, sqb | 6.92, 6.89, 8.05, 8.12 fF | within 5 % (row vm_line_balance) |
 | outp, outn, dump, dumn | 22.7, 22.5, 24.0, 23.6 fF | |
 | ip, in, qp, qn | 12.9, 13.1, 12.9, 13.1 fF | |
 | a steering line to vgdac, vka or vsgn | none extracted | |
 
-`signoff/vmcore.toml` (kind analog) checks DRC and LVS, extracts the core with capacitance only, and holds the rows vm_rms_8 (at most 2.5 deg, met with 0.094 to 0.101 deg over the three corners), vm_bus_balance and vm_line_balance. The core measures 182.8 by 469.1 um (85,748 um2, from the GDS). Its planted fault (`tests/faults/array_unit_swap.patch`) wires the corner unit of I cell 0 to Q cell 0's source node, and LVS catches it. `signoff/rotator.toml` reads the layout too, so every bench of the rotator simulates the extracted core.
+`signoff/vmcore.toml` (kind analog) checks DRC and LVS, extracts the core with capacitance only, and holds the rows vm_rms_8 (at most 2.5 deg, met with 0.095 to 0.101 deg over the three corners), vm_bus_balance and vm_line_balance. The core measures 182.8 by 469.1 um (85,748 um2, from the GDS). Its planted fault (`tests/faults/array_unit_swap.patch`) wires the corner unit of I cell 0 to Q cell 0's source node, and LVS catches it. `signoff/rotator.toml` reads the layout too, so every bench of the rotator simulates the extracted core.
 
 ![vmcore layout](doc/vmcore_layout.png)
 
@@ -168,25 +170,25 @@ The extracted wiring loads each net as in the table below (every capacitor on th
 
 Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
 
-- `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. On a fresh clone it took 173 s of wall time and 150 s of CPU (2026-12-21, 8 cores shared with a CI run, one ngspice thread).
+- `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. On a fresh clone of commit 559fe0a it took 158 s of wall time and 157 s of CPU (2026-12-21, 8 cores, nothing else running, one ngspice thread).
 - `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and `signoff/vmcore.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
 `make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make paffit` reruns the filter fit on the front end's transistors at tt, slow_cold and fast_hot (60 evaluations of scipy's Nelder-Mead, outside CI). `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone of commit b1f5d16 beside the repository, 8 cores, nothing else running) took 1576 s of wall time and 6292 s of user CPU with 31 s of system time (105 CPU-minutes): 1261 s in the spec check of `signoff/rotator.toml`, 207 s in its planted faults and about 2 minutes for `signoff/vmcore.toml`. Every bench ran 15 to 20 % slower than in the run at 802a3a5 (1344 s of wall time, 88 CPU-minutes) on the same netlists and with the same figures; the cause was not traced. On a 2-core machine 105 CPU-minutes come to about 55 minutes. The table below gives the CPU time of each bench in the run at b1f5d16, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
+The last CI run (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone of commit 559fe0a beside the repository, 8 cores, nothing else running) took 1843 s of wall time and 7984 s of user CPU with 39 s of system time (134 CPU-minutes). The run before it, at 754f612 with q_target 0.63 degree, took 1576 s and 108 CPU-minutes and failed on quad_20g at tt (5.22). The one at b1f5d16, before the offset loops and the fitted filter, took 105 CPU-minutes. On a 2-core machine 134 CPU-minutes come to about 70 minutes. The table below gives the CPU time of each bench in the run at 559fe0a, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples; a corner runs 12 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 51.9 |
-| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 13.7 |
-| steering | 3 corners, three decks each (fast_hot takes most, where some codes need a second gmin) | 12.8 |
-| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 207 s) | 6.6 |
-| stability | 3 corners, 2 states | 5.5 |
-| filterload | 3 corners | 3.6 |
-| jitter, loopgain | 3 corners each | 2.4 |
-| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 9 (the rest of the total) |
+| rotator | 3 corners and 5 samples; a corner runs 10 to 11 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 66.9 |
+| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 17.2 |
+| steering | 3 corners, three decks each (fast_hot takes 12.7 minutes, where some codes need a second gmin) | 15.2 |
+| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 168 s) | 9.4 |
+| stability | 3 corners, 2 states | 7.3 |
+| filterload | 3 corners | 6.6 |
+| jitter, loopgain | 3 corners each | 3.9 |
+| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 7 (the rest of the total) |
 
 The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.886 ns window at tt and 2.5 times that at slow_cold. Measured on the schematic core, one 0.886 ns window of the whole rotator from its operating point at 14 GHz cost 8.2 s of one core at tt and 8.1 s at slow_cold, about 28 ms a MOS, and the extracted core's dummy sources and wiring add to it. The model and the flow are still to come.
 
