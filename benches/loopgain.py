@@ -113,6 +113,23 @@ def half_difference(template, sides):
     return f"({template.format(sides[0])} - {template.format(sides[1])}) / 2"
 
 
+def injections(probe, sides, sweep=SWEEP):
+    """Control lines of the voltage and then the current injection at probe's sides."""
+    return [
+        *[f"alter @v.{probe}.vprobe{side}[acmag] = 1" for side in sides],
+        f"ac {sweep}",
+        f"let vy = {half_difference('v(' + probe + '.probe_y{})', sides)}",
+        "let vyr = real(vy)", "let vyi = imag(vy)",
+        "wrdata voltage.txt vyr vyi",
+        *[f"alter @v.{probe}.vprobe{side}[acmag] = 0" for side in sides],
+        *[f"alter @i.{probe}.iprobe{side}[acmag] = 1" for side in sides],
+        f"ac {sweep}",
+        f"let iv = {half_difference('i(v.' + probe + '.vprobe{})', sides)}",
+        "let ivr = real(iv)", "let ivi = imag(iv)",
+        "wrdata current.txt ivr ivi",
+    ]
+
+
 def deck(header, netlist, instance, sides=("",)):
     lines = rotator.deck_head("loop gain of one bias loop", header, netlist) + [
         "rref  vcc   iref 100k",
@@ -139,17 +156,7 @@ def deck(header, netlist, instance, sides=("",)):
         "set wr_vecnames",
         "op",
         *[f"print v({probe}.probe_y{side})" for side in sides],
-        *[f"alter @v.{probe}.vprobe{side}[acmag] = 1" for side in sides],
-        f"ac {SWEEP}",
-        f"let vy = {half_difference('v(' + probe + '.probe_y{})', sides)}",
-        "let vyr = real(vy)", "let vyi = imag(vy)",
-        "wrdata voltage.txt vyr vyi",
-        *[f"alter @v.{probe}.vprobe{side}[acmag] = 0" for side in sides],
-        *[f"alter @i.{probe}.iprobe{side}[acmag] = 1" for side in sides],
-        f"ac {SWEEP}",
-        f"let iv = {half_difference('i(v.' + probe + '.vprobe{})', sides)}",
-        "let ivr = real(iv)", "let ivi = imag(iv)",
-        "wrdata current.txt ivr ivi",
+        *injections(probe, sides),
         ".endc",
         ".end",
     ]
@@ -238,8 +245,13 @@ def run_loop(settings, name):
     (folder / "cells.spice").write_text(text)
     (folder / "deck.sp").write_text(deck(settings["header"], folder / "cells.spice", INSTANCES[cell], sides))
     run_ngspice(folder, "deck.sp", "ngspice.log")
-    voltage = measure.read_table(folder / "voltage.txt")
-    current = measure.read_table(folder / "current.txt")
+    return read_loop(folder, name)
+
+
+def read_loop(folder, name):
+    """(frequency, loop gain) from the two injections' files in folder."""
+    voltage = measure.read_table(Path(folder) / "voltage.txt")
+    current = measure.read_table(Path(folder) / "current.txt")
     frequency = voltage["frequency"]
     if current["frequency"].shape != frequency.shape or np.any(current["frequency"] != frequency):
         raise BenchError(f"{name}: the two sweeps differ")

@@ -44,20 +44,15 @@ def test_loop_gain_through_ngspice(tmp_path):
     (tmp_path / "cells.spice").write_text(text)
     (tmp_path / "deck.sp").write_text("\n".join([
         "* toy loop", ".include cells.spice", "xbias node 0 bias", ".control",
-        "set wr_singlescale", "set wr_vecnames",
-        "alter @v.xbias.vprobe[acmag] = 1", "ac dec 10 1k 1g",
-        "let vyr = real(v(xbias.probe_y))", "let vyi = imag(v(xbias.probe_y))", "wrdata voltage.txt vyr vyi",
-        "alter @v.xbias.vprobe[acmag] = 0", "alter @i.xbias.iprobe[acmag] = 1", "ac dec 10 1k 1g",
-        "let ivr = real(i(v.xbias.vprobe))", "let ivi = imag(i(v.xbias.vprobe))", "wrdata current.txt ivr ivi",
+        "set wr_singlescale", "set wr_vecnames", *loopgain.injections("xbias", [""], "dec 10 1k 1g"),
         ".endc", ".end", ""]))
     run_ngspice(tmp_path, "deck.sp", "deck.log")
-    voltage, current = measure.read_table(tmp_path / "voltage.txt"), measure.read_table(tmp_path / "current.txt")
-    gain = loopgain.loop_gain(voltage["vyr"] + 1j * voltage["vyi"], current["ivr"] + 1j * current["ivi"])
-    expected = toy_gain(voltage["frequency"])
+    frequency, gain = loopgain.read_loop(tmp_path, "toy")
+    expected = toy_gain(frequency)
     assert np.allclose(gain, expected, rtol=1e-3)
 
     # T(0) = 10 * 11/12 * 10/11; one pole, so the margin is 90 plus the rest
-    margin, crossing = loopgain.phase_margin(voltage["frequency"], gain)
+    margin, crossing = loopgain.phase_margin(frequency, gain)
     wanted = 180 - abs(math.degrees(cmath.phase(toy_gain([crossing])[0])))
     assert margin == pytest.approx(wanted, abs=0.5)
     assert 90 < margin < 180
@@ -177,17 +172,10 @@ def test_pair_probes_sit_in_antiphase():
 
 def pair_deck(folder, sides):
     lines = ["* toy pair", ".include cells.spice", "xpair 0 pair", ".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += [f"alter @v.xpair.vprobe{side}[acmag] = 1" for side in sides]
-    lines += ["ac dec 10 1k 1g", f"let vy = {loopgain.half_difference('v(xpair.probe_y{})', sides)}",
-              "let vyr = real(vy)", "let vyi = imag(vy)", "wrdata voltage.txt vyr vyi"]
-    lines += [f"alter @v.xpair.vprobe{side}[acmag] = 0" for side in sides]
-    lines += [f"alter @i.xpair.iprobe{side}[acmag] = 1" for side in sides]
-    lines += ["ac dec 10 1k 1g", f"let iv = {loopgain.half_difference('i(v.xpair.vprobe{})', sides)}",
-              "let ivr = real(iv)", "let ivi = imag(iv)", "wrdata current.txt ivr ivi", ".endc", ".end", ""]
+    lines += [*loopgain.injections("xpair", sides, "dec 10 1k 1g"), ".endc", ".end", ""]
     (folder / "deck.sp").write_text("\n".join(lines))
     run_ngspice(folder, "deck.sp", "deck.log")
-    voltage, current = measure.read_table(folder / "voltage.txt"), measure.read_table(folder / "current.txt")
-    return voltage["frequency"], loopgain.loop_gain(voltage["vyr"] + 1j * voltage["vyi"], current["ivr"] + 1j * current["ivi"])
+    return loopgain.read_loop(folder, "toy pair")
 
 
 def test_differential_loop_gain_through_ngspice(tmp_path):
