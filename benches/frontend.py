@@ -224,6 +224,13 @@ def tran_results(folder, frequency):
 # runs
 # ----------------------------------------------------------------------------
 
+def run_ac(settings, folder, cases, **options):
+    """The .ac deck of cases in folder, simulated and read back."""
+    (folder / "deck.sp").write_text(ac_deck(settings, cases, **options))
+    run_ngspice(folder, "deck.sp", "ngspice.log")
+    return ac_results(folder, cases)
+
+
 class Runner:
     def __init__(self, settings):
         self.settings = settings
@@ -236,10 +243,7 @@ class Runner:
         return folder
 
     def ac(self, name, cases, **options):
-        folder = self.folder(name)
-        (folder / "deck.sp").write_text(ac_deck(self.settings, cases, **options))
-        run_ngspice(folder, "deck.sp", "ngspice.log")
-        return ac_results(folder, cases)
+        return run_ac(self.settings, self.folder(name), cases, **options)
 
     def tran(self, name, frequency, code, trim, band):
         folder = self.folder(name)

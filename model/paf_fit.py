@@ -293,10 +293,8 @@ class Corner:
             folder = self.folder / f"{self.count:04d}_{name}"
         folder.mkdir(parents=True, exist_ok=True)
         settings = dict(self.settings, netlist=str(netlist), dir=str(folder))
-        (folder / "deck.sp").write_text(frontend.ac_deck(settings, cases, **options))
         with self.slots:
-            run_ngspice(folder, "deck.sp", "ngspice.log")
-        return frontend.ac_results(folder, cases)
+            return frontend.run_ac(settings, folder, cases, **options)
 
     def calibrate(self, netlist, trim, angle, ratio):
         """Offset of the output's q from the filter angle at code 0, at one trim."""
@@ -449,15 +447,13 @@ def corner_main():
 def corner_settings(out, reuse=False):
     """Run bench paffit at each corner through signoff and read back its settings."""
     paths = {name: Path(out) / "spec" / "paffit" / name / SETTINGS_FILE for name in CORNERS}
-    if reuse and all(path.exists() for path in paths.values()):
-        return {name: json.loads(path.read_text()) for name, path in paths.items()}
-    command = ["signoff", "sim", "benches/blocks.toml", "paffit", "--corner", ",".join(CORNERS),
-               "-j", "1", "--out", str(out)]
-    if subprocess.run(command, cwd=ROOT).returncode != 0:
-        raise BenchError(f"{' '.join(command)} failed")
+    if not (reuse and all(path.exists() for path in paths.values())):
+        command = ["signoff", "sim", "benches/blocks.toml", "paffit", "--corner", ",".join(CORNERS),
+                   "-j", "1", "--out", str(out)]
+        if subprocess.run(command, cwd=ROOT).returncode != 0:
+            raise BenchError(f"{' '.join(command)} failed")
     found = {}
-    for name in CORNERS:
-        path = Path(out) / "spec" / "paffit" / name / SETTINGS_FILE
+    for name, path in paths.items():
         if not path.exists():
             raise BenchError(f"signoff left no {path}")
         found[name] = json.loads(path.read_text())
@@ -474,6 +470,11 @@ def fit(out, max_evaluations=MAX_EVALUATIONS, reuse=False):
     history = []
     seen = {}
 
+    def say(text):
+        for stream in (log, sys.stdout):
+            print(text, file=stream)
+            stream.flush()
+
     def evaluate(values, calibrate=False):
         if values in seen and not calibrate:
             return seen[values]
@@ -483,36 +484,35 @@ def fit(out, max_evaluations=MAX_EVALUATIONS, reuse=False):
         cost = objective(found)
         seen[values] = cost
         history.append((cost, values, found))
-        line = f"run {len(history):3d} cost {cost:.4f}  {describe(values)}"
+        say(f"run {len(history):3d} cost {cost:.4f}  {describe(values)}")
         for stream in (log, sys.stdout):
-            print(line, file=stream)
             report(f"    {len(history):3d}", found, out=stream)
             stream.flush()
         return cost
 
     # the output's offsets are taken once, at the start
+    offsets = lambda: "q offsets " + " ".join(f"{name} {corner.offset:+.3f}" for name, corner in corners.items())
     evaluate(START, calibrate=True)
-    for stream in (log, sys.stdout):
-        print("q offsets " + " ".join(f"{name} {corner.offset:+.3f}" for name, corner in corners.items()), file=stream)
+    say(offsets())
 
+    # steps in units of STEPS, so the first simplex is the origin and one step along each axis
     scale = np.array(astuple(STEPS))
     start = np.array(astuple(START))
-    simplex = [start] + [start + scale * unit for unit in np.eye(len(start))]
-    optimize.minimize(lambda x: evaluate(Filter(*(start + scale * x))), np.zeros(len(start)),
+    dimensions = len(start)
+    optimize.minimize(lambda x: evaluate(Filter(*(start + scale * x))), np.zeros(dimensions),
                       method="Nelder-Mead",
-                      options={"maxfev": max_evaluations, "initial_simplex": (np.array(simplex) - start) / scale,
+                      options={"maxfev": max_evaluations,
+                               "initial_simplex": np.vstack([np.zeros(dimensions), np.eye(dimensions)]),
                                "xatol": 0.05, "fatol": 0.002})
     run, (cost, best, found) = min(enumerate(history, 1), key=lambda entry: entry[1][0])
     block = substitute(paf_block(corners[CORNERS[0]].netlist), best)
     (out / "paf_fitted.sp").write_text(block)
-    for stream in (log, sys.stdout):
-        print(f"best run {run} cost {cost:.4f}  {describe(best)}", file=stream)
-        print(f"drawn  {describe(drawn(best))}", file=stream)
+    say(f"best run {run} cost {cost:.4f}  {describe(best)}")
+    say(f"drawn  {describe(drawn(best))}")
 
     # the output's offsets again, at the best values
     evaluate(best, calibrate=True)
-    for stream in (log, sys.stdout):
-        print("q offsets " + " ".join(f"{name} {corner.offset:+.3f}" for name, corner in corners.items()), file=stream)
+    say(offsets())
     log.close()
     return 0
 
