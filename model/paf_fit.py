@@ -243,9 +243,9 @@ def rows(figures):
     """Each row of one corner as a fraction of its limit (1 is the limit)."""
     down, up = figures["down"], figures["up"]
     reach = min(abs(down), abs(up)) if down * up < 0 else 0.0
-    found = {f"quad_{frequency / 1e9:g}g": abs(figures["errors"][frequency]) / limit
+    allowance = {20e9: ALLOWANCE_20G}
+    found = {f"quad_{frequency / 1e9:g}g": (abs(figures["errors"][frequency]) + allowance.get(frequency, 0.0)) / limit
              for frequency, limit in LIMITS.items()}
-    found["quad_20g"] = (abs(figures["errors"][20e9]) + ALLOWANCE_20G) / LIMITS[20e9]
     found["held"] = figures["held"] / HELD_LIMIT
     found["range"] = max(0.0, RANGE_PLAN - reach) / (RANGE_PLAN - RANGE_MIN)
     return found
