@@ -53,7 +53,7 @@ The table gives each row of the specification and each own row at each corner, w
 | vmcore: I/Q bus wiring imbalance, worse of bus and dummy bus (%, own row) | <= 2 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 | vmcore: true/complement line wiring imbalance, worst pair (%, own row) | <= 5 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 
-The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 292 MOS on its schematic and 330 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to 134 CPU-minutes (section 6).
+The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 292 MOS on its schematic and 330 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to 118 to 134 CPU-minutes (section 6).
 
 The filter was fitted on the front end's transistors at tt, slow_cold and fast_hot together (`model/paf_fit.py`, `doc/failures.rst` 2.10), with 50.9 ohm rppd arms in place of the rsil and rhigh pairs, and every quadrature row is now met after the production trim. The window that the trim must hit is narrow. The error curve tilts by 4.3 degrees from 14 to 20 GHz at tt and 4.7 degrees at fast_hot, so the 14 GHz error must sit between about 0.7 and 2.0 degrees, while each trim step is 1.1 degrees, and q_target 0.88 degree leaves 0.06 degree to the next code at tt (5.22). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.0 to 51.3 % (4.12 to 4.18). The sign drivers' pull-downs are now HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
 
@@ -177,18 +177,18 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone of commit 559fe0a beside the repository, 8 cores, nothing else running) took 1843 s of wall time and 7984 s of user CPU with 39 s of system time (134 CPU-minutes). The run before it, at 754f612 with q_target 0.63 degree, took 1576 s and 108 CPU-minutes and failed on quad_20g at tt (5.22). The one at b1f5d16, before the offset loops and the fitted filter, took 105 CPU-minutes. On a 2-core machine 134 CPU-minutes come to about 70 minutes. The table below gives the CPU time of each bench in the run at 559fe0a, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
+The last CI run (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone of commit 39b5f1d beside the repository, 8 cores, nothing else running) took 1836 s of wall time and 7070 s of user CPU with 36 s of system time (118 CPU-minutes), with every figure the same as in the run at 559fe0a that section 1 names. That run took 1843 s and 134 CPU-minutes on the same netlists; the difference between the two was not traced. The run at 754f612, with q_target 0.63 degree, took 1576 s and 108 CPU-minutes and failed on quad_20g at tt (5.22), and the one at b1f5d16, before the offset loops and the fitted filter, 105 CPU-minutes. On a 2-core machine 118 to 134 CPU-minutes come to 60 to 70 minutes. The table below gives the CPU time of each bench in the run at 39b5f1d, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples; a corner runs 10 to 11 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 66.9 |
-| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 17.2 |
-| steering | 3 corners, three decks each (fast_hot takes 12.7 minutes, where some codes need a second gmin) | 15.2 |
-| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 168 s) | 9.4 |
-| stability | 3 corners, 2 states | 7.3 |
-| filterload | 3 corners | 6.6 |
-| jitter, loopgain | 3 corners each | 3.9 |
-| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 7 (the rest of the total) |
+| rotator | 3 corners and 5 samples; a corner runs 10 to 11 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 53.9 |
+| steering | 3 corners, three decks each (fast_hot takes 14.2 minutes, where some codes need a second gmin) | 16.9 |
+| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 13.7 |
+| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 204 s) | 7.6 |
+| stability | 3 corners, 2 states | 7.6 |
+| filterload | 3 corners | 7.0 |
+| jitter, loopgain | 3 corners each | 3.5 |
+| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 8 (the rest of the total) |
 
 The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.886 ns window at tt and 2.5 times that at slow_cold. Measured on the schematic core, one 0.886 ns window of the whole rotator from its operating point at 14 GHz cost 8.2 s of one core at tt and 8.1 s at slow_cold, about 28 ms a MOS, and the extracted core's dummy sources and wiring add to it. The model and the flow are still to come.
 
