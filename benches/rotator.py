@@ -45,6 +45,14 @@ OUTPUT_WINDOW = {"first": 1.0e-9, "settle": 0.9e-9, "half_periods": 2}
 # nodes through the quads; with the slow models at 100 C a sign change moved
 # the angle by 0.57 degree after 0.6 ns, so later codes settle 0.8 ns.
 FILTER_WINDOW = {"first": 0.5e-9, "settle": 0.8e-9, "half_periods": 1}
+# The trim reads each cardinal code in a run of its own, from that code's
+# operating point, as a held code is read in production. A code stepped inside
+# a transient still drifts 1 to 3 ns after its step (0.1 to 0.3 degree at
+# slow_cold, with or without the HBTs' self-heating), which read q 0.1 to 0.2
+# degree high and moved the pick by one code. Each window's halves must agree
+# within TRIM_SETTLED_DEG.
+TRIM_WINDOW = {"first": 1.0e-9, "settle": 0.0, "half_periods": 2}
+TRIM_SETTLED_DEG = 0.02
 CODE_EDGE = 30e-12
 # Each step starts a little after its window's boundary. A step that starts
 # within a femtosecond of one of the clock source's own breakpoints stalled
@@ -213,13 +221,13 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None, window=OUT
 # runs
 # ----------------------------------------------------------------------------
 
-def analyse(table, frequency, codes, window, what):
+def analyse(table, frequency, codes, window, what, settled=measure.SETTLED_DEG):
     """Per code: (output phase against the input, Q's lag behind I less 90).
 
     The output phase is None on a filter window, whose output has not
-    settled. Each measured window's halves must agree within
-    measure.SETTLED_DEG, and the run must reach its planned end. Returns the
-    results and the largest drift.
+    settled. Each measured window's halves must agree within settled
+    degrees, and the run must reach its planned end. Returns the results and
+    the largest drift.
     """
     time = table["time"]
     spans, stop = schedule(codes, frequency, window)
@@ -231,13 +239,13 @@ def analyse(table, frequency, codes, window, what):
         angle = measure.iq_angle_error_deg(i, q)
         if window is FILTER_WINDOW:
             drifts.append(measure.settled_drift_deg(time, table["vq"], table["vi"], frequency, first, second,
-                                                    f"{what}: filter angle at code {code}"))
+                                                    f"{what}: filter angle at code {code}", settled))
             results[code] = (None, angle)
             continue
         output = measure.phase_deg(time, table["vout"], frequency, start, end)
         reference = measure.phase_deg(time, table["vin"], frequency, start, end)
         drifts.append(measure.settled_drift_deg(time, table["vout"], table["vin"], frequency, first, second,
-                                                f"{what}: code {code}"))
+                                                f"{what}: code {code}", settled))
         results[code] = ((output - reference) % 360.0, angle)
     return results, max(abs(drift) for drift in drifts)
 
@@ -247,10 +255,11 @@ class Runner:
         self.settings = settings
         self.count = 0
         self.simulated = 0.0
-        self.drift = 0.0
+        self.drift = {}
         self.lock = threading.Lock()
 
-    def run(self, frequency, codes, trim, nominal=False, temperature=None, window=OUTPUT_WINDOW):
+    def run(self, frequency, codes, trim, nominal=False, temperature=None, window=OUTPUT_WINDOW,
+            settled=measure.SETTLED_DEG):
         with self.lock:
             self.count += 1
             self.simulated += schedule(codes, frequency, window)[1]
@@ -259,9 +268,9 @@ class Runner:
         (folder / "deck.sp").write_text(deck(self.settings, frequency, codes, trim, nominal, temperature, window))
         run_ngspice(folder, "deck.sp", "ngspice.log")
         table = measure.read_table(folder / "wave.txt")
-        results, drift = analyse(table, frequency, codes, window, str(folder))
+        results, drift = analyse(table, frequency, codes, window, str(folder), settled)
         with self.lock:
-            self.drift = max(self.drift, drift)
+            self.drift[settled] = max(self.drift.get(settled, 0.0), drift)
         return results
 
     def many(self, jobs):
@@ -318,10 +327,12 @@ def main():
     runner = Runner(settings)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
-    # production trim at 27 C and 2.5 V
+    # production trim at 27 C and 2.5 V, each cardinal code held
     def q_of(trim):
-        phases = runner.run(14e9, CARDINALS, trim, nominal=True)
-        q = measure.quadrature_deg(*(phases[code][0] for code in CARDINALS))
+        held = {"nominal": True, "window": TRIM_WINDOW, "settled": TRIM_SETTLED_DEG}
+        runs = runner.many([((14e9, [code], trim), held) for code in CARDINALS])
+        phases = {code: run[code][0] for code, run in zip(CARDINALS, runs)}
+        q = measure.quadrature_deg(*(phases[code] for code in CARDINALS))
         show(f"q_trim{trim}_deg", q)
         return q
 
@@ -361,7 +372,8 @@ def main():
         show("trim_range_deg", reach)
     show("runs", runner.count)
     show("simulated_ns", 1e9 * runner.simulated)
-    show("window_drift_max_deg", runner.drift)
+    show("trim_drift_max_deg", runner.drift[TRIM_SETTLED_DEG])
+    show("window_drift_max_deg", runner.drift[measure.SETTLED_DEG])
     show("cpu_s", children_cpu_s())
     return 0
 

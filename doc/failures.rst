@@ -354,6 +354,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
    With the offset loops (4.13, 4.14) and the PMOS sign pull-downs (3.11) merged beside the filter, the clean-clone CI run read q 0.25 degree higher at tt (1.36 and 0.27 degree at trims 8 and 9) while the filter angle at trim 8 stayed at 1.29 degrees. q_target 0.63 then chose trim 9 at tt, where quad_20g read 4.09 degrees against 4 (10 GHz -3.05, 14 GHz +0.23). In that run slow_cold read q 1.51 and 0.39 degree at trims 9 and 10 and fast_hot 0.85 and -0.23 at trims 6 and 7, so codes 8, 10 and 6 are chosen for any q_target between 0.82 and 0.95 degree. q_target is now 0.88 degree, the middle of that span, which leaves 0.06 degree to the next code at tt and 0.07 at slow_cold. The rotator bench at tt (``signoff sim``, five samples) then chose trim 8 and read 2.06, 1.29 and 3.05 degrees at 10, 14 and 20 GHz, 1.66 held and 0.65 rms_8, and the samples chose trims 9, 8, 8, 9 and 8 with at most 1.45 degrees at 14 GHz (sample 3, whose q sits 0.004 degree nearer trim 8's). The span is narrow because the error curve tilts by 4.3 degrees from 14 to 20 GHz at tt and 4.7 at fast_hot, so the 14 GHz error must stay within about 0.7 to 2.0 degrees, and each trim step is 1.1 degrees.
 
+5.23 Trim search read unsettled codes
+   The trim search stepped the four cardinal codes inside one transient and read each later code 0.9 ns after its step. A stepped code still drifts for 1 to 3 ns (0.1 to 0.3 degree at slow_cold, the same with the HBTs' self-heating switched off), and its halves agreed within the 0.5 degree of the settling check, so q read 0.1 to 0.2 degree high. On the slow process q was 1.51 and 0.39 degree at trims 9 and 10 and the search picked trim 10. Each cardinal code now runs from its own operating point, as a held code is read in production, and its window's halves must agree within 0.02 degree. The settled search reads 1.24 and 0.13 degree and picks trim 9, whose angle at 14 GHz reaches 2.69 degrees at 100 C and 2.375 V against 2 (quad_14g_held at slow_cold). tt (1.17 and 0.07 degree at trims 8 and 9) and fast_hot (1.86 and 0.69 at trims 5 and 6) pick the codes they picked before.
+
 6. Crossed corners
 ==================
 

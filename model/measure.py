@@ -139,14 +139,14 @@ def phase_drift_deg(time, value, reference, frequency, first, second):
 SETTLED_DEG = 0.5
 
 
-def settled_drift_deg(time, value, reference, frequency, first, second, what):
-    """phase_drift_deg of a code window, which must stay within SETTLED_DEG.
+def settled_drift_deg(time, value, reference, frequency, first, second, what, limit=SETTLED_DEG):
+    """phase_drift_deg of a code window, which must stay within limit degrees.
 
     what names the window in the error.
     """
     drift = phase_drift_deg(time, value, reference, frequency, first, second)
-    if abs(drift) > SETTLED_DEG:
-        raise MeasureError(f"{what} has not settled ({drift:+.2f} deg between the halves of its window)")
+    if abs(drift) > limit:
+        raise MeasureError(f"{what} has not settled ({drift:+.3f} deg between the halves of its window, against {limit:g})")
     return drift
 
 

@@ -244,6 +244,26 @@ def test_rotator_fails_a_filter_angle_that_has_not_settled():
         rotator.analyse(table, 10e9, codes, rotator.FILTER_WINDOW, "toy")
 
 
+@pytest.mark.parametrize("step, fails", [(0.01, False), (-0.01, False), (0.05, True), (-0.05, True)])
+def test_rotator_trim_window_holds_its_halves_to_the_trim_limit(step, fails):
+    codes = [16]
+    spans, _ = rotator.schedule(codes, 14e9, rotator.TRIM_WINDOW)
+    table = rotator_table(codes, 14e9, rotator.TRIM_WINDOW, {16: 90.0}, {16: 0.0})
+    (_, (_, second)) = spans[0]
+    late = table["time"] >= second[0]
+    shifted = np.tanh(8 * np.cos(2 * math.pi * 14e9 * table["time"] - np.radians(90.0 + step)))
+    table["vout"] = np.where(late, shifted, table["vout"])
+    # the toy waves' own sampling reads up to 0.007 degree of drift
+    results, drift = rotator.analyse(table, 14e9, codes, rotator.TRIM_WINDOW, "toy")
+    assert drift == pytest.approx(abs(step), abs=0.01)
+    if fails:
+        with pytest.raises(measure.MeasureError, match="code 16 has not settled"):
+            rotator.analyse(table, 14e9, codes, rotator.TRIM_WINDOW, "toy", rotator.TRIM_SETTLED_DEG)
+    else:
+        results, _ = rotator.analyse(table, 14e9, codes, rotator.TRIM_WINDOW, "toy", rotator.TRIM_SETTLED_DEG)
+        assert results[16][0] == pytest.approx(90.0 + step / 2, abs=0.02)
+
+
 def test_rotator_fails_a_run_that_stopped_short():
     codes = [0, 8]
     table = rotator_table(codes, 14e9, rotator.OUTPUT_WINDOW, {0: 0.0, 8: 45.0}, {0: 0.0, 8: 0.0})
