@@ -7,7 +7,7 @@ CONFIG  := signoff/rotator.toml
 VMCORE  := signoff/vmcore.toml
 RTL     := rtl/decoder.sv rtl/decoder_cosim.sv rtl/decoder_table.svh
 
-.PHONY: all deps build layout picture table check-table test signoff plot pending demo budget crossed paffit ci clean
+.PHONY: all deps build layout picture table check-table test signoff plot pending demo budget crossed paffit pafwindow ci clean
 
 all: build
 
@@ -88,6 +88,13 @@ crossed: build
 # filter fit on the front end at tt, slow_cold and fast_hot (60 runs, about 45 minutes)
 paffit: build layout
 	$(PYTHON) -m model.paf_fit fit build/paffit
+
+# filter shape for the widest trim window common to tt, slow and fast, from
+# front-end runs at 27 C and at the four temperature and supply crossings
+# (about 15 minutes)
+pafwindow: build layout
+	$(PYTHON) -m model.paf_window sweep build/pafwindow
+	$(PYTHON) -m model.paf_window fit build/pafwindow
 
 clean:
 	rm -rf build

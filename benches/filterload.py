@@ -89,7 +89,7 @@ def deck(header, netlist, vdig):
 # filter alone
 # ----------------------------------------------------------------------------
 
-def filter_deck(header, netlist, vdd):
+def filter_deck(header, netlist, vdig):
     """Each output driven in turn; every other filter port held at AC ground."""
     lines = [
         "* ground admittance of each filter output node",
@@ -103,13 +103,13 @@ def filter_deck(header, netlist, vdd):
         lines.append(f"vt{node} {node} vpaf dc 0 ac 0")
     for bit in range(4):
         lines.append(f"vt{bit}  t{bit}  0 dc 0")
-        lines.append(f"vt{bit}b t{bit}b 0 dc {{vdd}}")
+        lines.append(f"vt{bit}b t{bit}b 0 dc {{vdig}}")
     lines += ["xpaf inp inn ip in qp qn vpaf t0 t0b t1 t1b t2 t2b t3 t3b vcc 0 paf",
               "vcc vcc 0 {vdd}", ".control"]
     for trim in TRIMS:
         for bit in range(4):
             level = trim >> bit & 1
-            lines += [f"alter @vt{bit}[dc] = {vdd} * {level}", f"alter @vt{bit}b[dc] = {vdd} * {1 - level}"]
+            lines += [f"alter @vt{bit}[dc] = {vdig} * {level}", f"alter @vt{bit}b[dc] = {vdig} * {1 - level}"]
         for node in NODES:
             others = " - ".join(f"i(vt{other})" for other in NODES if other != node)
             lines += [
@@ -161,7 +161,7 @@ def node_spans(by_node):
 
 
 def main():
-    header, netlist, folder, vdd, vdig = environment("header", "netlist", "dir", "vdd", "vdig").values()
+    header, netlist, folder, vdig = environment("header", "netlist", "dir", "vdig").values()
     (Path(folder) / "filterload.sp").write_text(deck(header, netlist, vdig))
     output = run_ngspice(folder, "filterload.sp", "filterload.log")
     found = VALUE.findall(output)
@@ -178,7 +178,7 @@ def main():
     print(f"settings = {len(SETTINGS)}")
 
     # filter's own ground load, then the total by part
-    (Path(folder) / "filter.sp").write_text(filter_deck(header, netlist, vdd))
+    (Path(folder) / "filter.sp").write_text(filter_deck(header, netlist, vdig))
     output = run_ngspice(folder, "filter.sp", "filter.log")
     admittance = {}
     for part, name, number in GROUND.findall(output):

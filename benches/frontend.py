@@ -46,8 +46,8 @@ SWING = 0.2
 # ----------------------------------------------------------------------------
 
 def supply(pin):
-    """The modulator's steering and sign lines swing to vdig; the trim and band lines to vdd."""
-    return "vdig" if pin[0] in "sw" else "vdd"
+    """The modulator's steering and sign lines and the trim lines swing to vdig; band to vdd."""
+    return "vdig" if pin[0] in "swt" else "vdd"
 
 
 def static_levels(code, trim, band):
@@ -117,10 +117,18 @@ def set_pins(code, trim, band, vdd, vdig):
     return lines
 
 
-def ac_deck(settings, cases, nominal=False, temperature=None):
+def ac_deck(settings, cases, nominal=False, temperature=None, supply=None):
     """One .ac per (code, trim, band) case, each written to its own file."""
     vdd, vdig = ("2.5", "1.2") if nominal else (settings["vdd"], settings["vdig"])
     lines = circuit(settings, "frontend .ac", nominal, temperature)
+
+    # after the header's own .param lines, because ngspice keeps the last value of a name
+    if supply is not None:
+        if nominal:
+            raise ValueError("a supply override conflicts with the nominal supply")
+        vdd, vdig = (f"{value:g}" for value in supply)
+        lines += [f".param vdd={vdd}", f".param vdig={vdig}"]
+
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for code, trim, band in cases:
         points = BAND_FREQUENCIES[band]

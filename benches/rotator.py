@@ -22,12 +22,13 @@ TRIM_CODES = 16
 TRIM_RISING = False
 # the search's first step assumes the mean trim step at 14 GHz
 TRIM_SLOPE_DEG = -1.1
-# q at tt that picks the trim code whose worst 10, 14 and 20 GHz errors sit
-# at the smallest fraction of their limits. With the fitted filter, the
-# offset loops and the PMOS sign pull-downs this bench picks codes 8, 10 and 6
-# at the three corners for any target between 0.82 and 0.95 degree
-# (doc/failures.rst 5.22).
-Q_TARGET_DEG = 0.88
+# q at 27 C and 2.5 V. On each process the trim codes whose every quadrature
+# row holds over -20 to 100 C and both supplies form a window, and this target
+# sits furthest from the points where a pick would leave its window: 0.63 and
+# 0.43 degree on the slow and fast processes, whose neighbouring codes read q
+# of 1.41/0.24 and 1.19/0.07 degree; at tt both codes around it hold
+# (doc/failures.rst 2.11).
+Q_TARGET_DEG = 0.2
 
 # ----------------------------------------------------------------------------
 # code windows

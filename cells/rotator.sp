@@ -8,7 +8,7 @@
 
 * signal path
 xclkbuf  clk_in_p clk_in_n fin_p fin_n bandh bandhb vbn vcc vss clkbuf
-xpaf     fin_p fin_n ip in qp qn vpaf th0 th0b th1 th1b th2 th2b th3 th3b vcc vss paf
+xpaf     fin_p fin_n ip in qp qn vpaf t0 t0b t1 t1b t2 t2b t3 t3b vcc vss paf
 xvmcore  ip in qp qn sum_p sum_n ysi ysib ysq ysqb
 + wi0 wi0b wi1 wi1b wi2 wi2b wi3 wi3b wi4 wi4b wi5 wi5b wi6 wi6b wi7 wi7b wi8 wi8b
 + wq0 wq0b wq1 wq1b wq2 wq2b wq3 wq3b wq4 wq4b wq5 wq5b wq6 wq6b wq7 wq7b wq8 wq8b
@@ -24,11 +24,11 @@ xsteer   si sq ci0 ci1 ci2 ci3 ci4 ci5 ci6 ci7 ci8 cq0 cq1 cq2 cq3 cq4 cq5 cq6 c
 + wq0 wq0b wq1 wq1b wq2 wq2b wq3 wq3b wq4 wq4b wq5 wq5b wq6 wq6b wq7 wq7b wq8 wq8b
 + vdig vss steer
 
-* trim and band level shifters
-xls_t0   t0   th0   th0b   vdig vcc vss lshift
-xls_t1   t1   th1   th1b   vdig vcc vss lshift
-xls_t2   t2   th2   th2b   vdig vcc vss lshift
-xls_t3   t3   th3   th3b   vdig vcc vss lshift
+* trim drivers and band level shifter
+xbit_t0  t0   t0b   vdig vss trimbit
+xbit_t1  t1   t1b   vdig vss trimbit
+xbit_t2  t2   t2b   vdig vss trimbit
+xbit_t3  t3   t3b   vdig vss trimbit
 xls_band band bandh bandhb vdig vcc vss lshift
 
 * wire loads of the bias and logic nets (estimates); signal nets carry
@@ -41,14 +41,14 @@ xw_vsgn   vsgn   vss cparasitic c=10f
 xw_vka    vka    vss cparasitic c=10f
 xw_bandh  bandh  vss cparasitic c=10f
 xw_bandhb bandhb vss cparasitic c=10f
-xw_th0   th0   vss cparasitic c=6f
-xw_th0b  th0b  vss cparasitic c=6f
-xw_th1   th1   vss cparasitic c=6f
-xw_th1b  th1b  vss cparasitic c=6f
-xw_th2   th2   vss cparasitic c=6f
-xw_th2b  th2b  vss cparasitic c=6f
-xw_th3   th3   vss cparasitic c=6f
-xw_th3b  th3b  vss cparasitic c=6f
+xw_t0    t0    vss cparasitic c=6f
+xw_t0b   t0b   vss cparasitic c=6f
+xw_t1    t1    vss cparasitic c=6f
+xw_t1b   t1b   vss cparasitic c=6f
+xw_t2    t2    vss cparasitic c=6f
+xw_t2b   t2b   vss cparasitic c=6f
+xw_t3    t3    vss cparasitic c=6f
+xw_t3b   t3b   vss cparasitic c=6f
 
 * steering lines, steer to the switch array beside the core
 xw_ysi   ysi   vss cparasitic c=20f

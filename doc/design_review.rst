@@ -270,7 +270,7 @@ The project was read again once its core was drawn: the netlists, benches, measu
 4. Other cases
 ==============
 
-One more case came from reading the plan, and is covered by a row of the project's own configuration.
+Two more cases came from reading the plan and a later run, and each is covered by a row of the project's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +286,8 @@ One more case came from reading the plan, and is covered by a row of the project
      - high
      - The held trim is run at -20 C and at 100 C on each process corner, and the filter resistance is compensated for temperature.
      - ``rotator`` bench prints ``quad_err_14g_held_deg``, the worst over the corner's temperature, -20 C and 100 C (own row ``quad_14g_held``).
+   * - A2
+     - Read settled, the slow process picked trim 9: 2.69 degrees at 14 GHz, 100 C and 2.375 V.
+     - high
+     - Thin-oxide trim switches, window-fitted filter shape, q_target 0.2 (``doc/failures.rst`` 2.11).
+     - ``rotator`` bench (``quad_14g_held``); crossed corners.

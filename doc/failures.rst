@@ -104,6 +104,15 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
    The I/Q ratio at 14 GHz was -0.17, -1.14 and +0.66 dB with the rsil and rhigh arms, so its spread shrinks from 1.8 to 1.2 dB but stays outside the plan's 0.3 dB. The whole circuit reads 0.31 degree worse at 20 GHz than the front end at all three corners.
 
+2.11 Trim window on the slow process at 100 C
+   With the settled trim search (5.23) the slow process picked trim 9, and its angle at 14 GHz reached 2.69 degrees at 100 C and 2.375 V. Three causes were traced. The trim bank's 10/0.45 um HV switches (167 ohm at tt) took a smaller share of each unit as they warmed, which raised the angle by +0.57 degree from 27 C to 100 C on the slow process and +0.31 at tt (front-end .ac). The loads on the filter outputs scale with the arms' resistance, so the error curve's tilt over the band follows the resistor corner: with every other device typical, wcs resistors moved the errors at 10, 14 and 20 GHz by +0.10, +1.06 and +2.39 degrees at a fixed trim, and bcs resistors by about as much the other way, which left each process only one trim code that held over temperature and supply. The output's q sits below the filter angle by an amount that follows the I/Q ratio at the quad bases: the limiter turns an amplitude difference between the I and Q codes into 0.9 degree of phase a dB, and the modulator takes back about 0.3 degree a dB (front-end transients at codes 0, 16, 32 and 48), so the same q_target lands on different angles on each process.
+
+   First attempt, the drift: thin-oxide 10/0.13 um switches driven at vdig (60 ohm at tt, 85 ohm at the slow process and 100 C) brought the drift from 27 C to 100 C to +0.09 degree on the slow process and below 0.1 at tt and fast, and the trim lines lost their level shifters. The tilt moved towards 20 GHz, so the windows of angle at 27 C over which every quadrature row holds at -20 and 100 C and both supplies came to 1.09, 2.09 and 0.68 degrees wide at tt, slow and fast (front-end .ac sweep), against trim steps of about 1.1 degrees.
+
+   Second and third attempts, the shape: L1, L3, C3 and the Q shunt were fitted for the widest q_target interval common to the three processes (``model/paf_window.py``), on the nodal model of ``model/paf_solve.py`` corrected by a front-end .ac sweep at 27 C and at the four crossings of -20 and 100 C with 2.375 and 2.625 V, each value held within 25 % of its start. The first round (L1 0.241 nH, L3 1.332 nH, C3 634 fF, shunt 1.13 kohm) gave windows of 2.23, 1.38 and 1.78 degrees on the sweep. The second round, from a sweep of the first, gave L1 0.249 nH, L3 1.264 nH, C3 664 fF and a 1.12 kohm shunt, with windows of 2.31, 1.68 and 1.59 degrees. C1's fixed part of 10 fF moved the windows the wrong way along the trim codes and was set back to 16.5 fF. A third round from these values widened the model's guaranteed interval from 0.29 to 0.53 degree with the shunt at its bound and the slow process's I/Q ratio at -0.73 dB, and was not taken.
+
+   The settled rotator bench then read q of 0.86 and -0.22 degree at trims 6 and 7 at tt, 1.41 and 0.24 at trims 6 and 7 on the slow process, and 1.19 and 0.06 at trims 4 and 5 on the fast one. Trims 6 at slow and 4 at fast sit at the top of their windows (2.05 and 1.81 degrees at 14 GHz at the corner, 2.21 and 2.03 held), so q_target is 0.2 degree, which picks trims 7, 7 and 5. The slow and fast processes would move to trims 6 and 4 only 0.63 and 0.43 degree higher, and to trims 8 and 6 only 0.58 and 0.67 degree lower; at tt both trims 6 and 7 hold. The I/Q ratio at the quad bases was left as it is.
+
 3. Vector modulator, bias and level shifter
 ===========================================
 

@@ -109,7 +109,7 @@ class Filter:
 START = Filter(arm_ohm=51.0, l1_nh=0.260, l3_nh=1.489, c1_ff=16.5, c3_ff=588.0, shunt_ohm=900.0, target_deg=0.65)
 STEPS = Filter(arm_ohm=3.0, l1_nh=0.012, l3_nh=0.06, c1_ff=2.0, c3_ff=25.0, shunt_ohm=150.0, target_deg=0.15)
 MAX_EVALUATIONS = 60
-# run 42 of 60 from START, the values in cells/paf.sp
+# run 42 of 60 from START, the filter that model/paf_window.py started from
 FITTED = Filter(arm_ohm=51.02, l1_nh=0.2598, l3_nh=1.489, c1_ff=16.51, c3_ff=588.1, shunt_ohm=1013.0, target_deg=0.668)
 
 

@@ -91,14 +91,6 @@ def test_substitute_needs_every_device():
         paf_fit.substitute(BLOCK.replace("xrsq", "xrother"), paf_fit.START)
 
 
-def test_committed_filter_is_the_fit():
-    block = paf_fit.paf_block((ROOT / "cells" / "paf.sp").read_text())
-    lines = {line.split()[0]: " ".join(line.split("$")[0].split()) for line in block.splitlines() if line.strip()}
-
-    for name, line in paf_fit.device_lines(paf_fit.FITTED).items():
-        assert lines[name] == line
-
-
 # ----------------------------------------------------------------------------
 # trim choice and objective
 # ----------------------------------------------------------------------------

@@ -30,7 +30,7 @@ def devices(cell):
     return [line for line in lines if line.lower().startswith("x") and MOS.search(line)]
 
 
-@pytest.mark.parametrize("cell", ["steer", "lshift", "vmcore"])
+@pytest.mark.parametrize("cell", ["steer", "lshift", "trimbit", "paf", "vmcore"])
 def test_every_mos_carries_junctions(cell):
     for line in devices(cell):
         for key in ("as=", "ad=", "ps=", "pd="):

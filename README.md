@@ -1,6 +1,6 @@
 # Clock phase rotator for IHP SG13G2
 
-A hard IP block for the clock and data recovery of one lane of a four-lane optical receiver. It takes a 10 to 20 GHz differential clock and returns it delayed by one of 64 codes over 360 degrees, 5.625 degrees a code. A linear CML input buffer drives a second-order polyphase all-pass filter that splits the clock into I and Q. Two Gilbert-cell vector modulators weight I and Q with currents from a segmented sg13_hv current DAC and sum them, and a CML limiter drives the next stage. A registered SystemVerilog decoder turns the code into quadrant signs and sine-law weights, with true and complement outputs. Thin-oxide drivers on vdig carry them to the DAC's thin-oxide switch pairs and to the sign drivers, so the code path has no level shifter.
+A hard IP block for the clock and data recovery of one lane of a four-lane optical receiver. It takes a 10 to 20 GHz differential clock and returns it delayed by one of 64 codes over 360 degrees, 5.625 degrees a code. A linear CML input buffer drives a second-order polyphase all-pass filter that splits the clock into I and Q. Two Gilbert-cell vector modulators weight I and Q with currents from a segmented sg13_hv current DAC and sum them, and a CML limiter drives the next stage. A registered SystemVerilog decoder turns the code into quadrant signs and sine-law weights, with true and complement outputs. Thin-oxide drivers on vdig carry them to the DAC's thin-oxide switch pairs and to the sign drivers, and the trim bank's switches are thin-oxide too, so neither the code nor the trim has a level shifter.
 
 ```
  clk_in ─► clkbuf ──AC──► paf ─┬─ I ─► vmcore: Gilbert I ─┐
@@ -8,7 +8,7 @@ A hard IP block for the clock and data recovery of one lane of a four-lane optic
                                           ▲ switch array, dummy halves     band cap
                                           ▲ current-source array
  code ─► decoder ─► steer (vdig levels) ──┘           iref ─► bias ─► tails, vpaf, vlim, DAC
- trim, band ─────► lshift (static) ─► paf trim, band caps
+ trim ──► trimbit (vdig) ──► paf trim bank      band ─► lshift (static) ─► band caps
 ```
 
 Three choices set the design apart. The filter is sized with its real load, and that load does not move with the code, because every DAC unit is steered either into its Gilbert cell or into a dummy half on the same filter nodes and keep-alive currents hold every base-side device on. The chain up to the summing node is linear, with switched band-0 capacitors for 10 to 13 GHz, and the weight table is pre-distorted for the quads' transconductance law. The production trim is repeated on every process corner and then held over supply and temperature.
@@ -53,7 +53,7 @@ The table gives each row of the specification and each own row at each corner, w
 | vmcore: I/Q bus wiring imbalance, worse of bus and dummy bus (%, own row) | <= 2 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 | vmcore: true/complement line wiring imbalance, worst pair (%, own row) | <= 5 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 
-The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 292 MOS on its schematic and 330 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to 118 to 134 CPU-minutes (section 6).
+The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to 118 to 134 CPU-minutes (section 6).
 
 The filter was fitted on the front end's transistors at tt, slow_cold and fast_hot together (`model/paf_fit.py`, `doc/failures.rst` 2.10), with 50.9 ohm rppd arms in place of the rsil and rhigh pairs, and every quadrature row is now met after the production trim. The window that the trim must hit is narrow. The error curve tilts by 4.3 degrees from 14 to 20 GHz at tt and 4.7 degrees at fast_hot, so the 14 GHz error must sit between about 0.7 and 2.0 degrees, while each trim step is 1.1 degrees, and q_target 0.88 degree leaves 0.06 degree to the next code at tt (5.22). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.0 to 51.3 % (4.12 to 4.18). The sign drivers' pull-downs are now HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
 
@@ -103,12 +103,13 @@ One block is one file in `cells/`. The coil model is `models/coil.sp`, because t
 | Block | File | Content |
 |---|---|---|
 | clkbuf | cells/clkbuf.sp | rsil terminations, three-node band-0 ladder, emitter followers, degenerated npn13G2 pair at 2.5 mA a side with split tails, PMOS bleed into the rsil loads from a Vbe/rsil replica, cap_cmim couplers |
-| paf | cells/paf.sp | two constant-resistance bridges with 50.9 ohm rppd arms, cap_cmim and coils, a 4-bit trim bank across C1, and an rhigh shunt across Q that matches the bank's loss on I; the values were fitted on the transistors at tt, slow_cold and fast_hot together by `model/paf_fit.py` (`make paffit`) |
+| paf | cells/paf.sp | two constant-resistance bridges with 50.9 ohm rppd arms, cap_cmim and coils, a 4-bit trim bank across C1 with thin-oxide 10/0.13 um switches, and an rhigh shunt across Q that matches the bank's loss on I; L1, L3, C3 and the shunt were fitted for the widest trim window common to the three processes by `model/paf_window.py` (`make pafwindow`) |
 | vmcore | cells/vmcore.sp | two Gilbert cells (Nx = 3 quads over Nx = 4 sign pairs) with sign drivers of HV PMOS on vsgn taking vdig-level inputs (each base pulled up on its own line and down on the other), dummy halves with an rsil replica load, keep-alive sinks, rsil summing loads, 62 HV NMOS unit sources (source devices only), one thin-oxide switch pair a steering cell (3 um a unit), a 1.25 uA bleed on every bus |
 | limiter | cells/limiter.sp | cap_cmim couplers, band-0 caps with biased switch drains, two DC-coupled gain stages whose low-passed output returns to the first stage's input bias, then cap_cmim couplers directly ahead of the limiting output stage, and an offset loop that low-passes the output at about 350 kHz and pulls the tops of the limiting stage's bias resistors apart |
 | bias | cells/bias.sp | all bias from iref: vbn, vpaf, vlim, vgdac, vsgn, vka |
 | steer | cells/steer.sp | thin-oxide CMOS inverters on vdig: one a steering line (18 pairs), each from the opposite pin, and the four sign lines, whose stronger NMOS lets the falling line lead |
-| lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 6 MOS, 5 copies for trim and band only |
+| lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 6 MOS, one copy for band |
+| trimbit | cells/trimbit.sp | thin-oxide inverter on vdig that gives each trim bit its complement line, 4 copies |
 | decoder | rtl/decoder.sv | registered code to signs and steering cells, true and complement, with its table in rtl/decoder_table.svh written by model/weights.py |
 
 Simulation cost follows the number of PSP MOS devices, so the count is kept in view. The table gives it per block.
@@ -122,8 +123,9 @@ Simulation cost follows the number of PSP MOS devices, so the count is kept in v
 | limiter | 2 | 28 |
 | bias | 23 | 5 |
 | steer | 80 | 0 |
-| lshift, 5 copies | 30 | 0 |
-| whole rotator, schematic / with the extracted core | 292 / 330 | 71 |
+| lshift, 1 copy | 6 | 0 |
+| trimbit, 4 copies | 8 | 0 |
+| whole rotator, schematic / with the extracted core | 276 / 314 | 71 |
 
 ## 5. Sign-off
 
@@ -173,7 +175,7 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 - `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. On a fresh clone of commit 559fe0a it took 158 s of wall time and 157 s of CPU (2026-12-21, 8 cores, nothing else running, one ngspice thread).
 - `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and `signoff/vmcore.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
-`make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make paffit` reruns the filter fit on the front end's transistors at tt, slow_cold and fast_hot (60 evaluations of scipy's Nelder-Mead, outside CI). `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
+`make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make pafwindow` sweeps the front end's .ac at tt, slow_cold and fast_hot, each at 27 C and at the four crossings of -20 and 100 C with 2.375 and 2.625 V, and fits the filter's shape for the widest trim window on the nodal model corrected by that sweep (outside CI, about 15 minutes). `make paffit` reruns the earlier fit on the front end's transistors at the three corners (60 evaluations of scipy's Nelder-Mead, outside CI). `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
 
 ![Output phase against code](doc/phase_vs_code.png)
 
