@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * I leads Q by 90 degrees: v(ip) - v(in) leads v(qp) - v(qn).
 * Ideal values (pole-placement equations, R = 50 ohm): C1 91.3 fF, C3 555 fF,
-* L1 0.228 nH, L3 1.387 nH. The loads on the four outputs scale with the arms'
+* L1 0.228 nH, L3 1.387 nH. The loads on the four outputs act through the arms'
 * resistance, so the error curve's tilt over the band moves with the resistor
 * corner. L1, L3, C3 and the Q shunt were chosen by model/paf_window.py for
 * the widest trim window common to the tt, slow and fast processes over -20 to

@@ -105,7 +105,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    The I/Q ratio at 14 GHz was -0.17, -1.14 and +0.66 dB with the rsil and rhigh arms, so its spread shrinks from 1.8 to 1.2 dB but stays outside the plan's 0.3 dB. The whole circuit reads 0.31 degree worse at 20 GHz than the front end at all three corners.
 
 2.11 Trim window on the slow process at 100 C
-   With the settled trim search (5.23) the slow process picked trim 9, and its angle at 14 GHz reached 2.69 degrees at 100 C and 2.375 V. Three causes were traced. The trim bank's 10/0.45 um HV switches (167 ohm at tt) took a smaller share of each unit as they warmed, which raised the angle by +0.57 degree from 27 C to 100 C on the slow process and +0.31 at tt (front-end .ac). The loads on the filter outputs scale with the arms' resistance, so the error curve's tilt over the band follows the resistor corner: with every other device typical, wcs resistors moved the errors at 10, 14 and 20 GHz by +0.10, +1.06 and +2.39 degrees at a fixed trim, and bcs resistors by about as much the other way, which left each process only one trim code that held over temperature and supply. The output's q sits below the filter angle by an amount that follows the I/Q ratio at the quad bases: the limiter turns an amplitude difference between the I and Q codes into 0.9 degree of phase a dB, and the modulator takes back about 0.3 degree a dB (front-end transients at codes 0, 16, 32 and 48), so the same q_target lands on different angles on each process.
+   With the settled trim search (5.23) the slow process picked trim 9, and its angle at 14 GHz reached 2.69 degrees at 100 C and 2.375 V. Three causes were traced. The trim bank's 10/0.45 um HV switches (167 ohm at tt) took a smaller share of each unit as they warmed, which raised the angle by +0.57 degree from 27 C to 100 C on the slow process and +0.31 at tt (front-end .ac). The loads on the filter outputs act through the arms' resistance, so the error curve's tilt over the band follows the resistor corner: with every other device typical, wcs resistors moved the errors at 10, 14 and 20 GHz by +0.10, +1.06 and +2.39 degrees at a fixed trim, and bcs resistors by about as much the other way, which left each process only one trim code that held over temperature and supply. The output's q sits below the filter angle by an amount that follows the I/Q ratio at the quad bases: the limiter turns an amplitude difference between the I and Q codes into 0.9 degree of phase a dB, and the modulator takes back about 0.3 degree a dB (front-end transients at codes 0, 16, 32 and 48), so the same q_target lands on different angles on each process.
 
    First attempt, the drift: thin-oxide 10/0.13 um switches driven at vdig (60 ohm at tt, 85 ohm at the slow process and 100 C) brought the drift from 27 C to 100 C to +0.09 degree on the slow process and below 0.1 at tt and fast, and the trim lines lost their level shifters. The tilt moved towards 20 GHz, so the windows of angle at 27 C over which every quadrature row holds at -20 and 100 C and both supplies came to 1.09, 2.09 and 0.68 degrees wide at tt, slow and fast (front-end .ac sweep), against trim steps of about 1.1 degrees.
 
@@ -383,7 +383,10 @@ The sign-off corners pair slow with cold and fast with hot. Each block's shortes
    With the limiter's offset loops the smallest margins are 55.0, 48.8, 54.1 and 52.9 degrees (vpaf follower at slow_hot, beta helper elsewhere). The offset loop gives 18.6 to 24.5 dB and 77.6 to 86.1 degrees, and the gain loop 17.4 to 20.6 dB and 97.5 to 100.1 degrees.
 
 6.4 Level shifter and modulator
-   The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The steering shifter ``lsfast`` of section 3.9 settled in 575 ps at slow_hot and 350 ps at fast_cold on its block bench. The modulator's filter load (filterload) is given in section 6.5.
+   The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The steering shifter ``lsfast`` of section 3.9 settled in 575 ps at slow_hot and 350 ps at fast_cold on its block bench. No run of the filterload bench at the crossed corners is recorded here.
+
+6.5 Quadrature after the production trim (rotator bench)
+   The rotator bench was run through ``signoff sim benches/blocks.toml rotator`` at slow_hot and fast_cold with the thin-oxide trim bank and the window-fitted filter (2.11). Each took the slow or fast process's own trim at 27 C and 2.5 V (trims 7 and 5). At fast_cold the errors at 10, 14 and 20 GHz were 2.68, 0.93 and 3.12 degrees. At slow_hot, the crossing on which the slow process had failed (2.69 degrees at 14 GHz with trim 9), trim 7 gave 1.06, -3.34 and -1.47 degrees at 14, 10 and 20 GHz and 1.11 held at 100 C. The untrimmed run at slow_hot (trim 8, eight codes at 14 GHz) stopped with 'Timestep too small' in the buffer's bleed replica HBT 7.83 ns into its transient, after a NaN from the HBT's temperature limiting, so the bench printed no rows there and the figures above were read from its other runs' waves with the bench's own analysis. That run is outside CI, where the untrimmed run is at -20 C. The front end's .ac over 27 C and the four crossings of -20 and 100 C with 2.375 and 2.625 V put every quadrature row of the chosen codes within its limit on all three processes (the sweep behind 2.11).
 
 7. Drawn core
 =============

@@ -15,36 +15,36 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 559fe0a) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 8 at tt, 10 at slow_cold and 6 at fast_hot (q_target 0.88 degree), and the untrimmed figure is at trim code 8. The output bench runs at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit efcf4e7) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 7 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
 
 The table gives each row of the specification and each own row at each corner, with the bench that made it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
-| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.01 | 1.73 | 1.38 | yes | function |
-| Quadrature error, 10 GHz (deg) | <= 4 | 2.06 | 3.30 | 1.98 | yes | rotator |
-| Quadrature error, 14 GHz (deg) | <= 2 | 1.29 | 0.77 | 1.31 | yes | rotator |
-| Quadrature error, 20 GHz (deg) | <= 4 | 3.05 | 2.60 | 3.37 | yes | rotator |
-| Quadrature error, 14 GHz, untrimmed (deg) | | 1.29 | 2.90 | 0.91 | | rotator |
-| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.66 | 1.71 | 1.37 | yes | rotator |
-| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.74 | 6.77 | 6.47 | yes | rotator |
-| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.65 | 1.46 | 1.01 | yes | rotator |
-| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.49 to 1.45 | | | yes | rotator |
-| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.38 to 1.00 | | | yes | rotator |
-| Output swing at 20 GHz (mVppd) | >= 250 | 492 | 413 | 485 | yes | output |
+| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.45 | 1.86 | 2.07 | yes | function |
+| Quadrature error, 10 GHz (deg) | <= 4 | 3.47 | 3.33 | 2.76 | yes | rotator |
+| Quadrature error, 14 GHz (deg) | <= 2 | 0.06 | 0.94 | 0.75 | yes | rotator |
+| Quadrature error, 20 GHz (deg) | <= 4 | 3.52 | 1.40 | 3.43 | yes | rotator |
+| Quadrature error, 14 GHz, untrimmed (deg) | | 1.16 | 0.36 | 2.39 | | rotator |
+| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 0.15 | 1.11 | 1.01 | yes | rotator |
+| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.49 | 6.51 | 6.23 | yes | rotator |
+| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.44 | 1.21 | 0.74 | yes | rotator |
+| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.24 to 0.79 | | | yes | rotator |
+| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.33 to 0.92 | | | yes | rotator |
+| Output swing at 20 GHz (mVppd) | >= 250 | 492 | 410 | 486 | yes | output |
 | Duty cycle at 20 GHz (%) | 45 to 55 | 49.8 to 49.9 | 49.7 to 50.0 | 49.8 to 49.9 | yes | output |
-| Duty cycle, lowest and highest, 10 mismatch samples at tt (%) | 45 to 55 | 48.0 to 49.9, 49.5 to 51.3 | | | yes | output |
-| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 131.6 | 116.0 | 119.3 | yes | output |
+| Duty cycle, lowest and highest, 10 mismatch samples at tt (%) | 45 to 55 | 47.8 to 50.1, 49.4 to 51.2 | | | yes | output |
+| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 131.2 | 115.1 | 119.6 | yes | output |
 | Power, analog block without the decoder (mW) | <= 120 | 46.6 | | | yes | output |
 | Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | 1.44 | 1.34 | yes | output |
 | Bias and offset loops: smallest phase margin (deg, own row) | >= 45 | 53.5 | 52.1 | 55.4 | yes | loopgain |
-| Stability: least resistance at a reactance zero (ohm) | >= 0 | 11.6 | 10.6 | 12.6 | yes | stability |
+| Stability: least resistance at a reactance zero (ohm) | >= 0 | 10.0 | 9.3 | 11.1 | yes | stability |
 | Filter-load span over code (fF, own row) | <= 1 | 1.09 | 1.06 | 1.00 | no | filterload |
 | Sign change: current left in the old-sign device 0.3 ns after the step (%, own row) | <= 0.5 | 0.095 | 0.124 | 0.089 | yes | steering |
 | Thin-oxide terminals: largest voltage across any pair (V, own row) | <= 1.32 | 1.316 | 1.228 | 1.407 | no | steering |
 | Unit drains: spread over cells and codes (mV, own row) | <= 5 | 56.2 | 35.9 | 109.3 | no | steering |
 | Steering lines: settling within 10 % of vdig (ps, own row, judged at slow_cold) | <= 60 | | 58.3 | | yes | steering |
-| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 412 | 393 | 440 | no | jitter |
+| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 408 | 387 | 438 | no | jitter |
 | RMS error over 64 codes, amplitude variation, model agreement, phase step | | | | | not built | model |
 | Decoder bench: failures over 128 checks of 64 codes | 0, >= 64 checks | 0 of 128 | | | yes | decoder |
 | Decoder reset test: unknown outputs | 0 | 0 | | | yes | reset |
@@ -53,13 +53,13 @@ The table gives each row of the specification and each own row at each corner, w
 | vmcore: I/Q bus wiring imbalance, worse of bus and dummy bus (%, own row) | <= 2 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 | vmcore: true/complement line wiring imbalance, worst pair (%, own row) | <= 5 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 
-The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to 118 to 134 CPU-minutes (section 6).
+The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to about 120 CPU-minutes, and the trim search's separate runs from each cardinal code's own operating point took it back to 191 (section 6).
 
-The filter was fitted on the front end's transistors at tt, slow_cold and fast_hot together (`model/paf_fit.py`, `doc/failures.rst` 2.10), with 50.9 ohm rppd arms in place of the rsil and rhigh pairs, and every quadrature row is now met after the production trim. The window that the trim must hit is narrow. The error curve tilts by 4.3 degrees from 14 to 20 GHz at tt and 4.7 degrees at fast_hot, so the 14 GHz error must sit between about 0.7 and 2.0 degrees, while each trim step is 1.1 degrees, and q_target 0.88 degree leaves 0.06 degree to the next code at tt (5.22). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.0 to 51.3 % (4.12 to 4.18). The sign drivers' pull-downs are now HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
+The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.63 and 0.43 degree from the points where the slow and fast processes would pick a code outside their spans. At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked code gives 1.06, -3.34 and -1.47 degrees at 14, 10 and 20 GHz (rotator bench through `signoff sim`, outside CI). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 47.8 to 51.2 % (4.12 to 4.18). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
 
-Three own rows stay open. The thin-oxide switches run in triode with vdig on their gates, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. Steer's lines overshoot vdig by 87 mV at fast_hot through the channel charge of the device that holds each line at its rail. Three recorded attempts at each are in `doc/failures.rst` 3.10 and 3.12. The filter-load span is 1.09 fF at tt against 1.0 and was not worked on. Each later code of the rotator bench settles for 0.9 ns rather than the plan's 0.3 ns, because the limiter's couplers recover from the summing node's mean step after a quadrant crossing (5.18).
+Three own rows stay open. The thin-oxide switches run in triode with vdig on their gates, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. Steer's lines overshoot vdig by 87 mV at fast_hot through the channel charge of the device that holds each line at its rail. Three recorded attempts at each are in `doc/failures.rst` 3.10 and 3.12. The filter-load span is 1.09 fF at tt against 1.0 and was not worked on. Each later code of the octant runs settles for 0.9 ns rather than the plan's 0.3 ns, because the limiter's couplers recover from the summing node's mean step after a quadrant crossing (5.18).
 
-The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 57.1 and 58.4 mVppd on I and Q at tt, 54.2 and 57.9 at slow_cold, 56.9 and 55.3 at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8 with the extracted core's wiring: 69.2 fF on ip and 128.9 fF on in at tt, the in node carrying the trim bank's residue. The power row counts vcc and vdig of the analog block. The decoder runs in d_cosim, so its own power is left out until the flow reports it.
+The quadrature error is Q's lag behind I at the filter's output nodes, less 90 degrees, taken from the fundamentals and worst over the eight octant codes. The rotator bench prints every figure of the trim search (q for each code tried) and the run count. The function bench prints the level at the quad bases: 56.0 and 57.9 mVppd on I and Q at tt, 52.9 and 57.4 at slow_cold, 55.9 and 55.1 at fast_hot. The filterload bench gives each filter node's whole load at 14 GHz and trim 8 with the extracted core's wiring: 69.1 fF on ip, 124.6 fF on in, 74.3 fF on qp and 68.1 fF on qn at tt, the in node carrying the trim bank's residue. The power row counts vcc and vdig of the analog block. The decoder runs in d_cosim, so its own power is left out until the flow reports it.
 
 ## 2. Error budget
 
@@ -77,7 +77,7 @@ The budget splits the RMS phase error among its mechanisms, each computed on the
 | RSS | 1.33 | 2.34 |
 | limit | 2.50 | 3.50 |
 
-The transistor figures show where the design departs from it: the I/Q amplitude ratio at the quad bases spans -0.74 to +0.44 dB over the corners at 14 GHz (front-end bench with the fitted filter), up to two and a half times its allocation.
+The transistor figures show where the design departs from it: the I/Q amplitude ratio at the quad bases spans -0.60 to +0.33 dB over the corners at 14 GHz (front-end bench with the window-fitted filter), up to twice its allocation.
 
 ## 3. Ports
 
@@ -172,25 +172,25 @@ The extracted wiring loads each net as in the table below (every capacitor on th
 
 Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
 
-- `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. On a fresh clone of commit 559fe0a it took 158 s of wall time and 157 s of CPU (2026-12-21, 8 cores, nothing else running, one ngspice thread).
+- `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. On a fresh clone of commit efcf4e7 it took 244 s of wall time and 244 s of CPU (2026-12-21, 8 cores, nothing else running, one ngspice thread), and the plot in this README is from that run (schematic core, trim 8).
 - `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and `signoff/vmcore.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
 `make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make pafwindow` sweeps the front end's .ac at tt, slow_cold and fast_hot, each at 27 C and at the four crossings of -20 and 100 C with 2.375 and 2.625 V, and fits the filter's shape for the widest trim window on the nodal model corrected by that sweep (outside CI, about 15 minutes). `make paffit` reruns the earlier fit on the front end's transistors at the three corners (60 evaluations of scipy's Nelder-Mead, outside CI). `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone of commit 39b5f1d beside the repository, 8 cores, nothing else running) took 1836 s of wall time and 7070 s of user CPU with 36 s of system time (118 CPU-minutes), with every figure the same as in the run at 559fe0a that section 1 names. That run took 1843 s and 134 CPU-minutes on the same netlists; the difference between the two was not traced. The run at 754f612, with q_target 0.63 degree, took 1576 s and 108 CPU-minutes and failed on quad_20g at tt (5.22), and the one at b1f5d16, before the offset loops and the fitted filter, 105 CPU-minutes. On a 2-core machine 118 to 134 CPU-minutes come to 60 to 70 minutes. The table below gives the CPU time of each bench in the run at 39b5f1d, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
+The last CI run (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone of commit efcf4e7 beside the repository, 8 cores, nothing else running) took 2760 s of wall time and 11435 s of user CPU with 52 s of system time (191 CPU-minutes). The run at 39b5f1d took 1836 s and 118 CPU-minutes. Every bench took more CPU time in this run, the unchanged steering bench 41 % more (23.9 against 16.9 minutes), so part of the rise is the machine's and was not traced further. The rest is the rotator bench's trim search, which now runs each cardinal code from its own operating point: the same 65 ns of simulated time a corner, but four operating points for each trim code tried instead of one. On a 2-core machine 191 CPU-minutes come to about 100 minutes. The table below gives the CPU time of each bench in the run at efcf4e7, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples; a corner runs 10 to 11 transients (trim search, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample the trim search and one octant run at 14 GHz | 53.9 |
-| steering | 3 corners, three decks each (fast_hot takes 14.2 minutes, where some codes need a second gmin) | 16.9 |
-| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 13.7 |
-| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 204 s) | 7.6 |
-| stability | 3 corners, 2 states | 7.6 |
-| filterload | 3 corners | 7.0 |
-| jitter, loopgain | 3 corners each | 3.5 |
-| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 8 (the rest of the total) |
+| rotator | 3 corners and 5 samples; a corner runs 20 transients (four cardinal codes for each of three trim codes tried, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample 13 (the trim search and one octant run at 14 GHz) | 97.8 |
+| steering | 3 corners, three decks each | 23.9 |
+| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 20.6 |
+| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 262 s) | 12.6 |
+| filterload | 3 corners | 9.8 |
+| stability | 3 corners, 2 states | 9.6 |
+| jitter, loopgain | 3 corners each | 4.7 |
+| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 12 (the rest of the total) |
 
 The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.886 ns window at tt and 2.5 times that at slow_cold. Measured on the schematic core, one 0.886 ns window of the whole rotator from its operating point at 14 GHz cost 8.2 s of one core at tt and 8.1 s at slow_cold, about 28 ms a MOS, and the extracted core's dummy sources and wiring add to it. The model and the flow are still to come.
 
