@@ -15,7 +15,7 @@ from scipy import optimize
 
 from benches import frontend, rotator
 from benches.ngspice import BenchError
-from model import paf_fit, paf_solve
+from model import measure, paf_fit, paf_solve
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP_FILE = "sweep.json"
@@ -323,8 +323,8 @@ def tilts(model, angles):
 
 def worst_errors(sweep, process, trim):
     """{condition: errors at 10, 14, 20 GHz}, each the worst over the codes."""
-    return {condition: np.array([max((sweep.figure(process, condition, code, trim, frequency)[0]
-                                      for code in sweep.codes), key=abs) for frequency in FREQUENCIES])
+    return {condition: np.array([measure.worst(sweep.figure(process, condition, code, trim, frequency)[0]
+                                               for code in sweep.codes) for frequency in FREQUENCIES])
             for condition in CONDITIONS}
 
 
