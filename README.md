@@ -179,7 +179,7 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The last CI run (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone of commit efcf4e7 beside the repository, 8 cores, nothing else running) took 2760 s of wall time and 11435 s of user CPU with 52 s of system time (191 CPU-minutes). The run at 39b5f1d took 1836 s and 118 CPU-minutes. Every bench took more CPU time in this run, the unchanged steering bench 41 % more (23.9 against 16.9 minutes), so part of the rise is the machine's and was not traced further. The rest is the rotator bench's trim search, which now runs each cardinal code from its own operating point: the same 65 ns of simulated time a corner, but four operating points for each trim code tried instead of one. On a 2-core machine 191 CPU-minutes come to about 100 minutes. The table below gives the CPU time of each bench in the run at efcf4e7, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
+The CI run at efcf4e7 that section 1 names (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone beside the repository, 8 cores, nothing else running) took 2760 s of wall time and 11435 s of user CPU with 52 s of system time (191 CPU-minutes). The last one, at 6d9dfec, which changed only records and a helper call of the filter fit, gave every figure the same and took 2717 s and 11967 s of user CPU with 52 s of system time (200 CPU-minutes, the rotator bench 104.9 of them). The run at 39b5f1d took 1836 s and 118 CPU-minutes. Every bench took more CPU time in this run, the unchanged steering bench 41 % more (23.9 against 16.9 minutes), so part of the rise is the machine's and was not traced further. The rest is the rotator bench's trim search, which now runs each cardinal code from its own operating point: the same 65 ns of simulated time a corner, but four operating points for each trim code tried instead of one. On a 2-core machine 191 to 200 CPU-minutes come to about 100 minutes, close to the limit of about 200 CPU-minutes. The table below gives the CPU time of each bench in the run at efcf4e7, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
