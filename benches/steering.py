@@ -46,6 +46,10 @@ LINE_Q = 11
 REFILL_I = 2
 
 GMIN_LADDER = (1e-10, 1e-11, 1e-9)
+# ngspice's last resort after gmin and source stepping, a 10 us transient
+# from zero, takes about 90 s for each code it fails at fast_hot and has not
+# found a point there; off, a failed code moves on to the next gmin in 4 s
+NO_OPTRAN = "optran 1 1 1 0 0 0"
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -141,7 +145,7 @@ def levels_deck(header, netlist, nets, vdig, codes, gmin):
         lines.append(f"v{name} {name} 0 dc 0")
     lines += vmcore_lines()
     probes = [f"v({net})" for net in saves(nets, PATHS)]
-    lines += [".control", "set numdgt=7"]
+    lines += [".control", NO_OPTRAN, "set numdgt=7"]
     for code in codes:
         bits = code_bits(code)
         for path in PATHS:
@@ -186,7 +190,7 @@ def sign_deck(header, netlist, nets, vdig, gmin):
     lines += vmcore_lines(("ysi", "ysib", "sq", "sqb"))
     nodes = ["si", "sib", "ysi", "ysib"] + saves(nets, ["i"])
     vectors = [f"v({node})" for node in nodes] + nets["i"]["pair"]
-    lines += [f".tran 1p {SIGN_STOP:.4g}", ".control", f"save {' '.join(vectors)}", "run",
+    lines += [f".tran 1p {SIGN_STOP:.4g}", ".control", NO_OPTRAN, f"save {' '.join(vectors)}", "run",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata sign.txt {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", nodes + ["ia", "ib"]
@@ -209,7 +213,7 @@ def line_deck(header, netlist, nets, vdig, gmin):
         lines.append(f"xcw{name} {name} 0 cparasitic c={LINE_WIRE[name]}")
     lines += vmcore_lines(("ysi", "ysib", "ysq", "ysqb"))
     nodes = line_names() + pin_names() + saves(nets, PATHS)
-    lines += [f".tran 1p {LINE_STOP:.4g}", ".control", f"save {' '.join(f'v({node})' for node in nodes)}", "run",
+    lines += [f".tran 1p {LINE_STOP:.4g}", ".control", NO_OPTRAN, f"save {' '.join(f'v({node})' for node in nodes)}", "run",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata lines.txt {' '.join(f'v({node})' for node in nodes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", nodes

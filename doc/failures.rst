@@ -209,6 +209,8 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 3.14 Steering bench operating point at fast_hot
    At codes 14 and 46 the steering bench found no operating point at fast_hot with the default gmin (with ``rshunt=1e12`` it failed from code 17 on). The bench now tries gmin of 1e-10, then 1e-11, then 1e-9 for each code and prints which it used. A code that fails at every step fails the bench.
 
+   The project's CI run at 72c6449 failed the rotator's spec check, and the part of its output on record does not name the item. The likeliest cause is this bench's 20 minute time-out: in the clean-clone run at 6d9dfec the steering bench at fast_hot took 17.8 minutes, 17 of them in its first levels deck. Ten codes (0, 2, 14, 16, 18, 32, 34, 46, 48 and 50) found no operating point at gmin 1e-10, and for each ngspice ran its last resort after gmin and source stepping, a 10 us transient from zero, for about 90 s before that also failed. Those codes then converged at 1e-11 in 18 s. The bench's decks now switch that transient off (``optran 1 1 1 0 0 0``), so a failed code moves on to the next gmin in about 4 s. The bench at fast_hot then took 3.5 minutes (``signoff sim``), with the same figures.
+
 4. Limiter
 ==========
 
