@@ -95,14 +95,15 @@ save v(xdut.xbias.ng) v(xdut.xbias.nrc) v(xdut.xclkbuf.coln) v(xdut.xclkbuf.colp
 save v(xdut.xclkbuf.emn) v(xdut.xclkbuf.emp) v(xdut.xclkbuf.eref) v(xdut.xclkbuf.etn) v(xdut.xclkbuf.etp) v(xdut.xclkbuf.foln)
 save v(xdut.xclkbuf.folp) v(xdut.xclkbuf.gbl) v(xdut.xclkbuf.hbl) v(xdut.xclkbuf.pgate) v(xdut.xclkbuf.vtail) v(xdut.xlimiter.ea)
 save v(xdut.xlimiter.ec) v(xdut.xlimiter.eg) v(xdut.xlimiter.enull) v(xdut.xlimiter.etaa) v(xdut.xlimiter.etab) v(xdut.xlimiter.etac)
-save v(xdut.xlimiter.etad) v(xdut.xlimiter.etca) v(xdut.xlimiter.etcb) v(xdut.xlimiter.etcc) v(xdut.xlimiter.etcd) v(xdut.xlimiter.etga)
-save v(xdut.xlimiter.etgb) v(xdut.xlimiter.etgc) v(xdut.xlimiter.etgd) v(xdut.xlimiter.etge) v(xdut.xlimiter.etn) v(xdut.xlimiter.gain1n)
-save v(xdut.xlimiter.gain1p) v(xdut.xlimiter.gainn) v(xdut.xlimiter.gainp) v(xdut.xlimiter.nulln) v(xdut.xlimiter.nullp) v(xdut.xlimiter.sinka)
-save v(xdut.xlimiter.sinkc) v(xdut.xlimiter.sinkg) v(xdut.xlimiter.tailn) v(xdut.xvmcore.dumn) v(xdut.xvmcore.dump) v(xdut.xvmcore.xpi.bus)
-save v(xdut.xvmcore.xpi.dbus) v(xdut.xvmcore.xpi.xdum.ea) v(xdut.xvmcore.xpi.xdum.eb) v(xdut.xvmcore.xpi.xgil.ea) v(xdut.xvmcore.xpi.xgil.eb) v(xdut.xvmcore.xpi_bus)
-save v(xdut.xvmcore.xpi_dbus) v(xdut.xvmcore.xpi_xdum_ea) v(xdut.xvmcore.xpi_xdum_eb) v(xdut.xvmcore.xpi_xgil_ea) v(xdut.xvmcore.xpi_xgil_eb) v(xdut.xvmcore.xpq.bus)
-save v(xdut.xvmcore.xpq.dbus) v(xdut.xvmcore.xpq.xdum.ea) v(xdut.xvmcore.xpq.xdum.eb) v(xdut.xvmcore.xpq.xgil.ea) v(xdut.xvmcore.xpq.xgil.eb) v(xdut.xvmcore.xpq_bus)
-save v(xdut.xvmcore.xpq_dbus) v(xdut.xvmcore.xpq_xdum_ea) v(xdut.xvmcore.xpq_xdum_eb) v(xdut.xvmcore.xpq_xgil_ea) v(xdut.xvmcore.xpq_xgil_eb)
+save v(xdut.xlimiter.etad) v(xdut.xlimiter.etae) v(xdut.xlimiter.etca) v(xdut.xlimiter.etcb) v(xdut.xlimiter.etcc) v(xdut.xlimiter.etcd)
+save v(xdut.xlimiter.etga) v(xdut.xlimiter.etgb) v(xdut.xlimiter.etgc) v(xdut.xlimiter.etgd) v(xdut.xlimiter.etge) v(xdut.xlimiter.etgf)
+save v(xdut.xlimiter.etn) v(xdut.xlimiter.gain1n) v(xdut.xlimiter.gain1p) v(xdut.xlimiter.gainn) v(xdut.xlimiter.gainp) v(xdut.xlimiter.nulln)
+save v(xdut.xlimiter.nullp) v(xdut.xlimiter.sinka) v(xdut.xlimiter.sinkc) v(xdut.xlimiter.sinkg) v(xdut.xlimiter.tailn) v(xdut.xvmcore.dumn)
+save v(xdut.xvmcore.dump) v(xdut.xvmcore.xpi.bus) v(xdut.xvmcore.xpi.dbus) v(xdut.xvmcore.xpi.xdum.ea) v(xdut.xvmcore.xpi.xdum.eb) v(xdut.xvmcore.xpi.xgil.ea)
+save v(xdut.xvmcore.xpi.xgil.eb) v(xdut.xvmcore.xpi_bus) v(xdut.xvmcore.xpi_dbus) v(xdut.xvmcore.xpi_xdum_ea) v(xdut.xvmcore.xpi_xdum_eb) v(xdut.xvmcore.xpi_xgil_ea)
+save v(xdut.xvmcore.xpi_xgil_eb) v(xdut.xvmcore.xpq.bus) v(xdut.xvmcore.xpq.dbus) v(xdut.xvmcore.xpq.xdum.ea) v(xdut.xvmcore.xpq.xdum.eb) v(xdut.xvmcore.xpq.xgil.ea)
+save v(xdut.xvmcore.xpq.xgil.eb) v(xdut.xvmcore.xpq_bus) v(xdut.xvmcore.xpq_dbus) v(xdut.xvmcore.xpq_xdum_ea) v(xdut.xvmcore.xpq_xdum_eb) v(xdut.xvmcore.xpq_xgil_ea)
+save v(xdut.xvmcore.xpq_xgil_eb)
 * waves and supplies
 save v(clk_in_p) v(clk_in_n) v(xdut.xlimiter.limp) v(xdut.xlimiter.limn) v(vdig) i(vcc) i(vdig)
 run

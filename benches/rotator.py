@@ -54,6 +54,13 @@ FILTER_WINDOW = {"first": 0.5e-9, "settle": 0.8e-9, "half_periods": 1}
 # within TRIM_SETTLED_DEG.
 TRIM_WINDOW = {"first": 1.0e-9, "settle": 0.0, "half_periods": 2}
 TRIM_SETTLED_DEG = 0.02
+# The clock's start disturbs vbn, and the beta helper's loop moves every tail
+# for several ns after it: at the fast process the output phase still drifts
+# by about 0.1 degree a ns at 1 ns. A trim run whose window has not settled is
+# run again with its first window TRIM_EXTEND longer, at most TRIM_EXTENSIONS
+# times.
+TRIM_EXTEND = 1.0e-9
+TRIM_EXTENSIONS = 2
 CODE_EDGE = 30e-12
 # Each step starts a little after its window's boundary. A step that starts
 # within a femtosecond of one of the clock source's own breakpoints stalled
@@ -257,22 +264,35 @@ class Runner:
         self.count = 0
         self.simulated = 0.0
         self.drift = {}
+        self.extended = 0
         self.lock = threading.Lock()
 
     def run(self, frequency, codes, trim, nominal=False, temperature=None, window=OUTPUT_WINDOW,
-            settled=measure.SETTLED_DEG):
-        with self.lock:
-            self.count += 1
-            self.simulated += schedule(codes, frequency, window)[1]
-            folder = Path(self.settings["dir"]) / f"run{self.count:02d}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(deck(self.settings, frequency, codes, trim, nominal, temperature, window))
-        run_ngspice(folder, "deck.sp", "ngspice.log")
-        table = measure.read_table(folder / "wave.txt")
-        results, drift = analyse(table, frequency, codes, window, str(folder), settled)
-        with self.lock:
-            self.drift[settled] = max(self.drift.get(settled, 0.0), drift)
-        return results
+            settled=measure.SETTLED_DEG, extensions=0):
+        """One run's results; a window that has not settled is run again with
+        its first window TRIM_EXTEND longer, at most extensions times."""
+        while True:
+            with self.lock:
+                self.count += 1
+                self.simulated += schedule(codes, frequency, window)[1]
+                folder = Path(self.settings["dir"]) / f"run{self.count:02d}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "deck.sp").write_text(deck(self.settings, frequency, codes, trim, nominal, temperature, window))
+            run_ngspice(folder, "deck.sp", "ngspice.log")
+            table = measure.read_table(folder / "wave.txt")
+            try:
+                results, drift = analyse(table, frequency, codes, window, str(folder), settled)
+            except measure.NotSettled:
+                if extensions == 0:
+                    raise
+                extensions -= 1
+                window = {**window, "first": window["first"] + TRIM_EXTEND}
+                with self.lock:
+                    self.extended += 1
+                continue
+            with self.lock:
+                self.drift[settled] = max(self.drift.get(settled, 0.0), drift)
+            return results
 
     def many(self, jobs):
         """Independent runs, a few at a time; each job is (args, kwargs)."""
@@ -330,7 +350,7 @@ def main():
 
     # production trim at 27 C and 2.5 V, each cardinal code held
     def q_of(trim):
-        held = {"nominal": True, "window": TRIM_WINDOW, "settled": TRIM_SETTLED_DEG}
+        held = {"nominal": True, "window": TRIM_WINDOW, "settled": TRIM_SETTLED_DEG, "extensions": TRIM_EXTENSIONS}
         runs = runner.many([((14e9, [code], trim), held) for code in CARDINALS])
         phases = {code: run[code][0] for code, run in zip(CARDINALS, runs)}
         q = measure.quadrature_deg(*(phases[code] for code in CARDINALS))
@@ -373,6 +393,7 @@ def main():
         show("trim_range_deg", reach)
     show("runs", runner.count)
     show("simulated_ns", 1e9 * runner.simulated)
+    show("trim_extended_runs", runner.extended)
     show("trim_drift_max_deg", runner.drift[TRIM_SETTLED_DEG])
     show("window_drift_max_deg", runner.drift[measure.SETTLED_DEG])
     show("cpu_s", children_cpu_s())

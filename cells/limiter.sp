@@ -38,39 +38,47 @@ xrsn    band   swn    vss  rppd  w=0.5e-6  l=19.2e-6
 * Collectors cross over in every stage so that each output follows its input
 xqap    gain1n ina    ea     vss  npn13G2  Nx=2                      ; Nx=4 loaded the summing node for no net gain
 xqan    gain1p inb    ea     vss  npn13G2  Nx=2
-xrap    vcc    gain1p vss  rsil  w=1e-6    l=24.4e-6                ; 180 ohm, 107 mV at limp at fast_hot with 165 on the redrawn core
+xrap    vcc    gain1p vss  rsil  w=1e-6    l=24.4e-6                ; 180 ohm
 xran    vcc    gain1n vss  rsil  w=1e-6    l=24.4e-6
 
-* Tail, 2 mA
+* Tail, 2.5 mA
+* The gain stages' transconductance falls as they heat, so their currents
+* are set for 20 GHz on the slow process at 100 C: 2.5 and 3 mA hold the
+* limiting stage's input at 75 mV peak there, where 2 and 2.5 mA left 62 mV
+* and the output under 250 mVppd.
 xras    ea     sinka  vss  rsil  w=2e-6    l=21.7e-6                ; 80 ohm, tail Vce at 2.625 V
-xtaa    sinka  vbn    etaa   vss  npn13G2  Nx=5
+xtaa    sinka  vbn    etaa   vss  npn13G2  Nx=5                      ; 0.5 mA each
 xtab    sinka  vbn    etab   vss  npn13G2  Nx=5
 xtac    sinka  vbn    etac   vss  npn13G2  Nx=5
 xtad    sinka  vbn    etad   vss  npn13G2  Nx=5
+xtae    sinka  vbn    etae   vss  npn13G2  Nx=5
 xreaa   etaa   vss    vss  rsil  w=1e-6    l=56.4e-6                ; 2 kohm / 5
 xreab   etab   vss    vss  rsil  w=1e-6    l=56.4e-6
 xreac   etac   vss    vss  rsil  w=1e-6    l=56.4e-6
 xread   etad   vss    vss  rsil  w=1e-6    l=56.4e-6
+xreae   etae   vss    vss  rsil  w=1e-6    l=56.4e-6
 
 * -------------------------------------------------------- second gain ---
 * DC-coupled. Its offset and the first stage's stop at the coupler below.
 xqgp    gainn  gain1p eg     vss  npn13G2  Nx=2
 xqgn    gainp  gain1n eg     vss  npn13G2  Nx=2
-xrgp    vcc    gainp  vss  rsil  w=1e-6    l=25.24e-6               ; 185 ohm, 175 mV at limp at slow_cold
+xrgp    vcc    gainp  vss  rsil  w=1e-6    l=25.24e-6               ; 185 ohm
 xrgn    vcc    gainn  vss  rsil  w=1e-6    l=25.24e-6
 
-* Tail, 2.5 mA
+* Tail, 3 mA
 xrgs    eg     sinkg  vss  rsil  w=2e-6    l=33.2e-6                ; 120 ohm, its emitters sit 0.15 V higher
-xtga    sinkg  vbn    etga   vss  npn13G2  Nx=5
+xtga    sinkg  vbn    etga   vss  npn13G2  Nx=5                      ; 0.5 mA each
 xtgb    sinkg  vbn    etgb   vss  npn13G2  Nx=5
 xtgc    sinkg  vbn    etgc   vss  npn13G2  Nx=5
 xtgd    sinkg  vbn    etgd   vss  npn13G2  Nx=5
 xtge    sinkg  vbn    etge   vss  npn13G2  Nx=5
+xtgf    sinkg  vbn    etgf   vss  npn13G2  Nx=5
 xrega   etga   vss    vss  rsil  w=1e-6    l=56.4e-6                ; 2 kohm / 5
 xregb   etgb   vss    vss  rsil  w=1e-6    l=56.4e-6
 xregc   etgc   vss    vss  rsil  w=1e-6    l=56.4e-6
 xregd   etgd   vss    vss  rsil  w=1e-6    l=56.4e-6
 xrege   etge   vss    vss  rsil  w=1e-6    l=56.4e-6
+xregf   etgf   vss    vss  rsil  w=1e-6    l=56.4e-6
 
 * ----------------------------------------------------------- coupling ---
 * Directly ahead of the limiting stage, so no earlier offset reaches it
@@ -161,11 +169,13 @@ xcwaa    etaa    vss  cparasitic c=1f
 xcwab    etab    vss  cparasitic c=1f
 xcwac    etac    vss  cparasitic c=1f
 xcwad    etad    vss  cparasitic c=1f
+xcwae    etae    vss  cparasitic c=1f
 xcwga    etga    vss  cparasitic c=1f
 xcwgb    etgb    vss  cparasitic c=1f
 xcwgc    etgc    vss  cparasitic c=1f
 xcwgd    etgd    vss  cparasitic c=1f
 xcwge    etge    vss  cparasitic c=1f
+xcwgf    etgf    vss  cparasitic c=1f
 xcwca    etca    vss  cparasitic c=1f
 xcwcb    etcb    vss  cparasitic c=1f
 xcwcc    etcc    vss  cparasitic c=1f

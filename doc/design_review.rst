@@ -270,7 +270,7 @@ The project was read again once its core was drawn: the netlists, benches, measu
 4. Other cases
 ==============
 
-Two more cases came from reading the plan and a later run, and each is covered by a row of the project's own configuration.
+Three more cases came from reading the plan and later runs, and each is covered by a row of the project's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +291,8 @@ Two more cases came from reading the plan and a later run, and each is covered b
      - high
      - Thin-oxide trim switches, window-fitted filter shape, q_target 0.2 (``doc/failures.rst`` 2.11).
      - ``rotator`` bench (``quad_14g_held``); crossed corners.
+   * - A3
+     - Slow process, 100 C, 2.375 V: 240 mVppd at 20 GHz, the limiting stage's input at 62 mV.
+     - medium
+     - Gain stages at 2.5 and 3 mA: 289 mVppd (``doc/failures.rst`` 4.19).
+     - ``output`` bench, own row ``swing_slow_hot``.

@@ -292,6 +292,11 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
    The limiter draws 0.1 mA more (8.39 to 8.71 mA at fast_hot) and its worst Vce on the block bench is 1.25 V. The jitter estimate at tt is 420.5 fs (422 fs before) and the stability bench's least resistance at tt is 11.25 ohm.
 
+4.19 Swing at 20 GHz on the slow process at 100 C
+   On the slow process at 100 C and 2.375 V the output swung 240.1 mVppd at 20 GHz against 250 (output bench at trim 8, own row ``swing_slow_hot``), with the limiting stage's input at 62.3 mV peak against 115.1 mV at slow_cold. The sign-off corners run the slow process cold only, and the limiter block bench at slow_hot (6.2) drove the quad bases at 60 mVppd, twice what the front end gives there at 20 GHz. Every tail is a fixed copy of iref, so each stage's transconductance falls as 1/T. An .ac of the whole chain at 20 GHz, from -20 C to 100 C on the slow process, put the loss in the buffer (-19 %), the modulator (-24 %) and each of the limiter's two gain stages (-6 and -7 %), 47 % in all at the limiting stage's input, and the supply (2.375 or 2.625 V) moved it by 2 %. Without limiting, the output follows the summing node.
+
+   Four variants were run on the output bench at slow_hot: the limiting stage at 5 mA (260.6 mVppd), the gain stages at 2.5 and 3 mA (289.3 mVppd, the limiting stage's input 74.8 mV), both (315.2) and the gain stages at 3 and 3.5 mA with the limiting stage at 5 mA (363.7). A larger limiting current lifts only the unlimited output and moves the next stage's input level and every corner's swing with it, so the gain stages now run at 2.5 and 3 mA (one more 0.5 mA tail device each, two npn13G2 more). At the sign-off corners the output bench (``signoff sim`` on a copy with this limiter) then gave 555, 467 and 565 mVppd at tt, slow_cold and fast_hot (was 492, 410 and 486), the limiting stage's input 160.2, 135.1 and 150.8 mV (was 131.2, 115.1 and 119.6), power 49.1 mW at tt (was 46.6), Vce unchanged at 1.44 V, and duty 48.17 to 51.59 % over the ten mismatch samples (was 47.85 to 51.22 %). The bias loops' smallest margins fell by about a degree (52.6, 51.2 and 54.3 degrees), and the stability bench's least resistance is unchanged (9.33 ohm at slow_cold).
+
 5. Whole-circuit benches
 ========================
 
@@ -367,6 +372,9 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 
 5.23 Trim search read unsettled codes
    The trim search stepped the four cardinal codes inside one transient and read each later code 0.9 ns after its step. A stepped code still drifts for 1 to 3 ns (0.1 to 0.3 degree at slow_cold, the same with the HBTs' self-heating switched off), and its halves agreed within the 0.5 degree of the settling check, so q read 0.1 to 0.2 degree high. On the slow process q was 1.51 and 0.39 degree at trims 9 and 10 and the search picked trim 10. Each cardinal code now runs from its own operating point, as a held code is read in production, and its window's halves must agree within 0.02 degree. The settled search reads 1.24 and 0.13 degree and picks trim 9, whose angle at 14 GHz reaches 2.69 degrees at 100 C and 2.375 V against 2 (quad_14g_held at slow_cold). tt (1.17 and 0.07 degree at trims 8 and 9) and fast_hot (1.86 and 0.69 at trims 5 and 6) pick the codes they picked before.
+
+5.24 Trim windows after the clock's start at the fast process
+   With the limiter's gain stages at 2.5 and 3 mA (4.19) the rotator bench at fast_hot stopped in its trim search: code 0 moved 0.030 degree between the halves of its 1 ns window, against 0.02 (0.015 before). Over a 3 ns run the output phase fell by about 0.1 degree until 1.9 ns and then rose again, and with vbn held by an ideal source it settled within 0.001 degree a period from 1 ns on, so the drift is the beta helper's loop moving every tail after the clock's start disturbs vbn. A trim run whose window has not settled is now run again with its first window 1 ns longer, at most twice. At fast_hot 8 of the 24 trim runs took a second run, and the bench's simulated time went from 65.0 to 90.4 ns, one more trim code being read (trim 6, q -1.15 degree) as well.
 
 6. Crossed corners
 ==================

@@ -20,6 +20,10 @@ class MeasureError(ValueError):
     """A waveform or table that cannot give the figure asked for."""
 
 
+class NotSettled(MeasureError):
+    """A code window whose halves still disagree by more than their limit."""
+
+
 # ----------------------------------------------------------------------------
 # input
 # ----------------------------------------------------------------------------
@@ -146,7 +150,7 @@ def settled_drift_deg(time, value, reference, frequency, first, second, what, li
     """
     drift = phase_drift_deg(time, value, reference, frequency, first, second)
     if abs(drift) > limit:
-        raise MeasureError(f"{what} has not settled ({drift:+.3f} deg between the halves of its window, against {limit:g})")
+        raise NotSettled(f"{what} has not settled ({drift:+.3f} deg between the halves of its window, against {limit:g})")
     return drift
 
 

@@ -264,6 +264,34 @@ def test_rotator_trim_window_holds_its_halves_to_the_trim_limit(step, fails):
         assert results[16][0] == pytest.approx(90.0 + step / 2, abs=0.02)
 
 
+@pytest.mark.parametrize("unsettled, extended", [(0, 0), (2, 2), (3, None)])
+def test_rotator_runs_an_unsettled_trim_window_again_longer(tmp_path, monkeypatch, unsettled, extended):
+    """Each run that has not settled is repeated with a longer first window, at most TRIM_EXTENSIONS times."""
+    firsts = []
+    monkeypatch.setattr(rotator, "run_ngspice", lambda folder, deck, log: "")
+    monkeypatch.setattr(measure, "read_table", lambda path: {})
+
+    def analyse(table, frequency, codes, window, what, settled):
+        firsts.append(window["first"])
+        if len(firsts) <= unsettled:
+            raise measure.NotSettled(f"{what}: code 0 has not settled")
+        return {0: (12.0, 0.5)}, 0.01
+
+    monkeypatch.setattr(rotator, "analyse", analyse)
+    monkeypatch.setattr(rotator, "deck", lambda *args: "* toy\n")
+    runner = rotator.Runner({"dir": str(tmp_path)})
+    held = {"window": rotator.TRIM_WINDOW, "settled": rotator.TRIM_SETTLED_DEG,
+            "extensions": rotator.TRIM_EXTENSIONS}
+    if extended is None:
+        with pytest.raises(measure.NotSettled):
+            runner.run(14e9, [0], 8, **held)
+        return
+    assert runner.run(14e9, [0], 8, **held) == {0: (12.0, 0.5)}
+    assert runner.extended == extended
+    assert firsts == [rotator.TRIM_WINDOW["first"] + n * rotator.TRIM_EXTEND for n in range(extended + 1)]
+    assert rotator.TRIM_WINDOW["first"] == 1.0e-9
+
+
 def test_rotator_fails_a_run_that_stopped_short():
     codes = [0, 8]
     table = rotator_table(codes, 14e9, rotator.OUTPUT_WINDOW, {0: 0.0, 8: 45.0}, {0: 0.0, 8: 0.0})

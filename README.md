@@ -105,7 +105,7 @@ One block is one file in `cells/`. The coil model is `models/coil.sp`, because t
 | clkbuf | cells/clkbuf.sp | rsil terminations, three-node band-0 ladder, emitter followers, degenerated npn13G2 pair at 2.5 mA a side with split tails, PMOS bleed into the rsil loads from a Vbe/rsil replica, cap_cmim couplers |
 | paf | cells/paf.sp | two constant-resistance bridges with 50.9 ohm rppd arms, cap_cmim and coils, a 4-bit trim bank across C1 with thin-oxide 10/0.13 um switches, and an rhigh shunt across Q that matches the bank's loss on I; L1, L3, C3 and the shunt were fitted for the widest trim window common to the three processes by `model/paf_window.py` (`make pafwindow`) |
 | vmcore | cells/vmcore.sp | two Gilbert cells (Nx = 3 quads over Nx = 4 sign pairs) with sign drivers of HV PMOS on vsgn taking vdig-level inputs (each base pulled up on its own line and down on the other), dummy halves with an rsil replica load, keep-alive sinks, rsil summing loads, 62 HV NMOS unit sources (source devices only), one thin-oxide switch pair a steering cell (3 um a unit), a 1.25 uA bleed on every bus |
-| limiter | cells/limiter.sp | cap_cmim couplers, band-0 caps with biased switch drains, two DC-coupled gain stages whose low-passed output returns to the first stage's input bias, then cap_cmim couplers directly ahead of the limiting output stage, and an offset loop that low-passes the output at about 350 kHz and pulls the tops of the limiting stage's bias resistors apart |
+| limiter | cells/limiter.sp | cap_cmim couplers, band-0 caps with biased switch drains, two DC-coupled gain stages at 2.5 and 3 mA whose low-passed output returns to the first stage's input bias, then cap_cmim couplers directly ahead of the limiting output stage, and an offset loop that low-passes the output at about 350 kHz and pulls the tops of the limiting stage's bias resistors apart |
 | bias | cells/bias.sp | all bias from iref: vbn, vpaf, vlim, vgdac, vsgn, vka |
 | steer | cells/steer.sp | thin-oxide CMOS inverters on vdig: one a steering line (18 pairs), each from the opposite pin, and the four sign lines, whose stronger NMOS lets the falling line lead |
 | lshift | cells/lshift.sp | static 1.2 V to 2.5 V level shifter with true and complement outputs, 6 MOS, one copy for band |
@@ -120,12 +120,12 @@ Simulation cost follows the number of PSP MOS devices, so the count is kept in v
 | paf | 15 | 0 |
 | vmcore, schematic | 126 | 24 |
 | vmcore, extracted (38 dummy sources tied to vss added) | 164 | 24 |
-| limiter | 2 | 28 |
+| limiter | 2 | 30 |
 | bias | 23 | 5 |
 | steer | 80 | 0 |
 | lshift, 1 copy | 6 | 0 |
 | trimbit, 4 copies | 8 | 0 |
-| whole rotator, schematic / with the extracted core | 276 / 314 | 71 |
+| whole rotator, schematic / with the extracted core | 276 / 314 | 73 |
 
 ## 5. Sign-off
 
