@@ -136,7 +136,7 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 | Bench | Kind | What it runs |
 |---|---|---|
 | function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim on a 1.0 GHz clk_dig, the eight octant codes stepped at 14 GHz in one 8.3 ns transient, 1 ns a code, trim 8 (untrimmed) |
-| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V (from trim 8, stepped by the measured slope, then bisected; it fails if q is not monotonic), each cardinal code in its own run from its own operating point, read after 1 ns with its halves within 0.02 degree; then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C, and the trim's signed excursions at trims 0 and 15; the codes of each of these runs are stepped in one transient from one operating point, the first settling 1 ns (0.5 ns at the filter nodes) and each later one 0.9 ns (0.8 ns) |
+| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V (from trim 8, stepped by the measured slope, then bisected; it fails if q is not monotonic), each cardinal code in its own run from its own operating point, read after 1 ns with its halves within 0.02 degree (a run that has not settled is repeated with its window 1 ns later, at most twice); then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C, and the trim's signed excursions at trims 0 and 15; the codes of each of these runs are stepped in one transient from one operating point, the first settling 1 ns (0.5 ns at the filter nodes) and each later one 0.9 ns (0.8 ns) |
 | output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0, 6 and 8 stepped in one 3.4 ns transient at trim 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
 | loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, and of the limiter's two offset loops, each broken on both sides and injected in antiphase, with iref behind 100 kohm and 0.5 pF; each loop's DC gain is held above a minimum stated in the bench (20, 40, 20, 12 and 14 dB), and a loop with no unity crossing fails |
 | steering | command, `benches/steering.py` | steer, vmcore and bias: every code at its operating point (unit drains, thin-oxide terminals, the bus at zero weight), an I sign flip through steer's sign cell (current left in the old-sign device 0.3 ns after the step, the bus's minimum), and every steering line toggled (settling within 10 % of vdig) |
