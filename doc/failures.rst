@@ -295,7 +295,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 4.19 Swing at 20 GHz on the slow process at 100 C
    On the slow process at 100 C and 2.375 V the output swung 240.1 mVppd at 20 GHz against 250 (output bench at trim 8, own row ``swing_slow_hot``), with the limiting stage's input at 62.3 mV peak against 115.1 mV at slow_cold. The sign-off corners run the slow process cold only, and the limiter block bench at slow_hot (6.2) drove the quad bases at 60 mVppd, twice what the front end gives there at 20 GHz. Every tail is a fixed copy of iref, so each stage's transconductance falls as 1/T. An .ac of the whole chain at 20 GHz, from -20 C to 100 C on the slow process, put the loss in the buffer (-19 %), the modulator (-24 %) and each of the limiter's two gain stages (-6 and -7 %), 47 % in all at the limiting stage's input, and the supply (2.375 or 2.625 V) moved it by 2 %. Without limiting, the output follows the summing node.
 
-   Four variants were run on the output bench at slow_hot: the limiting stage at 5 mA (260.6 mVppd), the gain stages at 2.5 and 3 mA (289.3 mVppd, the limiting stage's input 74.8 mV), both (315.2) and the gain stages at 3 and 3.5 mA with the limiting stage at 5 mA (363.7). A larger limiting current lifts only the unlimited output and moves the next stage's input level and every corner's swing with it, so the gain stages now run at 2.5 and 3 mA (one more 0.5 mA tail device each, two npn13G2 more). At the sign-off corners the output bench (``signoff sim`` on a copy with this limiter) then gave 555, 467 and 565 mVppd at tt, slow_cold and fast_hot (was 492, 410 and 486), the limiting stage's input 160.2, 135.1 and 150.8 mV (was 131.2, 115.1 and 119.6), power 49.1 mW at tt (was 46.6), Vce unchanged at 1.44 V, and duty 48.17 to 51.59 % over the ten mismatch samples (was 47.85 to 51.22 %). The bias loops' smallest margins fell by about a degree (52.6, 51.2 and 54.3 degrees), and the stability bench's least resistance is unchanged (9.33 ohm at slow_cold).
+   Four variants were run on the output bench at slow_hot: the limiting stage at 5 mA (260.6 mVppd), the gain stages at 2.5 and 3 mA (289.3 mVppd, the limiting stage's input 74.8 mV), both (315.2) and the gain stages at 3 and 3.5 mA with the limiting stage at 5 mA (363.7). A larger limiting current lifts only the unlimited output and moves the next stage's input level and every corner's swing with it, so the gain stages now run at 2.5 and 3 mA (one more 0.5 mA tail device each, two npn13G2 more). At the sign-off corners the output bench (``signoff sim`` on a copy with this limiter) then gave 555, 467 and 565 mVppd at tt, slow_cold and fast_hot (was 492, 410 and 486), the limiting stage's input 160.2, 135.1 and 150.8 mV (was 131.2, 115.1 and 119.6), power 49.1 mW at tt (was 46.6), Vce unchanged at 1.44 V, and duty 48.17 to 51.59 % over the ten mismatch samples (was 47.85 to 51.22 %). The bias loops' smallest margins fell by about a degree (52.6, 51.2 and 54.3 degrees), and the stability bench's least resistance is unchanged (9.33 ohm at slow_cold). The clean-clone CI run at 5b896b3 gave the same figures. In that run the jitter estimate (a stretch row, output noise at the balanced operating point over the crossing slope) rose from 408, 387 and 438 fs to 445, 407 and 483 fs at tt, slow_cold and fast_hot; its cause was not traced.
 
 5. Whole-circuit benches
 ========================
@@ -383,20 +383,27 @@ The sign-off corners pair slow with cold and fast with hot. Each block's shortes
 
 6.1 Buffer and filter (frontquick)
    The buffer works at all four. The pair's worst Vbc with signal was -0.038, -0.041, -0.045 and -0.072 V with the first 3.2 kohm bleed replica, whose +0.019 V at fast_hot (a sign-off corner) led to the 3.55 kohm now in place (-0.011 V at fast_hot, and 1.31 V of Vce at fast_cold, the worst). The untrimmed filter stays within the trim's reach. The I/Q ratio at 14 GHz is -0.62 dB at slow_hot, +0.44 dB at fast_cold, -0.68 dB at tt_wcs and +0.50 dB at tt_bcs, which is the spread of section 2.6, listed under ``iq_imbalance``. At slow_hot the band-0 filter input falls to 36.6 mVppd.
+   With the thin-oxide trim bank, the window-fitted filter and the limiter of 4.19, the buffer pair's worst Vbc with signal is -0.048, -0.087, -0.078 and -0.113 V and its Vce at most 1.31 V (fast_cold); the quad bases see 46.0, 64.4, 58.5 and 53.9 mVppd at 14 GHz and 30.6, 48.0, 41.0 and 38.8 mVppd at 20 GHz, and the I/Q ratio at 14 GHz is -0.63, +0.12, -0.62 and +0.17 dB at slow_hot, fast_cold, tt_wcs and tt_bcs.
 
 6.2 Limiter (limiter block bench)
    The limiter works at all four, with the limiting stage's input at 112, 195, 188 and 141 mV peak, swing 442 to 657 mVppd, duty 50.0 to 50.3 % and at most 1.28 V of Vce. slow_hot leaves only 2 mV above the 110 mV that the own row ``limiter_level`` asks at the sign-off corners.
    With the offset loops (4.13 and 4.14) the limiting stage's input is at 113.8, 227.0, 201.2 and 155.5 mV peak, swing 441 to 665 mVppd, duty 50.0 to 50.3 % and at most 1.31 V of Vce.
+   With the gain stages at 2.5 and 3 mA (4.19) the limiting stage's input is at 137.3, 281.5, 247.6 and 191.6 mV peak, swing 522 to 697 mVppd, duty 50.0 to 50.3 % and at most 1.25 V of Vce. This bench's fixed 60 mVppd drive is twice what the front end gives at 20 GHz at slow_hot, so its level there is not the circuit's; section 6.6 gives the whole circuit's.
 
 6.3 Bias loops (loopgain)
    The smallest phase margins are 54.8, 50.5, 53.4 and 54.3 degrees (beta helper or vpaf follower), above the 45 degrees of the own row ``bias_phase_margin``.
    With the limiter's offset loops the smallest margins are 55.0, 48.8, 54.1 and 52.9 degrees (vpaf follower at slow_hot, beta helper elsewhere). The offset loop gives 18.6 to 24.5 dB and 77.6 to 86.1 degrees, and the gain loop 17.4 to 20.6 dB and 97.5 to 100.1 degrees.
+   With the gain stages at 2.5 and 3 mA the smallest margins are 55.3, 47.6, 53.2 and 51.9 degrees (vpaf follower at slow_hot, beta helper elsewhere).
 
 6.4 Level shifter and modulator
-   The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The steering shifter ``lsfast`` of section 3.9 settled in 575 ps at slow_hot and 350 ps at fast_cold on its block bench. No run of the filterload bench at the crossed corners is recorded here.
+   The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The steering shifter ``lsfast`` of section 3.9 settled in 575 ps at slow_hot and 350 ps at fast_cold on its block bench. The filterload bench gave a span of 1.198, 1.111 and 1.077 fF at fast_cold, tt_wcs and tt_bcs (the row is listed as unmet). At slow_hot four of its .ac points found no operating point after every fallback, with 'Timestep too small' in the bias reference HBT (xbias.xqr) after a NaN from its temperature limiting, so the bench failed there; this is listed as ``filterload_slow_hot``.
 
 6.5 Quadrature after the production trim (rotator bench)
    The rotator bench was run through ``signoff sim benches/blocks.toml rotator`` at slow_hot and fast_cold with the thin-oxide trim bank and the window-fitted filter (2.11). Each took the slow or fast process's own trim at 27 C and 2.5 V (trims 7 and 5). At fast_cold the errors at 10, 14 and 20 GHz were 2.68, 0.93 and 3.12 degrees. At slow_hot, the crossing on which the slow process had failed (2.69 degrees at 14 GHz with trim 9), trim 7 gave 1.06, -3.34 and -1.47 degrees at 14, 10 and 20 GHz and 1.11 held at 100 C. The untrimmed run at slow_hot (trim 8, eight codes at 14 GHz) stopped with 'Timestep too small' in the buffer's bleed replica HBT 7.83 ns into its transient, after a NaN from the HBT's temperature limiting, so the bench printed no rows there and the figures above were read from its other runs' waves with the bench's own analysis. That run is outside CI, where the untrimmed run is at -20 C. The front end's .ac over 27 C and the four crossings of -20 and 100 C with 2.375 and 2.625 V put every quadrature row of the chosen codes within its limit on all three processes (the sweep behind 2.11).
+   With the limiter of 4.19 the bench was run again at both. fast_cold took trim 5 and gave 2.69, 0.89 and 3.13 degrees at 10, 14 and 20 GHz, 1.01 held, 0.66 rms_8 and a trim range of 6.31 degrees (8 trim runs repeated 1 ns later, 5.24). slow_hot took trim 7 (q 1.35, 0.19 and -1.06 degree at trims 6, 7 and 8) and gave -3.34 and -1.47 degrees at 10 and 20 GHz, 1.11 and 0.99 at 14 GHz held at 100 C and -20 C, -0.21 untrimmed and a trim range of 6.39 degrees, read with the bench's own analysis, because this time the trimmed 14 GHz run stopped with 'Timestep too small' in the buffer's bleed-replica HBT (xclkbuf.xqh) at 2.98 ns. At its operating point there that HBT is saturated: its collector sits at 0.14 V under a 0.76 V base, because the replica's PMOS diode (xmbd, 6.4/0.45 um) drops 1.73 V at 225 uA on the slow process at 100 C; at tt the collector sits at 0.68 V and at slow_cold at 0.56 V. This is listed as ``clkbuf_replica_slow_hot`` and was not mended.
+
+6.6 Output (output bench)
+   The output bench was run through ``signoff sim benches/blocks.toml output`` at the four crossings with the limiter of 4.19, each at its own supply and at 2.625 V for Vce. At slow_hot the swing at 20 GHz is 289.3 mVppd (240.1 before 4.19), the duty cycle 48.85 to 50.40 %, the limiting stage's input 74.8 mV peak, power 45.9 mW and Vce at most 1.26 V. At fast_cold, tt_wcs and tt_bcs the swing is 509.0, 638.0 and 450.9 mVppd, the limiting stage's input 250.7, 178.6 and 135.2 mV and Vce at most 1.41 V. The limiting stage's input at slow_hot is under the 110 mV that the own row ``limiter_level`` asks at the sign-off corners, and the duty cycle there was not run with mismatch; this is listed as ``limiter_level_slow_hot``.
 
 7. Drawn core
 =============

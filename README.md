@@ -15,36 +15,37 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit efcf4e7) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 7 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 5b896b3) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 7 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
 
 The table gives each row of the specification and each own row at each corner, with the bench that made it.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
-| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.45 | 1.86 | 2.07 | yes | function |
+| Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.36 | 1.87 | 2.06 | yes | function |
 | Quadrature error, 10 GHz (deg) | <= 4 | 3.47 | 3.33 | 2.76 | yes | rotator |
-| Quadrature error, 14 GHz (deg) | <= 2 | 0.06 | 0.94 | 0.75 | yes | rotator |
+| Quadrature error, 14 GHz (deg) | <= 2 | 0.07 | 0.93 | 0.75 | yes | rotator |
 | Quadrature error, 20 GHz (deg) | <= 4 | 3.52 | 1.40 | 3.43 | yes | rotator |
 | Quadrature error, 14 GHz, untrimmed (deg) | | 1.16 | 0.36 | 2.39 | | rotator |
 | Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 0.15 | 1.11 | 1.01 | yes | rotator |
 | Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.49 | 6.51 | 6.23 | yes | rotator |
-| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.44 | 1.21 | 0.74 | yes | rotator |
-| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.24 to 0.79 | | | yes | rotator |
-| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.33 to 0.92 | | | yes | rotator |
-| Output swing at 20 GHz (mVppd) | >= 250 | 492 | 410 | 486 | yes | output |
+| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.45 | 1.18 | 0.72 | yes | rotator |
+| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.22 to 0.79 | | | yes | rotator |
+| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.33 to 0.94 | | | yes | rotator |
+| Output swing at 20 GHz (mVppd) | >= 250 | 555 | 467 | 565 | yes | output |
+| Output swing at 20 GHz, slow process at 100 C and 2.375 V (mVppd, own row) | >= 250 | | 289 | | yes | output |
 | Duty cycle at 20 GHz (%) | 45 to 55 | 49.8 to 49.9 | 49.7 to 50.0 | 49.8 to 49.9 | yes | output |
-| Duty cycle, lowest and highest, 10 mismatch samples at tt (%) | 45 to 55 | 47.8 to 50.1, 49.4 to 51.2 | | | yes | output |
-| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 131.2 | 115.1 | 119.6 | yes | output |
-| Power, analog block without the decoder (mW) | <= 120 | 46.6 | | | yes | output |
+| Duty cycle, lowest and highest, 10 mismatch samples at tt (%) | 45 to 55 | 48.2 to 50.2, 49.6 to 51.6 | | | yes | output |
+| Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 160.2 | 135.1 | 150.8 | yes | output |
+| Power, analog block without the decoder (mW) | <= 120 | 49.1 | | | yes | output |
 | Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | 1.44 | 1.34 | yes | output |
-| Bias and offset loops: smallest phase margin (deg, own row) | >= 45 | 53.5 | 52.1 | 55.4 | yes | loopgain |
+| Bias and offset loops: smallest phase margin (deg, own row) | >= 45 | 52.6 | 51.2 | 54.3 | yes | loopgain |
 | Stability: least resistance at a reactance zero (ohm) | >= 0 | 10.0 | 9.3 | 11.1 | yes | stability |
 | Filter-load span over code (fF, own row) | <= 1 | 1.09 | 1.06 | 1.00 | no | filterload |
 | Sign change: current left in the old-sign device 0.3 ns after the step (%, own row) | <= 0.5 | 0.095 | 0.124 | 0.089 | yes | steering |
 | Thin-oxide terminals: largest voltage across any pair (V, own row) | <= 1.32 | 1.316 | 1.228 | 1.407 | no | steering |
 | Unit drains: spread over cells and codes (mV, own row) | <= 5 | 56.2 | 35.9 | 109.3 | no | steering |
 | Steering lines: settling within 10 % of vdig (ps, own row, judged at slow_cold) | <= 60 | | 58.3 | | yes | steering |
-| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 408 | 387 | 438 | no | jitter |
+| Additive jitter, estimate from .noise (fs, stretch) | <= 100 | 445 | 407 | 483 | no | jitter |
 | RMS error over 64 codes, amplitude variation, model agreement, phase step | | | | | not built | model |
 | Decoder bench: failures over 128 checks of 64 codes | 0, >= 64 checks | 0 of 128 | | | yes | decoder |
 | Decoder reset test: unknown outputs | 0 | 0 | | | yes | reset |
@@ -53,9 +54,9 @@ The table gives each row of the specification and each own row at each corner, w
 | vmcore: I/Q bus wiring imbalance, worse of bus and dummy bus (%, own row) | <= 2 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 | vmcore: true/complement line wiring imbalance, worst pair (%, own row) | <= 5 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 
-The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to about 120 CPU-minutes, and the trim search's separate runs from each cardinal code's own operating point took it back to 191 (section 6).
+The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to about 120 CPU-minutes, and the trim search's separate runs from each cardinal code's own operating point took it back to 191 to 213 (section 6).
 
-The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.63 and 0.43 degree from the points where the slow and fast processes would pick a code outside their spans. At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked code gives 1.06, -3.34 and -1.47 degrees at 14, 10 and 20 GHz (rotator bench through `signoff sim`, outside CI). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 47.8 to 51.2 % (4.12 to 4.18). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
+The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.63 and 0.43 degree from the points where the slow and fast processes would pick a code outside their spans. At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked code gives -3.34 and -1.47 degrees at 10 and 20 GHz and 1.11 degrees at 14 GHz (the held run at 100 C), and the output swings 289 mVppd at 20 GHz (rotator and output benches through `signoff sim benches/blocks.toml`, outside CI). There the buffer's bleed-replica HBT saturates at its operating point and the rotator bench's trimmed 14 GHz run stopped with 'Timestep too small' in it, the filterload bench found no operating point at four points, and the limiting stage's input is 74.8 mV, under the 110 mV of the own row `limiter_level`; the three are listed in `signoff/pending` (`doc/failures.rst` section 6). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.2 to 51.6 % (4.12 to 4.18). The limiter's gain stages run at 2.5 and 3 mA, so that the limiting stage still limits at 20 GHz on the slow process at 100 C (4.19). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
 
 Three own rows stay open. The thin-oxide switches run in triode with vdig on their gates, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. Steer's lines overshoot vdig by 87 mV at fast_hot through the channel charge of the device that holds each line at its rail. Three recorded attempts at each are in `doc/failures.rst` 3.10 and 3.12. The filter-load span is 1.09 fF at tt against 1.0 and was not worked on. Each later code of the octant runs settles for 0.9 ns rather than the plan's 0.3 ns, because the limiter's couplers recover from the summing node's mean step after a quadrant crossing (5.18).
 
@@ -179,17 +180,17 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The CI run at efcf4e7 that section 1 names (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone beside the repository, 8 cores, nothing else running) took 2760 s of wall time and 11435 s of user CPU with 52 s of system time (191 CPU-minutes). The last one, at 6d9dfec, which changed only records and a helper call of the filter fit, gave every figure the same and took 2717 s and 11967 s of user CPU with 52 s of system time (200 CPU-minutes, the rotator bench 104.9 of them). The run at 39b5f1d took 1836 s and 118 CPU-minutes. Every bench took more CPU time in this run, the unchanged steering bench 41 % more (23.9 against 16.9 minutes), so part of the rise is the machine's and was not traced further. The rest is the rotator bench's trim search, which now runs each cardinal code from its own operating point: the same 65 ns of simulated time a corner, but four operating points for each trim code tried instead of one. On a 2-core machine 191 to 200 CPU-minutes come to about 100 minutes, close to the limit of about 200 CPU-minutes. The table below gives the CPU time of each bench in the run at efcf4e7, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
+The CI run at 5b896b3 that section 1 names (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone beside the repository, 8 cores, with one single-threaded block bench of the crossed corners running beside it for its first 5 minutes) took 2142 s of wall time and 12712 s of user CPU with 57 s of system time (213 CPU-minutes), over the limit of about 200 CPU-minutes. The earlier runs at efcf4e7 and 6d9dfec took 2760 and 2717 s and 191 and 200 CPU-minutes, and the run at 39b5f1d 1836 s and 118 CPU-minutes. Three things moved it. The steering bench fell from 23.9 to 7.2 minutes, because a failed operating point no longer runs ngspice's transient fallback (`doc/failures.rst` 3.14). The rotator bench at fast_hot rose from 20.9 to 32.5 minutes, with eight trim runs repeated 1 ns later and one more trim code read (5.24). And every bench that did not change took 21 to 30 % more CPU time than at efcf4e7 (function 16.3 against 12.6 minutes, filterload 12.7 against 9.8, stability 12.3 against 9.6) while more of them ran side by side and the wall time fell, so part of the rise is the machine's load; it was not traced further. On a 2-core machine 213 CPU-minutes come to about 107 minutes. The table below gives the CPU time of each bench in the run at 5b896b3, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples; a corner runs 20 transients (four cardinal codes for each of three trim codes tried, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample 13 (the trim search and one octant run at 14 GHz) | 97.8 |
-| steering | 3 corners, three decks each | 23.9 |
-| output | 3 corners, the Vce run at 2.625 V at each, and 10 samples, 3.4 ns each | 20.6 |
-| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' 262 s) | 12.6 |
-| filterload | 3 corners | 9.8 |
-| stability | 3 corners, 2 states | 9.6 |
-| jitter, loopgain | 3 corners each | 4.7 |
+| rotator | 3 corners and 5 samples; a corner runs 20 transients (four cardinal codes for each of three trim codes tried, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample 13 (the trim search and one octant run at 14 GHz); fast_hot ran 32 (four trim codes, eight trim runs repeated) and one sample 14 | 121.2 |
+| steering | 3 corners, three decks each | 7.2 |
+| output | 3 corners, the Vce run at 2.625 V at each, the run at 100 C on the slow process, and 10 samples, 3.4 ns each | 24.9 |
+| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' time) | 16.3 |
+| filterload | 3 corners | 12.7 |
+| stability | 3 corners, 2 states | 12.3 |
+| jitter, loopgain | 3 corners each | 5.8 |
 | faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 12 (the rest of the total) |
 
 The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.886 ns window at tt and 2.5 times that at slow_cold. Measured on the schematic core, one 0.886 ns window of the whole rotator from its operating point at 14 GHz cost 8.2 s of one core at tt and 8.1 s at slow_cold, about 28 ms a MOS, and the extracted core's dummy sources and wiring add to it. The model and the flow are still to come.
