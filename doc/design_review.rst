@@ -265,7 +265,7 @@ The project was read again once its core was drawn: the netlists, benches, measu
      - ``make demo`` took 33 minutes on a fresh clone and then failed in its plot step, which nothing tested.
      - medium
      - The demo runs the function bench at tt on the schematic and draws its plot, which has a test on a small case in ``tests/cases/``. CI draws the plot from its own sign-off run's function output.
-     - ``tests/test_plots.py`` and the ``plot`` step of ``make ci``. ``make demo`` took 244 s on a fresh clone of efcf4e7.
+     - ``tests/test_plots.py`` and the ``plot`` step of ``make ci``. ``make demo`` took 239 s on a fresh clone of 3f45180.
 
 4. Other cases
 ==============

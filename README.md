@@ -173,7 +173,7 @@ The extracted wiring loads each net as in the table below (every capacitor on th
 
 Two commands do all the set-up on a fresh machine that has the kit, ngspice, Icarus and signoff:
 
-- `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. On a fresh clone of commit efcf4e7 it took 244 s of wall time and 244 s of CPU (2026-12-21, 8 cores, nothing else running, one ngspice thread), and the plot in this README is from that run (schematic core, trim 8).
+- `make demo` installs the Python packages, builds the decoder, runs the function bench at tt on the schematic core (the extracted core needs `make layout` first), prints the phase of each octant code and writes `doc/phase_vs_code.png`, shown below. On a fresh clone of commit 3f45180 it took 239 s of wall time and 236 s of CPU (2026-12-21, 8 cores, nothing else running, one ngspice thread), and the plot in this README is from that run (schematic core, trim 8).
 - `make ci` installs the Python packages of `requirements.txt`, builds everything from source, runs the tests, runs `signoff run` on `signoff/rotator.toml` and `signoff/vmcore.toml` and prints `signoff/pending`. `.ci/run` checks the tools, installs missing Debian packages and calls it.
 
 `make layout` draws `build/gds/vmcore.gds`, and `make picture` redraws `doc/vmcore_layout.png` from it with `layout/picture.py`. `make budget` prints the error budget, and `make table` rewrites the decoder's weight table from `model/weights.py`. `make check-table` (part of the build) fails if the committed table is not the generator's. `make pafwindow` sweeps the front end's .ac at tt, slow_cold and fast_hot, each at 27 C and at the four crossings of -20 and 100 C with 2.375 and 2.625 V, and fits the filter's shape for the widest trim window on the nodal model corrected by that sweep (outside CI, about 15 minutes). `make paffit` reruns the earlier fit on the front end's transistors at the three corners (60 evaluations of scipy's Nelder-Mead, outside CI). `make crossed` runs each block's shortest bench at the four crossed corners, and `python3 -m model.figures vce-saves benches/output.sp` rewrites the output bench's save lines after a cell changes (the Vce walk fails on a node that is not saved).
