@@ -44,8 +44,7 @@ xran    vcc    gain1n vss  rsil  w=1e-6    l=24.4e-6
 * Tail, 2.5 mA
 * The gain stages' transconductance falls as they heat, so their currents
 * are set for 20 GHz on the slow process at 100 C: 2.5 and 3 mA hold the
-* limiting stage's input at 75 mV peak there, where 2 and 2.5 mA left 62 mV
-* and the output under 250 mVppd.
+* limiting stage's input at 75 mV peak and the output at 289 mVppd there.
 xras    ea     sinka  vss  rsil  w=2e-6    l=21.7e-6                ; 80 ohm, tail Vce at 2.625 V
 xtaa    sinka  vbn    etaa   vss  npn13G2  Nx=5                      ; 0.5 mA each
 xtab    sinka  vbn    etab   vss  npn13G2  Nx=5
