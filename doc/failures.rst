@@ -396,7 +396,16 @@ The sign-off corners pair slow with cold and fast with hot. Each block's shortes
    With the gain stages at 2.5 and 3 mA the smallest margins are 55.3, 47.6, 53.2 and 51.9 degrees (vpaf follower at slow_hot, beta helper elsewhere).
 
 6.4 Level shifter and modulator
-   The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The steering shifter ``lsfast`` of section 3.9 settled in 575 ps at slow_hot and 350 ps at fast_cold on its block bench. The filterload bench gave a span of 1.198, 1.111 and 1.077 fF at fast_cold, tt_wcs and tt_bcs (the row is listed as unmet). At slow_hot four of its .ac points found no operating point after every fallback, with 'Timestep too small' in the bias reference HBT (xbias.xqr) after a NaN from its temperature limiting, so the bench failed there; this is listed as ``filterload_slow_hot``.
+   The static level shifter has no block bench, so it was not run at the crossed corners; it runs in the whole-circuit benches at the sign-off corners only. The cascoded shifter of section 3.8 settled in 494 ps at slow_hot and 394 ps at fast_cold on its own bench. The steering shifter ``lsfast`` of section 3.9 settled in 575 ps at slow_hot and 350 ps at fast_cold on its block bench. The filterload bench gave a span of 1.198, 1.111 and 1.077 fF at fast_cold, tt_wcs and tt_bcs (the row is listed as unmet). At slow_hot four of its .ac points found no operating point after every fallback, with 'Timestep too small' in the bias reference HBT (xbias.xqr) after a NaN from its temperature limiting, so the bench failed there; this is listed as ``filterload_slow_hot``. The steering bench gave the figures below at the four crossings; the rows ``sign_change`` and ``line_settle`` miss at slow_hot and ``thin_oxide`` is worse at fast_cold than at fast_hot, and these are listed as ``sign_change_slow_hot``, ``line_settle_slow_hot`` and ``thin_oxide_fast_cold``. At slow_hot the I sign flip leaves 2.29 % of the current in the old-sign device 0.3 ns after the step (0.39 % on the way back) and the bus dips from 0.49 to 0.32 V, against 0.12 % at slow_cold.
+
+   =================================  ========  =========  ======  ======
+   Figure                             slow_hot  fast_cold  tt_wcs  tt_bcs
+   =================================  ========  =========  ======  ======
+   Sign change, old-sign current (%)  2.292     0.081      0.096   0.094
+   Thin-oxide terminals (V)           1.209     1.419      1.314   1.319
+   Unit drain spread (mV)             52.5      67.6       55.8    56.6
+   Slowest line settling (ps)         61.3      27.4       41.3    38.3
+   =================================  ========  =========  ======  ======
 
 6.5 Quadrature after the production trim (rotator bench)
    The rotator bench was run through ``signoff sim benches/blocks.toml rotator`` at slow_hot and fast_cold with the thin-oxide trim bank and the window-fitted filter (2.11). Each took the slow or fast process's own trim at 27 C and 2.5 V (trims 7 and 5). At fast_cold the errors at 10, 14 and 20 GHz were 2.68, 0.93 and 3.12 degrees. At slow_hot, the crossing on which the slow process had failed (2.69 degrees at 14 GHz with trim 9), trim 7 gave 1.06, -3.34 and -1.47 degrees at 14, 10 and 20 GHz and 1.11 held at 100 C. The untrimmed run at slow_hot (trim 8, eight codes at 14 GHz) stopped with 'Timestep too small' in the buffer's bleed replica HBT 7.83 ns into its transient, after a NaN from the HBT's temperature limiting, so the bench printed no rows there and the figures above were read from its other runs' waves with the bench's own analysis. That run is outside CI, where the untrimmed run is at -20 C. The front end's .ac over 27 C and the four crossings of -20 and 100 C with 2.375 and 2.625 V put every quadrature row of the chosen codes within its limit on all three processes (the sweep behind 2.11).

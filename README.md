@@ -56,7 +56,7 @@ The table gives each row of the specification and each own row at each corner, w
 
 The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to about 120 CPU-minutes, and the trim search's separate runs from each cardinal code's own operating point took it back to 191 to 213 (section 6).
 
-The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.63 and 0.43 degree from the points where the slow and fast processes would pick a code outside their spans. At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked code gives -3.34 and -1.47 degrees at 10 and 20 GHz and 1.11 degrees at 14 GHz (the held run at 100 C), and the output swings 289 mVppd at 20 GHz (rotator and output benches through `signoff sim benches/blocks.toml`, outside CI). There the buffer's bleed-replica HBT saturates at its operating point and the rotator bench's trimmed 14 GHz run stopped with 'Timestep too small' in it, the filterload bench found no operating point at four points, and the limiting stage's input is 74.8 mV, under the 110 mV of the own row `limiter_level`; the three are listed in `signoff/pending` (`doc/failures.rst` section 6). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.2 to 51.6 % (4.12 to 4.18). The limiter's gain stages run at 2.5 and 3 mA, so that the limiting stage still limits at 20 GHz on the slow process at 100 C (4.19). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
+The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.63 and 0.43 degree from the points where the slow and fast processes would pick a code outside their spans. At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked code gives -3.34 and -1.47 degrees at 10 and 20 GHz and 1.11 degrees at 14 GHz (the held run at 100 C), and the output swings 289 mVppd at 20 GHz (rotator and output benches through `signoff sim benches/blocks.toml`, outside CI). There the buffer's bleed-replica HBT saturates at its operating point and the rotator bench's trimmed 14 GHz run stopped with 'Timestep too small' in it, the filterload bench found no operating point at four points, the limiting stage's input is 74.8 mV (under the 110 mV of the own row `limiter_level`), a sign change leaves 2.29 % of the current in the old-sign device (against 0.5 %) and the slowest steering line settles in 61.3 ps (against 60); at fast_cold a DAC switch sees 1.419 V. These are listed in `signoff/pending` (`doc/failures.rst` section 6). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.2 to 51.6 % (4.12 to 4.18). The limiter's gain stages run at 2.5 and 3 mA, so that the limiting stage still limits at 20 GHz on the slow process at 100 C (4.19). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
 
 Three own rows stay open. The thin-oxide switches run in triode with vdig on their gates, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. Steer's lines overshoot vdig by 87 mV at fast_hot through the channel charge of the device that holds each line at its rail. Three recorded attempts at each are in `doc/failures.rst` 3.10 and 3.12. The filter-load span is 1.09 fF at tt against 1.0 and was not worked on. Each later code of the octant runs settles for 0.9 ns rather than the plan's 0.3 ns, because the limiter's couplers recover from the summing node's mean step after a quadrant crossing (5.18).
 
