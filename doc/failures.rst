@@ -374,7 +374,7 @@ Each note gives what failed, why, and what was changed. They are kept so that th
    The trim search stepped the four cardinal codes inside one transient and read each later code 0.9 ns after its step. A stepped code still drifts for 1 to 3 ns (0.1 to 0.3 degree at slow_cold, the same with the HBTs' self-heating switched off), and its halves agreed within the 0.5 degree of the settling check, so q read 0.1 to 0.2 degree high. On the slow process q was 1.51 and 0.39 degree at trims 9 and 10 and the search picked trim 10. Each cardinal code now runs from its own operating point, as a held code is read in production, and its window's halves must agree within 0.02 degree. The settled search reads 1.24 and 0.13 degree and picks trim 9, whose angle at 14 GHz reaches 2.69 degrees at 100 C and 2.375 V against 2 (quad_14g_held at slow_cold). tt (1.17 and 0.07 degree at trims 8 and 9) and fast_hot (1.86 and 0.69 at trims 5 and 6) pick the codes they picked before.
 
 5.24 Trim windows after the clock's start at the fast process
-   With the limiter's gain stages at 2.5 and 3 mA (4.19) the rotator bench at fast_hot stopped in its trim search: code 0 moved 0.030 degree between the halves of its 1 ns window, against 0.02 (0.015 before). Over a 3 ns run the output phase fell by about 0.1 degree until 1.9 ns and then rose again, and with vbn held by an ideal source it settled within 0.001 degree a period from 1 ns on, so the drift is the beta helper's loop moving every tail after the clock's start disturbs vbn. A trim run whose window has not settled is now run again with its first window 1 ns longer, at most twice. At fast_hot 8 of the 24 trim runs took a second run, and the bench's simulated time went from 65.0 to 90.4 ns, one more trim code being read (trim 6, q -1.15 degree) as well.
+   With the limiter's gain stages at 2.5 and 3 mA (4.19) the rotator bench at fast_hot stopped in its trim search: code 0 moved 0.030 degree between the halves of its 1 ns window, against 0.02 (0.015 before). Over a 3 ns run the output phase fell by about 0.1 degree until 1.9 ns and then rose again, and with vbn held by an ideal source it settled within 0.001 degree a period from 1 ns on, so the drift is the beta helper's loop moving every tail after the clock's start disturbs vbn. A trim run whose window has not settled is now run again with its first window 1 ns longer, at most twice. At fast_hot 8 of the 16 trim runs were run a second time, and the bench's simulated time went from 65.0 to 90.4 ns, one more trim code being read (trim 6, q -1.15 degree) as well.
 
 6. Crossed corners
 ==================
