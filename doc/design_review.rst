@@ -240,7 +240,7 @@ The project was read again once its core was drawn: the netlists, benches, measu
      - Records contradicted the code: q_target, the stability bench's states, the Vce-worst code, quad_14g's figure, the decoder's power and the stretch rows.
      - medium
      - The records corrected, code 6 and the four stability states back in CI, the decoder's power from the flow.
-     - Partly. Code 6 is back in the output bench. q_target is 0.88 degree in the bench and in the notes (``doc/failures.rst`` 5.22). The four stability states, the decoder's power and the step rows are open and listed in ``signoff/pending``.
+     - Partly. Code 6 is back in the output bench. q_target is one constant of the rotator bench (``Q_TARGET_DEG``, 0.2 degree), and the README gives it with the trim procedure (``doc/failures.rst`` 2.11). The four stability states, the decoder's power and the step rows are open and listed in ``signoff/pending``.
    * - 39
      - The phase-margin function returned 180 degrees whenever the loop gain never reached 1, and nothing judged the printed DC loop gain.
      - medium
@@ -249,7 +249,7 @@ The project was read again once its core was drawn: the netlists, benches, measu
    * - 40
      - One 0.886 ns whole-rotator window cost 57 s at tt with 830 MOS, 360 of them in level shifters that three attempts could not make fast, and CI took about 600 CPU-minutes.
      - high
-     - No level shifter on the code path: thin-oxide switch pairs in a switch array, driven at vdig from steer, the unit sources alone in the matched array, and small static shifters for trim and band only. The whole rotator has 292 MOS on its schematic (330 with the extracted core's dummy sources).
+     - No level shifter on the code path: thin-oxide switch pairs in a switch array, driven at vdig from steer, the unit sources alone in the matched array, and small static shifters for trim and band only. The whole rotator has 276 MOS on its schematic (314 with the extracted core's dummy sources).
      - The README's table of each bench's CPU time and CI's wall and CPU time from a clean clone.
    * - 41
      - The sign drivers' weak 0.5/2 um pull-down with vdig on its gate took 1.2 to 2.9 ns to change a sign, and widening it alone let the bus fall to 25 mV.

@@ -15,7 +15,9 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 5b896b3) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 7 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 5b896b3) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 7 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. Every quadrature row is met at the three sign-off corners. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+
+The trim is taken at 27 C and 2.5 V with the clock of the ports table (section 3) at 14 GHz in band 1. The output's phase at codes 0, 16, 32 and 48, each held until it settles, gives q = ((p16 - p0) + (p48 - p32)) / 2 - 90 degrees, and the trim code whose q is nearest q_target (0.2 degree) is set and kept in both bands. q depends on the clock's edges, so the trim must be taken with this clock. In the rotator bench each of the four codes runs from its own operating point and is read after 1 ns, where the two halves of its window agree within 0.02 degree; the bench prints q for every trim code it tried.
 
 The table gives each row of the specification and each own row at each corner, with the bench that made it.
 
@@ -38,7 +40,7 @@ The table gives each row of the specification and each own row at each corner, w
 | Limiting stage input at 20 GHz (mV peak, own row) | >= 110 | 160.2 | 135.1 | 150.8 | yes | output |
 | Power, analog block without the decoder (mW) | <= 120 | 49.1 | | | yes | output |
 | Largest npn13G2 Vce at 2.625 V (V) | <= 1.5 | 1.35 | 1.44 | 1.34 | yes | output |
-| Bias and offset loops: smallest phase margin (deg, own row) | >= 45 | 52.6 | 51.2 | 54.3 | yes | loopgain |
+| Bias and offset loops: smallest phase margin, with iref's 100 uA source beside 100 kohm to vcc and 0.5 pF to vss (deg, own row) | >= 45 | 52.6 | 51.2 | 54.3 | yes | loopgain |
 | Stability: least resistance at a reactance zero (ohm) | >= 0 | 10.0 | 9.3 | 11.1 | yes | stability |
 | Filter-load span over code (fF, own row) | <= 1 | 1.09 | 1.06 | 1.00 | no | filterload |
 | Sign change: current left in the old-sign device 0.3 ns after the step (%, own row) | <= 0.5 | 0.095 | 0.124 | 0.089 | yes | steering |
@@ -56,7 +58,7 @@ The table gives each row of the specification and each own row at each corner, w
 
 The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to about 120 CPU-minutes, and the trim search's separate runs from each cardinal code's own operating point took it back to 191 to 213 (section 6).
 
-The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.63 and 0.43 degree from the points where the slow and fast processes would pick a code outside their spans. At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked code gives -3.34 and -1.47 degrees at 10 and 20 GHz and 1.11 degrees at 14 GHz (the held run at 100 C), and the output swings 289 mVppd at 20 GHz (rotator and output benches through `signoff sim benches/blocks.toml`, outside CI). There the buffer's bleed-replica HBT saturates at its operating point and the rotator bench's trimmed 14 GHz run stopped with 'Timestep too small' in it, the filterload bench found no operating point at four points, the limiting stage's input is 74.8 mV (under the 110 mV of the own row `limiter_level`), a sign change leaves 2.29 % of the current in the old-sign device (against 0.5 %) and the slowest steering line settles in 61.3 ps (against 60); at fast_cold a DAC switch sees 1.419 V. These are listed in `signoff/pending` (`doc/failures.rst` section 6). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.2 to 51.6 % (4.12 to 4.18). The limiter's gain stages run at 2.5 and 3 mA, so that the limiting stage still limits at 20 GHz on the slow process at 100 C (4.19). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
+The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.63 and 0.43 degree from the points where the slow and fast processes would pick a code outside their spans. At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked code gives -3.34 and -1.47 degrees at 10 and 20 GHz and 1.11 degrees at 14 GHz (the held run at 100 C), and the output swings 289 mVppd at 20 GHz; at fast_cold (fast process, -20 C, 2.625 V) the picked trim 5 gives 2.69, 0.89 and 3.13 degrees at 10, 14 and 20 GHz (rotator and output benches on the extracted core through `signoff sim benches/blocks.toml`, outside CI, with the limiter of 4.19). At slow_hot the buffer's bleed-replica HBT saturates at its operating point and the rotator bench's trimmed 14 GHz run stopped with 'Timestep too small' in it, the filterload bench found no operating point at four points, the limiting stage's input is 74.8 mV (under the 110 mV of the own row `limiter_level`), a sign change leaves 2.29 % of the current in the old-sign device (against 0.5 %) and the slowest steering line settles in 61.3 ps (against 60); at fast_cold a DAC switch sees 1.419 V. These are listed in `signoff/pending` (`doc/failures.rst` section 6). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.2 to 51.6 % (4.12 to 4.18). The limiter's gain stages run at 2.5 and 3 mA, so that the limiting stage still limits at 20 GHz on the slow process at 100 C (4.19). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
 
 Three own rows stay open. The thin-oxide switches run in triode with vdig on their gates, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. Steer's lines overshoot vdig by 87 mV at fast_hot through the channel charge of the device that holds each line at its rail. Three recorded attempts at each are in `doc/failures.rst` 3.10 and 3.12. The filter-load span is 1.09 fF at tt against 1.0 and was not worked on. Each later code of the octant runs settles for 0.9 ns rather than the plan's 0.3 ns, because the limiter's couplers recover from the summing node's mean step after a quadrant crossing (5.18).
 
@@ -86,13 +88,13 @@ The block has the following pins.
 
 | Pin | Dir | Domain | Function |
 |---|---|---|---|
-| clk_in_p, clk_in_n | in | 2.5 V | clock, AC-coupled off chip, 50 ohm rsil to vcc inside |
-| clk_out_p, clk_out_n | out | 2.5 V | rotated clock, CML, into the next stage |
+| clk_in_p, clk_in_n | in | 2.5 V | clock, AC-coupled off chip, 50 ohm rsil to vcc inside; 400 mVppd differential at the pins, with 20 ps 10 to 90 % edges, from 50 ohm a side. Every figure is given for this clock. |
+| clk_out_p, clk_out_n | out | 2.5 V | rotated clock, CML, into the next stage, an npn13G2 pair (Nx = 2) at 2 mA with 20 fF of wire a side, for which swing and duty are given |
 | code[5:0] | in | 1.2 V | phase code into the decoder, sampled on clk_dig |
 | clk_dig, rst_n | in | 1.2 V | decoder clock (at most 1.0 GHz) and reset, active low |
 | trim[3:0] | in | 1.2 V | quadrature trim, static, 8 is the middle |
 | band | in | 1.2 V | 0 for 10 to 13 GHz, 1 for 13 to 20 GHz |
-| iref | in | 2.5 V | 100 uA sunk from the chip's bias block |
+| iref | in | 2.5 V | 100 uA sunk from the chip's bias block, with 0.5 pF on the pin, for which the bias loops' margins are given |
 | vcc, vdig, vss | supply | | 2.5 V +-5 %, 1.2 V +-10 %, ground |
 
 The analog top level, `cells/rotator.sp`, takes the decoder's registered outputs and their complements (si, sq, ci0 to ci8, cq0 to cq8, then sib, sqb, ci0b to ci8b, cq0b to cq8b) in place of code, clk_dig and rst_n. The function bench runs the decoder in ngspice's d_cosim (Icarus) between real-edged bridges, clocked at 1.0 GHz. The other whole-circuit benches hold the decoder's word from sources with 30 ps edges at vdig levels.
@@ -139,7 +141,7 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 | function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim on a 1.0 GHz clk_dig, the eight octant codes stepped at 14 GHz in one 8.3 ns transient, 1 ns a code, trim 8 (untrimmed) |
 | rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V (from trim 8, stepped by the measured slope, then bisected; it fails if q is not monotonic), each cardinal code in its own run from its own operating point, read after 1 ns with its halves within 0.02 degree (a run that has not settled is repeated with its window 1 ns later, at most twice); then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C, and the trim's signed excursions at trims 0 and 15; the codes of each of these runs are stepped in one transient from one operating point, the first settling 1 ns (0.5 ns at the filter nodes) and each later one 0.9 ns (0.8 ns) |
 | output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0, 6 and 8 stepped in one 3.4 ns transient at trim 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
-| loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, and of the limiter's two offset loops, each broken on both sides and injected in antiphase, with iref behind 100 kohm and 0.5 pF; each loop's DC gain is held above a minimum stated in the bench (20, 40, 20, 12 and 14 dB), and a loop with no unity crossing fails |
+| loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, and of the limiter's two offset loops, each broken on both sides and injected in antiphase, with iref's 100 uA source beside 100 kohm to vcc and 0.5 pF to vss; each loop's DC gain is held above a minimum stated in the bench (20, 40, 20, 12 and 14 dB), and a loop with no unity crossing fails |
 | steering | command, `benches/steering.py` | steer, vmcore and bias: every code at its operating point (unit drains, thin-oxide terminals, the bus at zero weight), an I sign flip through steer's sign cell (current left in the old-sign device 0.3 ns after the step, the bus's minimum), and every steering line toggled (settling within 10 % of vdig) |
 | stability | command, `benches/stability.py` | odd- and even-mode impedance of eleven node pairs (follower bases and outputs, filter input, I and Q quad bases, summing node, four limiter nodes, clk_out) and of the six bias nodes, 1 MHz to 100 GHz, in two states that hold each band, code (0, 8) and trim (0, 15) once |
 | jitter | plain deck, `benches/jitter.sp` | output noise from .noise at the balanced operating point over a transient's crossing slope (an estimate), with an rsil noise check |
