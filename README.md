@@ -182,7 +182,7 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The CI run at 5b896b3 that section 1 names (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone beside the repository, 8 cores, with one single-threaded block bench of the crossed corners running beside it for its first 5 minutes) took 2142 s of wall time and 12712 s of user CPU with 57 s of system time (213 CPU-minutes), over the limit of about 200 CPU-minutes. The run at 70a3038, after changes to the records only, ran with nothing else running, gave every figure the same and took 1956 s of wall time and 11861 s of user CPU with 53 s of system time (199 CPU-minutes, the rotator bench 113.3 of them). The run at 5a8c4db (records only again; `CI=true /usr/bin/time -v bash .ci/run` in a clean clone beside the repository, nothing else running), gave every figure the same and took 1968 s of wall time and 11763 s of user CPU with 52 s of system time (197 CPU-minutes, the rotator bench 111.9 of them). The last one, at ac54dd1 (documents only, run the same way) gave every figure the same and took 1973 s of wall time and 11855 s of user CPU with 53 s of system time (198 CPU-minutes, the rotator bench 113.7 of them). The earlier runs at efcf4e7 and 6d9dfec took 2760 and 2717 s and 191 and 200 CPU-minutes, and the run at 39b5f1d 1836 s and 118 CPU-minutes. Three things moved it. The steering bench fell from 23.9 to 7.2 minutes, because a failed operating point no longer runs ngspice's transient fallback (`doc/failures.rst` 3.14). The rotator bench at fast_hot rose from 20.9 to 32.5 minutes, with eight trim runs repeated 1 ns later and one more trim code read (5.24). And every bench that did not change took 21 to 30 % more CPU time than at efcf4e7 (function 16.3 against 12.6 minutes, filterload 12.7 against 9.8, stability 12.3 against 9.6) while more of them ran side by side and the wall time fell, so part of the rise is the machine's load; it was not traced further. On a 2-core machine 199 to 213 CPU-minutes come to 100 to 107 minutes. The table below gives the CPU time of each bench in the run at 5b896b3, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
+The CI run at 5b896b3 that section 1 names (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone beside the repository, 8 cores, with one single-threaded block bench of the crossed corners running beside it for its first 5 minutes) took 2142 s of wall time and 12712 s of user CPU with 57 s of system time (213 CPU-minutes), over the limit of about 200 CPU-minutes. The run at 70a3038, after changes to the records only, ran with nothing else running, gave every figure the same and took 1956 s of wall time and 11861 s of user CPU with 53 s of system time (199 CPU-minutes, the rotator bench 113.3 of them). The run at 5a8c4db (records only again; `CI=true /usr/bin/time -v bash .ci/run` in a clean clone beside the repository, nothing else running), gave every figure the same and took 1968 s of wall time and 11763 s of user CPU with 52 s of system time (197 CPU-minutes, the rotator bench 111.9 of them). The run at ac54dd1 (documents only, run the same way) gave every figure the same and took 1973 s of wall time and 11855 s of user CPU with 53 s of system time (198 CPU-minutes, the rotator bench 113.7 of them). The last one, at d930760 (README only, run the same way), gave every figure and verdict the same and took 1921 s of wall time and 11711 s of user CPU with 53 s of system time (196 CPU-minutes, the rotator bench 112.2 of them). The earlier runs at efcf4e7 and 6d9dfec took 2760 and 2717 s and 191 and 200 CPU-minutes, and the run at 39b5f1d 1836 s and 118 CPU-minutes. Three things moved it. The steering bench fell from 23.9 to 7.2 minutes, because a failed operating point no longer runs ngspice's transient fallback (`doc/failures.rst` 3.14). The rotator bench at fast_hot rose from 20.9 to 32.5 minutes, with eight trim runs repeated 1 ns later and one more trim code read (5.24). And every bench that did not change took 21 to 30 % more CPU time than at efcf4e7 (function 16.3 against 12.6 minutes, filterload 12.7 against 9.8, stability 12.3 against 9.6) while more of them ran side by side and the wall time fell, so part of the rise is the machine's load; it was not traced further. On a 2-core machine 199 to 213 CPU-minutes come to 100 to 107 minutes. The table below gives the CPU time of each bench in the run at 5b896b3, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
