@@ -23,11 +23,11 @@ TRIM_RISING = False
 # the search's first step assumes the mean trim step at 14 GHz
 TRIM_SLOPE_DEG = -1.1
 # q at 27 C and 2.5 V. On each process the trim codes whose every quadrature
-# row holds over -20 to 100 C and both supplies form a window, and this target
-# sits furthest from the points where a pick would leave its window: 0.63 and
-# 0.43 degree on the slow and fast processes, whose neighbouring codes read q
-# of 1.41/0.24 and 1.19/0.07 degree; at tt both codes around it hold
-# (doc/failures.rst 2.11).
+# row holds over -20 to 100 C and both supplies form a window (doc/failures.rst
+# 2.11). This target sits 0.58 and 0.60 degree from the points where the slow
+# process would take trim 6 or 8 and 0.20 degree from the point where the fast
+# process would take trim 6, each outside its process's window; at tt it sits
+# 0.05 degree from trim 7, and trims 6 and 7 both hold there (5.25).
 Q_TARGET_DEG = 0.2
 
 # ----------------------------------------------------------------------------
@@ -61,6 +61,14 @@ TRIM_SETTLED_DEG = 0.02
 # times.
 TRIM_EXTEND = 1.0e-9
 TRIM_EXTENSIONS = 2
+# Integration. The output's crossings come from the limiter's fast edges,
+# whose timing needs a fine step: gear at 2 ps read q up to 0.62 degree off.
+# Every run integrates with the trapezoidal rule, which reads at a given step
+# about as close as gear at half of it. The trim runs take 0.5 ps, where q has
+# converged, and the octant runs 1 ps, for CI time (doc/failures.rst 5.25).
+METHOD = "trap"
+TRIM_STEP = 0.5e-12
+OCTANT_STEP = 1e-12
 CODE_EDGE = 30e-12
 # Each step starts a little after its window's boundary. A step that starts
 # within a femtosecond of one of the clock source's own breakpoints stalled
@@ -179,8 +187,9 @@ def write_word_sources(deck_path, codes, switch_times):
     Path(deck_path).write_text("\n".join(lines) + "\n")
 
 
-def deck(settings, frequency, codes, trim, nominal, temperature=None, window=OUTPUT_WINDOW):
-    """One transient that steps through codes, written to wave.txt."""
+def deck(settings, frequency, codes, trim, nominal, temperature=None, window=OUTPUT_WINDOW, step=OCTANT_STEP):
+    """One transient that steps through codes, written to wave.txt, with
+    time steps of at most step seconds."""
     vdig = "1.2" if nominal else settings["vdig"]
     lines = [f"* rotator bench: {frequency / 1e9:g} GHz, trim {trim}, codes {codes}",
              f".include {settings['header']}",
@@ -208,7 +217,8 @@ def deck(settings, frequency, codes, trim, nominal, temperature=None, window=OUT
     lines.append(f"vband band 0 dc {high * BANDS[frequency]:g}")
     lines += dut_and_load()
     lines += [
-        f".tran 1p {stop:.9e} 0 2p",
+        f".options method={METHOD}",
+        f".tran 1p {stop:.9e} 0 {step * 1e12:g}p",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -268,7 +278,7 @@ class Runner:
         self.lock = threading.Lock()
 
     def run(self, frequency, codes, trim, nominal=False, temperature=None, window=OUTPUT_WINDOW,
-            settled=measure.SETTLED_DEG, extensions=0):
+            settled=measure.SETTLED_DEG, extensions=0, step=OCTANT_STEP):
         """One run's results; a window that has not settled is run again with
         its first window TRIM_EXTEND longer, at most extensions times."""
         while True:
@@ -277,7 +287,8 @@ class Runner:
                 self.simulated += schedule(codes, frequency, window)[1]
                 folder = Path(self.settings["dir"]) / f"run{self.count:02d}"
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / "deck.sp").write_text(deck(self.settings, frequency, codes, trim, nominal, temperature, window))
+            text = deck(self.settings, frequency, codes, trim, nominal, temperature, window, step)
+            (folder / "deck.sp").write_text(text)
             run_ngspice(folder, "deck.sp", "ngspice.log")
             table = measure.read_table(folder / "wave.txt")
             try:
@@ -350,7 +361,8 @@ def main():
 
     # production trim at 27 C and 2.5 V, each cardinal code held
     def q_of(trim):
-        held = {"nominal": True, "window": TRIM_WINDOW, "settled": TRIM_SETTLED_DEG, "extensions": TRIM_EXTENSIONS}
+        held = {"nominal": True, "window": TRIM_WINDOW, "settled": TRIM_SETTLED_DEG, "extensions": TRIM_EXTENSIONS,
+                "step": TRIM_STEP}
         runs = runner.many([((14e9, [code], trim), held) for code in CARDINALS])
         phases = {code: run[code][0] for code, run in zip(CARDINALS, runs)}
         q = measure.quadrature_deg(*(phases[code] for code in CARDINALS))

@@ -270,7 +270,7 @@ The project was read again once its core was drawn: the netlists, benches, measu
 4. Other cases
 ==============
 
-Three more cases came from reading the plan and later runs, and each is covered by a row of the project's own configuration.
+Four more cases came from reading the plan and later runs. The first three are each covered by a row of the project's own configuration, and the fourth by the rotator bench and a test of its decks.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +296,8 @@ Three more cases came from reading the plan and later runs, and each is covered 
      - medium
      - Gain stages at 2.5 and 3 mA: 289 mVppd (``doc/failures.rst`` 4.19).
      - ``output`` bench, own row ``swing_slow_hot``.
+   * - A4
+     - Gear at 2 ps read q up to 0.62 degree off by process; tt picked trim 7, not 6.
+     - medium
+     - Trapezoidal rule; trim runs at 0.5 ps, octant runs at 1 ps (``doc/failures.rst`` 5.25).
+     - ``rotator`` bench; ``tests/test_benches.py``.

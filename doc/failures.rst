@@ -376,6 +376,28 @@ Each note gives what failed, why, and what was changed. They are kept so that th
 5.24 Trim windows after the clock's start at the fast process
    With the limiter's gain stages at 2.5 and 3 mA (4.19) the rotator bench at fast_hot stopped in its trim search: code 0 moved 0.030 degree between the halves of its 1 ns window, against 0.02 (0.015 before). Over a 3 ns run the output phase fell by about 0.1 degree until 1.9 ns and then rose again, and with vbn held by an ideal source it settled within 0.001 degree a period from 1 ns on, so the drift is the beta helper's loop moving every tail after the clock's start disturbs vbn. A trim run whose window has not settled is now run again with its first window 1 ns longer, at most twice. At fast_hot 8 of the 16 trim runs were run a second time, and the bench's simulated time went from 65.0 to 90.4 ns, one more trim code being read (trim 6, q -1.15 degree) as well.
 
+5.25 Output phase read at a 2 ps time step
+   Every run of the rotator bench integrated with gear at a largest step of 2 ps. The output's crossings come from the limiter's fast edges, and at that step their timing carries an error of the simulation itself: code 0 at tt and trim 8, held from its operating point, read an output phase of 231.18, 230.30, 229.95, 229.85 and 229.83 degrees at 2, 1, 0.5, 0.25 and 0.125 ps, and the 0.5 ps waves resampled on the 2 ps run's time points still read 229.98. Most of the error is common to the four cardinal codes, but what is left of it in q depends on the process (table). The window fit of 2.11 and q_target were set on the 2 ps readings, and the settling check compares the two halves of one window, so the error did not show. With a converged step the search picks trim 6 at tt instead of 7, and trims 7 and 5 on the slow and fast processes as before.
+
+   The trapezoidal rule reads at a given step about as close as gear at half of it: the same code 0 read 230.31, 229.96 and 229.86 degrees at 2, 1 and 0.5 ps. Timed on one core, with a few other runs beside it, that trim run cost 11.6 s with gear at 2 ps, 25.3 s at 0.5 ps and 38.8 s at 0.25 ps, and 9.0, 13.0 and 21.2 s with the trapezoidal rule at 2, 1 and 0.5 ps (4.3 s of each in the operating point). Every run of the bench now integrates with the trapezoidal rule, each trim run at 0.5 ps, where q moves by at most 0.010 degree at 0.25 ps, and each octant run at 1 ps, where every figure of the bench at the three corners lies within 0.023 degree of its value at 0.5 ps (quad_err_20g, which read 2.18, 1.17 and 3.16 degrees at 1 ps and 2.16, 1.15 and 3.14 at 0.5 ps at tt, slow_cold and fast_hot). With the octant runs at 0.5 ps the three corners took 55.6 CPU-minutes against 42.0 at 1 ps, with fewer runs beside them.
+
+   =======  ====  =========  ===========  ===========  ============
+   process  trim  gear 2 ps  gear 0.5 ps  trap 0.5 ps  trap 0.25 ps
+   =======  ====  =========  ===========  ===========  ============
+   tt       6     +1.031     +0.714       +0.713       +0.710
+   tt       7     -0.046     -0.406       -0.411       -0.413
+   slow     6     +1.349     +1.369       +1.368       +1.367
+   slow     7     +0.190     +0.193       +0.194       +0.187
+   slow     8     -1.057     -1.000       -1.001       -1.002
+   fast     4     +1.042                  +1.603       +1.613
+   fast     5     -0.079     +0.520       +0.535       +0.539
+   fast     6     -1.150     -0.559       -0.541       -0.532
+   =======  ====  =========  ===========  ===========  ============
+
+   q in degrees at 27 C and 2.5 V, each cardinal code held from its own operating point as the bench runs it (gear 2 ps and 0.5 ps from ``signoff sim`` of the bench before and with a first version of this change, trap 0.5 ps from the bench as it now stands, the rest from the bench's trim runs called alone). At trap 0.5 ps, q_target 0.2 degree sits 0.05 degree above the point where tt would take trim 7, which also holds there (3.57, 0.09 and 3.31 degrees at 10, 14 and 20 GHz worst of codes 0 and 8 on the front end's .ac over 27 C and the four crossings of -20 and 100 C with 2.375 and 2.625 V, ``python3 -m model.paf_window sweep OUT --trims 4-8``, against 2.59, 1.14 and 2.21 for trim 6). It sits 0.58 and 0.60 degree from the points where the slow process would take trim 6 or 8, which miss the 14 GHz row (2.06 degrees) and the 10 GHz row (4.47) on that sweep, and 0.20 degree from the point where the fast process would take trim 6, which misses the 20 GHz row (4.31). The fast process's trim 4 lies 0.87 degree away and holds on the sweep (2.03, 1.94 and 2.05 degrees).
+
+   The rotator bench over 3 corners and 5 samples (``signoff sim`` with 8 cores for 16 ngspice runs at a time) took 52.1 CPU-minutes with gear at 2 ps, 83.6 with the trim runs at gear 0.5 ps, and 76.8 as it now stands. The window fit's offsets in ``model/paf_window.py`` are 2 ps readings and were not fitted again. The function and output benches still integrate with gear at 2 ps, and their figures were not checked at a finer step.
+
 6. Crossed corners
 ==================
 
@@ -410,6 +432,8 @@ The sign-off corners pair slow with cold and fast with hot. Each block's shortes
 6.5 Quadrature after the production trim (rotator bench)
    The rotator bench was run through ``signoff sim benches/blocks.toml rotator`` at slow_hot and fast_cold with the thin-oxide trim bank and the window-fitted filter (2.11). Each took the slow or fast process's own trim at 27 C and 2.5 V (trims 7 and 5). At fast_cold the errors at 10, 14 and 20 GHz were 2.68, 0.93 and 3.12 degrees. At slow_hot, the crossing on which the slow process had failed (2.69 degrees at 14 GHz with trim 9), trim 7 gave 1.06, -3.34 and -1.47 degrees at 14, 10 and 20 GHz and 1.11 held at 100 C. The untrimmed run at slow_hot (trim 8, eight codes at 14 GHz) stopped with 'Timestep too small' in the buffer's bleed replica HBT 7.83 ns into its transient, after a NaN from the HBT's temperature limiting, so the bench printed no rows there and the figures above were read from its other runs' waves with the bench's own analysis. That run is outside CI, where the untrimmed run is at -20 C. The front end's .ac over 27 C and the four crossings of -20 and 100 C with 2.375 and 2.625 V put every quadrature row of the chosen codes within its limit on all three processes (the sweep behind 2.11).
    With the limiter of 4.19 the bench was run again at both. fast_cold took trim 5 and gave 2.69, 0.89 and 3.13 degrees at 10, 14 and 20 GHz, 1.01 held, 0.66 rms_8 and a trim range of 6.31 degrees (8 trim runs repeated 1 ns later, 5.24). slow_hot took trim 7 (q 1.35, 0.19 and -1.06 degree at trims 6, 7 and 8) and gave -3.34 and -1.47 degrees at 10 and 20 GHz, 1.11 and 0.99 at 14 GHz held at 100 C and -20 C, -0.21 untrimmed and a trim range of 6.39 degrees, read with the bench's own analysis, because this time the trimmed 14 GHz run stopped with 'Timestep too small' in the buffer's bleed-replica HBT (xclkbuf.xqh) at 2.98 ns. At its operating point there that HBT is saturated: its collector sits at 0.14 V under a 0.76 V base, because the replica's PMOS diode (xmbd, 6.4/0.45 um) drops 1.73 V at 225 uA on the slow process at 100 C; at tt the collector sits at 0.68 V and at slow_cold at 0.56 V. This is listed as ``clkbuf_replica_slow_hot`` and was not mended.
+
+   With the bench's trapezoidal integration (5.25) it was run once more at both. slow_hot took trim 7 and gave -3.41, 0.97 and -1.26 degrees at 10, 14 and 20 GHz, 0.98 held, 1.26 rms_8 and a trim range of 6.39 degrees, and every run reached its end, the trimmed 14 GHz run included; the bleed-replica HBT still sits saturated at its operating point. fast_cold took trim 5 and gave -2.76, 0.90 and -2.88 degrees, 0.90 held, 0.60 rms_8 and a trim range of 6.28 degrees.
 
 6.6 Output (output bench)
    The output bench was run through ``signoff sim benches/blocks.toml output`` at the four crossings with the limiter of 4.19, each at its own supply and at 2.625 V for Vce. At slow_hot the swing at 20 GHz is 289.3 mVppd (240.1 before 4.19), the duty cycle 48.85 to 50.40 %, the limiting stage's input 74.8 mV peak, power 45.9 mW and Vce at most 1.26 V. At fast_cold, tt_wcs and tt_bcs the swing is 509.0, 638.0 and 450.9 mVppd, the limiting stage's input 250.7, 178.6 and 135.2 mV and Vce at most 1.41 V. The limiting stage's input at slow_hot is under the 110 mV that the own row ``limiter_level`` asks at the sign-off corners, and the duty cycle there was not run with mismatch; this is listed as ``limiter_level_slow_hot``.

@@ -53,8 +53,9 @@ ALLOWANCE_20G = paf_fit.ALLOWANCE_20G
 MARGIN = 0.1
 
 # The output's q less the filter angle at code 0, and the I/Q ratio at
-# 14 GHz it was read at, from the rotator bench. The offset moves 0.62 degree
-# per dB of the ratio.
+# 14 GHz it was read at, from the rotator bench with gear at 2 ps, before its
+# converged step (doc/failures.rst 5.25). The offset moves 0.62 degree per dB
+# of the ratio.
 #                 q - angle (deg)  ratio (dB)
 OFFSETS = {"tt":   (-0.09,          -0.12),
            "slow": (-0.75,          -0.60),

@@ -292,6 +292,39 @@ def test_rotator_runs_an_unsettled_trim_window_again_longer(tmp_path, monkeypatc
     assert rotator.TRIM_WINDOW["first"] == 1.0e-9
 
 
+def test_deck_integrates_with_the_given_largest_step():
+    settings = {"header": "h.spice", "netlist": "n.spice", "vdd": "2.5", "vdig": "1.2"}
+    for step, written in ((rotator.OCTANT_STEP, "1p"), (rotator.TRIM_STEP, "0.5p")):
+        lines = rotator.deck(settings, 14e9, [0, 16], 8, nominal=True, step=step).splitlines()
+        transients = [n for n, line in enumerate(lines) if line.startswith(".tran ")]
+        assert len(transients) == 1 and lines[transients[0]].split()[-1] == written
+        assert lines[transients[0] - 1] == ".options method=trap"
+
+
+def test_rotator_trim_runs_take_the_finer_step(monkeypatch, capsys):
+    # q at a trim code is 0.2 + (7 - trim) degree; code 0's angle follows the trim
+    calls = []
+
+    def run(self, frequency, codes, trim, nominal=False, temperature=None, window=rotator.OUTPUT_WINDOW,
+            settled=measure.SETTLED_DEG, extensions=0, step=rotator.OCTANT_STEP):
+        calls.append((window, step))
+        self.count += 1
+        self.drift[settled] = 0.0
+        q = 0.2 + (7 - trim)
+        phase = {0: 0.0, 16: 90.0 + q, 32: 180.0, 48: 270.0 + q}
+        return {code: (phase.get(code, code * weights.STEP_DEG), 8.0 - trim if code == 0 else 0.0) for code in codes}
+
+    for name, value in {"header": "h", "netlist": "n", "dir": "d", "vdd": "2.5", "temp": "27", "vdig": "1.2"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", value)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(rotator.Runner, "run", run)
+    assert rotator.main() == 0
+    assert "trim_code = 7" in capsys.readouterr().out
+    trims = {step for window, step in calls if window is rotator.TRIM_WINDOW}
+    others = {step for window, step in calls if window is not rotator.TRIM_WINDOW}
+    assert trims == {0.5e-12} and others == {1e-12}
+
+
 def test_rotator_fails_a_run_that_stopped_short():
     codes = [0, 8]
     table = rotator_table(codes, 14e9, rotator.OUTPUT_WINDOW, {0: 0.0, 8: 45.0}, {0: 0.0, 8: 0.0})

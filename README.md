@@ -15,7 +15,7 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 5b896b3) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 7 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. Every quadrature row is met at the three sign-off corners. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 5b896b3) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 6 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. The rotator bench integrates with the trapezoidal rule, its trim runs at a largest step of 0.5 ps, where q moves by at most 0.010 degree at 0.25 ps, and its octant runs at 1 ps, where each of its figures at the three corners lies within 0.023 degree of its value at 0.5 ps (`doc/failures.rst` 5.25). Every quadrature row is met at the three sign-off corners. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
 
 The trim is taken at 27 C and 2.5 V with the clock of the ports table (section 3) at 14 GHz in band 1. The output's phase at codes 0, 16, 32 and 48, each held until it settles, gives q = ((p16 - p0) + (p48 - p32)) / 2 - 90 degrees, and the trim code whose q is nearest q_target (0.2 degree) is set and kept in both bands. q depends on the clock's edges, so the trim must be taken with this clock. The rotator bench (section 5) takes it this way.
 
@@ -24,15 +24,15 @@ The table gives each row of the specification and each own row at each corner, w
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench |
 |---|---|---|---|---|---|---|
 | Function: worst octant-code error at 14 GHz, trim 8 (deg) | <= 11.25 | 1.36 | 1.87 | 2.06 | yes | function |
-| Quadrature error, 10 GHz (deg) | <= 4 | 3.47 | 3.33 | 2.76 | yes | rotator |
-| Quadrature error, 14 GHz (deg) | <= 2 | 0.07 | 0.93 | 0.75 | yes | rotator |
-| Quadrature error, 20 GHz (deg) | <= 4 | 3.52 | 1.40 | 3.43 | yes | rotator |
-| Quadrature error, 14 GHz, untrimmed (deg) | | 1.16 | 0.36 | 2.39 | | rotator |
-| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 0.15 | 1.11 | 1.01 | yes | rotator |
-| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.49 | 6.51 | 6.23 | yes | rotator |
-| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.45 | 1.18 | 0.72 | yes | rotator |
-| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.22 to 0.79 | | | yes | rotator |
-| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.33 to 0.94 | | | yes | rotator |
+| Quadrature error, 10 GHz (deg) | <= 4 | 2.56 | 3.40 | 2.83 | yes | rotator |
+| Quadrature error, 14 GHz (deg) | <= 2 | 1.10 | 0.89 | 0.75 | yes | rotator |
+| Quadrature error, 20 GHz (deg) | <= 4 | 2.18 | 1.17 | 3.16 | yes | rotator |
+| Quadrature error, 14 GHz, untrimmed (deg) | | 1.20 | 0.42 | 2.41 | | rotator |
+| Quadrature error, 14 GHz, trim held at -20 C and 100 C (deg, own row) | <= 2 | 1.13 | 0.98 | 0.90 | yes | rotator |
+| Trim range, smaller excursion from code 8 (deg) | >= 6 | 6.48 | 6.51 | 6.21 | yes | rotator |
+| RMS phase error, 8 octant codes, 14 GHz (deg) | <= 2.5 | 0.49 | 1.27 | 0.82 | yes | rotator |
+| Quadrature error at 14 GHz, 5 mismatch samples at tt (deg) | <= 2 | 0.23 to 0.72 | | | yes | rotator |
+| RMS phase error, 8 codes, 5 mismatch samples at tt (deg) | <= 2.5 | 0.31 to 0.89 | | | yes | rotator |
 | Output swing at 20 GHz (mVppd) | >= 250 | 555 | 467 | 565 | yes | output |
 | Output swing at 20 GHz, slow process at 100 C and 2.375 V (mVppd, own row) | >= 250 | | 289 | | yes | output |
 | Duty cycle at 20 GHz (%) | 45 to 55 | 49.8 to 49.9 | 49.7 to 50.0 | 49.8 to 49.9 | yes | output |
@@ -58,7 +58,7 @@ The table gives each row of the specification and each own row at each corner, w
 
 The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to about 120 CPU-minutes, and the trim search's separate runs from each cardinal code's own operating point took it back to 191 to 213 (section 6).
 
-The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.63 and 0.43 degree from the points where the slow and fast processes would pick a code outside their spans. At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked code gives -3.34 and -1.47 degrees at 10 and 20 GHz and 1.11 degrees at 14 GHz (the held run at 100 C), and the output swings 289 mVppd at 20 GHz; at fast_cold (fast process, -20 C, 2.625 V) the picked trim 5 gives 2.69, 0.89 and 3.13 degrees at 10, 14 and 20 GHz (rotator and output benches on the extracted core through `signoff sim benches/blocks.toml`, outside CI, with the limiter of 4.19). At slow_hot the buffer's bleed-replica HBT saturates at its operating point and the rotator bench's trimmed 14 GHz run stopped with 'Timestep too small' in it, the filterload bench found no operating point at four points, the limiting stage's input is 74.8 mV (under the 110 mV of the own row `limiter_level`), a sign change leaves 2.29 % of the current in the old-sign device (against 0.5 %) and the slowest steering line settles in 61.3 ps (against 60); at fast_cold a DAC switch sees 1.419 V. These are listed in `signoff/pending` (`doc/failures.rst` section 6). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.2 to 51.6 % (4.12 to 4.18). The limiter's gain stages run at 2.5 and 3 mA, so that the limiting stage still limits at 20 GHz on the slow process at 100 C (4.19). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
+The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.58 and 0.60 degree from the points where the slow process would pick trim 6 or 8 and 0.20 degree from the point where the fast process would pick trim 6, each outside its process's span; at tt it sits 0.05 degree from trim 7, which also holds there (5.25). At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked trim 7 gives -3.41, 0.97 and -1.26 degrees at 10, 14 and 20 GHz, and the output swings 289 mVppd at 20 GHz; at fast_cold (fast process, -20 C, 2.625 V) the picked trim 5 gives -2.76, 0.90 and -2.88 degrees (rotator and output benches on the extracted core through `signoff sim benches/blocks.toml`, outside CI, with the limiter of 4.19 and the rotator bench as it now stands). At slow_hot the buffer's bleed-replica HBT saturates at its operating point (with gear at 2 ps the rotator bench's trimmed 14 GHz run stopped with 'Timestep too small' in it), the filterload bench found no operating point at four points, the limiting stage's input is 74.8 mV (under the 110 mV of the own row `limiter_level`), a sign change leaves 2.29 % of the current in the old-sign device (against 0.5 %) and the slowest steering line settles in 61.3 ps (against 60); at fast_cold a DAC switch sees 1.419 V. These are listed in `signoff/pending` (`doc/failures.rst` section 6). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.2 to 51.6 % (4.12 to 4.18). The limiter's gain stages run at 2.5 and 3 mA, so that the limiting stage still limits at 20 GHz on the slow process at 100 C (4.19). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
 
 Three own rows stay open. The thin-oxide switches run in triode with vdig on their gates, so each cell's unit drain follows its bus, and the drains spread by 36 to 109 mV against 5 mV. Steer's lines overshoot vdig by 87 mV at fast_hot through the channel charge of the device that holds each line at its rail. Three recorded attempts at each are in `doc/failures.rst` 3.10 and 3.12. The filter-load span is 1.09 fF at tt against 1.0 and was not worked on. Each later code of the octant runs settles for 0.9 ns rather than the plan's 0.3 ns, because the limiter's couplers recover from the summing node's mean step after a quadrant crossing (5.18).
 
@@ -139,7 +139,7 @@ The benches are listed below. Those of `benches/blocks.toml` are block benches a
 | Bench | Kind | What it runs |
 |---|---|---|
 | function | plain deck, `benches/function.sp` | whole circuit with the decoder in d_cosim on a 1.0 GHz clk_dig, the eight octant codes stepped at 14 GHz in one 8.3 ns transient, 1 ns a code, trim 8 (untrimmed) |
-| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V (from trim 8, stepped by the measured slope, then bisected; it fails if q is not monotonic), each cardinal code in its own run from its own operating point, read after 1 ns with its halves within 0.02 degree (a run that has not settled is repeated with its window 1 ns later, at most twice); then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C, and the trim's signed excursions at trims 0 and 15; the codes of each of these runs are stepped in one transient from one operating point, the first settling 1 ns (0.5 ns at the filter nodes) and each later one 0.9 ns (0.8 ns) |
+| rotator | command, `benches/rotator.py` | production trim search at 27 C and 2.5 V (from trim 8, stepped by the measured slope, then bisected; it fails if q is not monotonic), each cardinal code in its own run from its own operating point, read after 1 ns with its halves within 0.02 degree (a run that has not settled is repeated with its window 1 ns later, at most twice); then octant codes at 10, 14 and 20 GHz with the chosen trim, at 14 GHz also at trim 8 and with the held trim at -20 C and 100 C, and the trim's signed excursions at trims 0 and 15; the codes of each of these runs are stepped in one transient from one operating point, the first settling 1 ns (0.5 ns at the filter nodes) and each later one 0.9 ns (0.8 ns); every run integrates with the trapezoidal rule, the trim runs at a largest step of 0.5 ps and the octant runs at 1 ps |
 | output | plain deck, `benches/output.sp` | whole circuit at 20 GHz, codes 0, 6 and 8 stepped in one 3.4 ns transient at trim 8: swing, duty cycle, the limiting stage's input level, power and the Vce of every npn13G2 |
 | loopgain | command, `benches/loopgain.py` | loop gain and phase margin of the vbn beta helper, the vpaf follower and the vsgn shunt, each broken at one device terminal, and of the limiter's two offset loops, each broken on both sides and injected in antiphase, with iref's 100 uA source beside 100 kohm to vcc and 0.5 pF to vss; each loop's DC gain is held above a minimum stated in the bench (20, 40, 20, 12 and 14 dB), and a loop with no unity crossing fails |
 | steering | command, `benches/steering.py` | steer, vmcore and bias: every code at its operating point (unit drains, thin-oxide terminals, the bus at zero weight), an I sign flip through steer's sign cell (current left in the old-sign device 0.3 ns after the step, the bus's minimum), and every steering line toggled (settling within 10 % of vdig) |
