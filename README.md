@@ -15,7 +15,7 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true HOME= bash .ci/run`, 2026-12-21, at commit 5b896b3) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 6 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. The rotator bench integrates with the trapezoidal rule, its trim runs at a largest step of 0.5 ps, where q moves by at most 0.010 degree at 0.25 ps, and its octant runs at 1 ps, where each of its figures at the three corners lies within 0.023 degree of its value at 0.5 ps (`doc/failures.rst` 5.25). Every quadrature row is met at the three sign-off corners. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+Every figure below comes from one clean-clone CI run (`CI=true bash .ci/run`, 2026-12-22, at commit 72e1159) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 6 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. The rotator bench integrates with the trapezoidal rule, its trim runs at a largest step of 0.5 ps, where q moves by at most 0.010 degree at 0.25 ps, and its octant runs at 1 ps, where each of its figures at the three corners lies within 0.023 degree of its value at 0.5 ps (`doc/failures.rst` 5.25). Every quadrature row is met at the three sign-off corners. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
 
 The trim is taken at 27 C and 2.5 V with the clock of the ports table (section 3) at 14 GHz in band 1. The output's phase at codes 0, 16, 32 and 48, each held until it settles, gives q = ((p16 - p0) + (p48 - p32)) / 2 - 90 degrees, and the trim code whose q is nearest q_target (0.2 degree) is set and kept in both bands. q depends on the clock's edges, so the trim must be taken with this clock. The rotator bench (section 5) takes it this way.
 
@@ -56,7 +56,7 @@ The table gives each row of the specification and each own row at each corner, w
 | vmcore: I/Q bus wiring imbalance, worse of bus and dummy bus (%, own row) | <= 2 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 | vmcore: true/complement line wiring imbalance, worst pair (%, own row) | <= 5 | 0.99 | 0.99 | 0.99 | yes | vmphase |
 
-The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to about 120 CPU-minutes, and the trim search's separate runs from each cardinal code's own operating point took it back to 191 to 213 (section 6).
+The code path has no level shifter. The decoder's word and its complement drive 80 thin-oxide MOS in steer, which switch the DAC's thin-oxide switch pairs and the sign drivers at vdig levels, and the whole rotator has 276 MOS on its schematic and 314 with the extracted core, against 830 with the first drawn core. The stepped benches and the cheaper circuit brought CI from 603 to about 120 CPU-minutes, and the trim search's separate runs from each cardinal code's own operating point took it back to 191 to 213; the run of section 1, on a machine about twice as fast and with the rotator bench's finer integration, took 135 (section 6).
 
 The trim bank's switches are thin-oxide (60 ohm at tt), so the filter angle at a held trim code stays within 0.12 degree from -20 C to 100 C on every process, and the filter's shape was fitted for the widest trim window common to the three processes (`model/paf_window.py`, `doc/failures.rst` 2.11). On each process, the 14 GHz angles at 27 C and 2.5 V for which every quadrature row holds at -20 C and 100 C and both supplies span 2.31, 1.68 and 1.59 degrees at tt, slow and fast (front-end .ac), against trim steps of about 1.1 degrees. The trim reads each cardinal code from its own operating point (5.23), and q_target 0.2 degree sits 0.58 and 0.60 degree from the points where the slow process would pick trim 6 or 8 and 0.20 degree from the point where the fast process would pick trim 6, each outside its process's span; at tt it sits 0.05 degree from trim 7, which also holds there (5.25). At the crossed corner slow_hot (slow process, 100 C, 2.375 V) the picked trim 7 gives -3.41, 0.97 and -1.26 degrees at 10, 14 and 20 GHz, and the output swings 289 mVppd at 20 GHz; at fast_cold (fast process, -20 C, 2.625 V) the picked trim 5 gives -2.76, 0.90 and -2.88 degrees (rotator and output benches on the extracted core through `signoff sim benches/blocks.toml`, outside CI, with the limiter of 4.19 and the rotator bench as it now stands). At slow_hot the buffer's bleed-replica HBT saturates at its operating point (with gear at 2 ps the rotator bench's trimmed 14 GHz run stopped with 'Timestep too small' in it), the filterload bench found no operating point at four points, the limiting stage's input is 74.8 mV (under the 110 mV of the own row `limiter_level`), a sign change leaves 2.29 % of the current in the old-sign device (against 0.5 %) and the slowest steering line settles in 61.3 ps (against 60); at fast_cold a DAC switch sees 1.419 V. These are listed in `signoff/pending` (`doc/failures.rst` section 6). The limiter's offset loops brought every duty cycle over the ten mismatch samples within 48.2 to 51.6 % (4.12 to 4.18). The limiter's gain stages run at 2.5 and 3 mA, so that the limiting stage still limits at 20 GHz on the slow process at 100 C (4.19). The sign drivers' pull-downs are HV PMOS on the other sign line, which met the sign-change row at every corner (3.11).
 
@@ -182,20 +182,20 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The CI run at 5b896b3 that section 1 names (`CI=true HOME= /usr/bin/time -v bash .ci/run` in a fresh clone beside the repository, 8 cores, with one single-threaded block bench of the crossed corners running beside it for its first 5 minutes) took 2142 s of wall time and 12712 s of user CPU with 57 s of system time (213 CPU-minutes), over the limit of about 200 CPU-minutes. The run at 70a3038, after changes to the records only, ran with nothing else running, gave every figure the same and took 1956 s of wall time and 11861 s of user CPU with 53 s of system time (199 CPU-minutes, the rotator bench 113.3 of them). The run at 5a8c4db (records only again; `CI=true /usr/bin/time -v bash .ci/run` in a clean clone beside the repository, nothing else running), gave every figure the same and took 1968 s of wall time and 11763 s of user CPU with 52 s of system time (197 CPU-minutes, the rotator bench 111.9 of them). The run at ac54dd1 (documents only, run the same way) gave every figure the same and took 1973 s of wall time and 11855 s of user CPU with 53 s of system time (198 CPU-minutes, the rotator bench 113.7 of them). The last one, at d930760 (README only, run the same way), gave every figure and verdict the same and took 1921 s of wall time and 11711 s of user CPU with 53 s of system time (196 CPU-minutes, the rotator bench 112.2 of them). The earlier runs at efcf4e7 and 6d9dfec took 2760 and 2717 s and 191 and 200 CPU-minutes, and the run at 39b5f1d 1836 s and 118 CPU-minutes. Three things moved it. The steering bench fell from 23.9 to 7.2 minutes, because a failed operating point no longer runs ngspice's transient fallback (`doc/failures.rst` 3.14). The rotator bench at fast_hot rose from 20.9 to 32.5 minutes, with eight trim runs repeated 1 ns later and one more trim code read (5.24). And every bench that did not change took 21 to 30 % more CPU time than at efcf4e7 (function 16.3 against 12.6 minutes, filterload 12.7 against 9.8, stability 12.3 against 9.6) while more of them ran side by side and the wall time fell, so part of the rise is the machine's load; it was not traced further. On a 2-core machine 199 to 213 CPU-minutes come to 100 to 107 minutes. The table below gives the CPU time of each bench in the run at 5b896b3, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
+The CI run at 72e1159 that section 1 names (`CI=true /usr/bin/time -v bash .ci/run` in a clean clone beside the repository, 8 cores, nothing else running) took 1214 s of wall time and 8052 s of user CPU with 35 s of system time (135 CPU-minutes, the rotator bench 92.4 of them). On a 2-core machine of this speed that comes to about 68 minutes. This machine is about twice as fast as the one of the earlier runs: `signoff sim` of the function bench at tt on the schematic core, the run inside `make demo`, took 118 s of CPU here on the same circuit, where the whole of `make demo` took 236 s there. The earlier runs, at 5b896b3 to d930760 with the rotator bench's gear integration at 2 ps, took 1921 to 2142 s of wall time and 196 to 213 CPU-minutes there (the rotator bench 112 to 121 of them). The finer integration (`doc/failures.rst` 5.25) raised the rotator bench's CPU time by about half: over 3 corners and 5 samples in `signoff sim` on this machine it took 76.8 CPU-minutes against 52.1 with gear at 2 ps. On the earlier machine this CI would come to about 270 CPU-minutes, twice this run's; it was not run there. The table below gives the CPU time of each bench in the run at 72e1159, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
-| rotator | 3 corners and 5 samples; a corner runs 20 transients (four cardinal codes for each of three trim codes tried, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample 13 (the trim search and one octant run at 14 GHz); fast_hot ran 32 (four trim codes, eight trim runs repeated) and one sample 14 | 121.2 |
-| steering | 3 corners, three decks each | 7.2 |
-| output | 3 corners, the Vce run at 2.625 V at each, the run at 100 C on the slow process, and 10 samples, 3.4 ns each | 24.9 |
-| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' time) | 16.3 |
-| filterload | 3 corners | 12.7 |
-| stability | 3 corners, 2 states | 12.3 |
-| jitter, loopgain | 3 corners each | 5.8 |
-| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 12 (the rest of the total) |
+| rotator | 3 corners and 5 samples; a corner runs 20 transients (four cardinal codes for each of three trim codes tried, octant codes at three frequencies, the untrimmed and held runs, the trim ends), a sample 13 (the trim search and one octant run at 14 GHz); fast_hot ran 24 (four trim runs repeated) | 92.4 |
+| steering | 3 corners, three decks each | 3.8 |
+| output | 3 corners, the Vce run at 2.625 V at each, the run at 100 C on the slow process, and 10 samples, 3.4 ns each | 11.6 |
+| function | 3 corners, 8.3 ns each (the fault's rerun at tt is in the faults' time) | 7.3 |
+| filterload | 3 corners | 6.1 |
+| stability | 3 corners, 2 states | 5.6 |
+| jitter, loopgain | 3 corners each | 2.7 |
+| faults of the rotator, vmcore's configuration, decoder, reset, pytest, build, layout, plot | once | about 5 (the rest of the total) |
 
-The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.886 ns window at tt and 2.5 times that at slow_cold. Measured on the schematic core, one 0.886 ns window of the whole rotator from its operating point at 14 GHz cost 8.2 s of one core at tt and 8.1 s at slow_cold, about 28 ms a MOS, and the extracted core's dummy sources and wiring add to it. The model and the flow are still to come.
+The plan's table (180 CPU-minutes with the model) assumed 65 ms a MOS for a 0.886 ns window at tt and 2.5 times that at slow_cold. Measured on the schematic core on the earlier machine, one 0.886 ns window of the whole rotator from its operating point at 14 GHz cost 8.2 s of one core at tt and 8.1 s at slow_cold, about 28 ms a MOS, and the extracted core's dummy sources and wiring add to it. The model and the flow are still to come.
 
 ## 7. Files
 
