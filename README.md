@@ -15,7 +15,7 @@ Three choices set the design apart. The filter is sized with its real load, and 
 
 ## 1. Results
 
-Every figure below comes from one clean-clone CI run (`CI=true bash .ci/run`, 2026-12-22, at commit 72e1159) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 6 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. The rotator bench integrates with the trapezoidal rule, its trim runs at a largest step of 0.5 ps, where q moves by at most 0.010 degree at 0.25 ps, and its octant runs at 1 ps, where each of its figures at the three corners lies within 0.023 degree of its value at 0.5 ps (`doc/failures.rst` 5.25). Every quadrature row is met at the three sign-off corners. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
+Every figure below comes from one clean-clone CI run (`CI=true bash .ci/run`, 2026-12-22, at commit 72e1159) of `signoff run signoff/rotator.toml` and `signoff run signoff/vmcore.toml`, at the corner named. The vector modulator core (vmcore) is simulated from its extracted layout (capacitance only), and the other blocks (steer included) from their schematics with estimated wire loads. Each row of the rotator bench holds after the production trim, which chose trim code 6 at tt, 7 at slow_cold and 5 at fast_hot (q_target 0.2 degree), and the untrimmed figure is at trim code 8. The rotator bench integrates with the trapezoidal rule, its trim runs at a largest step of 0.5 ps, where q moves by at most 0.010 degree at 0.25 ps, and its octant runs at 1 ps, where each of its figures at the three corners lies within 0.023 degree of its value at 0.5 ps (`doc/failures.rst` 5.25). The function and output benches integrate with gear at 2 ps, and their figures were not checked at a finer step. Every quadrature row is met at the three sign-off corners. The output and function benches run at trim 8. The model rows have no model yet. A figure that misses its limit is also listed, with its reason, in `signoff/pending`. The run ended with SIGNOFF OPEN for the rotator (every failure on the pending list, both planted faults caught) and SIGNOFF PASS for vmcore.
 
 The trim is taken at 27 C and 2.5 V with the clock of the ports table (section 3) at 14 GHz in band 1. The output's phase at codes 0, 16, 32 and 48, each held until it settles, gives q = ((p16 - p0) + (p48 - p32)) / 2 - 90 degrees, and the trim code whose q is nearest q_target (0.2 degree) is set and kept in both bands. q depends on the clock's edges, so the trim must be taken with this clock. The rotator bench (section 5) takes it this way.
 
