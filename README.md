@@ -182,7 +182,7 @@ Two commands do all the set-up on a fresh machine that has the kit, ngspice, Ica
 
 ![Output phase against code](doc/phase_vs_code.png)
 
-The CI run at 72e1159 that section 1 names (`CI=true /usr/bin/time -v bash .ci/run` in a clean clone beside the repository, 8 cores, nothing else running) took 1214 s of wall time and 8052 s of user CPU with 35 s of system time (135 CPU-minutes, the rotator bench 92.4 of them). On a 2-core machine of this speed that comes to about 68 minutes. This machine is about twice as fast as the one of the earlier runs: `signoff sim` of the function bench at tt on the schematic core, the run inside `make demo`, took 118 s of CPU here on the same circuit, where the whole of `make demo` took 236 s there. The earlier runs, at 5b896b3 to d930760 with the rotator bench's gear integration at 2 ps, took 1921 to 2142 s of wall time and 196 to 213 CPU-minutes there (the rotator bench 112 to 121 of them). The finer integration (`doc/failures.rst` 5.25) raised the rotator bench's CPU time by about half: over 3 corners and 5 samples in `signoff sim` on this machine it took 76.8 CPU-minutes against 52.1 with gear at 2 ps. On the earlier machine this CI would come to about 270 CPU-minutes, twice this run's; it was not run there. The table below gives the CPU time of each bench in the run at 72e1159, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
+The CI run at 72e1159 that section 1 names (`CI=true /usr/bin/time -v bash .ci/run` in a clean clone beside the repository, 8 cores, nothing else running) took 1214 s of wall time and 8052 s of user CPU with 35 s of system time (135 CPU-minutes, the rotator bench 92.4 of them). The run at 64fca18 (README only after it, run the same way) gave every figure and verdict the same and took 1203 s of wall time and 7776 s of user CPU with 34 s of system time (130 CPU-minutes, the rotator bench 87.5 of them). On a 2-core machine of this speed 130 to 135 CPU-minutes come to 65 to 68 minutes. This machine is about twice as fast as the one of the earlier runs: `signoff sim` of the function bench at tt on the schematic core, the run inside `make demo`, took 118 s of CPU here on the same circuit, where the whole of `make demo` took 236 s there. The earlier runs, at 5b896b3 to d930760 with the rotator bench's gear integration at 2 ps, took 1921 to 2142 s of wall time and 196 to 213 CPU-minutes there (the rotator bench 112 to 121 of them). The finer integration (`doc/failures.rst` 5.25) raised the rotator bench's CPU time by about half: over 3 corners and 5 samples in `signoff sim` on this machine it took 76.8 CPU-minutes against 52.1 with gear at 2 ps. On the earlier machine this CI would come to about 270 CPU-minutes, twice this run's; it was not run there. The table below gives the CPU time of each bench in the run at 72e1159, as each bench printed it (`cpu_s`: a command bench's children, a plain deck's ngspice process).
 
 | Bench | Runs in CI | CPU time (min) |
 |---|---|---|
